@@ -1,0 +1,25 @@
+* crimp {{CELL}} {{ARC}} at {{CORNER}}, slew {{SLEW}} ns, load {{LOAD}} pF
+.lib cornerMOSlv.lib {{SECTION}}
+.include {{NETLIST}}
+.temp {{TEMP}}
+.param vdd={{VDD}}
+
+* supplies
+vvdd VDD 0 {{VDD}}
+vvss VSS 0 0
+
+* inputs
+{{SOURCES}}
+
+* cell, with the load on the measured output only
+{{INSTANCE}}
+cload {{OUTPUT}} 0 {{LOAD}}p
+
+.control
+option num_threads=1
+tran {{STEP}} {{STOP}}
+let stop_time = time[length(time)-1]
+print stop_time
+{{MEASURES}}
+.endc
+.end

@@ -1,0 +1,449 @@
+=============
+Design review
+=============
+
+Crimp's plan has been reviewed twice. The first review is the Crimp design
+review, whose findings are grouped under Limits, errors and mode changes,
+under Budgets and under Ordinary operation. The second is the list of cases
+filed as issue 7, "Cases from a second review of the plan". This page keeps
+one row for every finding, with its fix and the test or run that covers it,
+so you can see at a glance what is built and what is still pending.
+
+A state of *built* means the fix and its covering test exist. *Partly built*
+names the part that exists. *Not built* means the part has not been written
+yet, and the finding is carried on the pending list until it is.
+
+
+Crimp design review
+===================
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - In a setup search on sg13g2_dfrbp_1 D, every run on the failing side
+       has no Q edge, so the clock-to-Q measure finds nothing. If a failed
+       measure voided the point, no constraint table could ever be written.
+     - serious
+     - Each constraint run prints its stop time, Q's level at the end, Q's
+       largest excursion and, where Q crossed 50 %, the delay. A completed
+       run without capture is a fail. Only an ngspice error, an early end or
+       a missing print makes a run void.
+     - ``tests/outcome.test`` on committed logs in ``tests/cases/``
+       (capture, no capture, glitch, ngspice error, aborted run, missing
+       print)
+     - built
+   * - L2
+     - An unseeded search from a 2 ns bracket down to 0.5 ps takes 12
+       halvings plus 2 runs to prove the bracket. That is 14 runs where the
+       budget assumed 6, and CI did not fit.
+     - serious
+     - Searches are seeded from finished neighbours in a wavefront (about 8
+       runs), both criteria share one set of runs, and ``-tables`` limits a
+       run to the tables a fault needs.
+     - The run counts printed for each table, and the CI time measured
+       under ``taskset -c 0,1`` and stated in the README
+     - built
+   * - L3
+     - Yosys ``write_spice`` orders a mapped sg13g2_dfrbp_1 by its Liberty
+       pins (CLK D RESET_B Q Q_N) and adds no supplies. The kit's
+       ``.subckt`` is Q Q_N CLK D RESET_B VDD VSS, so ngspice would tie Q to
+       CLK.
+     - serious
+     - The chain deck is written from ``write_json``, by port name in the
+       kit's ``.subckt`` order, with VDD and VSS.
+     - A unit test per cell in use that compares the instance line with the
+       kit's ``.subckt``
+     - not built (the scan chain does not exist yet)
+   * - L4
+     - The kit gives sg13g2_dllrq_1 a second RESET_B arc (preset,
+       positive_unate), in which Q rises when RESET_B is released with the
+       latch open and D high. The plan had only the clear arc, so this
+       release delay would be missing.
+     - serious
+     - The arc is added to the cell. The description test compares every
+       (pin, related_pin, timing_type) with the kit's Liberty and fails on a
+       missing arc unless its kind is deferred.
+     - ``tests/description.test``
+     - partly built. The test is built. sg13g2_dllrq_1 is not described
+       yet, so its arc is pending.
+   * - L5
+     - The kit's sg13g2_dfrbp_2 tables run the load axis to 0.6 pF with
+       max_capacitance 0.6, but the plan used the 0.3 pF template for
+       every cell.
+     - minor
+     - Index values are read per cell from the kit's own index lines, and
+       max_capacitance is taken from the last load index (see case 4 below
+       for the corner limit that now lowers it).
+     - ``tests/kit.test`` (sg13g2_dfrbp_2's 0.6 pF load axis and
+       max_capacitance)
+     - built
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - B1
+     - The CI budget left out the logic set, the rebuild for the
+       master-latch fault, ``crimp verify`` on the clean build and
+       signoff's own runs. With them, CI took 58 to 65 minutes on 2 cores.
+     - serious
+     - The plan carries a full budget table. A fault rebuilds only what its
+       check reads. The logic set enters CI as three cells, and the sample
+       is narrowed by cells, never by grid points or criteria.
+     - The CI time measured under ``taskset -c 0,1`` and stated in the
+       README with its run
+     - partly built. CI is timed. The logic set is not built yet.
+   * - B2
+     - This is L2 seen from the budget. At about 12 runs a search, and 14
+       unseeded, the whole job is about 6.7 core-hours instead of 3.8.
+     - serious
+     - As L2.
+     - As L2
+     - built
+   * - B3
+     - Bilinear interpolation on the kit's 4 x 4 constraint grid misses the
+       2 ps floor by 7.4 ps near zero at typ and by 8.6 ps at slow.
+     - serious
+     - Points 0.0966 and 0.267 ns are added on both axes, which gives a
+       6 x 6 grid.
+     - ``crimp verify`` at the unseen points of the Crimp specification,
+       at all three corners
+     - partly built. The 6 x 6 grid is built. ``crimp verify`` is not built
+       yet, so the covering run is pending.
+   * - B4
+     - On the kit's 7 x 7 delay grid, sg13g2_inv_1 at 2.5 ns slew and small
+       load reads 12.7 to 14.1 % low between points, far outside 5 %.
+     - serious
+     - Loads 0.003, 0.0066 and 0.0122 pF are added for single-stage cells,
+       and a grid study checks the middle of every interval for the
+       sequential cells.
+     - Signoff arcs between grid points, and the grid study's report
+     - not built (neither the added loads nor the grid study exist yet)
+   * - B5
+     - The setup of SCE needs two side states (D high with SCD low, and the
+       reverse). Measuring capacitance in every state multiplies runs
+       without changing the load.
+     - minor
+     - Both SCE side states are measured and the larger value is written.
+       Capacitance is measured only in states that change the pin's load.
+     - ``tests/pick.test`` (the larger SCE value is picked in both orders)
+     - partly built. The pick is built and tested. sg13g2_sdfbbp_1 is not
+       built yet.
+
+Ordinary operation
+------------------
+
+None of the parts in this group (the scan chain, the SDF writer, the OpenSTA
+round trip and the Icarus benches) is built yet, so every row is pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - O1
+     - The chain sg13g2_dfrbp_1, sg13g2_inv_1, sg13g2_dfrbp_1 through
+       ``write_spice`` gives ``X0 clk d a 1 rst_n sg13g2_dfrbp_1``, and
+       ngspice stops with "Too few parameters". A blackbox in ``.subckt``
+       order leaves every cell with its own floating supply nodes.
+     - serious
+     - As L3, and constants are tied to the rails.
+     - The instance-line test of L3, and an operating point after reset
+       with every Q at a rail
+     - not built
+   * - O2
+     - ``write_sdf`` writes ``(IOPATH RESET_B Q () (0.000:0.000:0.000))``
+       because ``sta_preset_clear_arcs_enabled`` is 0 by default. The
+       triplet report accepts 0:0:0 as ordered, and no check read IOPATH
+       values.
+     - serious
+     - ``crimp sdf`` sets the variable to 1. The SDF check compares every
+       IOPATH field with the Liberty. The chain vectors assert RESET_B while
+       Q is high. A fault that leaves the variable unset comes with the SDF
+       writer.
+     - The SDF value check on RESET_B to Q at min and max, and that fault
+     - not built
+   * - O3
+     - With distinct HOLD fields (-0.011:-0.022:-0.033), ``report_checks
+       -path_delay min`` under the default on_chip_variation prints the max
+       field, and ``read_sdf`` keeps no typ field. A hold check against the
+       min field would fail a correct SDF.
+     - serious
+     - The round trip runs under ``bc_wc`` (hold against min, setup against
+       max). One-field copies of the SDF cover typ and the other pairings.
+     - The round trip on the chain SDF with distinct fields, for both data
+       edges
+     - not built
+   * - O4
+     - ``iverilog -Tmax`` alone drops ``$sdf_annotate`` with only a warning,
+       so Q rises at 15.000 ns at min and max. With ``-gspecify`` only, the
+       zero INTERCONNECT entries give 8 "Could not find intermodpath"
+       errors. Icarus 13 applies no timing checks.
+     - serious
+     - Benches compile with ``-gspecify -ginterconnect`` and ``-Tmin`` or
+       ``-Tmax``, and fail on any SDF error or unlisted warning. No timing
+       check is claimed from Icarus.
+     - The chain bench, which asserts f2/Q's edge at the clock plus the
+       selected IOPATH field, and an unmatched IOPATH that must fail it
+     - not built
+   * - O5
+     - In f1, i1, f2 to output q, every edge at q is the clock edge plus
+       f2's CLK to Q, so i1's IOPATH never reaches a compared edge and the
+       10 % path check tests only one arc.
+     - serious
+     - Timed paths end at every flop's D pin and at every output, measured
+       from the launching clock edge, and the chain has logic after its
+       last flop.
+     - The timed-path check, with a rise and fall exchange on i1's IOPATH
+       that must fail it
+     - not built
+
+
+Second review cases
+===================
+
+Issue 7 lists six cases that were found by reading the plan and the
+specification. Each case was checked against the plan as it stands, with the
+shortest ngspice run that shows it where a run applies (one cell at one
+corner). The decks are committed as ``tests/cases/review_*.sp`` and run as
+they are. ngspice needs the kit's ``.spiceinit`` in its working folder and
+``PDK_ROOT`` set, so from the repository root you run, for example::
+
+   mkdir -p /tmp/review
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/review_*.sp /tmp/review/
+   cd /tmp/review && PDK=ihp-sg13g2 ngspice -b review_mux2_fast_side_states.sp
+
+Every input in these decks is a straight ramp from rail to rail over the
+index slew divided by 0.6. Delays are 50 % to 50 %, and transitions are the
+20 to 80 % time of the output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 12 38
+
+   * - Case
+     - Claim
+     - Held
+     - State
+   * - 1
+     - The fast corner stores the slowest side state, so hold checks miss
+       violations
+     - yes
+     - not built (logic set), pending
+   * - 2
+     - Setup and hold of five sequential cells are never gated against
+       SPICE
+     - yes, by reading
+     - not built (``crimp verify``), pending
+   * - 3
+     - The constraint check repeats the method it checks, so exchanged rise
+       and fall tables pass
+     - yes, by reading
+     - fixed
+   * - 4
+     - At 0.9 V, legal loads give slews beyond the tables
+     - yes
+     - fixed in the Liberty writer
+   * - 5
+     - No check simulates the written Verilog of the scan flip-flop or the
+       latches
+     - yes
+     - not built (Verilog writer), pending
+   * - 6
+     - The constraint gate has a second absolute limit with no value
+     - no
+     - wrong
+
+Case 1, side states of mux2_1 at fast
+-------------------------------------
+
+``review_mux2_fast_side_states.sp`` drives S of two sg13g2_mux2_1 instances
+at the fast corner (mos_ff, 1.32 V, -40 C) with a 0.0966 ns slew and a
+0.0234 pF load. One instance holds A0=0 A1=1 and the other A0=1 A1=0, so
+both ways of making X rise and fall are seen in one transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side state
+     - S edge
+     - X edge
+     - Delay (ps)
+   * - A0=0 A1=1
+     - rise
+     - rise
+     - 124.9
+   * - A0=1 A1=0
+     - fall
+     - rise
+     - 145.0
+   * - A0=0 A1=1
+     - fall
+     - fall
+     - 136.0
+   * - A0=1 A1=0
+     - rise
+     - fall
+     - 158.2
+
+The side states differ by 20.1 ps for X rising and by 22.2 ps for X falling,
+so the fast state is about 14 % below the slow one. An arc without ``when``
+that holds the slowest state therefore gives an early value about 20 ps too
+large, and a hold check at the fast corner can pass a path that fails.
+
+The logic set is not built yet. When it is, an arc whose side states differ
+must be written as one arc per side state, each with ``when`` and
+``sdf_cond``, so that early analysis and the SDF min field take the fastest
+state and late analysis the slowest. The kit's own Liberty splits mux2_1's
+S arcs in this way, as (!A0 * A1) and (A0 * !A1) beside an unconditional
+arc. The same rule applies to every arc without ``when`` in the sequential
+cells whose side states give different delays.
+
+Case 2, constraints of the committed library
+--------------------------------------------
+
+The case holds as the plan reads. CI runs ``crimp verify`` only on the
+sg13g2_dfrbp_1 build, and the configuration that judges the committed
+library has no constraint check, so a wrong constraint on the other five
+sequential cells would ship. No simulation applies, because the gap is in
+what CI runs.
+
+``crimp verify`` is not built yet, and this case is on the pending list with
+the following rule. CI runs ``crimp verify`` on the committed library with at
+least one unseen point for every constraint table of every cell at every
+corner, and a cell that misses is left out of the library and listed. The
+CI budget must be recomputed for these runs when they are built.
+
+Case 3, exchanged rise and fall constraints
+-------------------------------------------
+
+The case holds as the plan reads. A hold run that captures a 1 ends with D
+falling after the clock, so its result belongs in ``fall_constraint`` of
+``hold_rising``. A bench that names the run by its captured value files it
+under ``rise_constraint``, and ``crimp verify`` shares those labels, so it
+would agree with the exchanged table. Liberty names each constraint table by
+the edge of the constrained pin, never by the captured value.
+
+This is fixed by hand-written decks with explicit D and CLK edges,
+run by ``tests/recheck.test``. For each D edge, they simulate an offset just
+inside and just outside the value in the written Liberty, so an exchanged
+table fails on the edge whose true constraint is the larger one.
+
+Case 4, output transition at the slow corner
+--------------------------------------------
+
+Two decks measure the output rise transition at the slow corner (mos_ss,
+0.90 V, 125 C) with a 2.5074 ns input slew, which is the last slew index.
+``review_nor2_slow_max_transition.sp`` pulls Y of sg13g2_nor2_1 up through
+the series pMOS pair with A falling (B low), B falling (A low) and both
+falling together. ``review_dfrbp_slow_reset_qn.sp`` captures a 1 in
+sg13g2_dfrbp_1 and then asserts RESET_B, so Q_N rises with the load on Q_N
+only. Each deck also runs the two loads that bracket the point where the
+transition reaches 2.5074 ns. The bracketing loads were found first by
+sweeps of the same decks over other loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and edge
+     - Transition at 0.3 pF (ns)
+     - Load at 2.5074 ns (pF)
+   * - sg13g2_nor2_1 Y rise, A falling
+     - 5.699
+     - 0.1295
+   * - sg13g2_nor2_1 Y rise, B falling
+     - 5.699
+     - 0.1292
+   * - sg13g2_nor2_1 Y rise, A and B falling
+     - 5.699
+     - 0.1305
+   * - sg13g2_dfrbp_1 Q_N rise from RESET_B
+     - 2.791
+     - 0.2693
+
+The loads are interpolated between the bracketing runs (0.129 and 0.131 pF
+for sg13g2_nor2_1, 0.268 and 0.271 pF for sg13g2_dfrbp_1). At 0.3 pF the
+nor2_1 output transition is 2.27 times the last slew index, so a net within
+the kit's max_capacitance drives the next cell far outside its tables.
+
+This is fixed in the Liberty writer. Every pin carries ``max_transition``
+equal to its last slew index. At each corner, an output's
+``max_capacitance`` is lowered to the load at which its largest output
+transition reaches that limit, and never exceeds the last load index. With
+the numbers above, you can expect about 0.129 pF for sg13g2_nor2_1 Y and
+about 0.269 pF for sg13g2_dfrbp_1 Q_N at slow. sg13g2_nor2_1 belongs to the
+logic set, which is not built yet.
+
+Case 5, release of both asynchronous pins
+-----------------------------------------
+
+``review_sdfbbp_typ_release.sp`` holds RESET_B and SET_B of two
+sg13g2_sdfbbp_1 instances low at typ (mos_tt, 1.20 V, 25 C), with CLK low,
+then releases them 5 ns apart in the two orders (0.0966 ns slew, 0.0234 pF
+on Q).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Release order
+     - Q with both low (V)
+     - Q after the first release (V)
+     - Q after both (V)
+   * - SET_B, then RESET_B
+     - 1.200
+     - 0.000
+     - 0.000
+   * - RESET_B, then SET_B
+     - 1.200
+     - 1.200
+     - 1.200
+
+SET_B dominates while both are low, as the kit's ``clear_preset_var1`` of H
+states. Releasing SET_B while RESET_B is still asserted makes Q fall
+235.5 ps after SET_B's 50 % point, with no clock. A model that reacts only to
+posedge CLK and to the falling edges of RESET_B and SET_B keeps Q high until
+the next clock, so the case holds.
+
+The Verilog writer is not built yet, and this case is on the pending list
+with the following rule. Every cell is run with one vector file through
+Icarus and ngspice and the output states are compared, with both
+asynchronous pins asserted and then released in each order. sg13g2_sdfbbp_1
+gains a SET_B release arc to Q and Q_N. The kit's Liberty has no such arc on
+this cell, so the description test cannot report it as missing, and it must
+be added by hand.
+
+Case 6, absolute figure for constraints near zero
+-------------------------------------------------
+
+The case is wrong. The Crimp specification (its ``[accuracy]`` table) states
+the figure as ``constraint_floor_ps = 2``, which is the same 2 ps as the
+``arc_error_ps`` limit in the Crimp corners and limits (its ``[limits]``
+table), and both are locked. The constraint bound is therefore the larger of
+5 % of the fresh result and 2 ps, for every constraint including those near
+zero. In the example of the case, a fresh setup of 10 ps against an
+interpolated 2 ps is an 8 ps error, which fails. No run applies.

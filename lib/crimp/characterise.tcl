@@ -1,0 +1,557 @@
+# Characterisation
+
+package require json
+package require json::write
+
+namespace eval crimp::characterise {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # Constraint points added to the kit's 4 x 4 grid on both axes (ns)
+    variable constraint_points {0.0966 0.267}
+    variable tables_total 0
+    variable tables_done 0
+    variable state
+    # First unseeded bracket (ns), as wide as finding L2 assumes
+    variable unseeded {-1.0 1.0}
+    # Width of a bracket seeded from a single neighbour (ns)
+    variable single 0.1
+}
+
+# Short commit of the work tree, or uncommitted
+proc crimp::characterise::commit {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} hash]} {
+        return uncommitted
+    }
+    return $hash
+}
+
+# Grids, netlist and deck fields of one cell at one corner
+proc crimp::characterise::prepare {cell corner} {
+    variable root
+    variable constraint_points
+    set desc [crimp::desc::cell $cell]
+    set files [crimp::kit::files]
+    set index [crimp::kit::cell_index [dict get $files liberty_typ] $cell]
+
+    # the netlist prepared for characterisation
+    set netlist [file join $root build netlist $cell.sp]
+    file mkdir [file dirname $netlist]
+    set fd [open $netlist w]
+    puts $fd [crimp::kit::subckt_text [dict get $files spice] $cell]
+    close $fd
+    set ports [crimp::kit::subckt_ports [dict get $files spice] $cell]
+
+    set grid [dict create \
+        slew [dict get $index delay index_1] load [dict get $index delay index_2]]
+    if {[dict exists $index constraint]} {
+        foreach axis {index_1 index_2} name {constrained related} {
+            set values [lsort -real -unique [concat [dict get $index constraint $axis] $constraint_points]]
+            dict set grid $name $values
+        }
+    }
+    return [dict create cell $cell desc $desc corner $corner netlist $netlist \
+        grid $grid max_capacitance [dict get $index max_capacitance] \
+        area [crimp::kit::lef_area [dict get $files lef] $cell] \
+        common [crimp::deck::common $cell $corner $netlist $ports]]
+}
+
+# Print a finished table
+proc crimp::characterise::progress {ctx table runs} {
+    variable tables_total
+    variable tables_done
+    incr tables_done
+    puts [format {[%d/%d] %s %s %s (%d transients)} $tables_done $tables_total \
+        [dict get $ctx cell] [dict get $ctx corner name] $table $runs]
+    flush stdout
+}
+
+# Record why a cell is void
+proc crimp::characterise::void {ctx reason} {
+    variable state
+    set key [dict get $ctx cell],[dict get $ctx corner name]
+    dict lappend state($key) void $reason
+}
+
+# Run a deck and judge it; a void run is kept and raises an error
+proc crimp::characterise::simulate {ctx deck name} {
+    set run [crimp::pool::spice [dict get $ctx corner name] [dict get $deck text]]
+    set verdict [crimp::measure::run [dict get $run log] [dict get $deck stop] \
+        [dict get $deck required] [dict get $run code]]
+    if {[dict get $verdict status] eq "void"} {
+        set label [string map {" " _ / _ : _} "[dict get $ctx cell]_[dict get $ctx corner name]_$name"]
+        crimp::pool::keep $run $label
+        error "void run $name: [join [dict get $verdict reasons] {; }]"
+    }
+    return [dict get $verdict values]
+}
+
+# Tables of one delay arc, a job a point
+proc crimp::characterise::delay_arc {ctx arc} {
+    variable state
+    set key [dict get $ctx cell],[dict get $ctx corner name]
+    set label "[dict get $arc related_pin] to [dict get $arc pin]"
+    set slews [dict get $ctx grid slew]
+    set loads [dict get $ctx grid load]
+    set name "delay:[dict get $arc related_pin]:[dict get $arc pin]"
+    set state($key,$name) [dict create left [expr {[llength $slews] * [llength $loads]}] runs 0 points {}]
+    for {set row 0} {$row < [llength $slews]} {incr row} {
+        for {set column 0} {$column < [llength $loads]} {incr column} {
+            crimp::pool::job "$key $label $row $column" \
+                [list crimp::characterise::delay_point $ctx $arc $name $row $column]
+        }
+    }
+}
+
+proc crimp::characterise::delay_point {ctx arc name row column} {
+    variable state
+    set key [dict get $ctx cell],[dict get $ctx corner name]
+    set slew [lindex [dict get $ctx grid slew] $row]
+    set load [lindex [dict get $ctx grid load] $column]
+    set desc [dict get $ctx desc]
+    switch [dict get $arc deck] {
+        clk_to_q {
+            set deck [crimp::flipflop::clock_deck $desc $arc [dict get $ctx corner] $slew $load [dict get $ctx common]]
+        }
+        reset {
+            set deck [crimp::flipflop::async_deck $desc $arc [dict get $ctx corner] $slew $load [dict get $ctx common]]
+        }
+        default {
+            error "unknown delay deck [dict get $arc deck]"
+        }
+    }
+    set failed [catch {simulate $ctx $deck "$name slew $slew load $load"} values]
+    dict incr state($key,$name) runs
+    if {$failed} {
+        void $ctx $values
+    } else {
+        # slowest side state of each edge
+        set index 0
+        set point {}
+        foreach phase [dict get $deck phases] {
+            incr index
+            set edge [dict get $phase edge]
+            foreach {table value} [list cell_$edge [dict get $values delay_$index] \
+                    ${edge}_transition [dict get $values transition_$index]] {
+                set value [expr {$value * 1e9}]
+                if {![dict exists $point $table] || $value > [dict get $point $table]} {
+                    dict set point $table $value
+                }
+            }
+        }
+        dict set state($key,$name) points $row,$column $point
+    }
+    dict incr state($key,$name) left -1
+    if {[dict get $state($key,$name) left] == 0} {
+        finish_delay $ctx $arc $name
+    }
+}
+
+# Assemble a finished delay arc
+proc crimp::characterise::finish_delay {ctx arc name} {
+    variable state
+    set key [dict get $ctx cell],[dict get $ctx corner name]
+    set points [dict get $state($key,$name) points]
+    set rows [llength [dict get $ctx grid slew]]
+    set columns [llength [dict get $ctx grid load]]
+    set tables {}
+    if {[dict size $points] == $rows * $columns} {
+        foreach table [dict keys [dict get $points 0,0]] {
+            set matrix {}
+            for {set row 0} {$row < $rows} {incr row} {
+                set line {}
+                for {set column 0} {$column < $columns} {incr column} {
+                    lappend line [dict get $points $row,$column $table]
+                }
+                lappend matrix $line
+            }
+            dict set tables $table $matrix
+        }
+        set entry [dict create pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
+            timing_type [dict get $arc timing_type] timing_sense [dict get $arc timing_sense] \
+            when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] tables $tables]
+        dict set state($key) tables $name $entry
+    }
+    dict set state($key) runs $name [dict get $state($key,$name) runs]
+    progress $ctx "[dict get $arc related_pin] to [dict get $arc pin]" [dict get $state($key,$name) runs]
+}
+
+# Input capacitance, the largest over the listed states
+proc crimp::characterise::capacitance {ctx} {
+    variable state
+    set key [dict get $ctx cell],[dict get $ctx corner name]
+    set desc [dict get $ctx desc]
+    set vdd [dict get $ctx corner vdd]
+    set runs 0
+    set result {}
+    dict for {pin states} [dict get $desc capacitance] {
+        set rise {}
+        set fall {}
+        foreach pin_state $states {
+            set deck [crimp::flipflop::capacitance_deck $desc $pin $pin_state [dict get $ctx corner] [dict get $ctx common]]
+            incr runs
+            if {[catch {simulate $ctx $deck "capacitance $pin $pin_state"} values]} {
+                void $ctx $values
+                continue
+            }
+            lappend rise [expr {abs([dict get $values charge_rise]) / $vdd * 1e12}]
+            lappend fall [expr {abs([dict get $values charge_fall]) / $vdd * 1e12}]
+        }
+        if {[llength $rise] == [llength $states]} {
+            dict set result $pin [dict create rise [largest $rise] fall [largest $fall]]
+        }
+    }
+    dict set state($key) capacitance $result
+    dict set state($key) runs capacitance $runs
+    progress $ctx capacitance $runs
+}
+
+# Largest of a list of numbers
+proc crimp::characterise::largest {values} {
+    if {[llength $values] == 0} {
+        error "no value to pick the largest from"
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# One constraint table: a check on one data edge, points in wavefront order
+proc crimp::characterise::constraint_table {ctx check edge} {
+    variable state
+    variable unseeded
+    variable single
+    set key [dict get $ctx cell],[dict get $ctx corner name]
+    set spec [dict get [crimp::config::spec] constraint]
+    set corner [dict get $ctx corner]
+    set data_slews [dict get $ctx grid constrained]
+    set clock_slews [dict get $ctx grid related]
+    set load [dict get $spec load_pf]
+    set resolution [expr {[dict get $spec resolution_ps] * 1e-3}]
+    set doublings [dict get $spec bracket_doublings]
+    set kind [lindex [split [dict get $check timing_type] _] 0]
+    set label "$kind [dict get $check pin] $edge"
+    set runs 0
+    set pushout {}
+    set passfail {}
+    set references {}
+    set counts {}
+
+    foreach point [crimp::search::order [llength $data_slews] [llength $clock_slews]] {
+        lassign $point row column
+        set data_slew [lindex $data_slews $row]
+        set clock_slew [lindex $clock_slews $column]
+
+        # clock to output with the data far from the edge
+        if {![dict exists $references $column]} {
+            set far [expr {[crimp::deck::ramp $data_slew] + [crimp::deck::ramp $clock_slew]
+                + 2.0 * [crimp::deck::settle $corner $load]}]
+            set deck [crimp::flipflop::constraint_deck [dict get $ctx desc] $check $edge $corner \
+                $data_slew $clock_slew $far $load [dict get $ctx common]]
+            incr runs
+            if {[catch {simulate $ctx $deck "$label reference clock slew $clock_slew"} values]} {
+                void $ctx $values
+                break
+            }
+            set verdict [crimp::measure::constraint $values [dict get $corner vdd] \
+                [dict get $deck direction] 1e9 $spec]
+            if {![dict exists $values delay] || ![dict get $verdict passfail]} {
+                void $ctx "$label: the reference run at clock slew $clock_slew ns does not capture"
+                break
+            }
+            dict set references $column [dict get $values delay]
+        }
+        set reference [dict get $references $column]
+
+        # start bracket from finished neighbours
+        set bracket [crimp::search::seed $pushout $row $column 0.008 $single]
+        if {$bracket eq ""} {
+            set bracket $unseeded
+        }
+        set evaluate [list crimp::characterise::constraint_run $ctx $check $edge \
+            $data_slew $clock_slew $load $reference $spec]
+        if {[catch {crimp::search::both $evaluate {*}$bracket $resolution $doublings} found]} {
+            void $ctx "$label at data slew $data_slew ns, clock slew $clock_slew ns: $found"
+            break
+        }
+        incr runs [dict get $found runs]
+        dict set pushout $row,$column [dict get $found pushout]
+        dict set passfail $row,$column [dict get $found passfail]
+        dict set counts $row,$column [dict get $found runs]
+    }
+
+    set complete [expr {[dict size $pushout] == [llength $data_slews] * [llength $clock_slews]}]
+    if {$complete} {
+        set table ${edge}_constraint
+        dict set state($key) constraints $kind [dict get $check pin] $table \
+            [dict create pushout [matrix $pushout [llength $data_slews] [llength $clock_slews]] \
+                passfail [matrix $passfail [llength $data_slews] [llength $clock_slews]]]
+    }
+    dict set state($key) runs "$kind:[dict get $check pin]:$edge" $runs
+    progress $ctx $label $runs
+}
+
+# One constraint run at an offset (ns), judged against both criteria
+proc crimp::characterise::constraint_run {ctx check edge data_slew clock_slew load reference spec offset} {
+    set corner [dict get $ctx corner]
+    set deck [crimp::flipflop::constraint_deck [dict get $ctx desc] $check $edge $corner \
+        $data_slew $clock_slew $offset $load [dict get $ctx common]]
+    set name [format "%s %s %s data %s clock %s offset %.4f" [dict get $check timing_type] \
+        [dict get $check pin] $edge $data_slew $clock_slew $offset]
+    set values [simulate $ctx $deck $name]
+    return [crimp::measure::constraint $values [dict get $corner vdd] [dict get $deck direction] \
+        $reference $spec]
+}
+
+# Points "row,column" to a list of rows
+proc crimp::characterise::matrix {points rows columns} {
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend line [dict get $points $row,$column]
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+# Does a table selection name this table
+proc crimp::characterise::selected {tables kind pin} {
+    if {$tables eq ""} {
+        return 1
+    }
+    foreach item $tables {
+        lassign [split $item :] item_kind item_pin
+        if {$item_kind eq $kind && ($item_pin eq "" || $item_pin eq $pin)} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Characterise cells at corners
+proc crimp::characterise::run {corners cells tables jobs command} {
+    variable state
+    variable tables_total
+    variable tables_done
+    array unset state
+    set tables_total 0
+    set tables_done 0
+    crimp::pool::init $jobs
+    set contexts {}
+
+    foreach corner_name $corners {
+        set corner [crimp::config::corner $corner_name]
+        foreach cell $cells {
+            set ctx [prepare $cell $corner]
+            lappend contexts $ctx
+            set key $cell,$corner_name
+            set state($key) [dict create void {} tables {} constraints {} capacitance {} runs {}]
+            set desc [dict get $ctx desc]
+            foreach arc [dict get $desc arcs] {
+                if {[selected $tables delay [dict get $arc related_pin]]} {
+                    incr tables_total
+                    delay_arc $ctx $arc
+                }
+            }
+            if {[selected $tables capacitance ""]} {
+                incr tables_total
+                crimp::pool::job "$key capacitance" [list crimp::characterise::capacitance $ctx]
+            }
+            foreach check [dict get $desc checks] {
+                set kind [lindex [split [dict get $check timing_type] _] 0]
+                if {[selected $tables $kind [dict get $check pin]]} {
+                    foreach edge {rise fall} {
+                        incr tables_total
+                        crimp::pool::job "$key $kind $edge" \
+                            [list crimp::characterise::constraint_table $ctx $check $edge]
+                    }
+                }
+            }
+        }
+    }
+    crimp::pool::run
+    foreach {name message} $crimp::pool::failures {
+        puts "job $name: $message"
+    }
+
+    set written {}
+    foreach ctx $contexts {
+        lappend written [save $ctx $tables $command]
+    }
+    return $written
+}
+
+# Merge with earlier results and write the cell's JSON
+proc crimp::characterise::save {ctx tables command} {
+    variable root
+    variable state
+    set cell [dict get $ctx cell]
+    set corner [dict get $ctx corner name]
+    set key $cell,$corner
+    set path [file join $root build results $corner $cell.json]
+    file mkdir [file dirname $path]
+    set fresh $state($key)
+
+    # keep earlier tables that this run did not remake
+    set old {}
+    if {$tables ne "" && [file exists $path]} {
+        set fd [open $path]
+        set old [json::json2dict [read $fd]]
+        close $fd
+    }
+    set result [merge $ctx $fresh $old $tables]
+    dict set result command $command
+    dict set result commit [commit]
+    set fd [open $path w]
+    puts $fd [to_json $result]
+    close $fd
+    puts "wrote $path ([dict get $result status])"
+    return $path
+}
+
+# Results of this run over earlier ones, in description order
+proc crimp::characterise::merge {ctx fresh old tables} {
+    set desc [dict get $ctx desc]
+    set reasons [dict get $fresh void]
+    set old_arcs [expr {[dict exists $old arcs] ? [dict get $old arcs] : {}}]
+    set arcs {}
+
+    foreach arc [dict get $desc arcs] {
+        set name "delay:[dict get $arc related_pin]:[dict get $arc pin]"
+        if {[selected $tables delay [dict get $arc related_pin]]} {
+            if {[dict exists $fresh tables $name]} {
+                lappend arcs [dict get $fresh tables $name]
+            } else {
+                lappend reasons "no complete table for [dict get $arc related_pin] to [dict get $arc pin]"
+            }
+        } elseif {[set entry [find_arc $old_arcs $arc]] ne ""} {
+            lappend arcs $entry
+        } else {
+            lappend reasons "no earlier table for [dict get $arc related_pin] to [dict get $arc pin]"
+        }
+    }
+
+    foreach check [dict get $desc checks] {
+        set kind [lindex [split [dict get $check timing_type] _] 0]
+        set pin [dict get $check pin]
+        if {[selected $tables $kind $pin]} {
+            set entry [dict create pin $pin related_pin [dict get $check related_pin] \
+                timing_type [dict get $check timing_type] when [dict get $check when] \
+                sdf_cond [dict get $check sdf_cond] tables {} passfail {}]
+            set whole 1
+            foreach table {rise_constraint fall_constraint} {
+                if {[dict exists $fresh constraints $kind $pin $table]} {
+                    dict set entry tables $table [dict get $fresh constraints $kind $pin $table pushout]
+                    dict set entry passfail $table [dict get $fresh constraints $kind $pin $table passfail]
+                } else {
+                    set whole 0
+                    lappend reasons "no complete $table for [dict get $check timing_type] of $pin"
+                }
+            }
+            if {$whole} {
+                lappend arcs $entry
+            }
+        } elseif {[set entry [find_arc $old_arcs $check]] ne ""} {
+            lappend arcs $entry
+        } else {
+            lappend reasons "no earlier table for [dict get $check timing_type] of $pin"
+        }
+    }
+
+    if {[selected $tables capacitance ""]} {
+        set capacitance [dict get $fresh capacitance]
+    } elseif {[dict exists $old capacitance]} {
+        set capacitance [dict get $old capacitance]
+    } else {
+        set capacitance {}
+    }
+    dict for {pin info} [dict get $desc pins] {
+        if {[dict get $info direction] eq "input" && ![dict exists $capacitance $pin]} {
+            lappend reasons "no capacitance for $pin"
+        }
+    }
+
+    set counts [expr {[dict exists $old counts] ? [dict get $old counts] : {}}]
+    dict for {name runs} [dict get $fresh runs] {
+        dict set counts $name $runs
+    }
+    set total 0
+    dict for {name runs} $counts {
+        incr total $runs
+    }
+    return [dict create cell [dict get $ctx cell] corner [dict get $ctx corner name] \
+        status [expr {[llength $reasons] ? "void" : "complete"}] void [lsort -unique $reasons] \
+        area [dict get $ctx area] index [dict get $ctx grid] capacitance $capacitance \
+        max_capacitance [dict get $ctx max_capacitance] arcs $arcs counts $counts runs $total]
+}
+
+# An earlier entry with the same pin, related pin and timing type
+proc crimp::characterise::find_arc {arcs arc} {
+    foreach entry $arcs {
+        if {[dict get $entry pin] eq [dict get $arc pin]
+                && [dict get $entry related_pin] eq [dict get $arc related_pin]
+                && [dict get $entry timing_type] eq [dict get $arc timing_type]} {
+            return $entry
+        }
+    }
+    return ""
+}
+
+# JSON text of a results dict
+proc crimp::characterise::to_json {result} {
+    set number {value {format %.6g $value}}
+    set numbers {values {json::write array {*}[lmap value $values {format %.6g $value}]}}
+    set matrix {rows {json::write array {*}[lmap row $rows {json::write array {*}[lmap value $row {format %.6g $value}]}]}}
+    set text {value {json::write string $value}}
+
+    set index {}
+    dict for {axis values} [dict get $result index] {
+        lappend index $axis [apply $numbers $values]
+    }
+    set capacitance {}
+    dict for {pin pair} [dict get $result capacitance] {
+        lappend capacitance $pin [json::write object rise [apply $number [dict get $pair rise]] \
+            fall [apply $number [dict get $pair fall]]]
+    }
+    set max_capacitance {}
+    dict for {pin value} [dict get $result max_capacitance] {
+        lappend max_capacitance $pin [apply $number $value]
+    }
+    set arcs {}
+    foreach arc [dict get $result arcs] {
+        set fields {}
+        foreach key {pin related_pin timing_type timing_sense when sdf_cond} {
+            if {[dict exists $arc $key]} {
+                lappend fields $key [apply $text [dict get $arc $key]]
+            }
+        }
+        foreach group {tables passfail} {
+            if {[dict exists $arc $group]} {
+                set tables {}
+                dict for {name rows} [dict get $arc $group] {
+                    lappend tables $name [apply $matrix $rows]
+                }
+                lappend fields $group [json::write object {*}$tables]
+            }
+        }
+        lappend arcs [json::write object {*}$fields]
+    }
+    set counts {}
+    dict for {name runs} [dict get $result counts] {
+        lappend counts $name $runs
+    }
+    json::write indented 1
+    return [json::write object \
+        cell [apply $text [dict get $result cell]] \
+        corner [apply $text [dict get $result corner]] \
+        status [apply $text [dict get $result status]] \
+        void [json::write array {*}[lmap reason [dict get $result void] {json::write string $reason}]] \
+        area [apply $number [dict get $result area]] \
+        index [json::write object {*}$index] \
+        capacitance [json::write object {*}$capacitance] \
+        max_capacitance [json::write object {*}$max_capacitance] \
+        arcs [json::write array {*}$arcs] \
+        counts [json::write object {*}$counts] \
+        runs [dict get $result runs] \
+        command [apply $text [dict get $result command]] \
+        commit [apply $text [dict get $result commit]]]
+}

@@ -1,0 +1,336 @@
+# Flip-flop stimuli
+
+namespace eval crimp::flipflop {}
+
+# Pins by role, from the storage group
+proc crimp::flipflop::roles {desc} {
+    set storage [dict get $desc storage]
+    if {[dict get $storage type] ne "ff"} {
+        error "[dict get $desc name] is not a flip-flop"
+    }
+    set roles [dict create clock_edge rise]
+    set clock [dict get $storage clocked_on]
+    if {[string index $clock 0] eq "!"} {
+        dict set roles clock_edge fall
+        set clock [string range $clock 1 end]
+    }
+    dict set roles clock $clock
+    dict set roles data [dict get $storage next_state]
+    foreach {key role} {clear clear preset preset} {
+        if {[dict exists $storage $key]} {
+            set expression [dict get $storage $key]
+            if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $expression -> invert pin]} {
+                error "cannot drive $key \"$expression\""
+            }
+            dict set roles $role $pin
+            dict set roles ${role}_active [expr {$invert eq "!" ? 0 : 1}]
+        }
+    }
+    foreach pin [list [dict get $roles clock] [dict get $roles data]] {
+        if {![dict exists $desc pins $pin]} {
+            error "[dict get $desc name] has no pin $pin for its storage group"
+        }
+    }
+    return $roles
+}
+
+# Output polarity: 1 for the state, 0 for its complement
+proc crimp::flipflop::polarity {desc output} {
+    set function [dict get $desc pins $output function]
+    set storage [dict get $desc storage]
+    if {$function eq [dict get $storage state]} {
+        return 1
+    }
+    if {$function eq [dict get $storage state_n]} {
+        return 0
+    }
+    error "output $output has function \"$function\", which is not a storage state"
+}
+
+# Inputs at rest, with the clear asserted
+proc crimp::flipflop::initial {desc roles data} {
+    set levels {}
+    dict for {pin info} [dict get $desc pins] {
+        if {[dict get $info direction] eq "input"} {
+            dict set levels $pin 0
+        }
+    }
+    dict set levels [dict get $roles clock] [expr {[dict get $roles clock_edge] eq "rise" ? 0 : 1}]
+    dict set levels [dict get $roles data] $data
+    if {[dict exists $roles preset]} {
+        dict set levels [dict get $roles preset] [expr {1 - [dict get $roles preset_active]}]
+    }
+    if {[dict exists $roles clear]} {
+        dict set levels [dict get $roles clear] [dict get $roles clear_active]
+    }
+    return $levels
+}
+
+# Release the clear, then clock in a level; returns the time the state is ready
+proc crimp::flipflop::prepare {wavesVar roles level settle} {
+    upvar 1 $wavesVar waves
+    set clock [dict get $roles clock]
+    set active [expr {[dict get $roles clock_edge] eq "rise" ? 1 : 0}]
+    if {[dict exists $roles clear]} {
+        crimp::deck::move waves [dict get $roles clear] 0.2 [expr {1 - [dict get $roles clear_active]}]
+    }
+    if {$level == 0} {
+        return 0.5
+    }
+    crimp::deck::move waves $clock 0.5 $active
+    crimp::deck::move waves $clock [expr {0.5 + $settle}] [expr {1 - $active}]
+    return [expr {0.7 + $settle}]
+}
+
+# Clock to output: both output edges in one transient
+proc crimp::flipflop::clock_deck {desc arc corner slew load common} {
+    set roles [roles $desc]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set output [dict get $arc pin]
+    set active [expr {[dict get $roles clock_edge] eq "rise" ? 1 : 0}]
+    set ramp [crimp::deck::ramp $slew]
+    set settle [crimp::deck::settle $corner $load]
+    set vdd [dict get $corner vdd]
+
+    # capture 1, then 0
+    set waves [crimp::deck::waves [initial $desc $roles 1]]
+    if {[dict exists $roles clear]} {
+        crimp::deck::move waves [dict get $roles clear] 0.2 [expr {1 - [dict get $roles clear_active]}]
+    }
+    set first 0.6
+    crimp::deck::move waves $clock $first $active $ramp
+    set end [expr {$first + $ramp + $settle}]
+    crimp::deck::move waves $clock $end [expr {1 - $active}]
+    crimp::deck::move waves $data [expr {$end + 0.1}] 0
+    set second [expr {$end + 0.4}]
+    crimp::deck::move waves $clock $second $active $ramp
+    set stop [expr {$second + $ramp + $settle}]
+
+    # output edges follow the captured level
+    if {[polarity $desc $output]} {
+        set edges {rise fall}
+    } else {
+        set edges {fall rise}
+    }
+    set measures [list \
+        [crimp::deck::edge_measures 1 $clock [dict get $roles clock_edge] $output [lindex $edges 0] $first $vdd] \
+        [crimp::deck::edge_measures 2 $clock [dict get $roles clock_edge] $output [lindex $edges 1] $second $vdd]]
+    set fields [dict merge $common [dict create \
+        ARC "[dict get $arc related_pin] to $output" SLEW $slew LOAD $load OUTPUT $output \
+        SOURCES [crimp::deck::sources $waves $vdd] STOP [format %.6gn $stop] \
+        MEASURES [join $measures \n]]]
+    return [dict create text [crimp::deck::fill [crimp::deck::template delay] $fields] \
+        stop [expr {$stop * 1e-9}] \
+        required {delay_1 transition_1 delay_2 transition_2} \
+        phases [list [list edge [lindex $edges 0] state {}] [list edge [lindex $edges 1] state {}]]]
+}
+
+# Clear or preset to output: one phase a side state
+proc crimp::flipflop::async_deck {desc arc corner slew load common} {
+    set roles [roles $desc]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set output [dict get $arc pin]
+    set pin [dict get $arc related_pin]
+    set active [expr {[dict get $roles clock_edge] eq "rise" ? 1 : 0}]
+    set ramp [crimp::deck::ramp $slew]
+    set settle [crimp::deck::settle $corner $load]
+    set vdd [dict get $corner vdd]
+    if {[dict exists $roles clear] && [dict get $roles clear] eq $pin} {
+        set role clear
+    } elseif {[dict exists $roles preset] && [dict get $roles preset] eq $pin} {
+        set role preset
+    } else {
+        error "$pin is neither the clear nor the preset of [dict get $desc name]"
+    }
+    set asserted [dict get $roles ${role}_active]
+    set pin_edge [expr {$asserted ? "rise" : "fall"}]
+
+    # the state before the edge is the one the pin changes
+    set before [expr {$role eq "clear" ? 1 : 0}]
+    if {[dict get $arc timing_type] eq "clear"} {
+        set edge fall
+    } else {
+        set edge rise
+    }
+
+    set waves [crimp::deck::waves [initial $desc $roles $before]]
+    if {$role eq "preset"} {
+        dict set waves $pin [list [list 0 $asserted 0]]
+        if {[dict exists $roles clear]} {
+            dict set waves [dict get $roles clear] [list [list 0 [expr {1 - [dict get $roles clear_active]}] 0]]
+        }
+    }
+    set levels [dict create $clock [expr {1 - $active}] $data $before]
+    set measures {}
+    set phases {}
+    set start 0.2
+    set index 0
+    foreach state [crimp::desc::side_states $arc] {
+        incr index
+
+        # release, then clock in the level the edge will change
+        if {[dict get $levels $clock] != 1 - $active} {
+            crimp::deck::move waves $clock $start [expr {1 - $active}]
+            dict set levels $clock [expr {1 - $active}]
+        }
+        if {[dict get $levels $data] != $before} {
+            crimp::deck::move waves $data $start $before
+            dict set levels $data $before
+        }
+        crimp::deck::move waves $pin [expr {$start + 0.1}] [expr {1 - $asserted}]
+        crimp::deck::move waves $clock [expr {$start + 0.4}] $active
+        dict set levels $clock $active
+
+        # set the side state
+        set ready [expr {$start + 0.4 + $settle}]
+        set shift 0.0
+        dict for {side level} $state {
+            if {[dict get $levels $side] != $level} {
+                crimp::deck::move waves $side [expr {$ready + $shift}] $level
+                dict set levels $side $level
+                set shift [expr {$shift + 0.1}]
+            }
+        }
+
+        # assert the pin with the index slew
+        set edge_time [expr {$ready + $shift + 0.3}]
+        crimp::deck::move waves $pin $edge_time $asserted $ramp
+        lappend measures [crimp::deck::edge_measures $index $pin $pin_edge $output $edge $edge_time $vdd]
+        lappend phases [dict create edge $edge state $state]
+        set start [expr {$edge_time + $ramp + $settle}]
+    }
+    set stop $start
+    set required {}
+    for {set i 1} {$i <= $index} {incr i} {
+        lappend required delay_$i transition_$i
+    }
+    set fields [dict merge $common [dict create \
+        ARC "$pin to $output" SLEW $slew LOAD $load OUTPUT $output \
+        SOURCES [crimp::deck::sources $waves $vdd] STOP [format %.6gn $stop] \
+        MEASURES [join $measures \n]]]
+    return [dict create text [crimp::deck::fill [crimp::deck::template delay] $fields] \
+        stop [expr {$stop * 1e-9}] required $required phases $phases]
+}
+
+# Pin capacitance in one state
+proc crimp::flipflop::capacitance_deck {desc pin state corner common} {
+    set roles [roles $desc]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set vdd [dict get $corner vdd]
+    set settle [crimp::deck::settle $corner 0]
+    set ramp [crimp::deck::ramp 0.0966]
+    set level [expr {[dict exists $state Q] ? [dict get $state Q] : 0}]
+
+    # bring the cell to the state
+    set waves [crimp::deck::waves [initial $desc $roles $level]]
+    set ready [prepare waves $roles $level $settle]
+    set rest [dict create]
+    dict for {name info} [dict get $desc pins] {
+        if {[dict get $info direction] eq "input"} {
+            dict set rest $name [lindex [dict get $waves $name] end 1]
+        }
+    }
+    dict set rest $clock [expr {[dict get $roles clock_edge] eq "rise" ? 0 : 1}]
+    dict for {side side_level} $state {
+        if {$side eq "Q"} {
+            continue
+        }
+        if {[dict get $rest $side] != $side_level} {
+            crimp::deck::move waves $side $ready $side_level
+            dict set rest $side $side_level
+        }
+    }
+    set ready [expr {$ready + $settle}]
+
+    # ramp the pin away from its rest level and back
+    set from [dict get $rest $pin]
+    set first $ready
+    crimp::deck::move waves $pin $first [expr {1 - $from}] $ramp
+    set second [expr {$first + $ramp + $settle}]
+    crimp::deck::move waves $pin $second $from $ramp
+    set stop [expr {$second + $ramp + $settle}]
+    set windows [list $first [expr {$first + $ramp + $settle}] $second $stop]
+    if {$from == 1} {
+        set windows [concat [lrange $windows 2 3] [lrange $windows 0 1]]
+    }
+    lassign $windows rise_from rise_to fall_from fall_to
+    set fields [dict merge $common [dict create \
+        PIN $pin STATE [string map {" " =} $state] SOURCE v$pin \
+        SOURCES [crimp::deck::sources $waves $vdd] STOP [format %.6gn $stop] \
+        RISE_FROM [format %.6gn $rise_from] RISE_TO [format %.6gn $rise_to] \
+        FALL_FROM [format %.6gn $fall_from] FALL_TO [format %.6gn $fall_to]]]
+    return [dict create text [crimp::deck::fill [crimp::deck::template capacitance] $fields] \
+        stop [expr {$stop * 1e-9}] required {charge_rise charge_fall}]
+}
+
+# Setup or hold run at one offset (ns); edge is the data pin's
+proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_slew offset load common} {
+    set roles [roles $desc]
+    set clock [dict get $roles clock]
+    set data [dict get $check pin]
+    set vdd [dict get $corner vdd]
+    set kind [lindex [split [dict get $check timing_type] _] 0]
+    if {$kind ni {setup hold}} {
+        error "[dict get $check timing_type] is not a setup or hold check"
+    }
+    set active [expr {[dict get $roles clock_edge] eq "rise" ? 1 : 0}]
+
+    # output and its expected edge
+    set output ""
+    dict for {name info} [dict get $desc pins] {
+        if {[dict get $info direction] eq "output" && $output eq ""} {
+            set output $name
+        }
+    }
+    set new [expr {$edge eq "rise" ? 1 : 0}]
+    set captured [expr {$kind eq "setup" ? $new : 1 - $new}]
+    set before [expr {1 - $captured}]
+    if {![polarity $desc $output]} {
+        set captured [expr {1 - $captured}]
+    }
+    set out_edge [expr {$captured ? "rise" : "fall"}]
+    set state_before [expr {$kind eq "setup" ? 1 - $new : $new}]
+
+    set sharp [crimp::deck::ramp $crimp::deck::sharp]
+    set near [expr {$crimp::measure::near_pct / 100.0}]
+    set data_ramp [crimp::deck::ramp $data_slew]
+    set clock_ramp [crimp::deck::ramp $clock_slew]
+    set settle [crimp::deck::settle $corner $load]
+
+    # bring Q to the level the captured data will change
+    set q_before [expr {$kind eq "setup" ? 1 - $new : $new}]
+    set waves [crimp::deck::waves [initial $desc $roles $q_before]]
+    set ready [prepare waves $roles $q_before $settle]
+
+    if {$kind eq "setup"} {
+        set clock_mid [expr {$ready + $data_ramp + max(0.0, $offset) + $clock_ramp / 2.0 + 0.2}]
+        set data_mid [expr {$clock_mid - $offset}]
+    } else {
+        # settle the data at the old level long before the edge
+        if {$q_before != 1 - $new} {
+            crimp::deck::move waves $data $ready [expr {1 - $new}]
+        }
+        set clock_mid [expr {$ready + $sharp + $settle + $clock_ramp / 2.0
+            + $data_ramp / 2.0 + max(0.0, -$offset)}]
+        set data_mid [expr {$clock_mid + $offset}]
+    }
+    crimp::deck::move waves $clock [expr {$clock_mid - $clock_ramp / 2.0}] $active $clock_ramp
+    crimp::deck::move waves $data [expr {$data_mid - $data_ramp / 2.0}] $new $data_ramp
+    set window [expr {$clock_mid - $clock_ramp / 2.0 - 0.001}]
+    set stop [expr {max($clock_mid + $clock_ramp / 2.0, $data_mid + $data_ramp / 2.0) + 2.0 * $settle}]
+
+    set fields [dict merge $common [dict create \
+        ARC "[dict get $check timing_type] $data $edge" SLEW $data_slew RELATED_SLEW $clock_slew \
+        OFFSET [format %.6g $offset] LOAD $load OUTPUT $output RELATED $clock \
+        SOURCES [crimp::deck::sources $waves $vdd] STOP [format %.6gn $stop] \
+        END [format %.6gn [expr {$stop - 0.001}]] \
+        WINDOW [format %.6gn $window] EDGE $out_edge VMID [expr {0.5 * $vdd}] \
+        NEAR [expr {$out_edge eq "rise" ? (1.0 - $near) * $vdd : $near * $vdd}] \
+        FAR [expr {$out_edge eq "rise" ? "min" : "max"}] \
+        RAIL [expr {$out_edge eq "rise" ? $vdd : 0}]]]
+    return [dict create text [crimp::deck::fill [crimp::deck::template constraint] $fields] \
+        stop [expr {$stop * 1e-9}] required {q_end} direction $out_edge]
+}

@@ -1,0 +1,111 @@
+# Log reading and run outcomes
+
+namespace eval crimp::measure {
+    # Messages after which ngspice's numbers cannot be trusted
+    variable fatal {
+        {^Error}
+        {doAnalyses}
+        {[Tt]imestep too small}
+        {simulation\(s\) aborted}
+        {[Ss]ingular matrix}
+        {Too few parameters}
+        {[Uu]nknown subckt}
+        {could not find}
+        {[Cc]annot open}
+    }
+    # A failed .meas is an outcome, not an error
+    variable benign {
+        {^Error: measure }
+    }
+    variable settle_pct 10
+    # The excursion is timed from where the output first comes this close to its rail
+    variable near_pct 2
+}
+
+# Values and error lines of a log
+proc crimp::measure::parse {text} {
+    variable fatal
+    variable benign
+    set values {}
+    set errors {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                lappend errors "garbled value of $name: $line"
+                continue
+            }
+            dict set values $name $value
+            continue
+        }
+        set harmless 0
+        foreach pattern $benign {
+            if {[regexp $pattern $line]} {
+                set harmless 1
+            }
+        }
+        if {$harmless} {
+            continue
+        }
+        foreach pattern $fatal {
+            if {[regexp $pattern $line]} {
+                lappend errors $line
+                break
+            }
+        }
+    }
+    return [dict create values $values errors $errors]
+}
+
+# Decide whether a run is complete or void
+proc crimp::measure::run {text stop required {exit_code 0}} {
+    set parsed [parse $text]
+    set values [dict get $parsed values]
+    set reasons {}
+    if {$exit_code != 0} {
+        lappend reasons "ngspice exited with $exit_code"
+    }
+    foreach error [dict get $parsed errors] {
+        lappend reasons "ngspice: $error"
+    }
+    if {![dict exists $values stop_time]} {
+        lappend reasons "no stop time printed"
+    } elseif {[dict get $values stop_time] < $stop * (1.0 - 1e-6)} {
+        lappend reasons [format "transient ended at %.4g s before its stop time %.4g s" \
+            [dict get $values stop_time] $stop]
+    }
+    foreach name $required {
+        if {![dict exists $values $name]} {
+            lappend reasons "no value of $name printed"
+        }
+    }
+    if {[llength $reasons]} {
+        return [dict create status void reasons $reasons values $values]
+    }
+    return [dict create status complete reasons {} values $values]
+}
+
+# Judge a completed constraint run against both criteria
+#   direction: the output's expected edge, rise or fall
+#   reference: clock-to-output delay with the data far from the edge
+proc crimp::measure::constraint {values vdd direction reference limits} {
+    variable settle_pct
+    set rail [expr {$direction eq "rise" ? $vdd : 0.0}]
+    set pushout [expr {1.0 + [dict get $limits pushout_pct] / 100.0}]
+    set glitch [expr {[dict get $limits glitch_pct] / 100.0 * $vdd}]
+    set band [expr {$settle_pct / 100.0 * $vdd}]
+
+    # settled near the new rail by the end and stayed there
+    set ended [expr {abs([dict get $values q_end] - $rail) <= $band}]
+    set steady [expr {![dict exists $values excursion] || [dict get $values excursion] <= $band}]
+    set passfail [expr {$ended && $steady}]
+
+    # clock to output within the pushout bound, with no glitch
+    set push 0
+    if {$ended && [dict exists $values excursion] && [dict exists $values delay] && $reference > 0} {
+        set push [expr {[dict get $values delay] <= $pushout * $reference
+            && [dict get $values excursion] <= $glitch}]
+    }
+    return [dict create pushout $push passfail $passfail]
+}

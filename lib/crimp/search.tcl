@@ -1,0 +1,133 @@
+# Constraint searches
+
+namespace eval crimp::search {}
+
+# Outcome of one offset under one criterion, reusing earlier runs
+proc crimp::search::outcome {evaluate criterion offset historyVar} {
+    upvar 1 $historyVar history
+    set key [format %.7f $offset]
+    if {![dict exists $history $key]} {
+        dict set history $key [{*}$evaluate $offset]
+    }
+    return [dict get $history $key $criterion]
+}
+
+# Smallest passing offset: prove the bracket, then halve it
+#   lo must fail and hi pass; a bracket that does not is widened by
+#   doubling, at most doublings times. Offsets and resolution in ns.
+proc crimp::search::find {evaluate criterion lo hi resolution doublings historyVar} {
+    upvar 1 $historyVar history
+    if {$hi <= $lo} {
+        error "start bracket \[$lo, $hi\] is empty"
+    }
+    set pass_hi [outcome $evaluate $criterion $hi history]
+    set pass_lo [outcome $evaluate $criterion $lo history]
+    set widened 0
+    while {!$pass_hi || $pass_lo} {
+        if {!$pass_hi && $pass_lo} {
+            error [format "%s passes at %.4f ns and fails at %.4f ns, so it is not monotonic" \
+                $criterion $lo $hi]
+        }
+        if {$widened >= $doublings} {
+            error [format "no %s bracket after %d doublings: \[%.4f, %.4f\] ns %s" $criterion \
+                $doublings $lo $hi [expr {$pass_lo ? "passes at both ends" : "fails at both ends"}]]
+        }
+        incr widened
+        set width [expr {$hi - $lo}]
+        if {$pass_lo} {
+            set hi $lo
+            set lo [expr {$lo - 2.0 * $width}]
+            set pass_lo [outcome $evaluate $criterion $lo history]
+        } else {
+            set lo $hi
+            set hi [expr {$hi + 2.0 * $width}]
+            set pass_hi [outcome $evaluate $criterion $hi history]
+        }
+    }
+
+    # halve to the resolution
+    while {$hi - $lo > $resolution} {
+        set middle [expr {($lo + $hi) / 2.0}]
+        if {[outcome $evaluate $criterion $middle history]} {
+            set hi $middle
+        } else {
+            set lo $middle
+        }
+    }
+    return [dict create value $hi lo $lo hi $hi doublings $widened]
+}
+
+# Tightest bracket that earlier runs prove for a criterion
+proc crimp::search::proven {history criterion} {
+    set hi ""
+    foreach key [lsort -real [dict keys $history]] {
+        if {[dict get $history $key $criterion]} {
+            set hi $key
+            break
+        }
+    }
+    set lo ""
+    foreach key [lsort -real -decreasing [dict keys $history]] {
+        if {($hi eq "" || $key < $hi) && ![dict get $history $key $criterion]} {
+            set lo $key
+            break
+        }
+    }
+    return [list $lo $hi]
+}
+
+# Both criteria from one set of runs: pushout first, then pass-fail
+#   from the bracket that the pushout runs already prove
+proc crimp::search::both {evaluate lo hi resolution doublings {least 0.008}} {
+    set history {}
+    set pushout [find $evaluate pushout $lo $hi $resolution $doublings history]
+    set pushout_runs [dict size $history]
+
+    lassign [proven $history passfail] pf_lo pf_hi
+    if {$pf_hi eq ""} {
+        set pf_hi [expr {[dict get $pushout hi] + $least}]
+    }
+    if {$pf_lo eq ""} {
+        set pf_lo [expr {$pf_hi - $least}]
+    }
+    set passfail [find $evaluate passfail $pf_lo $pf_hi $resolution $doublings history]
+    return [dict create pushout [dict get $pushout value] passfail [dict get $passfail value] \
+        runs [dict size $history] pushout_runs $pushout_runs history $history]
+}
+
+# Start bracket of a point from its finished neighbours
+#   results: dict "row,column" -> value; width at least least (ns)
+proc crimp::search::seed {results row column least first} {
+    foreach {row1 column1 row2 column2} [list \
+            [expr {$row - 1}] $column [expr {$row - 2}] $column \
+            $row [expr {$column - 1}] $row [expr {$column - 2}]] {
+        if {[dict exists $results $row1,$column1] && [dict exists $results $row2,$column2]} {
+            set centre [dict get $results $row1,$column1]
+            set step [expr {abs($centre - [dict get $results $row2,$column2])}]
+            set width [expr {max(2.0 * $step, $least)}]
+            return [list [expr {$centre - $width / 2.0}] [expr {$centre + $width / 2.0}]]
+        }
+    }
+    foreach {row1 column1} [list [expr {$row - 1}] $column $row [expr {$column - 1}]] {
+        if {[dict exists $results $row1,$column1]} {
+            set centre [dict get $results $row1,$column1]
+            return [list [expr {$centre - $first / 2.0}] [expr {$centre + $first / 2.0}]]
+        }
+    }
+    return {}
+}
+
+# Visit order: smallest slews outwards
+proc crimp::search::order {rows columns} {
+    set points {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend points [list [expr {$row + $column}] $row $column]
+        }
+    }
+    set result {}
+    foreach point [lsort -integer -index 0 [lsort -integer -index 1 $points]] {
+        lappend result [lrange $point 1 2]
+    }
+    return $result
+}

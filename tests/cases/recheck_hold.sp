@@ -1,0 +1,50 @@
+* sg13g2_dfrbp_1 hold recheck, one D edge after the rising CLK edge
+
+.lib cornerMOSlv.lib @SECTION@
+.include sg13g2_stdcell.spice
+.temp @TEMP@
+
+.param vdd=@VDD@
+.param dramp=@DRAMP@ cramp=@CRAMP@
+.param hold=@OFFSET@ dnew=@DNEW@
+.param dcapture={1 - dnew}
+
+* place the reset release, preload edge, CLK fall and measured edge
+.param trelease=0.5n
+.param tpre={trelease + 0.5n + cramp/2}
+.param tlow={tpre + cramp + 0.5n}
+.param tclk={tpre + 2*cramp + 2*dramp + 4n}
+.param tearly={tclk - dramp - cramp/2 - 3n}
+.param tdata={tclk + hold}
+.param tstop={tclk + max(cramp/2, hold + dramp/2) + 2n}
+.csparam tstop={tstop}
+
+X1 q qn clk d resetb vdd 0 sg13g2_dfrbp_1
+CQ q 0 @LOAD@p
+
+VDD vdd 0 {vdd}
+VRESET resetb 0 PWL(0 0 {trelease} 0 {trelease + 50p} {vdd})
+VCLK clk 0 PWL(0 0
++ {tpre - cramp/2} 0 {tpre + cramp/2} {vdd}
++ {tlow - cramp/2} {vdd} {tlow + cramp/2} 0
++ {tclk - cramp/2} 0 {tclk + cramp/2} {vdd})
+
+* preload the new value, settle on the captured value long before the edge,
+* then return to the new value after it
+VD d 0 PWL(0 {dnew*vdd}
++ {tearly - dramp/2} {dnew*vdd} {tearly + dramp/2} {dcapture*vdd}
++ {tdata - dramp/2} {dcapture*vdd} {tdata + dramp/2} {dnew*vdd})
+
+.control
+option num_threads=1
+tran 10p $&tstop
+let reached = time[length(time) - 1]
+echo "stop $&tstop"
+echo "reached $&reached"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata recheck.dat v(clk) v(d) v(q)
+.endc
+
+.end

@@ -1,0 +1,82 @@
+# Descriptions against the kit
+
+set description_file [crimp::desc::path sg13g2_dfrbp_1]
+set variants [scratch desc_variants]
+
+# Write a changed copy of the dfrbp_1 description and load it
+proc description_variant {name map} {
+    set fd [open $::description_file]
+    set text [read $fd]
+    close $fd
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "description_variant $name: $map changed nothing"
+    }
+    set path [file join $::variants $name.tcl]
+    set fd [open $path w]
+    puts -nonewline $fd $changed
+    close $fd
+    return [crimp::desc::load $path]
+}
+
+puts "-- sg13g2_dfrbp_1 as committed"
+check desc_dfrbp_1_agrees {crimp::kit::compare_description [crimp::desc::cell sg13g2_dfrbp_1]} {}
+check desc_dfrbp_1_agrees_with_fast_library {
+    crimp::kit::compare_description [crimp::desc::cell sg13g2_dfrbp_1] [dict get [crimp::kit::files] liberty_fast]
+} {}
+
+puts "-- changed copies"
+check desc_arc_dropped {
+    crimp::kit::compare_description [description_variant arc_dropped \
+        [list "arc Q_N CLK rising_edge non_unate -deck clk_to_q\n" ""]]
+} {{kit arc CLK to Q_N (rising_edge) is not in the description}}
+check desc_check_dropped {
+    crimp::kit::compare_description [description_variant check_dropped \
+        [list "check D CLK hold_rising\n" ""]]
+} {{kit arc CLK to D (hold_rising) is not in the description}}
+check desc_recovery_not_deferred {
+    crimp::kit::compare_description [description_variant recovery_not_deferred \
+        [list "defer recovery_rising " "defer "]]
+} {{kit arc CLK to RESET_B (recovery_rising) is not in the description}}
+check desc_extra_arc {
+    crimp::kit::compare_description [description_variant extra_arc \
+        [list "# data against the clock\n" "arc Q D combinational positive_unate -deck comb\n"]]
+} {{arc D to Q (combinational) is not in the kit Liberty}}
+check desc_wrong_direction {
+    crimp::kit::compare_description [description_variant wrong_direction \
+        [list "pin Q_N output -function IQN" "pin Q_N input" \
+            "capacitance RESET_B" "capacitance Q_N {Q 0}\ncapacitance RESET_B"]]
+} {{pin Q_N is input in the description but output in the kit Liberty} {pin Q_N has function "" in the description but "IQN" in the kit Liberty} {pin Q_N is input in the description but output in the kit Verilog}}
+check desc_wrong_function {
+    crimp::kit::compare_description [description_variant wrong_function \
+        [list "pin Q output -function IQ\n" "pin Q output -function IQN\n"]]
+} {{pin Q has function "IQN" in the description but "IQ" in the kit Liberty}}
+check desc_clock_flag_missing {
+    crimp::kit::compare_description [description_variant clock_flag_missing \
+        [list "pin CLK input -clock" "pin CLK input"]]
+} {{pin CLK is a clock in the kit Liberty}}
+check desc_wrong_storage {
+    crimp::kit::compare_description [description_variant wrong_storage \
+        [list "-clear !RESET_B" "-preset !RESET_B"]]
+} {{storage clear is "" in the description but "!RESET_B" in the kit Liberty} {storage preset is "!RESET_B" in the description but "" in the kit Liberty}}
+check desc_extra_pin {
+    crimp::kit::compare_description [description_variant extra_pin \
+        [list "pin D input\n" "pin D input\npin SCE input\n" \
+            "capacitance RESET_B" "capacitance SCE {CLK 0}\ncapacitance RESET_B"]]
+} {{pin SCE is not in the kit Liberty} {pin SCE is not a port of the kit Verilog module} {pin SCE is not a port of the kit subcircuit}}
+check desc_pin_dropped {
+    crimp::kit::compare_description [description_variant pin_dropped \
+        [list "pin Q_N output -function IQN\n" "" \
+            "arc Q_N CLK rising_edge non_unate -deck clk_to_q\n" "" \
+            "arc Q_N RESET_B preset negative_unate -deck reset -sides {CLK {0 1} D {0 1}}\n" ""]]
+} {{kit Liberty pin Q_N is not in the description} {Verilog port Q_N is not in the description} {SPICE port Q_N is not in the description} {kit arc CLK to Q_N (rising_edge) is not in the description} {kit arc RESET_B to Q_N (preset) is not in the description}}
+
+puts "-- missing or garbled input"
+fails desc_without_pins {crimp::kit::compare_description {name sg13g2_dfrbp_1}} "description has no pins"
+fails desc_unknown_cell {
+    crimp::kit::compare_description [description_variant unknown_cell \
+        [list "cell sg13g2_dfrbp_1 flipflop" "cell sg13g2_nocell_1 flipflop"]]
+} "*has no cell sg13g2_nocell_1"
+fails desc_missing_library {
+    crimp::kit::compare_description [crimp::desc::cell sg13g2_dfrbp_1] [file join $variants absent.lib]
+} "cannot read Liberty file *absent.lib"
