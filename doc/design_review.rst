@@ -5,7 +5,7 @@ Design review
 Crimp's plan has been reviewed twice. The first review is the Crimp design
 review, whose findings are grouped under Limits, errors and mode changes,
 under Budgets and under Ordinary operation. The second is the list of cases
-filed as issue 7, "Cases from a second review of the plan". This page keeps
+filed under the title "Cases from a second review of the plan". This page keeps
 one row for every finding, with its fix and the test or run that covers it,
 so you can see at a glance what is built and what is still pending.
 

@@ -5,8 +5,6 @@ package require json::write
 
 namespace eval crimp::characterise {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    # Constraint points added to the kit's 4 x 4 grid on both axes (ns)
-    variable constraint_points {0.0966 0.267}
     variable tables_total 0
     variable tables_done 0
     variable state
@@ -28,7 +26,6 @@ proc crimp::characterise::commit {} {
 # Grids, netlist and deck fields of one cell at one corner
 proc crimp::characterise::prepare {cell corner} {
     variable root
-    variable constraint_points
     set desc [crimp::desc::cell $cell]
     set files [crimp::kit::files]
     set index [crimp::kit::cell_index [dict get $files liberty_typ] $cell]
@@ -45,7 +42,7 @@ proc crimp::characterise::prepare {cell corner} {
         slew [dict get $index delay index_1] load [dict get $index delay index_2]]
     if {[dict exists $index constraint]} {
         foreach axis {index_1 index_2} name {constrained related} {
-            set values [lsort -real -unique [concat [dict get $index constraint $axis] $constraint_points]]
+            set values [lsort -real -unique [concat [dict get $index constraint $axis] $crimp::config::constraint_points]]
             dict set grid $name $values
         }
     }
@@ -124,26 +121,37 @@ proc crimp::characterise::delay_point {ctx arc name row column} {
     if {$failed} {
         void $ctx $values
     } else {
-        # slowest side state of each edge
-        set index 0
-        set point {}
-        foreach phase [dict get $deck phases] {
-            incr index
-            set edge [dict get $phase edge]
-            foreach {table value} [list cell_$edge [dict get $values delay_$index] \
-                    ${edge}_transition [dict get $values transition_$index]] {
-                set value [expr {$value * 1e9}]
-                if {![dict exists $point $table] || $value > [dict get $point $table]} {
-                    dict set point $table $value
-                }
-            }
-        }
+        set point [slowest [dict get $deck phases] $values]
         dict set state($key,$name) points $row,$column $point
     }
     dict incr state($key,$name) left -1
     if {[dict get $state($key,$name) left] == 0} {
         finish_delay $ctx $arc $name
     }
+}
+
+# Slowest side state of each output edge, delay and transition apart (ns)
+proc crimp::characterise::slowest {phases values} {
+    set index 0
+    set point {}
+    foreach phase $phases {
+        incr index
+        set edge [dict get $phase edge]
+        foreach {table value} [list cell_$edge [dict get $values delay_$index] \
+                ${edge}_transition [dict get $values transition_$index]] {
+            set value [expr {$value * 1e9}]
+            if {![dict exists $point $table] || $value > [dict get $point $table]} {
+                dict set point $table $value
+            }
+        }
+    }
+    return $point
+}
+
+# Pin capacitance from the charge over each ramp (pF)
+proc crimp::characterise::charge_capacitance {values vdd} {
+    return [dict create rise [expr {abs([dict get $values charge_rise]) / $vdd * 1e12}] \
+        fall [expr {abs([dict get $values charge_fall]) / $vdd * 1e12}]]
 }
 
 # Assemble a finished delay arc
@@ -193,8 +201,9 @@ proc crimp::characterise::capacitance {ctx} {
                 void $ctx $values
                 continue
             }
-            lappend rise [expr {abs([dict get $values charge_rise]) / $vdd * 1e12}]
-            lappend fall [expr {abs([dict get $values charge_fall]) / $vdd * 1e12}]
+            set pair [charge_capacitance $values $vdd]
+            lappend rise [dict get $pair rise]
+            lappend fall [dict get $pair fall]
         }
         if {[llength $rise] == [llength $states]} {
             dict set result $pin [dict create rise [largest $rise] fall [largest $fall]]

@@ -4,6 +4,8 @@ package require json
 
 namespace eval crimp::config {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # Constraint points added to the kit's 4 x 4 grid on both axes (ns)
+    variable constraint_points {0.0966 0.267}
 }
 
 # Find a Python with tomllib

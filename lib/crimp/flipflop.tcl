@@ -67,19 +67,27 @@ proc crimp::flipflop::initial {desc roles data} {
 }
 
 # Release the clear, then clock in a level; returns the time the state is ready
-proc crimp::flipflop::prepare {wavesVar roles level settle} {
+#   recovery: time from the release to the first clock edge (ns)
+proc crimp::flipflop::prepare {wavesVar roles level settle recovery} {
     upvar 1 $wavesVar waves
     set clock [dict get $roles clock]
     set active [expr {[dict get $roles clock_edge] eq "rise" ? 1 : 0}]
     if {[dict exists $roles clear]} {
         crimp::deck::move waves [dict get $roles clear] 0.2 [expr {1 - [dict get $roles clear_active]}]
     }
+    set edge [expr {0.2 + $recovery}]
     if {$level == 0} {
-        return 0.5
+        return $edge
     }
-    crimp::deck::move waves $clock 0.5 $active
-    crimp::deck::move waves $clock [expr {0.5 + $settle}] [expr {1 - $active}]
-    return [expr {0.7 + $settle}]
+    crimp::deck::move waves $clock $edge $active
+    crimp::deck::move waves $clock [expr {$edge + $settle}] [expr {1 - $active}]
+    return [expr {$edge + $settle + 0.2}]
+}
+
+# Time from releasing the clear to a clock edge that must see it released (ns)
+#   The slow corner's recovery time is several times the typical one, so it scales.
+proc crimp::flipflop::recovery {corner} {
+    return [crimp::deck::settle $corner 0]
 }
 
 # Clock to output: both output edges in one transient
@@ -98,14 +106,14 @@ proc crimp::flipflop::clock_deck {desc arc corner slew load common} {
     if {[dict exists $roles clear]} {
         crimp::deck::move waves [dict get $roles clear] 0.2 [expr {1 - [dict get $roles clear_active]}]
     }
-    set first 0.6
+    set first [expr {0.2 + [recovery $corner]}]
     crimp::deck::move waves $clock $first $active $ramp
     set end [expr {$first + $ramp + $settle}]
     crimp::deck::move waves $clock $end [expr {1 - $active}]
     crimp::deck::move waves $data [expr {$end + 0.1}] 0
     set second [expr {$end + 0.4}]
     crimp::deck::move waves $clock $second $active $ramp
-    set stop [expr {$second + $ramp + $settle}]
+    set stop [format %.6g [expr {$second + $ramp + $settle}]]
 
     # output edges follow the captured level
     if {[polarity $desc $output]} {
@@ -179,12 +187,13 @@ proc crimp::flipflop::async_deck {desc arc corner slew load common} {
             crimp::deck::move waves $data $start $before
             dict set levels $data $before
         }
+        set edge_capture [expr {$start + 0.1 + [recovery $corner]}]
         crimp::deck::move waves $pin [expr {$start + 0.1}] [expr {1 - $asserted}]
-        crimp::deck::move waves $clock [expr {$start + 0.4}] $active
+        crimp::deck::move waves $clock $edge_capture $active
         dict set levels $clock $active
 
         # set the side state
-        set ready [expr {$start + 0.4 + $settle}]
+        set ready [expr {$edge_capture + $settle}]
         set shift 0.0
         dict for {side level} $state {
             if {[dict get $levels $side] != $level} {
@@ -201,7 +210,7 @@ proc crimp::flipflop::async_deck {desc arc corner slew load common} {
         lappend phases [dict create edge $edge state $state]
         set start [expr {$edge_time + $ramp + $settle}]
     }
-    set stop $start
+    set stop [format %.6g $start]
     set required {}
     for {set i 1} {$i <= $index} {incr i} {
         lappend required delay_$i transition_$i
@@ -226,7 +235,7 @@ proc crimp::flipflop::capacitance_deck {desc pin state corner common} {
 
     # bring the cell to the state
     set waves [crimp::deck::waves [initial $desc $roles $level]]
-    set ready [prepare waves $roles $level $settle]
+    set ready [prepare waves $roles $level $settle [recovery $corner]]
     set rest [dict create]
     dict for {name info} [dict get $desc pins] {
         if {[dict get $info direction] eq "input"} {
@@ -251,7 +260,7 @@ proc crimp::flipflop::capacitance_deck {desc pin state corner common} {
     crimp::deck::move waves $pin $first [expr {1 - $from}] $ramp
     set second [expr {$first + $ramp + $settle}]
     crimp::deck::move waves $pin $second $from $ramp
-    set stop [expr {$second + $ramp + $settle}]
+    set stop [format %.6g [expr {$second + $ramp + $settle}]]
     set windows [list $first [expr {$first + $ramp + $settle}] $second $stop]
     if {$from == 1} {
         set windows [concat [lrange $windows 2 3] [lrange $windows 0 1]]
@@ -303,7 +312,7 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
     # bring Q to the level the captured data will change
     set q_before [expr {$kind eq "setup" ? 1 - $new : $new}]
     set waves [crimp::deck::waves [initial $desc $roles $q_before]]
-    set ready [prepare waves $roles $q_before $settle]
+    set ready [prepare waves $roles $q_before $settle [recovery $corner]]
 
     if {$kind eq "setup"} {
         set clock_mid [expr {$ready + $data_ramp + max(0.0, $offset) + $clock_ramp / 2.0 + 0.2}]
@@ -320,7 +329,7 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
     crimp::deck::move waves $clock [expr {$clock_mid - $clock_ramp / 2.0}] $active $clock_ramp
     crimp::deck::move waves $data [expr {$data_mid - $data_ramp / 2.0}] $new $data_ramp
     set window [expr {$clock_mid - $clock_ramp / 2.0 - 0.001}]
-    set stop [expr {max($clock_mid + $clock_ramp / 2.0, $data_mid + $data_ramp / 2.0) + 2.0 * $settle}]
+    set stop [format %.6g [expr {max($clock_mid + $clock_ramp / 2.0, $data_mid + $data_ramp / 2.0) + 2.0 * $settle}]]
 
     set fields [dict merge $common [dict create \
         ARC "[dict get $check timing_type] $data $edge" SLEW $data_slew RELATED_SLEW $clock_slew \

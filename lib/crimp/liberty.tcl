@@ -521,6 +521,9 @@ proc crimp::liberty::write_corner {corner outdir {cells {}}} {
     }
     set header [crimp::kit::header [dict get [crimp::kit::files] liberty_typ]]
     set folder [file join $root build results [dict get $corner name]]
-    set comment "Command: [command]. Commit: [commit]."
+    set points [join $crimp::config::constraint_points " and "]
+    set comment "Command: [command]. Commit: [commit]. Constraint index points $points ns\
+        are added on both axes to the kit's 4 x 4 grid, because bilinear interpolation\
+        between the kit's points misses the 2 ps floor near zero (Crimp design review, finding B3)."
     return [write $header $corner $folder $outdir $cells $comment]
 }

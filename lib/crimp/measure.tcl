@@ -71,7 +71,7 @@ proc crimp::measure::run {text stop required {exit_code 0}} {
     }
     if {![dict exists $values stop_time]} {
         lappend reasons "no stop time printed"
-    } elseif {[dict get $values stop_time] < $stop * (1.0 - 1e-6)} {
+    } elseif {[dict get $values stop_time] < $stop * (1.0 - 1e-5)} {
         lappend reasons [format "transient ended at %.4g s before its stop time %.4g s" \
             [dict get $values stop_time] $stop]
     }

@@ -5,7 +5,7 @@ namespace eval crimp::search {}
 # Outcome of one offset under one criterion, reusing earlier runs
 proc crimp::search::outcome {evaluate criterion offset historyVar} {
     upvar 1 $historyVar history
-    set key [format %.7f $offset]
+    set key [format %.12g $offset]
     if {![dict exists $history $key]} {
         dict set history $key [{*}$evaluate $offset]
     }
@@ -46,7 +46,7 @@ proc crimp::search::find {evaluate criterion lo hi resolution doublings historyV
     }
 
     # halve to the resolution
-    while {$hi - $lo > $resolution} {
+    while {$hi - $lo > $resolution * (1.0 + 1e-9)} {
         set middle [expr {($lo + $hi) / 2.0}]
         if {[outcome $evaluate $criterion $middle history]} {
             set hi $middle

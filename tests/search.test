@@ -1,0 +1,110 @@
+# Constraint searches on a stand-in cell
+
+set limits [dict get [crimp::config::spec] constraint]
+set resolution [expr {[dict get $limits resolution_ps] * 1e-3}]
+set doublings [dict get $limits bracket_doublings]
+
+# Stand-in cell: pass-fail boundary below the pushout boundary (ns)
+proc standin {pushout passfail offset} {
+    incr ::standin_runs
+    return [dict create pushout [expr {$offset >= $pushout}] passfail [expr {$offset >= $passfail}]]
+}
+
+proc search_value {pushout lo hi} {
+    global resolution doublings
+    set history {}
+    set found [crimp::search::find [list standin $pushout $pushout] pushout $lo $hi $resolution $doublings history]
+    return [dict get $found value]
+}
+
+# Halving ends within the resolution, on the passing side
+check search_passing_side {
+    set value [search_value 0.1234 0.0 0.5]
+    expr {$value >= 0.1234 && $value - 0.1234 <= $resolution}
+} 1
+
+# A start bracket just over the resolution is halved once more
+check search_bracket_just_over_resolution {
+    set history {}
+    set found [crimp::search::find [list standin 0.10026 0.10026] pushout 0.1 [expr {0.1 + 1.02 * $resolution}] $resolution $doublings history]
+    expr {[dict get $found hi] - [dict get $found lo] <= $resolution && [dict size $history] == 3}
+} 1
+check search_bracket_at_resolution {
+    set history {}
+    set found [crimp::search::find [list standin 0.1003 0.1003] pushout 0.1 [expr {0.1 + $resolution}] $resolution $doublings history]
+    dict size $history
+} 2
+
+# Widening: the last allowed doubling proves the bracket, one more fails
+# From [0, 0.01] the brackets are [0.01, 0.03], [0.03, 0.07] ... [0.63, 1.27]
+check search_doublings_at_limit {
+    set history {}
+    set found [crimp::search::find [list standin 1.0 1.0] pushout 0.0 0.01 $resolution $doublings history]
+    dict get $found doublings
+} 6
+check search_doublings_at_limit_value {
+    set history {}
+    set found [crimp::search::find [list standin 1.0 1.0] pushout 0.0 0.01 $resolution $doublings history]
+    expr {[dict get $found value] >= 1.0 && [dict get $found value] - 1.0 <= $resolution}
+} 1
+fails search_one_doubling_too_many {
+    set history {}
+    crimp::search::find [list standin 1.50 1.50] pushout 0.0 0.01 $resolution $doublings history
+} {no pushout bracket after 6 doublings*}
+fails search_downward_one_too_many {
+    set history {}
+    crimp::search::find [list standin -1.50 -1.50] pushout 0.0 0.01 $resolution $doublings history
+} {no pushout bracket after 6 doublings*passes at both ends}
+fails search_not_monotonic {
+    set history {}
+    crimp::search::find {apply {{offset} {dict create pushout [expr {$offset < 0.05}] passfail 1}}} pushout 0.0 0.1 $resolution $doublings history
+} {*not monotonic*}
+fails search_void_run_ends_search {
+    set history {}
+    crimp::search::find {apply {{offset} {error "void run: ngspice error"}}} pushout 0.0 0.1 $resolution $doublings history
+} {void run*}
+
+# Both criteria from one set of runs; setup by pushout is never below pass-fail
+check search_both_order {
+    set found [crimp::search::both [list standin 0.200 0.150] 0.1 0.3 $resolution $doublings]
+    expr {[dict get $found pushout] >= [dict get $found passfail]}
+} 1
+check search_both_values {
+    set found [crimp::search::both [list standin 0.200 0.150] 0.1 0.3 $resolution $doublings]
+    list [expr {abs([dict get $found pushout] - 0.200) <= $resolution}] [expr {abs([dict get $found passfail] - 0.150) <= $resolution}]
+} {1 1}
+check search_both_shares_runs {
+    set ::standin_runs 0
+    set found [crimp::search::both [list standin 0.200 0.150] 0.1 0.3 $resolution $doublings]
+    expr {$::standin_runs == [dict get $found runs]}
+} 1
+check search_both_fixture_pushout_not_below_passfail {
+    set ok 1
+    foreach {pushout passfail} {0.05 0.01 -0.1 -0.2 0.3 0.2999 0.12 0.12} {
+        set found [crimp::search::both [list standin $pushout $passfail] -0.5 0.5 $resolution $doublings]
+        if {[dict get $found pushout] < [dict get $found passfail]} {
+            set ok 0
+        }
+    }
+    set ok
+} 1
+
+# Seeding from neighbours
+check seed_two_before {
+    crimp::search::seed {0,0 0.10 1,0 0.14} 2 0 0.008 0.1
+} {0.1 0.18000000000000002}
+check seed_least_width {
+    crimp::search::seed {0,0 0.100 1,0 0.101} 2 0 0.008 0.1
+} {0.097 0.10500000000000001}
+check seed_other_axis {
+    crimp::search::seed {0,0 0.20 0,1 0.15} 0 2 0.008 0.1
+} {0.09999999999999998 0.2}
+check seed_single_neighbour {
+    crimp::search::seed {0,0 0.20} 1 0 0.008 0.1
+} {0.15000000000000002 0.25}
+check seed_none {
+    crimp::search::seed {} 0 0 0.008 0.1
+} {}
+check order_wavefront {
+    crimp::search::order 2 3
+} {{0 0} {0 1} {1 0} {0 2} {1 1} {1 2}}

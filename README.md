@@ -1,0 +1,56 @@
+# Crimp
+
+Crimp characterises standard cells of the IHP SG13G2 PDK with ngspice at the project's own corners and writes the timing models that gate-level simulation and static timing of the sensor back-end sign off with. The slow corner runs at the back-end's 0.90 V supply, below every corner that the kit ships, so its tables come only from Crimp's own transistor-level runs.
+
+| corner | cornerMOSlv | VDD (V) | temp (°C) | Liberty library |
+|---|---|---|---|---|
+| fast | mos_ff | 1.32 | -40 | sg13g2_crimp_fast_1p32V_m40C |
+| typ | mos_tt | 1.20 | 25 | sg13g2_crimp_typ_1p20V_25C |
+| slow | mos_ss | 0.90 | 125 | sg13g2_crimp_slow_0p90V_125C |
+
+The corners and limits are stated once in `signoff/crimp.limits.toml`, and the method's own limits (pushout, glitch, search resolution and doublings, constraint load) in `spec/crimp.toml`. Both files are locked copies of the project specification and are never edited here.
+
+## What is built
+
+| cell | arcs | corners |
+|---|---|---|
+| sg13g2_dfrbp_1 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), setup and hold of D, pin capacitance | fast, typ, slow |
+
+Everything else that the design names stands on the pending list, `signoff/pending`, with its reason. The list is printed by every CI run.
+
+## Running
+
+You need the tools of this machine: Tcl 8.6 with tcllib, ngspice 45, OpenSTA, Yosys, and the kit in `$PDK_ROOT/ihp-sg13g2`. Crimp sets `PDK=ihp-sg13g2` for its own ngspice runs, so the machine's default `PDK` does not matter.
+
+The main job characterises the default cells at every corner and writes the Liberty files:
+
+    bin/crimp run
+
+The parts can be run apart:
+
+    bin/crimp characterise -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -jobs 8
+    bin/crimp liberty
+
+`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/`, and the decks and logs of void runs are kept in `build/runs/void/`.
+
+The tests are run with:
+
+    tclsh tests/all.tcl
+
+Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/`, so the library must have been written first. `.ci/run` does both in this order and then runs the sign-off.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median:
+
+    signoff run signoff/crimp.toml
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts PASS or OPEN, fails on anything else, and fails when an accuracy check (the kit median, the constraints at unseen points or the timed paths) stands on the pending list.
+
+## Continuous integration
+
+`.ci/run` installs its Debian packages, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, and prints `signoff/pending`. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+
+| run | where | time |
+|---|---|---|
+| to be measured | | |
