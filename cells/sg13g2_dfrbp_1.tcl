@@ -13,9 +13,12 @@ ff IQ IQN -clocked_on CLK -next_state D -clear !RESET_B
 arc Q CLK rising_edge non_unate -deck clk_to_q
 arc Q_N CLK rising_edge non_unate -deck clk_to_q
 
-# reset to outputs, slowest of every clock and data level
-arc Q RESET_B clear positive_unate -deck reset -sides {CLK {0 1} D {0 1}}
-arc Q_N RESET_B preset negative_unate -deck reset -sides {CLK {0 1} D {0 1}}
+# reset to outputs, slowest of both clock levels
+#   D's level moved RESET_B to Q and Q_N by at most 0.5 ps in runs of all four
+#   CLK and D states (typ 0.0966 ns 64.8 fF, slow 0.0186 ns 1 fF and 2.5074 ns
+#   300 fF), so D is left at 1.
+arc Q RESET_B clear positive_unate -deck reset -sides {CLK {0 1}}
+arc Q_N RESET_B preset negative_unate -deck reset -sides {CLK {0 1}}
 
 # data against the clock
 check D CLK setup_rising
@@ -27,3 +30,6 @@ capacitance D {CLK 0} {CLK 1}
 capacitance RESET_B {Q 0} {Q 1}
 
 defer recovery_rising removal_rising min_pulse_width power
+
+# added load points, from the study in reports/grid-load-points.md
+grid load {0.003 0.0066 0.0122} "at slow, CLK to Q_N fall transition at 0.4851 ns slew reads 7.6 % low at 0.0122 pF between the kit's load points 0.001 and 0.0234 pF, and within 0.8 % at the middle of every interval once these points are added (reports/grid-load-points.md)."

@@ -17,6 +17,9 @@ cload {{OUTPUT}} 0 {{LOAD}}p
 
 .control
 option num_threads=1
+* tight truncation error control, so a 10 ps output edge at 1 fF is resolved
+* without a fine print step over the whole window
+option trtol=1 chgtol=1e-16
 tran {{STEP}} {{STOP}}
 let stop_time = time[length(time)-1]
 print stop_time

@@ -2,7 +2,7 @@
 Design review
 =============
 
-Crimp's plan has been reviewed twice. The first review is the Crimp design
+Two reviews of Crimp's plan are recorded here. The first is the Crimp design
 review, whose findings are grouped under Limits, errors and mode changes,
 under Budgets and under Ordinary operation. The second is the list of cases
 filed under the title "Cases from a second review of the plan". This page keeps

@@ -40,6 +40,9 @@ proc crimp::characterise::prepare {cell corner} {
 
     set grid [dict create \
         slew [dict get $index delay index_1] load [dict get $index delay index_2]]
+    dict for {axis added} [dict get $desc grid] {
+        dict set grid $axis [lsort -real -unique [concat [dict get $grid $axis] [dict get $added points]]]
+    }
     if {[dict exists $index constraint]} {
         foreach axis {index_1 index_2} name {constrained related} {
             set values [lsort -real -unique [concat [dict get $index constraint $axis] $crimp::config::constraint_points]]
@@ -489,7 +492,8 @@ proc crimp::characterise::merge {ctx fresh old tables} {
     }
     return [dict create cell [dict get $ctx cell] corner [dict get $ctx corner name] \
         status [expr {[llength $reasons] ? "void" : "complete"}] void [lsort -unique $reasons] \
-        area [dict get $ctx area] index [dict get $ctx grid] capacitance $capacitance \
+        area [dict get $ctx area] index [dict get $ctx grid] added [dict get $desc grid] \
+        capacitance $capacitance \
         max_capacitance [dict get $ctx max_capacitance] arcs $arcs counts $counts runs $total]
 }
 
@@ -544,6 +548,11 @@ proc crimp::characterise::to_json {result} {
         }
         lappend arcs [json::write object {*}$fields]
     }
+    set added {}
+    dict for {axis info} [dict get $result added] {
+        lappend added $axis [json::write object points [apply $numbers [dict get $info points]] \
+            reason [apply $text [dict get $info reason]]]
+    }
     set counts {}
     dict for {name runs} [dict get $result counts] {
         lappend counts $name $runs
@@ -556,6 +565,7 @@ proc crimp::characterise::to_json {result} {
         void [json::write array {*}[lmap reason [dict get $result void] {json::write string $reason}]] \
         area [apply $number [dict get $result area]] \
         index [json::write object {*}$index] \
+        added [json::write object {*}$added] \
         capacitance [json::write object {*}$capacitance] \
         max_capacitance [json::write object {*}$max_capacitance] \
         arcs [json::write array {*}$arcs] \

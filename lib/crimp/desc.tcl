@@ -21,9 +21,9 @@ proc crimp::desc::load {path} {
         error "no cell description $path"
     }
     set current [dict create name "" kind "" pins {} storage {} arcs {} checks {} \
-        capacitance {} deferred {} file $path]
+        capacitance {} deferred {} grid {} file $path]
     set interp [interp create -safe]
-    foreach command {cell pin ff latch arc check capacitance defer} {
+    foreach command {cell pin ff latch arc check capacitance defer grid} {
         interp alias $interp $command {} crimp::desc::cmd_$command
     }
     set fd [open $path]
@@ -86,30 +86,27 @@ proc crimp::desc::cmd_pin {name direction args} {
     dict set current pins $name $pin
 }
 
-proc crimp::desc::cmd_ff {state state_n args} {
+# Storage group with its required attributes
+proc crimp::desc::storage {type state state_n words allowed required} {
     variable current
-    set storage [dict create type ff state $state state_n $state_n]
-    set storage [dict merge $storage [options $args {clocked_on next_state clear preset
-        clear_preset_var1 clear_preset_var2}]]
-    foreach key {clocked_on next_state} {
+    set storage [dict create type $type state $state state_n $state_n]
+    set storage [dict merge $storage [options $words $allowed]]
+    foreach key $required {
         if {![dict exists $storage $key]} {
-            error "ff without -$key"
+            error "$type without -$key"
         }
     }
     dict set current storage $storage
 }
 
+proc crimp::desc::cmd_ff {state state_n args} {
+    storage ff $state $state_n $args {clocked_on next_state clear preset
+        clear_preset_var1 clear_preset_var2} {clocked_on next_state}
+}
+
 proc crimp::desc::cmd_latch {state state_n args} {
-    variable current
-    set storage [dict create type latch state $state state_n $state_n]
-    set storage [dict merge $storage [options $args {enable data_in clear preset
-        clear_preset_var1 clear_preset_var2}]]
-    foreach key {enable data_in} {
-        if {![dict exists $storage $key]} {
-            error "latch without -$key"
-        }
-    }
-    dict set current storage $storage
+    storage latch $state $state_n $args {enable data_in clear preset
+        clear_preset_var1 clear_preset_var2} {enable data_in}
 }
 
 proc crimp::desc::cmd_arc {pin related type sense args} {
@@ -148,6 +145,20 @@ proc crimp::desc::cmd_defer {args} {
         }
         dict lappend current deferred $kind
     }
+}
+
+# Points added to the kit's delay index, with the study that needs them
+proc crimp::desc::cmd_grid {axis points reason} {
+    variable current
+    if {$axis ni {slew load}} {
+        error "grid axis must be slew or load, not $axis"
+    }
+    foreach point $points {
+        if {![string is double -strict $point] || $point <= 0} {
+            error "grid point $point on $axis is not a positive number"
+        }
+    }
+    dict set current grid $axis [dict create points $points reason $reason]
 }
 
 # Cross-check pins named by arcs, checks and capacitance

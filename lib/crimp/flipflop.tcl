@@ -111,7 +111,7 @@ proc crimp::flipflop::clock_deck {desc arc corner slew load common} {
     set end [expr {$first + $ramp + $settle}]
     crimp::deck::move waves $clock $end [expr {1 - $active}]
     crimp::deck::move waves $data [expr {$end + 0.1}] 0
-    set second [expr {$end + 0.4}]
+    set second [expr {$end + 0.1 + [recovery $corner]}]
     crimp::deck::move waves $clock $second $active $ramp
     set stop [format %.6g [expr {$second + $ramp + $settle}]]
 

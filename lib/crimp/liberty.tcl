@@ -484,8 +484,19 @@ proc crimp::liberty::write {header corner folder outdir {cells {}} {comment ""}}
         error "no complete cell in $folder (void: [dict keys $skipped])"
     }
 
-    # Name the characterisation commits beside the caller's comment
+    # Name the characterisation commits and added index points beside the caller's comment
     set note "Results commit: [join [lsort -unique $commits] {, }]."
+    foreach pair $pairs {
+        set results [lindex $pair 1]
+        if {![dict exists $results added]} {
+            continue
+        }
+        dict for {axis info} [dict get $results added] {
+            set unit [expr {$axis eq "load" ? "pF" : "ns"}]
+            append note " [dict get $results cell] adds $axis index points\
+                [join [dict get $info points] {, }] $unit: [dict get $info reason]"
+        }
+    }
     set comment [string trim "$comment $note"]
     set file [file join $outdir [library_name $corner].lib]
     set text [text $header $corner $pairs $comment]
