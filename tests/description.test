@@ -68,7 +68,7 @@ check desc_pin_dropped {
     crimp::kit::compare_description [description_variant pin_dropped \
         [list "pin Q_N output -function IQN\n" "" \
             "arc Q_N CLK rising_edge non_unate -deck clk_to_q\n" "" \
-            "arc Q_N RESET_B preset negative_unate -deck reset -sides {CLK {0 1} D {0 1}}\n" ""]]
+            "arc Q_N RESET_B preset negative_unate -deck reset -sides {CLK {0 1}}\n" ""]]
 } {{kit Liberty pin Q_N is not in the description} {Verilog port Q_N is not in the description} {SPICE port Q_N is not in the description} {kit arc CLK to Q_N (rising_edge) is not in the description} {kit arc RESET_B to Q_N (preset) is not in the description}}
 
 puts "-- missing or garbled input"
