@@ -227,7 +227,7 @@ round trip and the Icarus benches) is built yet, so every row is pending.
 Second review cases
 ===================
 
-Issue 7 lists six cases that were found by reading the plan and the
+The second review lists six cases that were found by reading the plan and the
 specification. Each case was checked against the plan as it stands, with the
 shortest ngspice run that shows it where a run applies (one cell at one
 corner). The decks are committed as ``tests/cases/review_*.sp`` and run as
@@ -353,6 +353,13 @@ This is fixed by hand-written decks with explicit D and CLK edges,
 run by ``tests/recheck.test``. For each D edge, they simulate an offset just
 inside and just outside the value in the written Liberty, so an exchanged
 table fails on the edge whose true constraint is the larger one.
+Each D edge is also run at the value of the other edge's table where the two
+differ by more than 10 ps. On the library written from the characterisation
+runs of this commit, the test picks D slew 0.0186 ns and CLK slew 2.5074 ns
+at typ, where setup is -39.1 ps (rise) against -170.1 ps (fall) and hold is
+66.8 ps (rise) against 213.2 ps (fall), and all 16 runs give the expected
+outcome. Applied to a copy of that library with rise and fall exchanged, the
+test fails.
 
 Case 4, output transition at the slow corner
 --------------------------------------------
@@ -398,6 +405,12 @@ transition reaches that limit, and never exceeds the last load index. With
 the numbers above, you can expect about 0.129 pF for sg13g2_nor2_1 Y and
 about 0.269 pF for sg13g2_dfrbp_1 Q_N at slow. sg13g2_nor2_1 belongs to the
 logic set, which is not built yet.
+
+The written slow library of sg13g2_dfrbp_1 gives max_capacitance 0.2698 pF on
+Q and 0.2683 pF on Q_N, taken over both the CLK and the RESET_B arcs, and
+0.3 pF at fast and typ. ``tests/results.test`` simulates the arc and input
+slew with the largest transition on Q again at the written load and reads
+2.5074 ns, which is the limit.
 
 Case 5, release of both asynchronous pins
 -----------------------------------------
@@ -447,3 +460,59 @@ table), and both are locked. The constraint bound is therefore the larger of
 5 % of the fresh result and 2 ps, for every constraint including those near
 zero. In the example of the case, a fresh setup of 10 ps against an
 interpolated 2 ps is an 8 ps error, which fails. No run applies.
+
+
+Findings of the first characterisation runs
+===========================================
+
+The first runs of sg13g2_dfrbp_1 at the three corners, judged by
+``signoff run signoff/crimp.toml``, showed four faults of the method. Each was
+fixed at its cause, and the sign-off of the rebuilt library passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - With a 20 ps print step, the fall transition of Q at typ, 0.174 ns
+       and 1 fF read 20.8 ps against 15.2 ps in signoff's own run, and at
+       fast and 1 fF 22.1 ps against 10.4 ps with a 2 ps step. The output
+       edge is shorter than the step, so the 20 % and 80 % crossings are
+       interpolated across one step.
+     - Delay decks tighten ngspice's truncation error control
+       (``trtol=1``, ``chgtol=1e-16``) and keep the 20 ps step. At the
+       points tried, delays and transitions then lie within 0.5 ps of a
+       2 ps step, at about 1.3 times the run time, where a 2 ps step costs
+       3 to 6 times.
+     - signoff arcs, every grid and between-point item
+   * - R2
+     - At slow, CLK to Q fall at 0.0186 ns and 1 fF read 640.7 ps against
+       412.9 ps. The clock-to-output deck let D fall only 0.3 ns before the
+       second clock edge, which is inside the setup time at 0.9 V, so the
+       measured edge was pushed out.
+     - Every wait for a setup, recovery or settling time is scaled from its
+       typical value by process and supply (1.6 times and 1.2 V / VDD at
+       slow).
+     - signoff arcs, the ``bend`` items at slow
+   * - R3
+     - At slow, the reference runs of the setup search for D falling and the
+       hold search for D rising did not capture, because the clock edge that
+       loads Q = 1 came 0.3 ns after RESET_B was released, inside the
+       recovery time at 0.9 V.
+     - As R2. A reference run that does not capture voids its table, so the
+       fault was reported, not written.
+     - the reference run of every constraint table
+   * - R4
+     - At slow, the fall transition of Q_N from CLK at 0.485 ns and
+       12.2 fF read 7.1 % low between the kit's load points 0.001 and
+       0.0234 pF.
+     - Load points 0.003, 0.0066 and 0.0122 pF are added for
+       sg13g2_dfrbp_1 and named in the library's comment. The study is
+       ``reports/grid-load-points.md``, made by
+       ``reports/grid_load_points.tcl``. The grid study over every interval
+       of every table is not built yet and stands on the pending list.
+     - signoff arcs, the ``between`` items

@@ -18,13 +18,7 @@ set corner [crimp::config::corner slow]
 set desc [crimp::desc::cell $cell]
 set files [crimp::kit::files]
 set work [file join $root build study grid_load_points]
-file delete -force $work
-file mkdir $work
-file copy [dict get $files spiceinit] [file join $work .spiceinit]
-set netlist [file join $work $cell.sp]
-set fd [open $netlist w]
-puts $fd [crimp::kit::subckt_text [dict get $files spice] $cell]
-close $fd
+set netlist [crimp::deck::workspace $work $cell]
 set common [crimp::deck::common $cell $corner $netlist [crimp::kit::subckt_ports [dict get $files spice] $cell]]
 foreach arc [dict get $desc arcs] {
     if {[dict get $arc pin] eq "Q_N" && [dict get $arc related_pin] eq "CLK"} {
@@ -36,10 +30,7 @@ foreach arc [dict get $desc arcs] {
 proc transition {load} {
     global desc chosen corner slew common work
     set deck [crimp::flipflop::clock_deck $desc $chosen $corner $slew $load $common]
-    set fd [open [file join $work deck.sp] w]
-    puts $fd [dict get $deck text]
-    close $fd
-    catch {exec env -C $work {*}[crimp::pool::environment] ngspice -b deck.sp 2>@1} log
+    set log [crimp::deck::run_here $work $deck]
     set run [crimp::measure::run $log [dict get $deck stop] [dict get $deck required]]
     if {[dict get $run status] ne "complete"} {
         error "void run at $load pF: [dict get $run reasons]"

@@ -7,13 +7,10 @@ check capacitance_known_capacitor {
     set corner [crimp::config::corner typ]
     set ports [crimp::kit::subckt_ports [dict get $files spice] sg13g2_dfrbp_1]
     set work [scratch capacitance]
-    file copy [dict get $files spiceinit] [file join $work .spiceinit]
+    crimp::deck::workspace $work sg13g2_dfrbp_1
     set common [crimp::deck::common sg13g2_dfrbp_1 $corner [case capacitance_standin.sp] $ports]
     set deck [crimp::flipflop::capacitance_deck $desc CLK {Q 1} $corner $common]
-    set fd [open [file join $work deck.sp] w]
-    puts $fd [dict get $deck text]
-    close $fd
-    catch {exec env -C $work {*}[crimp::pool::environment] ngspice -b deck.sp 2>@1} log
+    set log [crimp::deck::run_here $work $deck]
     set run [crimp::measure::run $log [dict get $deck stop] [dict get $deck required]]
     set pair [crimp::characterise::charge_capacitance [dict get $run values] 1.2]
     puts "  rise [dict get $pair rise] pF, fall [dict get $pair fall] pF against 0.005 pF"

@@ -97,11 +97,7 @@ check results_slow_max_capacitance_by_simulation {
     }
     set files [crimp::kit::files]
     set work [scratch max_capacitance]
-    file copy [dict get $files spiceinit] [file join $work .spiceinit]
-    set netlist [file join $work netlist.sp]
-    set fd [open $netlist w]
-    puts $fd [crimp::kit::subckt_text [dict get $files spice] sg13g2_dfrbp_1]
-    close $fd
+    set netlist [crimp::deck::workspace $work sg13g2_dfrbp_1]
     set common [crimp::deck::common sg13g2_dfrbp_1 $corner $netlist \
         [crimp::kit::subckt_ports [dict get $files spice] sg13g2_dfrbp_1]]
     if {[dict get $described deck] eq "clk_to_q"} {
@@ -109,10 +105,7 @@ check results_slow_max_capacitance_by_simulation {
     } else {
         set deck [crimp::flipflop::async_deck $desc $described $corner $slew $written $common]
     }
-    set fd [open [file join $work deck.sp] w]
-    puts $fd [dict get $deck text]
-    close $fd
-    catch {exec env -C $work {*}[crimp::pool::environment] ngspice -b deck.sp 2>@1} log
+    set log [crimp::deck::run_here $work $deck]
     set run [crimp::measure::run $log [dict get $deck stop] [dict get $deck required]]
     set largest 0.0
     dict for {name number} [dict get $run values] {

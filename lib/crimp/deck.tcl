@@ -121,3 +121,25 @@ proc crimp::deck::edge_measures {suffix related related_edge output edge start v
         "print delay_$suffix" \
         "print transition_$suffix"] \n]
 }
+
+# Folder for runs outside the pool: the kit's .spiceinit and a cell's netlist
+proc crimp::deck::workspace {dir cell} {
+    set files [crimp::kit::files]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [dict get $files spiceinit] [file join $dir .spiceinit]
+    set netlist [file join $dir $cell.sp]
+    set fd [open $netlist w]
+    puts $fd [crimp::kit::subckt_text [dict get $files spice] $cell]
+    close $fd
+    return $netlist
+}
+
+# Run one deck in a workspace; returns the log
+proc crimp::deck::run_here {dir deck {name deck}} {
+    set fd [open [file join $dir $name.sp] w]
+    puts -nonewline $fd [dict get $deck text]
+    close $fd
+    catch {exec env -C $dir {*}[crimp::pool::environment] ngspice -b $name.sp 2>@1} log
+    return $log
+}

@@ -17,27 +17,15 @@ set corner [crimp::config::corner typ]
 set ports [crimp::kit::subckt_ports [dict get $files spice] $cell]
 set check [lindex [dict get $desc checks] 0]
 set work [file join $root build test outcome_logs]
-file delete -force $work
-file mkdir $work
-file copy [dict get $files spiceinit] [file join $work .spiceinit]
-
-# Prepare the kit netlist and a missing one
-set netlist [file join $work $cell.sp]
-set fd [open $netlist w]
-puts $fd [crimp::kit::subckt_text [dict get $files spice] $cell]
-close $fd
+set netlist [crimp::deck::workspace $work $cell]
 
 # Build one deck, run it, keep its log
 proc make {name netlist offset {edit {}}} {
     global desc check corner cell ports work cases
     set common [crimp::deck::common $cell $corner $netlist $ports]
     set deck [crimp::flipflop::constraint_deck $desc $check rise $corner 0.0966 0.0966 $offset 0.01 $common]
-    set text [string map $edit [dict get $deck text]]
-    set path [file join $work $name.sp]
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-    catch {exec env -C $work {*}[crimp::pool::environment] ngspice -b $name.sp 2>@1} log
+    dict set deck text [string map $edit [dict get $deck text]]
+    set log [crimp::deck::run_here $work $deck $name]
     set fd [open [file join $cases outcome_$name.txt] w]
     puts $fd "stop [dict get $deck stop]"
     puts -nonewline $fd $log
