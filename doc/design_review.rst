@@ -485,7 +485,7 @@ fixed at its cause, and the sign-off of the rebuilt library passes.
        interpolated across one step.
      - Delay decks tighten ngspice's truncation error control
        (``trtol=1``, ``chgtol=1e-16``) and keep the 20 ps step. At the
-       points tried, delays and transitions then lie within 0.5 ps of a
+       points tried, delays and transitions then lie within 0.9 ps of a
        2 ps step, at about 1.3 times the run time, where a 2 ps step costs
        3 to 6 times.
      - signoff arcs, every grid and between-point item
@@ -516,3 +516,91 @@ fixed at its cause, and the sign-off of the rebuilt library passes.
        ``reports/grid_load_points.tcl``. The grid study over every interval
        of every table is not built yet and stands on the pending list.
      - signoff arcs, the ``between`` items
+
+
+Review of the design changes
+============================
+
+Three changes to the plan came out of the work above: ``max_transition`` on
+every pin with ``max_capacitance`` lowered to the load where the output
+transition reaches it (second review, case 4), the constraint run's
+excursion measured from the time the output first comes within 2 % of VDD of
+its new rail, and waits that scale with the corner (R2, R3). The first two
+were given, with the requirements alone, to a reviewer that had no part in
+them, to break them with failing cases. It ran about 2,800 constraint runs and
+several hundred delay runs of sg13g2_dfrbp_1 and sg13g2_dlhq_1 in ngspice,
+and OpenSTA on a Liberty of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - C1
+     - Constraint runs judged Q only. At Q's pushout boundary, Q_N (one
+       inverter from the slave latch, where Q is two) was pushed out to 1.10
+       to 1.15 times its own reference at slow, and the boundary judged on
+       Q_N lies up to 36.4 ps later (slow, hold of D rising, 0.0186 ns
+       slews).
+     - serious
+     - Fixed. Every output carries the constraint load and is judged with
+       its own reference, and a run passes only where every output passes.
+     - ``tests/outcome.test`` (one output pushed out, in both orders),
+       ``tests/recheck.test`` on both outputs
+   * - C2
+     - A latch's Q follows D before the closing edge, so a delay, 2 % point
+       and excursion timed from the gate ramp find nothing, and the
+       reference run of sg13g2_dlhq_1 at slow does not capture. Pushout is
+       then not monotonic in the offset.
+     - serious
+     - Not built (latches). Their decks must time the delay from D's 50 %
+       point to Q's, and open the window at the earlier of the data and
+       gate ramps.
+     - pending, with the latch cells
+   * - C3
+     - Where Q already sits at its captured rail (a latch's hold run), a
+       dip followed by a new 2 % crossing is timed only after the
+       recovery, so a 10.6 % glitch of sg13g2_dlhq_1 at slow read 1.9 %.
+       The offsets that show it span about 0.004 ps.
+     - minor
+     - Not built (latches). The excursion of such a run must be taken over
+       the whole window.
+     - pending, with the latch cells
+   * - C4
+     - OpenSTA reports max_capacitance and max_slew violations only through
+       ``report_check_types``. ``report_checks`` and ``write_sdf`` use
+       delays extrapolated past the last slew index without a word.
+     - serious
+     - Not built (SDF writer). ``crimp sdf`` and the chain checks must run
+       ``report_check_types -max_slew -max_capacitance -violators`` at
+       every corner and refuse to write while anything violates.
+     - pending, with the SDF writer
+   * - C5
+     - The writer returns the first load point as max_capacitance where the
+       transition there already exceeds max_transition, although that load
+       violates it. No arc of sg13g2_dfrbp_1 comes near (0.096 ns at the
+       first load point).
+     - minor
+     - Open. Such a pin must leave its cell out of the library.
+     - pending
+   * - C6
+     - Loading Q_N with 0.01 to 0.3 pF makes CLK to Q 20 to 26 ps faster at
+       slow (4 % to 5.7 % at 0.001 to 0.01 pF on Q), while the tables are
+       measured with the other output open, so they are slow for early
+       analysis by about that much.
+     - minor
+     - Open. The tables follow the library's definition (the other output
+       open); signoff loads both outputs alike and agrees with them within
+       its bound.
+     - pending
+
+The reviewer also found the clock-to-output deck's data change inside the
+setup window at slow, which is R2 above, and found no case against the
+max_capacitance rule itself at slow. Its own tables gave 0.26978 pF for Q and
+0.26834 pF for Q_N, and runs at those loads gave transitions of 2.5074 and
+2.5073 ns. It found no constraint run of sg13g2_dfrbp_1 in which Q was pulled
+back after its 2 % point, or ended within 10 % without reaching 2 %.

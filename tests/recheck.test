@@ -14,6 +14,10 @@ namespace eval recheck {
     # least 10 ps from the written one, well clear of the 2 ps runs.
     variable margin 0.002
     variable apart 0.010
+
+    # Each output is judged on its own, because Q_N is one inverter from the
+    # slave node and Q two, so their pushouts differ at the same offset
+    variable outputs {q Q qn Q_N}
 }
 
 # Drop comments and line continuations
@@ -333,15 +337,15 @@ proc recheck::load_data {path} {
     set lines [split [string trim [read $fd]] \n]
     close $fd
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne {time v(clk) v(d) v(q)}} {
+    if {$header ne {time v(clk) v(d) v(q) v(qn)}} {
         error "$path: unexpected header \"$header\""
     }
-    set data [dict create time {} clk {} d {} q {}]
+    set data [dict create time {} clk {} d {} q {} qn {}]
     foreach line [lrange $lines 1 end] {
-        if {![string is list $line] || [llength $line] != 4} {
+        if {![string is list $line] || [llength $line] != 5} {
             error "$path: garbled line \"$line\""
         }
-        foreach key {time clk d q} value $line {
+        foreach key {time clk d q qn} value $line {
             if {![string is double -strict $value]} {
                 error "$path: garbled line \"$line\""
             }
@@ -378,7 +382,7 @@ proc recheck::last_slew {times values vdd} {
     return [expr {abs($high - $low)}]
 }
 
-# Measure the offset, clock-to-Q and end of Q in one run
+# Measure the offset and, for each output, clock-to-output and end in one run
 proc recheck::measure {kind edge data vdd} {
     set times [dict get $data time]
     set half [expr {$vdd / 2}]
@@ -400,18 +404,36 @@ proc recheck::measure {kind edge data vdd} {
     }
     set offset [expr {$kind eq "setup" ? $clock - $moved : $moved - $clock}]
 
-    # captured value and Q's level at the clock edge
+    # record offset and slews
+    set result [dict create \
+        offset $offset \
+        dslew [last_slew $times [dict get $data d] $vdd] \
+        cslew [last_slew $times [dict get $data clk] $vdd]]
+
+    # Q takes the captured value and Q_N its opposite
     set capture [expr {($kind eq "setup") == ($edge eq "rise") ? "rise" : "fall"}]
+    set opposite [expr {$capture eq "rise" ? "fall" : "rise"}]
+    dict set result q [measure_output Q $times [dict get $data q] $clock $capture $vdd]
+    dict set result qn [measure_output Q_N $times [dict get $data qn] $clock $opposite $vdd]
+    return $result
+}
+
+# Measure one output's clock-to-output, end and move back
+proc recheck::measure_output {pin times values clock capture vdd} {
+    set half [expr {$vdd / 2}]
     set sign [expr {$capture eq "rise" ? 1.0 : -1.0}]
     set target [expr {$capture eq "rise" ? $vdd : 0.0}]
-    set start_level [interpolate $times [dict get $data q] $clock]
+
+    # level at the clock edge
+    set start_level [interpolate $times $values $clock]
     if {abs($start_level - ($vdd - $target)) > 0.1 * $vdd} {
-        error "Q is at $start_level V at the clock edge, not at its starting rail"
+        error "$pin is at $start_level V at the clock edge, not at its starting rail"
     }
 
+    # first crossing in the captured direction
     set delay ""
     set captured ""
-    foreach {t direction} [crossings $times [dict get $data q] $half] {
+    foreach {t direction} [crossings $times $values $half] {
         if {$t > $clock && $direction eq $capture} {
             set captured $t
             set delay [expr {$t - $clock}]
@@ -419,11 +441,11 @@ proc recheck::measure {kind edge data vdd} {
         }
     }
 
-    # largest move back toward the old rail once Q has crossed
+    # largest move back toward the old rail once the output has crossed
     set retreat 0.0
     if {$captured ne ""} {
         set best ""
-        foreach t $times v [dict get $data q] {
+        foreach t $times v $values {
             if {$t < $captured} {
                 continue
             }
@@ -436,12 +458,9 @@ proc recheck::measure {kind edge data vdd} {
     }
 
     return [dict create \
-        offset $offset \
         delay $delay \
-        final [expr {abs([lindex [dict get $data q] end] - $target)}] \
-        retreat $retreat \
-        dslew [last_slew $times [dict get $data d] $vdd] \
-        cslew [last_slew $times [dict get $data clk] $vdd]]
+        final [expr {abs([lindex $values end] - $target)}] \
+        retreat $retreat]
 }
 
 # Interpolate a waveform at a time
@@ -463,27 +482,41 @@ proc recheck::interpolate {times values at} {
 
 # Judge a run against its reference, giving pass or the reason it fails
 proc recheck::judge {kind run reference vdd} {
+    variable outputs
     set spec [dict get [crimp::config::spec] constraint]
     set pushout [expr {1 + [dict get $spec pushout_pct] / 100.0}]
     set glitch [expr {[dict get $spec glitch_pct] / 100.0 * $vdd}]
-    set base [dict get $reference delay]
-    if {$base eq ""} {
-        error "the reference run did not capture"
+    foreach {key pin} $outputs {
+        if {[dict get $reference $key delay] eq ""} {
+            error "the reference run did not capture $pin"
+        }
     }
 
-    set delay [dict get $run delay]
-    if {$delay eq ""} {
-        return "fail: Q never captured"
+    # A run passes a criterion only if every output passes it
+    foreach {key pin} $outputs {
+        if {[dict get $run $key delay] eq ""} {
+            return "fail: $pin never captured"
+        }
     }
-    if {$delay > $pushout * $base} {
-        return [format "fail: clock-to-Q %.1f ps over %.1f ps" \
-            [expr {$delay * 1e3}] [expr {$pushout * $base * 1e3}]]
+    foreach {key pin} $outputs {
+        set delay [dict get $run $key delay]
+        set bound [expr {$pushout * [dict get $reference $key delay]}]
+        if {$delay > $bound} {
+            return [format "fail: %s clock-to-output %.2f ps over %.2f ps" $pin \
+                [expr {$delay * 1e3}] [expr {$bound * 1e3}]]
+        }
     }
-    if {[dict get $run final] > 0.1 * $vdd} {
-        return [format "fail: Q ends %.3f V from its rail" [dict get $run final]]
+    foreach {key pin} $outputs {
+        if {[dict get $run $key final] > 0.1 * $vdd} {
+            return [format "fail: %s ends %.3f V from its rail" $pin [dict get $run $key final]]
+        }
     }
-    if {$kind eq "hold" && [dict get $run retreat] > $glitch} {
-        return [format "fail: Q moves back %.3f V" [dict get $run retreat]]
+    if {$kind eq "hold"} {
+        foreach {key pin} $outputs {
+            if {[dict get $run $key retreat] > $glitch} {
+                return [format "fail: %s moves back %.3f V" $pin [dict get $run $key retreat]]
+            }
+        }
     }
     return pass
 }
@@ -513,11 +546,14 @@ proc recheck::run {name kind edge dslew cslew offset} {
 
 # Print a finished run
 proc recheck::report {name result outcome} {
-    set delay [dict get $result delay]
-    puts [format "  %-28s offset %8.2f ps  clock-to-Q %s  %s" $name \
-        [expr {[dict get $result offset] * 1e3}] \
-        [expr {$delay eq "" ? "none" : [format "%.2f ps" [expr {$delay * 1e3}]]}] \
-        $outcome]
+    variable outputs
+    set line [format "  %-28s offset %8.2f ps" $name [expr {[dict get $result offset] * 1e3}]]
+    foreach {key pin} $outputs {
+        set delay [dict get $result $key delay]
+        append line "  clock-to-$pin " \
+            [expr {$delay eq "" ? "none" : [format "%.2f ps" [expr {$delay * 1e3}]]}]
+    }
+    puts "$line  $outcome"
 }
 
 # Reader cases
@@ -655,16 +691,22 @@ check "pick: tie keeps the first point" {
 
 # Criterion cases
 
-# Build a waveform with a clock edge at 1 ns and the given D and Q
-proc recheck::waveform {dtimes dvalues qtimes qvalues} {
-    set times [lsort -real -unique [concat 0 0.9 0.95 1.0 1.05 4.0 $dtimes $qtimes]]
+# Build a waveform with a clock edge at 1 ns and the given D, Q and Q_N,
+# with Q_N the mirror of Q unless given
+proc recheck::waveform {dtimes dvalues qtimes qvalues {qntimes {}} {qnvalues {}}} {
+    if {![llength $qntimes]} {
+        set qntimes $qtimes
+        set qnvalues [lmap v $qvalues {expr {1.2 - $v}}]
+    }
+    set times [lsort -real -unique [concat 0 0.9 0.95 1.0 1.05 4.0 $dtimes $qtimes $qntimes]]
     set clk [lmap t $times {expr {$t < 0.95 ? 0.0 : $t > 1.05 ? 1.2 : ($t - 0.95) / 0.1 * 1.2}}]
     return [dict create time $times clk $clk \
         d [lmap t $times {recheck::interpolate $dtimes $dvalues $t}] \
-        q [lmap t $times {recheck::interpolate $qtimes $qvalues $t}]]
+        q [lmap t $times {recheck::interpolate $qtimes $qvalues $t}] \
+        qn [lmap t $times {recheck::interpolate $qntimes $qnvalues $t}]]
 }
 
-set reference [dict create delay 0.100]
+set reference [dict create q {delay 0.100} qn {delay 0.100}]
 set data_rise [list 0 0.5 0.6 4.0]
 check "criterion: setup at 1.099 times the reference passes" {
     set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.1049 1.1149 4.0} {0 0 1.2 1.2}]
@@ -672,7 +714,7 @@ check "criterion: setup at 1.099 times the reference passes" {
 } pass
 check "criterion: setup at 1.101 times the reference fails" {
     set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.1051 1.1151 4.0} {0 0 1.2 1.2}]
-    string match "fail: clock-to-Q*" [recheck::judge setup [recheck::measure setup rise $wave 1.2] $reference 1.2]
+    string match "fail: Q clock-to-output*" [recheck::judge setup [recheck::measure setup rise $wave 1.2] $reference 1.2]
 } 1
 check "criterion: Q ending 0.119 V from its rail passes" {
     set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.0 1.2 4.0} {0 0 1.2 1.081}]
@@ -709,9 +751,41 @@ fails "criterion: D edge of the wrong direction" {
     set wave [recheck::waveform $data_rise {1.2 1.2 0 0} {0 1.0 1.2 4.0} {0 0 1.2 1.2}]
     recheck::measure setup rise $wave 1.2
 } "last D edge is a fall, expected a rise"
-fails "criterion: reference without capture" {
-    recheck::judge setup [dict create delay 0.1 final 0 retreat 0] [dict create delay ""] 1.2
-} "the reference run did not capture"
+fails "criterion: Q_N away from its starting rail at the clock edge" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.0 1.2 4.0} {0 0 1.2 1.2} \
+        {0 4.0} {0.6 0.6}]
+    recheck::measure setup rise $wave 1.2
+} "Q_N is at * V at the clock edge, not at its starting rail"
+fails "criterion: reference without capture of Q_N" {
+    set output [dict create delay 0.1 final 0 retreat 0]
+    recheck::judge setup [dict create q $output qn $output] \
+        [dict create q {delay 0.1} qn {delay ""}] 1.2
+} "the reference run did not capture Q_N"
+
+# Two-output cases, each output against its own reference
+
+set reference [dict create q {delay 0.100} qn {delay 0.080}]
+check "outputs: Q and Q_N at 1.099 times their own references pass" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.1049 1.1149 4.0} {0 0 1.2 1.2} \
+        {0 1.08292 1.09292 4.0} {1.2 1.2 0 0}]
+    recheck::judge setup [recheck::measure setup rise $wave 1.2] $reference 1.2
+} pass
+check "outputs: Q passing with Q_N at 1.101 times its reference fails" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.1049 1.1149 4.0} {0 0 1.2 1.2} \
+        {0 1.08308 1.09308 4.0} {1.2 1.2 0 0}]
+    recheck::judge setup [recheck::measure setup rise $wave 1.2] $reference 1.2
+} "fail: Q_N clock-to-output 88.08 ps over 88.00 ps"
+check "outputs: Q_N passing with Q at 1.101 times its reference fails" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.1051 1.1151 4.0} {0 0 1.2 1.2} \
+        {0 1.08292 1.09292 4.0} {1.2 1.2 0 0}]
+    recheck::judge setup [recheck::measure setup rise $wave 1.2] $reference 1.2
+} "fail: Q clock-to-output 110.10 ps over 110.00 ps"
+check "outputs: Q_N moving back in a hold run fails while Q is clean" {
+    set wave [recheck::waveform {0 1.3 1.4 4.0} {0 0 1.2 1.2} \
+        {0 1.0 1.2 4.0} {1.2 1.2 0 0} \
+        {0 1.0 1.1 2.0 2.5 4.0} {0 0 1.2 1.079 1.2 1.2}]
+    recheck::judge hold [recheck::measure hold rise $wave 1.2] $reference 1.2
+} "fail: Q_N moves back 0.121 V"
 
 # Request cases
 
@@ -736,14 +810,14 @@ fails "waveforms: missing file" {
 fails "waveforms: garbled line" {
     set path [file join $folder garbled.dat]
     set fd [open $path w]
-    puts $fd " time v(clk) v(d) v(q)\n 0 0 0 0\n 1e-9 1.2 x 0"
+    puts $fd " time v(clk) v(d) v(q) v(qn)\n 0 0 0 0 1.2\n 1e-9 1.2 x 0 1.2"
     close $fd
     recheck::load_data $path
 } "*garbled line*"
-fails "waveforms: wrong columns" {
+fails "waveforms: file without Q_N" {
     set path [file join $folder columns.dat]
     set fd [open $path w]
-    puts $fd " time v(clk) v(q)\n 0 0 0"
+    puts $fd " time v(clk) v(d) v(q)\n 0 0 0 0"
     close $fd
     recheck::load_data $path
 } "*unexpected header*"
@@ -775,13 +849,13 @@ foreach {type kind} {setup_rising setup hold_rising hold} {
     foreach {edge other} {rise fall fall rise} {
         set written [dict get $point $edge]
         set tag "$kind $edge at $dslew/$cslew"
-        set reference [dict create delay ""]
-        check "$tag, reference run captures" {
+        set reference [dict create q {delay ""} qn {delay ""}]
+        check "$tag, reference run captures on Q and Q_N" {
             set reference [recheck::run ${kind}_${edge}_reference $kind $edge $dslew $cslew \
                 [recheck::far $dslew $cslew]]
             recheck::report ${kind}_${edge}_reference $reference reference
-            expr {[dict get $reference delay] ne ""}
-        } 1
+            list [expr {[dict get $reference q delay] ne ""}] [expr {[dict get $reference qn delay] ne ""}]
+        } {1 1}
 
         set runs [list inside [expr {$written + $recheck::margin}] pass \
             outside [expr {$written - $recheck::margin}] fail]

@@ -262,13 +262,21 @@ proc crimp::characterise::constraint_table {ctx check edge} {
                 void $ctx $values
                 break
             }
-            set verdict [crimp::measure::constraint $values [dict get $corner vdd] \
-                [dict get $deck direction] 1e9 $spec]
-            if {![dict exists $values delay] || ![dict get $verdict passfail]} {
+            set delays {}
+            foreach output [dict get $deck outputs] {
+                set index [dict get $output index]
+                if {[dict exists $values delay_$index]} {
+                    lappend delays [dict get $values delay_$index]
+                } else {
+                    lappend delays ""
+                }
+            }
+            if {"" in $delays || ![dict get [crimp::measure::constraint $values [dict get $corner vdd] \
+                    [dict get $deck outputs] $delays $spec] passfail]} {
                 void $ctx "$label: the reference run at clock slew $clock_slew ns does not capture"
                 break
             }
-            dict set references $column [dict get $values delay]
+            dict set references $column $delays
         }
         set reference [dict get $references $column]
 
@@ -308,7 +316,7 @@ proc crimp::characterise::constraint_run {ctx check edge data_slew clock_slew lo
     set name [format "%s %s %s data %s clock %s offset %.4f" [dict get $check timing_type] \
         [dict get $check pin] $edge $data_slew $clock_slew $offset]
     set values [simulate $ctx $deck $name]
-    return [crimp::measure::constraint $values [dict get $corner vdd] [dict get $deck direction] \
+    return [crimp::measure::constraint $values [dict get $corner vdd] [dict get $deck outputs] \
         $reference $spec]
 }
 

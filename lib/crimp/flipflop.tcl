@@ -276,6 +276,8 @@ proc crimp::flipflop::capacitance_deck {desc pin state corner common} {
 }
 
 # Setup or hold run at one offset (ns); edge is the data pin's
+#   Every output is loaded and judged, because Q_N, one stage from the
+#   slave latch, is pushed out more than Q at Q's boundary.
 proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_slew offset load common} {
     set roles [roles $desc]
     set clock [dict get $roles clock]
@@ -287,21 +289,17 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
     }
     set active [expr {[dict get $roles clock_edge] eq "rise" ? 1 : 0}]
 
-    # output and its expected edge
-    set output ""
-    dict for {name info} [dict get $desc pins] {
-        if {[dict get $info direction] eq "output" && $output eq ""} {
-            set output $name
-        }
-    }
+    # captured level and each output's expected edge
     set new [expr {$edge eq "rise" ? 1 : 0}]
     set captured [expr {$kind eq "setup" ? $new : 1 - $new}]
-    set before [expr {1 - $captured}]
-    if {![polarity $desc $output]} {
-        set captured [expr {1 - $captured}]
+    set outputs {}
+    dict for {name info} [dict get $desc pins] {
+        if {[dict get $info direction] eq "output"} {
+            set level [expr {[polarity $desc $name] ? $captured : 1 - $captured}]
+            lappend outputs [dict create index [expr {[llength $outputs] + 1}] name $name \
+                direction [expr {$level ? "rise" : "fall"}]]
+        }
     }
-    set out_edge [expr {$captured ? "rise" : "fall"}]
-    set state_before [expr {$kind eq "setup" ? 1 - $new : $new}]
 
     set sharp [crimp::deck::ramp $crimp::deck::sharp]
     set near [expr {$crimp::measure::near_pct / 100.0}]
@@ -309,8 +307,8 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
     set clock_ramp [crimp::deck::ramp $clock_slew]
     set settle [crimp::deck::settle $corner $load]
 
-    # bring Q to the level the captured data will change
-    set q_before [expr {$kind eq "setup" ? 1 - $new : $new}]
+    # bring the state to the level the captured data will change
+    set q_before [expr {1 - $captured}]
     set waves [crimp::deck::waves [initial $desc $roles $q_before]]
     set ready [prepare waves $roles $q_before $settle [recovery $corner]]
 
@@ -329,17 +327,31 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
     crimp::deck::move waves $clock [expr {$clock_mid - $clock_ramp / 2.0}] $active $clock_ramp
     crimp::deck::move waves $data [expr {$data_mid - $data_ramp / 2.0}] $new $data_ramp
     set window [expr {$clock_mid - $clock_ramp / 2.0 - 0.001}]
-    set stop [format %.6g [expr {max($clock_mid + $clock_ramp / 2.0, $data_mid + $data_ramp / 2.0) + 2.0 * $settle}]]
+    set stop [format %.6g [expr {max($clock_mid + $clock_ramp / 2.0, $data_mid + $data_ramp / 2.0) + $settle + 0.5}]]
+
+    # measures and loads of every output
+    set block [crimp::deck::template constraint_output]
+    set measures {}
+    set loads {}
+    set required {}
+    foreach output $outputs {
+        set name [dict get $output name]
+        set direction [dict get $output direction]
+        lappend loads "cload_$name $name 0 ${load}p"
+        lappend required q_end_[dict get $output index]
+        lappend measures [crimp::deck::fill $block [dict create \
+            INDEX [dict get $output index] OUTPUT $name EDGE $direction RELATED $clock \
+            RELATED_EDGE [dict get $roles clock_edge] VMID [expr {0.5 * $vdd}] \
+            END [format %.6gn [expr {$stop - 0.001}]] WINDOW [format %.6gn $window] \
+            NEAR [expr {$direction eq "rise" ? (1.0 - $near) * $vdd : $near * $vdd}] \
+            FAR [expr {$direction eq "rise" ? "min" : "max"}] \
+            RAIL [expr {$direction eq "rise" ? $vdd : 0}]]]
+    }
 
     set fields [dict merge $common [dict create \
         ARC "[dict get $check timing_type] $data $edge" SLEW $data_slew RELATED_SLEW $clock_slew \
-        OFFSET [format %.6g $offset] LOAD $load OUTPUT $output RELATED $clock \
-        SOURCES [crimp::deck::sources $waves $vdd] STOP [format %.6gn $stop] \
-        END [format %.6gn [expr {$stop - 0.001}]] \
-        WINDOW [format %.6gn $window] EDGE $out_edge VMID [expr {0.5 * $vdd}] \
-        NEAR [expr {$out_edge eq "rise" ? (1.0 - $near) * $vdd : $near * $vdd}] \
-        FAR [expr {$out_edge eq "rise" ? "min" : "max"}] \
-        RAIL [expr {$out_edge eq "rise" ? $vdd : 0}]]]
+        OFFSET [format %.6g $offset] SOURCES [crimp::deck::sources $waves $vdd] \
+        STOP [format %.6gn $stop] LOADS [join $loads \n] MEASURES [join $measures \n]]]
     return [dict create text [crimp::deck::fill [crimp::deck::template constraint] $fields] \
-        stop [expr {$stop * 1e-9}] required {q_end} direction $out_edge]
+        stop [expr {$stop * 1e-9}] required $required outputs $outputs]
 }

@@ -87,25 +87,45 @@ proc crimp::measure::run {text stop required {exit_code 0}} {
 }
 
 # Judge a completed constraint run against both criteria
-#   direction: the output's expected edge, rise or fall
-#   reference: clock-to-output delay with the data far from the edge
-proc crimp::measure::constraint {values vdd direction reference limits} {
+#   outputs: dicts of index and direction, the expected edge of each output
+#   references: each output's clock-to-output delay with the data far from the edge
+#   A run passes a criterion only where every output passes it.
+proc crimp::measure::constraint {values vdd outputs references limits} {
+    set push 1
+    set passfail 1
+    foreach output $outputs reference $references {
+        if {$reference eq ""} {
+            error "no reference delay for output [dict get $output index]"
+        }
+        set verdict [output $values [dict get $output index] [dict get $output direction] \
+            $vdd $reference $limits]
+        set push [expr {$push && [dict get $verdict pushout]}]
+        set passfail [expr {$passfail && [dict get $verdict passfail]}]
+    }
+    return [dict create pushout $push passfail $passfail]
+}
+
+# Judge one output of a constraint run
+proc crimp::measure::output {values index direction vdd reference limits} {
     variable settle_pct
     set rail [expr {$direction eq "rise" ? $vdd : 0.0}]
     set pushout [expr {1.0 + [dict get $limits pushout_pct] / 100.0}]
     set glitch [expr {[dict get $limits glitch_pct] / 100.0 * $vdd}]
     set band [expr {$settle_pct / 100.0 * $vdd}]
+    if {![dict exists $values q_end_$index]} {
+        error "no end level of output $index"
+    }
 
     # settled near the new rail by the end and stayed there
-    set ended [expr {abs([dict get $values q_end] - $rail) <= $band}]
-    set steady [expr {![dict exists $values excursion] || [dict get $values excursion] <= $band}]
+    set ended [expr {abs([dict get $values q_end_$index] - $rail) <= $band}]
+    set steady [expr {![dict exists $values excursion_$index] || [dict get $values excursion_$index] <= $band}]
     set passfail [expr {$ended && $steady}]
 
     # clock to output within the pushout bound, with no glitch
     set push 0
-    if {$ended && [dict exists $values excursion] && [dict exists $values delay] && $reference > 0} {
-        set push [expr {[dict get $values delay] <= $pushout * $reference
-            && [dict get $values excursion] <= $glitch}]
+    if {$ended && [dict exists $values excursion_$index] && [dict exists $values delay_$index] && $reference > 0} {
+        set push [expr {[dict get $values delay_$index] <= $pushout * $reference
+            && [dict get $values excursion_$index] <= $glitch}]
     }
     return [dict create pushout $push passfail $passfail]
 }

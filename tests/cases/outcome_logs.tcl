@@ -38,4 +38,4 @@ make no_capture $netlist -0.4
 make glitch [file join $cases outcome_glitch_cell.sp] 0.4
 make error [file join $work missing.sp] 0.4
 make aborted $netlist 0.4 [list "tran 20p" "stop when time > 1n\ntran 20p"]
-make missing $netlist 0.4 [list "print q_end\n" ""]
+make missing $netlist 0.4 [list "print q_end_1\n" ""]

@@ -18,8 +18,10 @@
 .param tstop={tclk + cramp/2 + 2n}
 .csparam tstop={tstop}
 
+* load both outputs with the constraint load
 X1 q qn clk d resetb vdd 0 sg13g2_dfrbp_1
 CQ q 0 @LOAD@p
+CQN qn 0 @LOAD@p
 
 VDD vdd 0 {vdd}
 VRESET resetb 0 PWL(0 0 {trelease} 0 {trelease + 50p} {vdd})
@@ -40,7 +42,7 @@ echo "reached $&reached"
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata recheck.dat v(clk) v(d) v(q)
+wrdata recheck.dat v(clk) v(d) v(q) v(qn)
 .endc
 
 .end

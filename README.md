@@ -18,6 +18,27 @@ The corners and limits are stated once in `signoff/crimp.limits.toml`, and the m
 
 Everything else that the design names stands on the pending list, `signoff/pending`, with its reason. The list is printed by every CI run.
 
+## Method
+
+Each transient is its own ngspice process with the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. The deck templates are in `decks/` and the cell descriptions in `cells/`.
+
+| quantity | definition |
+|---|---|
+| input slew | 20 to 80 % time of a straight rail-to-rail ramp, which lasts the index slew divided by 0.6 |
+| delay | input 50 % to output 50 % |
+| output transition | 20 to 80 % of the output |
+| delay grid | the kit's own index lines for the cell (7 slews), with the load points that `cells/` adds and names |
+| clear and preset arcs | the slowest of both clock levels, delay and transition taken apart |
+| pin capacitance | charge drawn from the pin's source over a rail-to-rail ramp, divided by VDD, the largest over the states listed in `cells/` |
+| max_transition | the last slew index, on every pin |
+| max_capacitance | the smaller of the kit's last load index and the load where the slowest output transition reaches max_transition |
+| constraint grid | 6 x 6: the kit's 4 points and 0.0966 and 0.267 ns on both axes |
+| setup and hold | bisection of the data-to-clock offset to 0.5 ps, every output loaded with 0.01 pF |
+| pushout criterion | every output reaches the captured value with clock-to-output at most 1.10 times its value with the data far from the edge, and moves back from its rail by at most 10 % of VDD; this is what Liberty carries |
+| pass-fail criterion | every output ends within 10 % of VDD of its new rail and stays there; kept in the results beside the pushout value |
+
+A run that ngspice ends with an error, that stops before its stop time, or that misses a printed value is void. A void run voids its table, and the cell is then left out of the library with the reason, never filled in.
+
 ## Running
 
 You need the tools of this machine: Tcl 8.6 with tcllib, ngspice 45, OpenSTA, Yosys, and the kit in `$PDK_ROOT/ihp-sg13g2`. Crimp sets `PDK=ihp-sg13g2` for its own ngspice runs, so the machine's default `PDK` does not matter.
