@@ -72,6 +72,19 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 `.ci/run` installs its Debian packages, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, and prints `signoff/pending`. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-| run | where | time |
-|---|---|---|
-| to be measured | | |
+The run of commit ac6aa4e on 2026-12-22, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 34 min 15 s and ended in SIGNOFF PASS, with `tclsh tests/all.tcl` at 273 passed, 0 failed. Its tables took these transients:
+
+| table | fast | typ | slow |
+|---|---|---|---|
+| CLK to Q | 70 | 70 | 70 |
+| CLK to Q_N | 70 | 70 | 70 |
+| RESET_B to Q | 70 | 70 | 70 |
+| RESET_B to Q_N | 70 | 70 | 70 |
+| capacitance | 6 | 6 | 6 |
+| setup D rise | 592 | 656 | 762 |
+| setup D fall | 649 | 720 | 756 |
+| hold D rise | 615 | 654 | 760 |
+| hold D fall | 632 | 697 | 788 |
+| total | 2,774 | 3,013 | 3,352 |
+
+A constraint table of 36 points takes 16 to 22 transients a point for both criteria, including one reference run a clock slew, which is more than the 13 that the design's budget assumed. The delay tables are 7 slews by 10 loads. `signoff run` itself took about 1.5 minutes of that run, including its planted fault.
