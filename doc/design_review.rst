@@ -48,9 +48,12 @@ Limits, errors and mode changes
        halvings plus 2 runs to prove the bracket. That is 14 runs where the
        budget assumed 6, and CI did not fit.
      - serious
-     - Searches are seeded from finished neighbours in a wavefront (about 8
-       runs), both criteria share one set of runs, and ``-tables`` limits a
-       run to the tables a fault needs.
+     - Searches are seeded from finished neighbours in a wavefront, both
+       criteria share one set of runs, and ``-tables`` limits a run to the
+       tables a fault needs. Measured in the timed CI run, a point takes 16
+       to 22 runs for both criteria (about 11 for pushout and 7 for
+       pass-fail), not the 8 to 13 the plan assumed, and CI still fits in
+       34 minutes on 2 cores.
      - The run counts printed for each table, and the CI time measured
        under ``taskset -c 0,1`` and stated in the README
      - built
