@@ -50,10 +50,11 @@ Limits, errors and mode changes
      - serious
      - Searches are seeded from finished neighbours in a wavefront, both
        criteria share one set of runs, and ``-tables`` limits a run to the
-       tables a fault needs. Measured in the timed CI run, a point takes 16
-       to 22 runs for both criteria (about 11 for pushout and 7 for
-       pass-fail), not the 8 to 13 the plan assumed, and CI still fits in
-       34 minutes on 2 cores.
+       tables a fault needs. In the timed CI run a point took 16 to 22 runs
+       for both criteria, not the 8 to 13 the plan assumed, and CI still
+       fit in 34 minutes on 2 cores. Replaying the searches against the
+       typ tables' own boundaries splits that into about 11 pushout runs and
+       7 pass-fail runs a point.
      - The run counts printed for each table, and the CI time measured
        under ``taskset -c 0,1`` and stated in the README
      - built
