@@ -358,11 +358,12 @@ run by ``tests/recheck.test``. For each D edge, they simulate an offset just
 inside and just outside the value in the written Liberty, so an exchanged
 table fails on the edge whose true constraint is the larger one.
 Each D edge is also run at the value of the other edge's table where the two
-differ by more than 10 ps. On the library written from the characterisation
-runs of this commit, the test picks D slew 0.0186 ns and CLK slew 2.5074 ns
-at typ, where setup is -39.1 ps (rise) against -170.1 ps (fall) and hold is
-66.8 ps (rise) against 213.2 ps (fall), and all 16 runs give the expected
-outcome. Applied to a copy of that library with rise and fall exchanged, the
+differ by more than 10 ps. On the library written by a characterisation of
+commit 4242e0f, the test picks D slew 0.0186 ns and CLK slew 2.5074 ns
+at typ, where setup is -38.90 ps (rise) against -169.09 ps (fall) and hold is
+67.60 ps (rise) against 213.85 ps (fall), and all 16 runs give the expected
+outcome. The same point is run 2 ps either side of each pass-fail value
+(repair F3 below). Applied to a copy of that library with rise and fall exchanged, the
 test fails.
 
 Case 4, output transition at the slow corner
@@ -589,8 +590,9 @@ and OpenSTA on a Liberty of its own.
        violates it. No arc of sg13g2_dfrbp_1 comes near (0.096 ns at the
        first load point).
      - minor
-     - Open. Such a pin must leave its cell out of the library.
-     - pending
+     - Fixed (repair 8 below). Such a pin leaves its cell out of the
+       library with the reason.
+     - ``tests/liberty.test``
    * - C6
      - Loading Q_N with 0.01 to 0.3 pF makes CLK to Q 20 to 26 ps faster at
        slow (4 % to 5.7 % at 0.001 to 0.01 pF on Q), while the tables are
@@ -608,3 +610,127 @@ max_capacitance rule itself at slow. Its own tables gave 0.26978 pF for Q and
 0.26834 pF for Q_N, and runs at those loads gave transitions of 2.5074 and
 2.5073 ns. It found no constraint run of sg13g2_dfrbp_1 in which Q was pulled
 back after its 2 % point, or ended within 10 % without reaching 2 %.
+
+
+Repairs from the first review
+=============================
+
+The first review of the landed work read every source and test and ran the
+main job and ``.ci/run`` in fresh clones. It found the measurement
+definitions right and the clock-to-Q tables within 1 % of a second
+measurement, and found the gates around them open in the places below. Each
+was repaired at its cause. Every covering test was run on the tree before
+the repair (the new test files beside the previous commit's sources) and
+failed there, with the cases named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 32 28
+
+   * - #
+     - Failing case
+     - Repair
+     - Covered by
+   * - F1
+     - The pending-list guard of ``.ci/run`` matched only a key part equal
+       to ``reference``, ``verify``, ``unseen``, ``timed`` or ``paths``,
+       dropped every ``brief:check:`` row, and then passed any row holding
+       "not built yet". Each of
+       ``brief:check:verify_unseen open: 9.4 ps over at slow; fast corner
+       not built yet``, ``brief:check:unseen open: setup rise 9.4 ps over``,
+       ``brief:report:kit_median open: 31 %`` and the first row with
+       leading blanks passed both greps.
+     - ``bin/crimp pending`` refuses every row whose key contains
+       ``reference``, ``median``, ``verify``, ``unseen``, ``timed`` or
+       ``paths`` in any case, after leading blanks. Only
+       ``brief:check:timed_paths``, ``brief:check:verify_unseen`` and
+       ``brief:report:kit_median`` may stand, each with the reason exactly
+       ``not built yet``. A row without a reason or with a garbled key, and
+       a missing list, are errors. ``.ci/run`` runs it before the long steps
+       and again after printing the list.
+     - ``tests/pending.test`` (each row above, a tab, capitals, extra text
+       after "not built yet", signoff ``reference`` rows, the committed
+       list)
+   * - F2
+     - With ``from`` and ``to`` exchanged for falling edges in the delay
+       deck's measures, the run reads ``fall_transition`` -0.0789 ns at
+       typ, 0.0966 ns, 0.0234 pF and is accepted as complete. Measuring the
+       clear arc on the rising Q edge also passed every unit test.
+     - The clock and reset decks name every delay and transition that must
+       be above zero, and a run where one is zero or negative is void with
+       the value in its reason. A stand-in cell whose Q and Q_N are
+       straight ramps at known 20, 50 and 80 % times checks each table's
+       name, value (to 0.01 ps) and sign.
+     - ``tests/measure.test``. With the exchange, 9 cases fail (fall
+       transitions of -0.06, -0.03 and -0.055 ns). With the clear arc on
+       the rising edge, 6 fail.
+   * - F3
+     - The check that setup and hold by pushout are never below pass-fail
+       cannot fail. A pushout pass already requires pass-fail's settle
+       condition, and the search takes pass-fail's upper bracket from a
+       pushout pass, so the order holds by construction.
+     - The check is removed. The recheck decks run each written pass-fail
+       value of setup and hold, both D edges, at typ, 2 ps early (which
+       must fail the pass-fail criterion) and 2 ps late (which must pass
+       it), judged by an own pass-fail judge.
+     - ``tests/recheck.test`` (pass-fail criterion cases, and the four
+       points, each at 0.0186 ns D slew and 2.5074 ns CLK slew). A copy of
+       the typ results with setup rise raised by 10 ps to -32.15 ps made its
+       -2 ps run pass, and the case failed.
+   * - F4
+     - ``resolution_ps = 0`` in the specification makes the search halve
+       for ever, and ``pushout_pct = "ten"`` fails inside every pool job.
+     - Every ``[constraint]`` setting must be a positive number, and
+       ``bracket_doublings`` a whole number. The error names the file and
+       key. ``characterise`` reads the specification once before any job
+       and carries it to every deck, so ``load_pf`` reaches each loaded
+       output.
+     - ``tests/config.test`` (zero, negative, text, boolean, infinite and
+       fractional values, the smallest positive ones, a missing file, bad
+       TOML, a missing key, ``load_pf`` on both outputs' loads)
+   * - F5
+     - Earlier tables measured at 0.0066 pF, merged into a run whose grid
+       holds 0.0122 pF, came out ``complete`` under the 0.0122 pF index,
+       with the 0.0066 pF values and the current commit.
+     - An earlier table is kept only where the earlier file's index equals
+       this run's on both of the table's axes (to the six digits that
+       results files keep). Otherwise the cell is void with a reason that
+       gives both indexes. Each table and each pin capacitance keeps the
+       commit that measured it, and the library comment lists them.
+     - ``tests/merge.test``. Before the repair,
+       ``merge_other_load_index_void`` read ``complete``.
+   * - F6
+     - ``tests/liberty.test`` ran OpenSTA and Yosys on the written file,
+       which is signoff's own ``liberty`` check, and ignored the exit
+       status of sta.
+     - Both cases are removed. The written file is read back with the
+       project's Liberty reader, every pin and timing group.
+     - ``tests/liberty.test`` (whole library read back)
+   * - F7
+     - The description test compared the set of (pin, related pin,
+       timing_type) only, so ``arc Q RESET_B clear negative_unate`` passed
+       and would write the wrong sense.
+     - The test compares ``timing_sense`` and ``when`` of every arc with the
+       kit. The reset deck refuses an arc whose timing_type makes it measure
+       an output edge that the clear or preset does not cause, or whose
+       sense disagrees with the pin and output edges. The clock deck refuses
+       an arc whose timing_type is not the clock's capturing edge.
+     - ``tests/description.test`` (changed sense, added ``when``, a sense
+       on a check, a wrong edge and a wrong sense in the reset deck, a
+       falling_edge clock arc)
+   * - F8
+     - The writer took the first load point as max_capacitance where the
+       transition there already exceeds max_transition (C5 above), and a
+       test expected that.
+     - Such an output leaves its cell out of the library, with the
+       transition, load and limit in the reason. A transition exactly at
+       the limit keeps the first load.
+     - ``tests/liberty.test`` (just past the limit, at the limit, the
+       writer leaving the cell out)
+
+The command line was also repaired. Every error ends with one line,
+``crimp: MESSAGE``, and status 1 (before, a Tcl stack followed the message),
+an unknown table name is refused (before, ``-tables nonsense`` ran nothing
+and exited 0), and ``crimp run`` exits 1 when a cell is left out, as
+``crimp liberty`` does. A constraint table prints a line for each finished
+point. ``tests/command.test`` covers the command line.

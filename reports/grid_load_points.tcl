@@ -1,9 +1,4 @@
-# Load points study for sg13g2_dfrbp_1
-#
-# Writes reports/grid-load-points.md: CLK to Q_N at the slow corner, 0.4851 ns
-# clock slew, at the kit's first two load points, the added points and the
-# middles of the intervals between them. Run it with
-# `tclsh reports/grid_load_points.tcl` from the project root.
+# Load points study
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach source [lsort [glob [file join $root lib crimp *.tcl]]] {

@@ -42,6 +42,54 @@ check desc_extra_arc {
     crimp::kit::compare_description [description_variant extra_arc \
         [list "# data against the clock\n" "arc Q D combinational positive_unate -deck comb\n"]]
 } {{arc D to Q (combinational) is not in the kit Liberty}}
+check desc_wrong_sense {
+    crimp::kit::compare_description [description_variant wrong_sense \
+        [list "arc Q RESET_B clear positive_unate" "arc Q RESET_B clear negative_unate"]]
+} {{arc RESET_B to Q (clear) is negative_unate in the description but positive_unate in the kit Liberty}}
+check desc_when_added {
+    crimp::kit::compare_description [description_variant when_added \
+        [list "arc Q_N CLK rising_edge non_unate -deck clk_to_q" \
+            "arc Q_N CLK rising_edge non_unate -deck clk_to_q -when D"]]
+} {{arc CLK to Q_N (rising_edge) is non_unate when "D" in the description but non_unate in the kit Liberty}}
+check desc_check_with_a_sense {
+    set variant [crimp::desc::cell sg13g2_dfrbp_1]
+    set checks [dict get $variant checks]
+    lset checks 1 [dict replace [lindex $checks 1] timing_sense positive_unate]
+    crimp::kit::compare_description [dict replace $variant checks $checks]
+} {{arc CLK to D (hold_rising) is positive_unate in the description but no timing_sense in the kit Liberty}}
+
+puts "-- measured edge against the output"
+# Build a reset deck of an arc from a changed copy, giving the error
+proc description_deck {name map} {
+    if {$name eq "committed"} {
+        set desc [crimp::desc::cell sg13g2_dfrbp_1]
+    } else {
+        set desc [description_variant $name $map]
+    }
+    set corner [crimp::config::corner typ]
+    foreach arc [dict get $desc arcs] {
+        if {[dict get $arc related_pin] eq "RESET_B" && [dict get $arc pin] eq "Q"} {
+            return [crimp::flipflop::async_deck $desc $arc $corner 0.0966 0.0234 \
+                {CELL x CORNER typ SECTION mos_tt TEMP 25 VDD 1.2 NETLIST x.sp STEP 20p INSTANCE x}]
+        }
+    }
+}
+check desc_committed_reset_deck_builds {
+    dict get [description_deck committed {}] phases
+} {{edge fall state {CLK 0}} {edge fall state {CLK 1}}}
+fails desc_reset_with_wrong_sense {
+    description_deck reset_sense {"arc Q RESET_B clear positive_unate" "arc Q RESET_B clear negative_unate"}
+} "sg13g2_dfrbp_1 arc RESET_B to Q is negative_unate, but Q falls when RESET_B falls, so it is positive_unate"
+fails desc_reset_measured_on_the_wrong_edge {
+    description_deck reset_edge {"arc Q RESET_B clear positive_unate" "arc Q RESET_B preset positive_unate"}
+} "sg13g2_dfrbp_1 arc RESET_B to Q is preset, so Q would be measured on its rise edge, but a clear makes Q fall"
+fails desc_clock_arc_on_the_falling_edge {
+    set desc [description_variant clock_falling \
+        [list "arc Q CLK rising_edge non_unate" "arc Q CLK falling_edge non_unate"]]
+    crimp::flipflop::clock_deck $desc [lindex [dict get $desc arcs] 0] [crimp::config::corner typ] 0.0966 0.0234 \
+        {CELL x CORNER typ SECTION mos_tt TEMP 25 VDD 1.2 NETLIST x.sp STEP 20p INSTANCE x}
+} "sg13g2_dfrbp_1 arc CLK to Q is falling_edge, but the clock captures on its rise edge"
+
 check desc_wrong_direction {
     crimp::kit::compare_description [description_variant wrong_direction \
         [list "pin Q_N output -function IQN" "pin Q_N input" \

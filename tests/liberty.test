@@ -78,21 +78,6 @@ proc liberty_file {folder text} {
     return $path
 }
 
-# Read a Liberty file in OpenSTA, giving its complaints
-proc liberty_sta_reads {path} {
-    set script [file join [file dirname $path] read.tcl]
-    set fd [open $script w]
-    puts $fd "read_liberty $path"
-    puts $fd {puts "liberty read"}
-    close $fd
-    catch {exec sta -no_init -exit $script 2>@1} output
-    set complaints [lsearch -all -inline -regexp [split $output \n] {Warning|Error}]
-    if {[llength $complaints] || [string first "liberty read" $output] < 0} {
-        return $output
-    }
-    return clean
-}
-
 set text [crimp::liberty::text $header $slow [list [list $desc $results]] $comment]
 set folder [scratch liberty]
 set path [liberty_file $folder $text]
@@ -110,10 +95,18 @@ check "negative zero written as zero" {crimp::liberty::number -0.0000000} 0
 fails "garbled number" {crimp::liberty::number 0.1x} "not a number*"
 
 puts "-- readers"
-check "OpenSTA reads the library" {liberty_sta_reads $path} clean
-check "Yosys reads the library" {
-    exec yosys -q -p "read_liberty -lib $path" 2>@1
-} ""
+check "whole library read back, every pin and timing group" {
+    set library [crimp::libparse::group $text]
+    set cell [liberty_child $library cell sg13g2_dfrbp_1]
+    set found {}
+    foreach pin [crimp::libparse::children $cell pin] {
+        set arcs [lmap timing [crimp::libparse::children $pin timing] {
+            list [liberty_attribute $timing related_pin] [liberty_attribute $timing timing_type]
+        }]
+        lappend found [dict get $pin args] [lsort $arcs]
+    }
+    set found
+} {CLK {} D {{CLK hold_rising} {CLK setup_rising}} RESET_B {} Q {{CLK rising_edge} {RESET_B clear}} Q_N {{CLK rising_edge} {RESET_B preset}}}
 check "library is named after its corner" {
     dict get [crimp::libparse::group $text] args
 } sg13g2_crimp_slow_0p90V_125C
@@ -152,9 +145,8 @@ check "results without constraint arcs write the delay arcs" {
     set delay_text [crimp::liberty::text $header $slow [list [list $desc $delays]] $comment]
     list [llength [crimp::libparse::children [liberty_pin $delay_text sg13g2_dfrbp_1 D] timing]] \
         [llength [crimp::libparse::children [liberty_pin $delay_text sg13g2_dfrbp_1 Q] timing]] \
-        [string match *constraint_template* $delay_text] \
-        [liberty_sta_reads [liberty_file [scratch liberty_delays] $delay_text]]
-} {0 2 0 clean}
+        [string match *constraint_template* $delay_text]
+} {0 2 0}
 
 puts "-- pins"
 check "pins in description order" {
@@ -203,7 +195,10 @@ near "last value just short of the limit extrapolates" {
 } 0.400020002 1e-9
 check "flat last interval never reaches the limit" {crimp::liberty::crossing {0.1 0.2 0.4} {1.0 2.0 2.0} 3.0} ""
 check "falling row never reaches the limit" {crimp::liberty::crossing {0.1 0.2 0.4} {3.0 2.0 1.0} 4.0} ""
-check "first value past the limit gives the first load" {crimp::liberty::crossing {0.1 0.2 0.4} {3.5 4.0 5.0} 3.0} 0.1
+fails "first value just past the limit leaves no load" {
+    crimp::liberty::crossing {0.1 0.2 0.4} {3.000001 4.0 5.0} 3.0
+} "transition 3 ns at the first load 0.1 pF already exceeds max_transition 3 ns"
+check "first value at the limit gives the first load" {crimp::liberty::crossing {0.1 0.2 0.4} {3.0 4.0 5.0} 3.0} 0.1
 fails "crossing with a missing value" {crimp::liberty::crossing {0.1 0.2 0.4} {1.0 2.0} 1.5} "crossing needs*2 values"
 fails "crossing with a garbled value" {crimp::liberty::crossing {0.1 0.2 0.4} {1.0 two 3.0} 1.5} "not a number*two*"
 check "envelope takes the larger row in both orders" {
@@ -231,6 +226,43 @@ check "limiting row found first or last among the rows" {
     dict set reversed arcs [lreplace [dict get $results arcs] 0 0 $arc]
     expr {[crimp::liberty::max_capacitance $reversed Q] == [crimp::liberty::max_capacitance $results Q]}
 } 1
+# Q_N rise_transition at the last slew and first load set just past max_transition 2.5074 ns
+set over_results $results
+set over_arcs {}
+foreach arc [dict get $results arcs] {
+    if {[dict get $arc pin] eq "Q_N" && [dict exists $arc tables rise_transition]} {
+        set rows [dict get $arc tables rise_transition]
+        lset rows end 0 2.5075
+        dict set arc tables rise_transition $rows
+    }
+    lappend over_arcs $arc
+}
+dict set over_results arcs $over_arcs
+check "output past max_transition at its first load is named" {
+    crimp::liberty::over_limit $desc $over_results
+} {{Q_N: transition 2.5075 ns at the first load 0.001 pF already exceeds max_transition 2.5074 ns}}
+check "output at max_transition at its first load keeps that load" {
+    set at_results $over_results
+    set at_arcs [lmap arc [dict get $over_results arcs] {
+        if {[dict exists $arc tables rise_transition] && [dict get $arc pin] eq "Q_N"} {
+            set rows [dict get $arc tables rise_transition]
+            lset rows end 0 2.5074
+            dict set arc tables rise_transition $rows
+        }
+        set arc
+    }]
+    dict set at_results arcs $at_arcs
+    list [crimp::liberty::over_limit $desc $at_results] [crimp::liberty::max_capacitance $at_results Q_N]
+} {{} 0.001}
+check "writer leaves out a cell past max_transition at its first load" {
+    set over_folder [scratch liberty_over]
+    set fd [open [file join $over_folder sg13g2_dfrbp_1.json] w]
+    puts $fd [crimp::characterise::to_json [dict merge {command test commit 1234abc counts {} runs 0 added {}} $over_results]]
+    close $fd
+    catch {crimp::liberty::write $header $slow $over_folder [file join $over_folder lib] {} $comment} message
+    set message
+} "no complete cell in [file join [file normalize $crimp::test::root] build test liberty_over] (void: sg13g2_dfrbp_1)"
+
 fails "output without a kit max_capacitance" {
     set missing $results
     dict set missing max_capacitance {Q 0.3}

@@ -3,6 +3,8 @@
 set limits [dict get [crimp::config::spec] constraint]
 
 # Read a committed log and its stop time
+#   The logs are ngspice runs of sg13g2_dfrbp_1 at typ written by
+#   tests/cases/outcome_logs.tcl, which is rerun after a constraint deck change.
 proc outcome_log {name} {
     set fd [open [case outcome_$name.txt]]
     set text [read $fd]

@@ -10,10 +10,19 @@ namespace eval recheck {
         set liberty $::env(CRIMP_RECHECK_LIBERTY)
     }
 
+    # Point CRIMP_RECHECK_RESULTS at another file to take the pass-fail values from it
+    variable results [file join $root build results typ $cell.json]
+    if {[info exists ::env(CRIMP_RECHECK_RESULTS)]} {
+        set results $::env(CRIMP_RECHECK_RESULTS)
+    }
+
     # Offsets are in ns. The other edge's value is run only where it lies at
     # least 10 ps from the written one, well clear of the 2 ps runs.
     variable margin 0.002
     variable apart 0.010
+
+    # settle band of the pass-fail criterion, share of VDD
+    variable settle 0.1
 
     # Each output is judged on its own, because Q_N is one inverter from the
     # slave node and Q two, so their pushouts differ at the same offset
@@ -521,6 +530,83 @@ proc recheck::judge {kind run reference vdd} {
     return pass
 }
 
+# Judge a run by the pass-fail criterion alone, giving pass or the reason it fails.
+# A move back is counted from the output's 50 % crossing, as in judge, not from
+# the 2 % point that Crimp's own measure uses.
+proc recheck::judge_passfail {run vdd} {
+    variable outputs
+    variable settle
+    set band [expr {$settle * $vdd}]
+    foreach {key pin} $outputs {
+        if {[dict get $run $key final] > $band} {
+            return [format "fail: %s ends %.3f V from its rail" $pin [dict get $run $key final]]
+        }
+    }
+    foreach {key pin} $outputs {
+        if {[dict get $run $key retreat] > $band} {
+            return [format "fail: %s moves back %.3f V" $pin [dict get $run $key retreat]]
+        }
+    }
+    return pass
+}
+
+# Find a slew on a results axis
+proc recheck::position {axis values slew} {
+    set i 0
+    foreach value $values {
+        if {abs($value - $slew) <= 1e-6 + 1e-5 * abs($slew)} {
+            return $i
+        }
+        incr i
+    }
+    error "$axis slew $slew ns is not on the results grid"
+}
+
+# Read one pass-fail value in ns from a results file
+proc recheck::read_passfail {path cell type edge dslew cslew} {
+    if {![file readable $path]} {
+        error "no results at $path"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    if {[catch {json::json2dict $text} results]} {
+        error "$path: garbled results: $results"
+    }
+
+    # find the arc of D against CLK
+    if {![dict exists $results cell] || [dict get $results cell] ne $cell} {
+        error "$path: results are not of $cell"
+    }
+    set found {}
+    foreach arc [dict get $results arcs] {
+        if {[dict exists $arc timing_type] && [dict get $arc timing_type] eq $type
+                && [dict get $arc pin] eq "D" && [dict get $arc related_pin] eq "CLK"} {
+            lappend found $arc
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path: $cell has [llength $found] $type arcs of D against CLK, expected one"
+    }
+    set arc [lindex $found 0]
+    set table ${edge}_constraint
+    if {![dict exists $arc passfail]} {
+        error "$path: $cell D $type has no passfail group"
+    }
+    if {![dict exists $arc passfail $table]} {
+        error "$path: $cell D $type has no passfail $table"
+    }
+
+    # pick the value at the point, D slew on the rows
+    set row [position constrained [dict get $results index constrained] $dslew]
+    set column [position related [dict get $results index related] $cslew]
+    set value [lindex [dict get $arc passfail $table] $row $column]
+    if {![string is double -strict $value]} {
+        error "$path: $cell D $type passfail $table holds \"$value\" at row $row, column $column"
+    }
+    return $value
+}
+
 # Check a run's offset and slews against the request, to 0.1 ps plus 0.1 %
 proc recheck::verify {result request} {
     dict for {key wanted} $request {
@@ -787,6 +873,53 @@ check "outputs: Q_N moving back in a hold run fails while Q is clean" {
     recheck::judge hold [recheck::measure hold rise $wave 1.2] $reference 1.2
 } "fail: Q_N moves back 0.121 V"
 
+# Pass-fail criterion cases
+
+check "pass-fail criterion: Q ending 0.119 V from its rail passes" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.0 1.2 4.0} {0 0 1.2 1.081}]
+    recheck::judge_passfail [recheck::measure setup rise $wave 1.2] 1.2
+} pass
+check "pass-fail criterion: Q ending 0.121 V from its rail fails" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.0 1.2 4.0} {0 0 1.2 1.079}]
+    recheck::judge_passfail [recheck::measure setup rise $wave 1.2] 1.2
+} "fail: Q ends 0.121 V from its rail"
+check "pass-fail criterion: Q that never captures fails" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 4.0} {0 0.3}]
+    recheck::judge_passfail [recheck::measure setup rise $wave 1.2] 1.2
+} "fail: Q ends 0.900 V from its rail"
+check "pass-fail criterion: Q_N ending 0.121 V from its rail fails while Q is clean" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.0 1.2 4.0} {0 0 1.2 1.2} \
+        {0 1.0 1.1 4.0} {1.2 1.2 0 0.121}]
+    recheck::judge_passfail [recheck::measure setup rise $wave 1.2] 1.2
+} "fail: Q_N ends 0.121 V from its rail"
+check "pass-fail criterion: setup moving back 0.119 V passes" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} \
+        {0 1.0 1.2 2.0 2.5 4.0} {0 0 1.2 1.081 1.2 1.2}]
+    recheck::judge_passfail [recheck::measure setup rise $wave 1.2] 1.2
+} pass
+check "pass-fail criterion: setup moving back 0.121 V fails" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} \
+        {0 1.0 1.2 2.0 2.5 4.0} {0 0 1.2 1.079 1.2 1.2}]
+    recheck::judge_passfail [recheck::measure setup rise $wave 1.2] 1.2
+} "fail: Q moves back 0.121 V"
+check "pass-fail criterion: hold moving back 0.119 V passes" {
+    set wave [recheck::waveform {0 1.3 1.4 4.0} {0 0 1.2 1.2} \
+        {0 1.0 1.2 2.0 2.5 4.0} {1.2 1.2 0 0.119 0 0}]
+    recheck::judge_passfail [recheck::measure hold rise $wave 1.2] 1.2
+} pass
+check "pass-fail criterion: hold moving back 0.121 V on Q_N fails while Q is clean" {
+    set wave [recheck::waveform {0 1.3 1.4 4.0} {0 0 1.2 1.2} \
+        {0 1.0 1.2 4.0} {1.2 1.2 0 0} \
+        {0 1.0 1.1 2.0 2.5 4.0} {0 0 1.2 1.079 1.2 1.2}]
+    recheck::judge_passfail [recheck::measure hold rise $wave 1.2] 1.2
+} "fail: Q_N moves back 0.121 V"
+check "pass-fail criterion: Q at twice its reference passes, past the pushout bound" {
+    set wave [recheck::waveform $data_rise {0 0 1.2 1.2} {0 1.19 1.21 4.0} {0 0 1.2 1.2}]
+    set run [recheck::measure setup rise $wave 1.2]
+    list [recheck::judge_passfail $run 1.2] \
+        [string match "fail: Q clock-to-output*" [recheck::judge setup $run $reference 1.2]]
+} {pass 1}
+
 # Request cases
 
 check "request: offset 0.19 ps off is kept" {
@@ -821,6 +954,68 @@ fails "waveforms: file without Q_N" {
     close $fd
     recheck::load_data $path
 } "*unexpected header*"
+# Results file cases
+
+set results_template {{
+  "cell": "sg13g2_dfrbp_1", "corner": "typ", "status": "complete",
+  "index": {"constrained": [0.1, 0.2], "related": [0.3, 0.4, 0.5]},
+  "arcs": [
+    {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+     "tables": {"cell_rise": [[0.1, 0.1, 0.1], [0.1, 0.1, 0.1]]}},
+    {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+     "tables": {"rise_constraint": [[0.01, 0.02, 0.03], [0.04, 0.05, 0.06]],
+                "fall_constraint": [[0.01, 0.02, 0.03], [0.04, 0.05, 0.06]]},
+     "passfail": {"rise_constraint": [[0.005, 0.015, 0.025], [0.035, 0.045, 0.055]],
+                  "fall_constraint": [[0.001, 0.002, 0.003], [0.004, 0.005, 0.006]]}},
+    {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising",
+     "tables": {"rise_constraint": [[0.01, 0.02, 0.03], [0.04, 0.05, 0.06]],
+                "fall_constraint": [[0.01, 0.02, 0.03], [0.04, 0.05, 0.06]]},
+     @PASSFAIL@}
+  ]
+}}
+set hold_passfail {"passfail": {"rise_constraint": [[-0.01, -0.02, -0.03], [-0.04, -0.05, -0.06]],
+                  "fall_constraint": [[-0.07, -0.08, -0.09], [-0.10, -0.11, -0.12]]}}
+
+# Write a results fixture with the hold arc's passfail group given
+proc recheck::results_fixture {folder name template passfail} {
+    set path [file join $folder $name.json]
+    set fd [open $path w]
+    puts $fd [string map [list @PASSFAIL@ $passfail] $template]
+    close $fd
+    return $path
+}
+
+set path [recheck::results_fixture $folder results $results_template $hold_passfail]
+check "results: setup rise value with D slew on the rows" {
+    recheck::read_passfail $path sg13g2_dfrbp_1 setup_rising rise 0.2 0.3
+} 0.035
+check "results: hold fall value" {
+    recheck::read_passfail $path sg13g2_dfrbp_1 hold_rising fall 0.1 0.5
+} -0.09
+fails "results: missing file" {
+    recheck::read_passfail [file join $folder absent.json] sg13g2_dfrbp_1 setup_rising rise 0.1 0.3
+} "no results at *absent.json"
+fails "results: hold arc without a passfail group" {
+    set bare [recheck::results_fixture $folder bare $results_template {"when": ""}]
+    recheck::read_passfail $bare sg13g2_dfrbp_1 hold_rising rise 0.1 0.3
+} "*sg13g2_dfrbp_1 D hold_rising has no passfail group"
+fails "results: passfail group without fall_constraint" {
+    set text [string map {{"fall_constraint": [[-0.07} {"cell_fall": [[-0.07}} $hold_passfail]
+    set part [recheck::results_fixture $folder part $results_template $text]
+    recheck::read_passfail $part sg13g2_dfrbp_1 hold_rising fall 0.1 0.3
+} "*sg13g2_dfrbp_1 D hold_rising has no passfail fall_constraint"
+fails "results: no hold arc" {
+    set text [string map {hold_rising removal_rising} $results_template]
+    set none [recheck::results_fixture $folder nohold $text $hold_passfail]
+    recheck::read_passfail $none sg13g2_dfrbp_1 hold_rising rise 0.1 0.3
+} "*sg13g2_dfrbp_1 has 0 hold_rising arcs of D against CLK, expected one"
+fails "results: CLK slew off the grid" {
+    recheck::read_passfail $path sg13g2_dfrbp_1 setup_rising rise 0.1 0.35
+} "related slew 0.35 ns is not on the results grid"
+fails "results: another cell" {
+    recheck::read_passfail $path sg13g2_dfrbp_2 setup_rising rise 0.1 0.3
+} "*results are not of sg13g2_dfrbp_2"
+
 fails "a run with kit nokit is void" {
     set folder [scratch recheck/nokit]
     recheck::write_deck $folder setup rise 0.0186 0.0186 0.1
@@ -873,6 +1068,48 @@ foreach {type kind} {setup_rising setup hold_rising hold} {
                 set outcome [recheck::judge $kind $result $reference \
                     [dict get [crimp::config::corner typ] vdd]]
                 recheck::report $name $result $outcome
+                lindex [split $outcome :] 0
+            } $expected
+        }
+    }
+}
+
+# Recheck of the pass-fail values in the results
+
+puts "reading $recheck::results"
+set vdd [dict get [crimp::config::corner typ] vdd]
+foreach {type kind} {setup_rising setup hold_rising hold} {
+    if {![dict exists $tables $type]} {
+        continue
+    }
+    set point [recheck::pick [dict get $tables $type rise] [dict get $tables $type fall]]
+    set dslew [dict get $point dslew]
+    set cslew [dict get $point cslew]
+
+    foreach edge {rise fall} {
+        set tag "$kind $edge at $dslew/$cslew"
+        set passfail ""
+        check "$tag, pass-fail value read from the results" {
+            set passfail [recheck::read_passfail $recheck::results $recheck::cell $type $edge \
+                $dslew $cslew]
+            puts [format "  %s: pass-fail %.2f ps, written %.2f ps" $tag \
+                [expr {$passfail * 1e3}] [expr {[dict get $point $edge] * 1e3}]]
+            string is double -strict $passfail
+        } 1
+
+        foreach {label sign expected} {minus -1 fail plus 1 pass} {
+            set name ${kind}_${edge}_passfail_$label
+            check "$tag, pass-fail value $label 2 ps: $expected" {
+                if {$passfail eq ""} {
+                    error "no pass-fail value to run"
+                }
+                set offset [expr {$passfail + $sign * $recheck::margin}]
+                set result [recheck::run $name $kind $edge $dslew $cslew $offset]
+                set outcome [recheck::judge_passfail $result $vdd]
+                recheck::report $name $result $outcome
+                puts [format "    Q ends %.3f V from its rail, moves back %.3f V; Q_N %.3f V, %.3f V" \
+                    [dict get $result q final] [dict get $result q retreat] \
+                    [dict get $result qn final] [dict get $result qn retreat]]
                 lindex [split $outcome :] 0
             } $expected
         }

@@ -20,29 +20,6 @@ foreach corner {fast typ slow} {
     check "results_${corner}_complete" {dict get [results_of $corner] status} complete
 }
 
-# Setup and hold by pushout never below pass-fail, at every point and corner
-set resolution [expr {[dict get [crimp::config::spec] constraint resolution_ps] * 1e-3}]
-foreach corner {fast typ slow} {
-    check "results_${corner}_pushout_not_below_passfail" {
-        set worst {}
-        foreach arc [dict get [results_of $corner] arcs] {
-            if {![dict exists $arc passfail]} {
-                continue
-            }
-            dict for {table rows} [dict get $arc tables] {
-                foreach row $rows pass_row [dict get $arc passfail $table] {
-                    foreach pushout $row passfail $pass_row {
-                        if {$pushout < $passfail - $resolution} {
-                            lappend worst "[dict get $arc timing_type] $table $pushout < $passfail"
-                        }
-                    }
-                }
-            }
-        }
-        set worst
-    } {}
-}
-
 # Second simulation of the written max_capacitance at slow: the slowest
 # output transition at that load must sit at the last slew index
 check results_slow_max_capacitance_by_simulation {

@@ -24,7 +24,7 @@ proc crimp::characterise::commit {} {
 }
 
 # Grids, netlist and deck fields of one cell at one corner
-proc crimp::characterise::prepare {cell corner} {
+proc crimp::characterise::prepare {cell corner spec} {
     variable root
     set desc [crimp::desc::cell $cell]
     set files [crimp::kit::files]
@@ -49,7 +49,7 @@ proc crimp::characterise::prepare {cell corner} {
             dict set grid $name $values
         }
     }
-    return [dict create cell $cell desc $desc corner $corner netlist $netlist \
+    return [dict create cell $cell desc $desc corner $corner netlist $netlist spec $spec \
         grid $grid max_capacitance [dict get $index max_capacitance] \
         area [crimp::kit::lef_area [dict get $files lef] $cell] \
         common [crimp::deck::common $cell $corner $netlist $ports]]
@@ -65,6 +65,13 @@ proc crimp::characterise::progress {ctx table runs} {
     flush stdout
 }
 
+# Print a finished point of a long table
+proc crimp::characterise::point_progress {ctx table done total runs} {
+    puts [format {    %s %s %s: point %d/%d (%d transients)} [dict get $ctx cell] \
+        [dict get $ctx corner name] $table $done $total $runs]
+    flush stdout
+}
+
 # Record why a cell is void
 proc crimp::characterise::void {ctx reason} {
     variable state
@@ -75,8 +82,9 @@ proc crimp::characterise::void {ctx reason} {
 # Run a deck and judge it; a void run is kept and raises an error
 proc crimp::characterise::simulate {ctx deck name} {
     set run [crimp::pool::spice [dict get $ctx corner name] [dict get $deck text]]
+    set positive [expr {[dict exists $deck positive] ? [dict get $deck positive] : {}}]
     set verdict [crimp::measure::run [dict get $run log] [dict get $deck stop] \
-        [dict get $deck required] [dict get $run code]]
+        [dict get $deck required] [dict get $run code] $positive]
     if {[dict get $verdict status] eq "void"} {
         set label [string map {" " _ / _ : _} "[dict get $ctx cell]_[dict get $ctx corner name]_$name"]
         crimp::pool::keep $run $label
@@ -179,7 +187,7 @@ proc crimp::characterise::finish_delay {ctx arc name} {
         }
         set entry [dict create pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
             timing_type [dict get $arc timing_type] timing_sense [dict get $arc timing_sense] \
-            when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] tables $tables]
+            when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] tables $tables commit [commit]]
         dict set state($key) tables $name $entry
     }
     dict set state($key) runs $name [dict get $state($key,$name) runs]
@@ -231,7 +239,7 @@ proc crimp::characterise::constraint_table {ctx check edge} {
     variable unseeded
     variable single
     set key [dict get $ctx cell],[dict get $ctx corner name]
-    set spec [dict get [crimp::config::spec] constraint]
+    set spec [dict get $ctx spec constraint]
     set corner [dict get $ctx corner]
     set data_slews [dict get $ctx grid constrained]
     set clock_slews [dict get $ctx grid related]
@@ -245,8 +253,10 @@ proc crimp::characterise::constraint_table {ctx check edge} {
     set passfail {}
     set references {}
     set counts {}
+    set points [crimp::search::order [llength $data_slews] [llength $clock_slews]]
+    set finished 0
 
-    foreach point [crimp::search::order [llength $data_slews] [llength $clock_slews]] {
+    foreach point $points {
         lassign $point row column
         set data_slew [lindex $data_slews $row]
         set clock_slew [lindex $clock_slews $column]
@@ -255,8 +265,7 @@ proc crimp::characterise::constraint_table {ctx check edge} {
         if {![dict exists $references $column]} {
             set far [expr {[crimp::deck::ramp $data_slew] + [crimp::deck::ramp $clock_slew]
                 + 2.0 * [crimp::deck::settle $corner $load]}]
-            set deck [crimp::flipflop::constraint_deck [dict get $ctx desc] $check $edge $corner \
-                $data_slew $clock_slew $far $load [dict get $ctx common]]
+            set deck [constraint_deck $ctx $check $edge $data_slew $clock_slew $far]
             incr runs
             if {[catch {simulate $ctx $deck "$label reference clock slew $clock_slew"} values]} {
                 void $ctx $values
@@ -286,7 +295,7 @@ proc crimp::characterise::constraint_table {ctx check edge} {
             set bracket $unseeded
         }
         set evaluate [list crimp::characterise::constraint_run $ctx $check $edge \
-            $data_slew $clock_slew $load $reference $spec]
+            $data_slew $clock_slew $reference]
         if {[catch {crimp::search::both $evaluate {*}$bracket $resolution $doublings} found]} {
             void $ctx "$label at data slew $data_slew ns, clock slew $clock_slew ns: $found"
             break
@@ -295,6 +304,8 @@ proc crimp::characterise::constraint_table {ctx check edge} {
         dict set pushout $row,$column [dict get $found pushout]
         dict set passfail $row,$column [dict get $found passfail]
         dict set counts $row,$column [dict get $found runs]
+        incr finished
+        point_progress $ctx $label $finished [llength $points] $runs
     }
 
     set complete [expr {[dict size $pushout] == [llength $data_slews] * [llength $clock_slews]}]
@@ -308,11 +319,17 @@ proc crimp::characterise::constraint_table {ctx check edge} {
     progress $ctx $label $runs
 }
 
+# Constraint deck at an offset (ns), loaded as the specification asks
+proc crimp::characterise::constraint_deck {ctx check edge data_slew clock_slew offset} {
+    return [crimp::flipflop::constraint_deck [dict get $ctx desc] $check $edge [dict get $ctx corner] \
+        $data_slew $clock_slew $offset [dict get $ctx spec constraint load_pf] [dict get $ctx common]]
+}
+
 # One constraint run at an offset (ns), judged against both criteria
-proc crimp::characterise::constraint_run {ctx check edge data_slew clock_slew load reference spec offset} {
+proc crimp::characterise::constraint_run {ctx check edge data_slew clock_slew reference offset} {
     set corner [dict get $ctx corner]
-    set deck [crimp::flipflop::constraint_deck [dict get $ctx desc] $check $edge $corner \
-        $data_slew $clock_slew $offset $load [dict get $ctx common]]
+    set spec [dict get $ctx spec constraint]
+    set deck [constraint_deck $ctx $check $edge $data_slew $clock_slew $offset]
     set name [format "%s %s %s data %s clock %s offset %.4f" [dict get $check timing_type] \
         [dict get $check pin] $edge $data_slew $clock_slew $offset]
     set values [simulate $ctx $deck $name]
@@ -331,6 +348,37 @@ proc crimp::characterise::matrix {points rows columns} {
         lappend result $line
     }
     return $result
+}
+
+# Refuse a table selection that names no table of these cells
+proc crimp::characterise::check_tables {tables descs} {
+    foreach item $tables {
+        lassign [split $item :] kind pin
+        set pins {}
+        foreach desc $descs {
+            switch -- $kind {
+                delay {
+                    lappend pins {*}[lmap arc [dict get $desc arcs] {dict get $arc related_pin}]
+                }
+                capacitance {
+                    lappend pins ""
+                }
+                default {
+                    foreach check [dict get $desc checks] {
+                        if {[lindex [split [dict get $check timing_type] _] 0] eq $kind} {
+                            lappend pins [dict get $check pin]
+                        }
+                    }
+                }
+            }
+        }
+        if {$kind ni {delay capacitance setup hold} || [llength [split $item :]] > 2
+                || ($kind eq "capacitance" && $pin ne "") || [llength $pins] == 0
+                || ($pin ne "" && $pin ni $pins)} {
+            error "no table $item in [join [lmap desc $descs {dict get $desc name}] {, }]\
+                (tables: delay, delay:PIN, capacitance, setup, setup:PIN, hold, hold:PIN)"
+        }
+    }
 }
 
 # Does a table selection name this table
@@ -355,13 +403,25 @@ proc crimp::characterise::run {corners cells tables jobs command} {
     array unset state
     set tables_total 0
     set tables_done 0
+
+    # Refuse bad settings before any job starts
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs must be a whole number of 1 or more, not \"$jobs\""
+    }
+    if {[llength $cells] == 0} {
+        error "no cell named"
+    }
+    set spec [crimp::config::spec]
+    set corner_list [lmap name $corners {crimp::config::corner $name}]
+    set descs [lmap cell $cells {crimp::desc::cell $cell}]
+    check_tables $tables $descs
     crimp::pool::init $jobs
     set contexts {}
 
-    foreach corner_name $corners {
-        set corner [crimp::config::corner $corner_name]
+    foreach corner $corner_list {
+        set corner_name [dict get $corner name]
         foreach cell $cells {
-            set ctx [prepare $cell $corner]
+            set ctx [prepare $cell $corner $spec]
             lappend contexts $ctx
             set key $cell,$corner_name
             set state($key) [dict create void {} tables {} constraints {} capacitance {} runs {}]
@@ -429,58 +489,77 @@ proc crimp::characterise::save {ctx tables command} {
 }
 
 # Results of this run over earlier ones, in description order
+#   An earlier table is kept only where its index equals this run's, and
+#   keeps the commit that measured it.
 proc crimp::characterise::merge {ctx fresh old tables} {
     set desc [dict get $ctx desc]
+    set grid [dict get $ctx grid]
     set reasons [dict get $fresh void]
-    set old_arcs [expr {[dict exists $old arcs] ? [dict get $old arcs] : {}}]
     set arcs {}
 
     foreach arc [dict get $desc arcs] {
         set name "delay:[dict get $arc related_pin]:[dict get $arc pin]"
+        set label "[dict get $arc related_pin] to [dict get $arc pin]"
         if {[selected $tables delay [dict get $arc related_pin]]} {
             if {[dict exists $fresh tables $name]} {
                 lappend arcs [dict get $fresh tables $name]
             } else {
-                lappend reasons "no complete table for [dict get $arc related_pin] to [dict get $arc pin]"
+                lappend reasons "no complete table for $label"
             }
-        } elseif {[set entry [find_arc $old_arcs $arc]] ne ""} {
+            continue
+        }
+        lassign [earlier $old $arc {slew load} $grid $label] entry reason
+        if {$reason eq ""} {
             lappend arcs $entry
         } else {
-            lappend reasons "no earlier table for [dict get $arc related_pin] to [dict get $arc pin]"
+            lappend reasons $reason
         }
     }
 
     foreach check [dict get $desc checks] {
         set kind [lindex [split [dict get $check timing_type] _] 0]
         set pin [dict get $check pin]
-        if {[selected $tables $kind $pin]} {
-            set entry [dict create pin $pin related_pin [dict get $check related_pin] \
-                timing_type [dict get $check timing_type] when [dict get $check when] \
-                sdf_cond [dict get $check sdf_cond] tables {} passfail {}]
-            set whole 1
-            foreach table {rise_constraint fall_constraint} {
-                if {[dict exists $fresh constraints $kind $pin $table]} {
-                    dict set entry tables $table [dict get $fresh constraints $kind $pin $table pushout]
-                    dict set entry passfail $table [dict get $fresh constraints $kind $pin $table passfail]
-                } else {
-                    set whole 0
-                    lappend reasons "no complete $table for [dict get $check timing_type] of $pin"
-                }
-            }
-            if {$whole} {
+        set label "[dict get $check timing_type] of $pin"
+        if {![selected $tables $kind $pin]} {
+            lassign [earlier $old $check {constrained related} $grid $label] entry reason
+            if {$reason eq ""} {
                 lappend arcs $entry
+            } else {
+                lappend reasons $reason
             }
-        } elseif {[set entry [find_arc $old_arcs $check]] ne ""} {
+            continue
+        }
+        set entry [dict create pin $pin related_pin [dict get $check related_pin] \
+            timing_type [dict get $check timing_type] when [dict get $check when] \
+            sdf_cond [dict get $check sdf_cond] tables {} passfail {} commit [commit]]
+        set whole 1
+        foreach table {rise_constraint fall_constraint} {
+            if {[dict exists $fresh constraints $kind $pin $table]} {
+                dict set entry tables $table [dict get $fresh constraints $kind $pin $table pushout]
+                dict set entry passfail $table [dict get $fresh constraints $kind $pin $table passfail]
+            } else {
+                set whole 0
+                lappend reasons "no complete $table for $label"
+            }
+        }
+        if {$whole} {
             lappend arcs $entry
-        } else {
-            lappend reasons "no earlier table for [dict get $check timing_type] of $pin"
         }
     }
 
     if {[selected $tables capacitance ""]} {
-        set capacitance [dict get $fresh capacitance]
+        set capacitance {}
+        dict for {pin pair} [dict get $fresh capacitance] {
+            dict set capacitance $pin [dict merge $pair [dict create commit [commit]]]
+        }
     } elseif {[dict exists $old capacitance]} {
-        set capacitance [dict get $old capacitance]
+        set capacitance {}
+        dict for {pin pair} [dict get $old capacitance] {
+            if {![dict exists $pair commit]} {
+                dict set pair commit [old_commit $old]
+            }
+            dict set capacitance $pin $pair
+        }
     } else {
         set capacitance {}
     }
@@ -500,9 +579,46 @@ proc crimp::characterise::merge {ctx fresh old tables} {
     }
     return [dict create cell [dict get $ctx cell] corner [dict get $ctx corner name] \
         status [expr {[llength $reasons] ? "void" : "complete"}] void [lsort -unique $reasons] \
-        area [dict get $ctx area] index [dict get $ctx grid] added [dict get $desc grid] \
+        area [dict get $ctx area] index $grid added [dict get $desc grid] \
         capacitance $capacitance \
         max_capacitance [dict get $ctx max_capacitance] arcs $arcs counts $counts runs $total]
+}
+
+# An earlier table of an arc, with the reason where it cannot be kept
+proc crimp::characterise::earlier {old arc axes grid label} {
+    set entry [find_arc [expr {[dict exists $old arcs] ? [dict get $old arcs] : {}}] $arc]
+    if {$entry eq ""} {
+        return [list "" "no earlier table for $label"]
+    }
+    foreach axis $axes {
+        set then [expr {[dict exists $old index $axis] ? [dict get $old index $axis] : {}}]
+        if {![same_index $then [dict get $grid $axis]]} {
+            return [list "" "the earlier table for $label was measured on $axis index\
+                ([join $then {, }]), not on this run's ([join [dict get $grid $axis] {, }])"]
+        }
+    }
+    if {![dict exists $entry commit]} {
+        dict set entry commit [old_commit $old]
+    }
+    return [list $entry ""]
+}
+
+# Compare two index lists to the six digits that results files keep
+proc crimp::characterise::same_index {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {![string is double -strict $a] || [format %.6g $a] ne [format %.6g $b]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Commit of an earlier results file
+proc crimp::characterise::old_commit {old} {
+    return [expr {[dict exists $old commit] ? [dict get $old commit] : "unknown"}]
 }
 
 # An earlier entry with the same pin, related pin and timing type
@@ -530,8 +646,11 @@ proc crimp::characterise::to_json {result} {
     }
     set capacitance {}
     dict for {pin pair} [dict get $result capacitance] {
-        lappend capacitance $pin [json::write object rise [apply $number [dict get $pair rise]] \
-            fall [apply $number [dict get $pair fall]]]
+        set fields [list rise [apply $number [dict get $pair rise]] fall [apply $number [dict get $pair fall]]]
+        if {[dict exists $pair commit]} {
+            lappend fields commit [apply $text [dict get $pair commit]]
+        }
+        lappend capacitance $pin [json::write object {*}$fields]
     }
     set max_capacitance {}
     dict for {pin value} [dict get $result max_capacitance] {
@@ -540,7 +659,7 @@ proc crimp::characterise::to_json {result} {
     set arcs {}
     foreach arc [dict get $result arcs] {
         set fields {}
-        foreach key {pin related_pin timing_type timing_sense when sdf_cond} {
+        foreach key {pin related_pin timing_type timing_sense when sdf_cond commit} {
             if {[dict exists $arc $key]} {
                 lappend fields $key [apply $text [dict get $arc $key]]
             }

@@ -23,7 +23,7 @@ proc crimp::config::toml {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
-    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
+    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb")), allow_nan=False))}
     if {[catch {exec [python] -c $script $path 2>@1} text]} {
         error "cannot parse $path: $text"
     }
@@ -47,12 +47,14 @@ proc crimp::config::limits {{path ""}} {
 
 # One corner by name
 proc crimp::config::corner {name {path ""}} {
+    set names {}
     foreach corner [dict get [limits $path] corner] {
         if {[dict get $corner name] eq $name} {
             return [crimp::config::corner_section $corner]
         }
+        lappend names [dict get $corner name]
     }
-    error "no corner named $name"
+    error "no corner named $name (corners: [join $names {, }])"
 }
 
 # Add the cornerMOSlv section name to a corner
@@ -85,6 +87,23 @@ proc crimp::config::spec {{path ""}} {
         if {![dict exists $data constraint $key]} {
             error "$path has no constraint.$key"
         }
+        positive $path constraint.$key [dict get $data constraint $key]
+    }
+    if {![string is integer -strict [dict get $data constraint bracket_doublings]]} {
+        error "$path: constraint.bracket_doublings is\
+            \"[dict get $data constraint bracket_doublings]\", not a whole number"
     }
     return $data
+}
+
+# Refuse a setting that is not a positive number
+#   A zero resolution would make the search halve for ever.
+proc crimp::config::positive {path key value} {
+    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        error "$path: $key is \"$value\", not a number"
+    }
+    if {$value <= 0} {
+        error "$path: $key is $value, not a positive number"
+    }
+    return $value
 }

@@ -116,6 +116,11 @@ proc crimp::flipflop::clock_deck {desc arc corner slew load common} {
     set stop [format %.6g [expr {$second + $ramp + $settle}]]
 
     # output edges follow the captured level
+    set type [expr {[dict get $roles clock_edge] eq "rise" ? "rising_edge" : "falling_edge"}]
+    if {[dict get $arc timing_type] ne $type} {
+        error "[dict get $desc name] arc $clock to $output is [dict get $arc timing_type],\
+            but the clock captures on its [dict get $roles clock_edge] edge"
+    }
     if {[polarity $desc $output]} {
         set edges {rise fall}
     } else {
@@ -131,6 +136,7 @@ proc crimp::flipflop::clock_deck {desc arc corner slew load common} {
     return [dict create text [crimp::deck::fill [crimp::deck::template delay] $fields] \
         stop [expr {$stop * 1e-9}] \
         required {delay_1 transition_1 delay_2 transition_2} \
+        positive {delay_1 transition_1 delay_2 transition_2} \
         phases [list [list edge [lindex $edges 0] state {}] [list edge [lindex $edges 1] state {}]]]
 }
 
@@ -162,6 +168,7 @@ proc crimp::flipflop::async_deck {desc arc corner slew load common} {
     } else {
         set edge rise
     }
+    async_agrees $desc $arc $role $pin_edge $edge
 
     set waves [crimp::deck::waves [initial $desc $roles $before]]
     if {$role eq "preset"} {
@@ -220,7 +227,26 @@ proc crimp::flipflop::async_deck {desc arc corner slew load common} {
         SOURCES [crimp::deck::sources $waves $vdd] STOP [format %.6gn $stop] \
         MEASURES [join $measures \n]]]
     return [dict create text [crimp::deck::fill [crimp::deck::template delay] $fields] \
-        stop [expr {$stop * 1e-9}] required $required phases $phases]
+        stop [expr {$stop * 1e-9}] required $required positive $required phases $phases]
+}
+
+# Refuse an arc whose timing_type or timing_sense the output cannot follow
+#   A clear drives the state low, so the state output falls and its
+#   complement rises. The sense then follows from the pin's own edge.
+proc crimp::flipflop::async_agrees {desc arc role pin_edge edge} {
+    set output [dict get $arc pin]
+    set state_edge [expr {$role eq "clear" ? "fall" : "rise"}]
+    set follows [expr {[polarity $desc $output] ? $state_edge : ($state_edge eq "rise" ? "fall" : "rise")}]
+    set where "[dict get $desc name] arc [dict get $arc related_pin] to $output"
+    if {$edge ne $follows} {
+        error "$where is [dict get $arc timing_type], so $output would be measured on its $edge edge,\
+            but a $role makes $output $follows"
+    }
+    set sense [expr {$pin_edge eq $edge ? "positive_unate" : "negative_unate"}]
+    if {[dict get $arc timing_sense] ne $sense} {
+        error "$where is [dict get $arc timing_sense], but $output [expr {$edge eq "rise" ? "rises" : "falls"}]\
+            when [dict get $arc related_pin] [expr {$pin_edge eq "rise" ? "rises" : "falls"}], so it is $sense"
+    }
 }
 
 # Pin capacitance in one state

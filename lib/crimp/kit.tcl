@@ -524,12 +524,15 @@ proc crimp::kit::compare_description {desc {kitlib ""}} {
             set type combinational
         }
         foreach related [dict get $arc related_pin] {
-            dict set kit_set [list [dict get $arc pin] $related $type] 1
+            dict lappend kit_set [list [dict get $arc pin] $related $type] \
+                [list [dict get $arc timing_sense] [squeeze [dict get $arc when]]]
         }
     }
     set own_set {}
     foreach arc [concat [dict get $desc arcs] [dict get $desc checks]] {
-        dict set own_set [list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_type]] 1
+        set sense [expr {[dict exists $arc timing_sense] ? [dict get $arc timing_sense] : ""}]
+        dict lappend own_set [list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_type]] \
+            [list $sense [squeeze [dict get $arc when]]]
     }
     set deferred [dict get $desc deferred]
     foreach triple [dict keys $kit_set] {
@@ -542,6 +545,19 @@ proc crimp::kit::compare_description {desc {kitlib ""}} {
         lassign $triple pin related type
         if {![dict exists $kit_set $triple]} {
             lappend differences "arc $related to $pin ($type) is not in the kit Liberty"
+            continue
+        }
+
+        # Compare timing_sense and when of arcs in both
+        set mine [lsort [dict get $own_set $triple]]
+        set theirs [lsort [dict get $kit_set $triple]]
+        if {$mine ne $theirs} {
+            set show {items {join [lmap item $items {
+                lassign $item sense when
+                string trim "[expr {$sense eq "" ? "no timing_sense" : $sense}][expr {$when eq "" ? "" : " when \"$when\""}]"
+            }] {, }}}
+            lappend differences "arc $related to $pin ($type) is [apply $show $mine] in the description\
+                but [apply $show $theirs] in the kit Liberty"
         }
     }
     return $differences

@@ -88,7 +88,13 @@ proc crimp::liberty::crossing {loads values limit} {
         number $value
     }
 
-    if {[lindex $values 0] >= $limit} {
+    # A pin already past the limit at its first load has no usable max_capacitance
+    if {[lindex $values 0] > $limit} {
+        return -code error -errorcode {CRIMP OVER_LIMIT} [format \
+            "transition %s ns at the first load %s pF already exceeds max_transition %s ns" \
+            [number [lindex $values 0]] [number [lindex $loads 0]] [number $limit]]
+    }
+    if {[lindex $values 0] == $limit} {
         return [lindex $loads 0]
     }
     for {set i 1} {$i < $count} {incr i} {
@@ -150,6 +156,23 @@ proc crimp::liberty::max_capacitance {results pin} {
         return $kit
     }
     return $load
+}
+
+# Outputs whose transition exceeds max_transition at the first load, as reasons
+proc crimp::liberty::over_limit {desc results} {
+    set reasons {}
+    dict for {pin info} [dict get $desc pins] {
+        if {[dict get $info direction] ne "output"} {
+            continue
+        }
+        if {[catch {max_capacitance $results $pin} message options]} {
+            if {[dict get $options -errorcode] ne {CRIMP OVER_LIMIT}} {
+                return -options $options $message
+            }
+            lappend reasons "$pin: $message"
+        }
+    }
+    return $reasons
 }
 
 # Read one results file
@@ -474,11 +497,15 @@ proc crimp::liberty::write {header corner folder outdir {cells {}} {comment ""}}
             dict set skipped $cell [expr {[llength $reasons] ? $reasons : [list "no reason given"]}]
             continue
         }
-        lappend pairs [list [crimp::desc::cell $cell] $results]
-        lappend written $cell
-        if {[dict exists $results commit]} {
-            lappend commits [dict get $results commit]
+        set desc [crimp::desc::cell $cell]
+        set over [over_limit $desc $results]
+        if {[llength $over]} {
+            dict set skipped $cell $over
+            continue
         }
+        lappend pairs [list $desc $results]
+        lappend written $cell
+        lappend commits {*}[results_commits $results]
     }
     if {[llength $pairs] == 0} {
         error "no complete cell in $folder (void: [dict keys $skipped])"
@@ -505,6 +532,25 @@ proc crimp::liberty::write {header corner folder outdir {cells {}} {comment ""}}
     puts -nonewline $fd $text
     close $fd
     return [dict create file $file written $written skipped $skipped]
+}
+
+# Commits that measured a results file's tables, or the file's own
+proc crimp::liberty::results_commits {results} {
+    set commits {}
+    foreach arc [expr {[dict exists $results arcs] ? [dict get $results arcs] : {}}] {
+        if {[dict exists $arc commit]} {
+            lappend commits [dict get $arc commit]
+        }
+    }
+    dict for {pin pair} [expr {[dict exists $results capacitance] ? [dict get $results capacitance] : {}}] {
+        if {[dict exists $pair commit]} {
+            lappend commits [dict get $pair commit]
+        }
+    }
+    if {[llength $commits] == 0 && [dict exists $results commit]} {
+        lappend commits [dict get $results commit]
+    }
+    return [lsort -unique $commits]
 }
 
 # Give the commit of the working tree

@@ -59,7 +59,8 @@ proc crimp::measure::parse {text} {
 }
 
 # Decide whether a run is complete or void
-proc crimp::measure::run {text stop required {exit_code 0}} {
+#   positive: values that must be above zero, such as delays and transitions
+proc crimp::measure::run {text stop required {exit_code 0} {positive {}}} {
     set parsed [parse $text]
     set values [dict get $parsed values]
     set reasons {}
@@ -78,6 +79,15 @@ proc crimp::measure::run {text stop required {exit_code 0}} {
     foreach name $required {
         if {![dict exists $values $name]} {
             lappend reasons "no value of $name printed"
+        }
+    }
+    foreach name $positive {
+        if {![dict exists $values $name]} {
+            if {$name ni $required} {
+                lappend reasons "no value of $name printed"
+            }
+        } elseif {[dict get $values $name] <= 0} {
+            lappend reasons "$name = [dict get $values $name] is not above zero"
         }
     }
     if {[llength $reasons]} {

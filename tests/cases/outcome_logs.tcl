@@ -1,8 +1,4 @@
-# Outcome logs for the run outcome tests
-#
-# Writes tests/cases/outcome_*.txt, the ngspice logs of constraint runs of
-# sg13g2_dfrbp_1 at typ, one for each outcome. Rerun it with
-# `tclsh tests/cases/outcome_logs.tcl` after a change to the constraint deck.
+# Outcome logs
 
 set cases [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $cases]]

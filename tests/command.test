@@ -1,0 +1,65 @@
+# Command line
+
+set crimp_command [file join $crimp::test::root bin crimp]
+
+# Run crimp, giving its exit status and output
+proc crimp_exec {args} {
+    set failed [catch {exec tclsh $::crimp_command {*}$args 2>@1} output options]
+    set status 0
+    regsub {\nchild process exited abnormally$} $output "" output
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error: $output"}]
+    }
+    return [list $status $output]
+}
+
+puts "-- bad command lines end in one line and status 1"
+foreach {name words message} {
+    unknown_corner {characterise -corners bogus} "crimp: no corner named bogus (corners: fast, typ, slow)"
+    zero_jobs {characterise -jobs 0} "crimp: -jobs must be a whole number of 1 or more, not \"0\""
+    word_jobs {characterise -jobs many} "crimp: -jobs must be a whole number of 1 or more, not \"many\""
+    no_description {characterise -cells sg13g2_nocell_1} "crimp: no cell description *cells/sg13g2_nocell_1.tcl"
+    unknown_table {characterise -tables nonsense} "crimp: no table nonsense in sg13g2_dfrbp_1 *"
+    table_of_an_output {characterise -tables delay:Q} "crimp: no table delay:Q in sg13g2_dfrbp_1 *"
+    capacitance_with_a_pin {characterise -tables capacitance:D} "crimp: no table capacitance:D in *"
+    liberty_unknown_corner {liberty -corners bogus} "crimp: no corner named bogus *"
+    pending_missing_list {pending -list absent_pending} "crimp: cannot read the pending list absent_pending"
+} {
+    check "command_$name" {
+        lassign [crimp_exec {*}$words] status output
+        list $status [string match $message $output] [llength [split $output \n]]
+    } {1 1 1}
+}
+check command_missing_kit {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $crimp::test::root build test nokit]
+    set result [crimp_exec characterise -tables capacitance -corners typ]
+    set ::env(PDK_ROOT) $saved
+    lassign $result status output
+    list $status [string match "crimp: kit ihp-sg13g2 has no folder *nokit/ihp-sg13g2*" $output]
+} {1 1}
+
+puts "-- crimp run and liberty with a cell left out"
+# Call main with stand-ins for characterisation and the writer, and an exit that returns
+proc crimp_main {skipped args} {
+    set child [interp create]
+    $child eval [list set auto_path $::auto_path]
+    $child eval [list source $::crimp_command]
+    $child eval {
+        proc crimp::characterise::run {args} {}
+        rename exit {}
+        proc exit {{status 0}} {return -code error -errorcode [list EXIT $status] "exit $status"}
+    }
+    $child eval [list proc crimp::liberty::write_corner {corner outdir} \
+        [list return [dict create file lib written {} skipped $skipped]]]
+    catch {$child eval [list main $args]} message options
+    interp delete $child
+    if {[lindex [dict get $options -errorcode] 0] eq "EXIT"} {
+        return [lindex [dict get $options -errorcode] 1]
+    }
+    return "no exit: $message"
+}
+check command_run_exits_1_with_a_cell_left_out {crimp_main {sg13g2_dfrbp_1 {{void run}}} run} 1
+check command_run_exits_0_with_every_cell_written {crimp_main {} run} 0
+check command_liberty_exits_1_with_a_cell_left_out {crimp_main {sg13g2_dfrbp_1 {{void run}}} liberty} 1

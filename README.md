@@ -37,7 +37,7 @@ Each transient is its own ngspice process with the kit's `.spiceinit` beside the
 | pushout criterion | every output reaches the captured value with clock-to-output at most 1.10 times its value with the data far from the edge, and moves back from its rail by at most 10 % of VDD; this is what Liberty carries |
 | pass-fail criterion | every output ends within 10 % of VDD of its new rail and stays there; kept in the results beside the pushout value |
 
-A run that ngspice ends with an error, that stops before its stop time, or that misses a printed value is void. A void run voids its table, and the cell is then left out of the library with the reason, never filled in.
+A run that ngspice ends with an error, that stops before its stop time, or that misses a printed value is void, and so is a delay or transition run whose clock-to-output, clear or preset delay or output transition is zero or negative. A void run voids its table, and the cell is then left out of the library with the reason, never filled in.
 
 ## Running
 
@@ -52,13 +52,13 @@ The parts can be run apart:
     bin/crimp characterise -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -jobs 8
     bin/crimp liberty
 
-`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/`, and the decks and logs of void runs are kept in `build/runs/void/`.
+`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/`, and the decks and logs of void runs are kept in `build/runs/void/`.
 
 The tests are run with:
 
     tclsh tests/all.tcl
 
-Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/`, so the library must have been written first. `.ci/run` does both in this order and then runs the sign-off.
+Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/` and the pass-fail values in `build/results/typ/`, so the library must have been written first. `.ci/run` does both in this order and then runs the sign-off.
 
 ## Sign-off
 
@@ -66,11 +66,21 @@ The project needs the `signoff` command of this machine (`signoff help models`).
 
     signoff run signoff/crimp.toml
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts PASS or OPEN, fails on anything else, and fails when an accuracy check (the kit median, the constraints at unseen points or the timed paths) stands on the pending list.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts PASS or OPEN and fails on anything else.
+
+CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). Three rows may stand while nothing of them is built, each only with the reason `not built yet` and nothing after it:
+
+| row | may stand until |
+|---|---|
+| `brief:check:timed_paths` | the timed paths exist |
+| `brief:check:verify_unseen` | `crimp verify` lands |
+| `brief:report:kit_median` | the per-cell kit median report is written (the kit median itself is judged by signoff's `reference` check on every run) |
+
+Once `crimp verify` and the kit median report are built, `brief:check:timed_paths` is the one accuracy row allowed. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI.
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, and prints `signoff/pending`. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, and prints `signoff/pending` with the guard's verdict. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
 The run of commit ac6aa4e on 2026-12-22, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 34 min 15 s and ended in SIGNOFF PASS, with `tclsh tests/all.tcl` at 273 passed, 0 failed. Its tables took these transients:
 
