@@ -82,7 +82,7 @@ Once `crimp verify` and the kit median report are built, `brief:check:timed_path
 
 `.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, and prints `signoff/pending` with the guard's verdict. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit ac6aa4e on 2026-12-22, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 34 min 15 s and ended in SIGNOFF PASS, with `tclsh tests/all.tcl` at 273 passed, 0 failed. Its tables took these transients:
+The run of commit 6ee1869 on 2026-12-22, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 42 min 44 s (2564 s) and ended in SIGNOFF PASS, with `tclsh tests/all.tcl` at 421 passed, 0 failed. Its tables took the same transients as the run of commit ac6aa4e in an earlier session, which took 34 min 15 s, so each transient took longer on this run's machine. The margin to 45 minutes is small, and a CI that characterises more than this one cell will not fit:
 
 | table | fast | typ | slow |
 |---|---|---|---|
