@@ -496,6 +496,7 @@ proc crimp::characterise::merge {ctx fresh old tables} {
     set grid [dict get $ctx grid]
     set reasons [dict get $fresh void]
     set arcs {}
+    set measured [commit]
 
     foreach arc [dict get $desc arcs] {
         set name "delay:[dict get $arc related_pin]:[dict get $arc pin]"
@@ -531,7 +532,7 @@ proc crimp::characterise::merge {ctx fresh old tables} {
         }
         set entry [dict create pin $pin related_pin [dict get $check related_pin] \
             timing_type [dict get $check timing_type] when [dict get $check when] \
-            sdf_cond [dict get $check sdf_cond] tables {} passfail {} commit [commit]]
+            sdf_cond [dict get $check sdf_cond] tables {} passfail {} commit $measured]
         set whole 1
         foreach table {rise_constraint fall_constraint} {
             if {[dict exists $fresh constraints $kind $pin $table]} {
@@ -550,7 +551,7 @@ proc crimp::characterise::merge {ctx fresh old tables} {
     if {[selected $tables capacitance ""]} {
         set capacitance {}
         dict for {pin pair} [dict get $fresh capacitance] {
-            dict set capacitance $pin [dict merge $pair [dict create commit [commit]]]
+            dict set capacitance $pin [dict merge $pair [dict create commit $measured]]
         }
     } elseif {[dict exists $old capacitance]} {
         set capacitance {}
