@@ -66,28 +66,76 @@ fails search_void_run_ends_search {
 
 # Both criteria from one set of runs; setup by pushout is never below pass-fail
 check search_both_order {
-    set found [crimp::search::both [list standin 0.200 0.150] 0.1 0.3 $resolution $doublings]
+    set found [crimp::search::both [list standin 0.200 0.150] {0.1 0.3} {} $resolution $doublings]
     expr {[dict get $found pushout] >= [dict get $found passfail]}
 } 1
 check search_both_values {
-    set found [crimp::search::both [list standin 0.200 0.150] 0.1 0.3 $resolution $doublings]
+    set found [crimp::search::both [list standin 0.200 0.150] {0.1 0.3} {} $resolution $doublings]
     list [expr {abs([dict get $found pushout] - 0.200) <= $resolution}] [expr {abs([dict get $found passfail] - 0.150) <= $resolution}]
 } {1 1}
 check search_both_shares_runs {
     set ::standin_runs 0
-    set found [crimp::search::both [list standin 0.200 0.150] 0.1 0.3 $resolution $doublings]
+    set found [crimp::search::both [list standin 0.200 0.150] {0.1 0.3} {} $resolution $doublings]
     expr {$::standin_runs == [dict get $found runs]}
 } 1
 check search_both_fixture_pushout_not_below_passfail {
     set ok 1
     foreach {pushout passfail} {0.05 0.01 -0.1 -0.2 0.3 0.2999 0.12 0.12} {
-        set found [crimp::search::both [list standin $pushout $passfail] -0.5 0.5 $resolution $doublings]
+        set found [crimp::search::both [list standin $pushout $passfail] {-0.5 0.5} {} $resolution $doublings]
         if {[dict get $found pushout] < [dict get $found passfail]} {
             set ok 0
         }
     }
     set ok
 } 1
+
+# Search outwards from a guess
+#   With a 2 ps first step, a guess 10 ps off is left by steps of 2, 4 and
+#   8 ps: the third step proves an 8 ps bracket after two doublings, and four
+#   halvings bring it to 0.5 ps, so 4 + 4 runs.
+proc guess_value {boundary guess {doublings 6}} {
+    global resolution
+    set history {}
+    set found [crimp::search::from [list standin $boundary $boundary] pushout $guess 0.002 $resolution $doublings history]
+    list [expr {[dict get $found value] >= $boundary && [dict get $found value] - $boundary <= $resolution}] \
+        [dict get $found doublings] [dict size $history]
+}
+check from_guess_on_passing_side {guess_value 0.1000 0.1013} {1 0 4}
+check from_guess_on_failing_side {guess_value 0.1000 0.0987} {1 0 4}
+check from_guess_below_by_10ps {guess_value 0.1000 0.0900} {1 2 8}
+check from_guess_above_by_10ps {guess_value 0.1000 0.1100} {1 2 8}
+check from_doublings_at_limit {guess_value 0.1000 0.0900 2} {1 2 8}
+fails from_one_doubling_too_many {guess_value 0.1000 0.0900 1} {no pushout bracket after 1 doublings*fails*}
+fails from_zero_step {
+    set history {}
+    crimp::search::from [list standin 0.1 0.1] pushout 0.1 0.0 $resolution $doublings history
+} {*not positive*}
+check both_from_guesses {
+    set ::standin_runs 0
+    set found [crimp::search::both [list standin 0.200 0.150] 0.2013 0.1508 $resolution $doublings]
+    list [expr {abs([dict get $found pushout] - 0.200) <= $resolution}] \
+        [expr {abs([dict get $found passfail] - 0.150) <= $resolution}] \
+        [expr {$::standin_runs == [dict get $found runs]}]
+} {1 1 1}
+fails both_garbled_seed {
+    crimp::search::both [list standin 0.2 0.1] {0.1 0.2 0.3} {} $resolution $doublings
+} {*bracket or a guess*}
+
+# Prediction from finished neighbours
+#   Inside: 0.30 + 0.25 - 0.20 = 0.35. Edge on an uneven index 0.1, 0.2, 0.5:
+#   0.14 + (0.14 - 0.12) * (0.5 - 0.2) / (0.2 - 0.1) = 0.20.
+near predict_inside {
+    crimp::search::predict {0,0 0.20 0,1 0.25 1,0 0.30} {0.1 0.2 0.5} {0.1 0.3} 1 1
+} 0.35 1e-12
+near predict_edge_row {
+    crimp::search::predict {0,0 0.12 1,0 0.14} {0.1 0.2 0.5} {0.1 0.3} 2 0
+} 0.20 1e-12
+near predict_edge_column {
+    crimp::search::predict {0,0 0.12 0,1 0.14} {0.1 0.3} {0.1 0.2 0.5} 0 2
+} 0.20 1e-12
+check predict_one_neighbour {
+    crimp::search::predict {0,0 0.12} {0.1 0.2 0.5} {0.1 0.3} 1 0
+} {}
 
 # Seeding from neighbours
 check seed_two_before {

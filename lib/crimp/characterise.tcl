@@ -12,6 +12,8 @@ namespace eval crimp::characterise {
     variable unseeded {-1.0 1.0}
     # Width of a bracket seeded from a single neighbour (ns)
     variable single 0.1
+    # First step away from a predicted value (ns)
+    variable step 0.002
 }
 
 # Short commit of the work tree, or uncommitted
@@ -40,14 +42,17 @@ proc crimp::characterise::prepare {cell corner spec} {
 
     set grid [dict create \
         slew [dict get $index delay index_1] load [dict get $index delay index_2]]
-    dict for {axis added} [dict get $desc grid] {
-        dict set grid $axis [lsort -real -unique [concat [dict get $grid $axis] [dict get $added points]]]
-    }
     if {[dict exists $index constraint]} {
         foreach axis {index_1 index_2} name {constrained related} {
             set values [lsort -real -unique [concat [dict get $index constraint $axis] $crimp::config::constraint_points]]
             dict set grid $name $values
         }
+    }
+    dict for {axis added} [dict get $desc grid] {
+        if {![dict exists $grid $axis]} {
+            error "$cell adds points to a $axis index that its kit tables do not have"
+        }
+        dict set grid $axis [lsort -real -unique [concat [dict get $grid $axis] [dict get $added points]]]
     }
     return [dict create cell $cell desc $desc corner $corner netlist $netlist spec $spec \
         grid $grid max_capacitance [dict get $index max_capacitance] \
@@ -233,11 +238,22 @@ proc crimp::characterise::largest {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-# One constraint table: a check on one data edge, points in wavefront order
+# One constraint table in one ngspice session
 proc crimp::characterise::constraint_table {ctx check edge} {
+    crimp::pool::session_begin [dict get $ctx corner name]
+    try {
+        constraint_points $ctx $check $edge
+    } finally {
+        crimp::pool::session_end
+    }
+}
+
+# Points of a constraint table: a check on one data edge, in wavefront order
+proc crimp::characterise::constraint_points {ctx check edge} {
     variable state
     variable unseeded
     variable single
+    variable step
     set key [dict get $ctx cell],[dict get $ctx corner name]
     set spec [dict get $ctx spec constraint]
     set corner [dict get $ctx corner]
@@ -289,14 +305,18 @@ proc crimp::characterise::constraint_table {ctx check edge} {
         }
         set reference [dict get $references $column]
 
-        # start bracket from finished neighbours
-        set bracket [crimp::search::seed $pushout $row $column 0.008 $single]
-        if {$bracket eq ""} {
-            set bracket $unseeded
+        # start from the neighbours' prediction, else from a bracket
+        set seed [crimp::search::predict $pushout $data_slews $clock_slews $row $column]
+        if {$seed eq ""} {
+            set seed [crimp::search::seed $pushout $row $column 0.008 $single]
         }
+        if {$seed eq ""} {
+            set seed $unseeded
+        }
+        set pf_seed [crimp::search::predict $passfail $data_slews $clock_slews $row $column]
         set evaluate [list crimp::characterise::constraint_run $ctx $check $edge \
             $data_slew $clock_slew $reference]
-        if {[catch {crimp::search::both $evaluate {*}$bracket $resolution $doublings} found]} {
+        if {[catch {crimp::search::both $evaluate $seed $pf_seed $resolution $doublings 0.008 $step} found]} {
             void $ctx "$label at data slew $data_slew ns, clock slew $clock_slew ns: $found"
             break
         }

@@ -147,11 +147,11 @@ proc crimp::desc::cmd_defer {args} {
     }
 }
 
-# Points added to the kit's delay index, with the study that needs them
+# Points added to the kit's index, with the study that needs them
 proc crimp::desc::cmd_grid {axis points reason} {
     variable current
-    if {$axis ni {slew load}} {
-        error "grid axis must be slew or load, not $axis"
+    if {$axis ni {slew load constrained related}} {
+        error "grid axis must be slew, load, constrained or related, not $axis"
     }
     foreach point $points {
         if {![string is double -strict $point] || $point <= 0} {

@@ -8,6 +8,9 @@ namespace eval crimp::pool {
     variable done 0
     variable transients 0
     variable failures {}
+    # Open ngspice sessions, by the coroutine of the job that owns each
+    variable sessions
+    array set sessions {}
 }
 
 # Cores on this machine
@@ -55,22 +58,46 @@ proc crimp::pool::environment {} {
     return [list PDK_ROOT=$pdk_root PDK=[crimp::kit::kit_name ""]]
 }
 
-# Run one deck in a free worker's folder; call from inside a job
-proc crimp::pool::spice {corner text} {
+# Take a free worker, waiting for one; call from inside a job
+proc crimp::pool::acquire {} {
     variable free
     variable waiting
-    variable transients
-    if {[info coroutine] eq ""} {
-        error "crimp::pool::spice runs only inside a job"
-    }
-
-    # wait for a free worker
     while {[llength $free] == 0} {
         lappend waiting [info coroutine]
         yield
     }
     set slot [lindex $free 0]
     set free [lrange $free 1 end]
+    return $slot
+}
+
+# Hand a worker on to the next waiting job
+proc crimp::pool::release {slot} {
+    variable free
+    variable waiting
+    lappend free $slot
+    if {[llength $waiting]} {
+        set next [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+        after 0 $next
+    }
+}
+
+# Run one deck in a free worker's folder; call from inside a job
+#   A job that holds a session runs its decks there instead.
+proc crimp::pool::spice {corner text} {
+    variable free
+    variable waiting
+    variable transients
+    variable sessions
+    if {[info coroutine] eq ""} {
+        error "crimp::pool::spice runs only inside a job"
+    }
+    if {[info exists sessions([info coroutine])]} {
+        return [session_spice $corner $text]
+    }
+
+    set slot [acquire]
 
     try {
         set dir [folder $corner $slot]
@@ -106,16 +133,168 @@ proc crimp::pool::spice {corner text} {
         puts -nonewline $fd $output
         close $fd
     } finally {
-
-        # hand the worker on
-        lappend free $slot
-        if {[llength $waiting]} {
-            set next [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            after 0 $next
-        }
+        release $slot
     }
     return [dict create log $output code $code folder $dir]
+}
+
+# Hold one ngspice process for the rest of a job
+#   The process starts with the first deck and keeps its circuit; a later
+#   deck that differs only in its PWL sources is run after an alter of each
+#   changed source, so the kit's models are read once.
+proc crimp::pool::session_begin {corner} {
+    variable sessions
+    if {[info coroutine] eq ""} {
+        error "a session is held only inside a job"
+    }
+    set sessions([info coroutine]) [dict create corner $corner slot [acquire] pipe "" \
+        circuit "" sources {} runs 0]
+}
+
+# Close a job's session and hand its worker on
+proc crimp::pool::session_end {} {
+    variable sessions
+    set owner [info coroutine]
+    if {![info exists sessions($owner)]} {
+        return
+    }
+    session_stop $owner
+    release [dict get $sessions($owner) slot]
+    unset sessions($owner)
+}
+
+# Stop the ngspice process of a session
+proc crimp::pool::session_stop {owner} {
+    variable sessions
+    set pipe [dict get $sessions($owner) pipe]
+    if {$pipe ne ""} {
+        fileevent $pipe readable {}
+        catch {puts $pipe quit; flush $pipe}
+        catch {fconfigure $pipe -blocking 1}
+        catch {close $pipe}
+    }
+    dict set sessions($owner) pipe ""
+    dict set sessions($owner) circuit ""
+    dict set sessions($owner) sources {}
+}
+
+# Circuit of a deck without its title, and its PWL sources
+proc crimp::pool::deck_parts {text} {
+    set at [string first "\n.control\n" $text]
+    if {$at < 0} {
+        error "a session deck needs a .control block"
+    }
+    set circuit [string range $text 0 $at]
+    set control [string range $text [expr {$at + 10}] end]
+    set end [string first "\n.endc" "\n$control"]
+    if {$end < 0} {
+        error "a session deck needs .endc"
+    }
+    set control [string range $control 0 [expr {$end - 1}]]
+    set shape {}
+    set sources {}
+    set lines [split $circuit \n]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^(v\S+)\s+\S+\s+\S+\s+PWL\((.*)\)\s*$} $line -> name points]} {
+            set values [lmap value $points {
+                if {[regexp {^([-+0-9.eE]+)n$} $value -> number]} {
+                    set value ${number}e-9
+                }
+                set value
+            }]
+            dict set sources [string tolower $name] $values
+            lappend shape "$name [llength $values]"
+        } else {
+            lappend shape $line
+        }
+    }
+    return [dict create circuit $circuit control $control shape $shape sources $sources]
+}
+
+# Run one deck in the job's session
+proc crimp::pool::session_spice {corner text} {
+    variable sessions
+    variable transients
+    set owner [info coroutine]
+    set session $sessions($owner)
+    if {$corner ne [dict get $session corner]} {
+        error "a session at [dict get $session corner] cannot run a deck at $corner"
+    }
+    set dir [folder $corner [dict get $session slot]]
+    set parts [deck_parts $text]
+    set fd [open [file join $dir deck.sp] w]
+    puts -nonewline $fd $text
+    close $fd
+
+    # load the circuit, or alter the sources that moved
+    set commands {}
+    if {[dict get $session pipe] ne "" && [dict get $session shape] ne [dict get $parts shape]} {
+        session_stop $owner
+        set session $sessions($owner)
+    }
+    if {[dict get $session pipe] eq ""} {
+        set fd [open [file join $dir circuit.sp] w]
+        puts $fd "[dict get $parts circuit]\n.end"
+        close $fd
+        set pipe [open |[list env -C $dir {*}[environment] ngspice -p 2>@1] r+]
+        fconfigure $pipe -blocking 0 -buffering line
+        dict set session pipe $pipe
+        lappend commands "source circuit.sp"
+    } else {
+        dict for {name values} [dict get $parts sources] {
+            if {[dict get $session sources $name] ne $values} {
+                lappend commands "alter @$name\[pwl\] = \[ [join $values { }] \]"
+            }
+        }
+    }
+    dict set session shape [dict get $parts shape]
+    dict set session sources [dict get $parts sources]
+    dict incr session runs
+    set marker "crimp_end_[dict get $session runs]"
+    set sessions($owner) $session
+    lappend commands {*}[split [string trim [dict get $parts control]] \n] "destroy all" "echo $marker"
+
+    # send the run and read up to its marker
+    set pipe [dict get $session pipe]
+    set output ""
+    set code 0
+    if {[catch {
+        foreach command $commands {
+            puts $pipe $command
+        }
+        flush $pipe
+    } message]} {
+        set code -1
+        append output "session: $message\n"
+    }
+    fileevent $pipe readable [list $owner output]
+    while {$code == 0} {
+        append output [read $pipe]
+        if {[regexp "(^|\n)$marker\r?\n" $output]} {
+            break
+        }
+        if {[eof $pipe]} {
+            set code -1
+            append output "\nsession: ngspice ended before the run's end marker\n"
+            break
+        }
+        yield
+    }
+    fileevent $pipe readable {}
+    incr transients
+
+    # keep the run's own log, without the prompts
+    set lines [lmap line [split $output \n] {
+        regsub {^ngspice [0-9]+ -> } $line {}
+    }]
+    set log [join $lines \n]
+    set fd [open [file join $dir deck.log] w]
+    puts -nonewline $fd $log
+    close $fd
+    if {$code != 0} {
+        session_stop $owner
+    }
+    return [dict create log $log code $code folder $dir]
 }
 
 # Keep a void run's deck and log for inspection

@@ -57,6 +57,51 @@ proc crimp::search::find {evaluate criterion lo hi resolution doublings historyV
     return [dict create value $hi lo $lo hi $hi doublings $widened]
 }
 
+# Smallest passing offset, searched outwards from a guess
+#   The first run is at the guess and the second one step away on the side
+#   that the first points to; the step doubles until the outcome changes,
+#   at most doublings times, and the proved bracket is halved.
+proc crimp::search::from {evaluate criterion guess step resolution doublings historyVar} {
+    upvar 1 $historyVar history
+    if {$step <= 0} {
+        error "search step $step is not positive"
+    }
+    set pass [outcome $evaluate $criterion $guess history]
+    set edge $guess
+    set widened 0
+    while {1} {
+        set next [expr {$pass ? $edge - $step : $edge + $step}]
+        if {[outcome $evaluate $criterion $next history] != $pass} {
+            break
+        }
+        if {$widened >= $doublings} {
+            error [format "no %s bracket after %d doublings from %.4f ns: %s at %.4f and %.4f ns" \
+                $criterion $doublings $guess [expr {$pass ? "passes" : "fails"}] $guess $next]
+        }
+        incr widened
+        set edge $next
+        set step [expr {2.0 * $step}]
+    }
+    if {$pass} {
+        set lo $next
+        set hi $edge
+    } else {
+        set lo $edge
+        set hi $next
+    }
+
+    # halve to the resolution
+    while {$hi - $lo > $resolution * (1.0 + 1e-9)} {
+        set middle [expr {($lo + $hi) / 2.0}]
+        if {[outcome $evaluate $criterion $middle history]} {
+            set hi $middle
+        } else {
+            set lo $middle
+        }
+    }
+    return [dict create value $hi lo $lo hi $hi doublings $widened]
+}
+
 # Tightest bracket that earlier runs prove for a criterion
 proc crimp::search::proven {history criterion} {
     set hi ""
@@ -77,22 +122,71 @@ proc crimp::search::proven {history criterion} {
 }
 
 # Both criteria from one set of runs: pushout first, then pass-fail
-#   from the bracket that the pushout runs already prove
-proc crimp::search::both {evaluate lo hi resolution doublings {least 0.008}} {
+#   seed and pf_seed are a start bracket {lo hi}, a single guess, or
+#   empty for pass-fail, which then starts from what the pushout runs prove
+proc crimp::search::both {evaluate seed pf_seed resolution doublings {least 0.008} {step 0.002}} {
     set history {}
-    set pushout [find $evaluate pushout $lo $hi $resolution $doublings history]
+    set pushout [start $evaluate pushout $seed $resolution $doublings $step history]
     set pushout_runs [dict size $history]
 
+    # a proved pass-fail bracket no wider than a guessed one is taken as it is
     lassign [proven $history passfail] pf_lo pf_hi
-    if {$pf_hi eq ""} {
-        set pf_hi [expr {[dict get $pushout hi] + $least}]
+    if {$pf_lo ne "" && $pf_hi ne "" && $pf_hi - $pf_lo <= 2.0 * $step} {
+        set pf_seed [list $pf_lo $pf_hi]
     }
-    if {$pf_lo eq ""} {
-        set pf_lo [expr {$pf_hi - $least}]
+    if {[llength $pf_seed] == 0} {
+        if {$pf_hi eq ""} {
+            set pf_hi [expr {[dict get $pushout hi] + $least}]
+        }
+        if {$pf_lo eq ""} {
+            set pf_lo [expr {$pf_hi - $least}]
+        }
+        set pf_seed [list $pf_lo $pf_hi]
     }
-    set passfail [find $evaluate passfail $pf_lo $pf_hi $resolution $doublings history]
+    set passfail [start $evaluate passfail $pf_seed $resolution $doublings $step history]
     return [dict create pushout [dict get $pushout value] passfail [dict get $passfail value] \
         runs [dict size $history] pushout_runs $pushout_runs history $history]
+}
+
+# Search from a bracket or from a guess
+proc crimp::search::start {evaluate criterion seed resolution doublings step historyVar} {
+    upvar 1 $historyVar history
+    switch -- [llength $seed] {
+        1 {
+            return [from $evaluate $criterion [lindex $seed 0] $step $resolution $doublings history]
+        }
+        2 {
+            return [find $evaluate $criterion {*}$seed $resolution $doublings history]
+        }
+    }
+    error "a search starts from a bracket or a guess, not from \"$seed\""
+}
+
+# Value of a point from its finished neighbours, or empty
+#   Inside the table the neighbours above, to the left and above-left give
+#   v(r-1,c) + v(r,c-1) - v(r-1,c-1); on an edge the two previous points of
+#   the row or column are extended linearly in the index values.
+proc crimp::search::predict {results rows columns row column} {
+    set up [expr {$row - 1}]
+    set left [expr {$column - 1}]
+    if {[dict exists $results $up,$column] && [dict exists $results $row,$left]
+            && [dict exists $results $up,$left]} {
+        return [expr {[dict get $results $up,$column] + [dict get $results $row,$left]
+            - [dict get $results $up,$left]}]
+    }
+    foreach {first second index position} [list \
+            $up,$column [expr {$row - 2}],$column $rows $row \
+            $row,$left $row,[expr {$column - 2}] $columns $column] {
+        if {[dict exists $results $first] && [dict exists $results $second]} {
+            set near [dict get $results $first]
+            set far [dict get $results $second]
+            set x [lindex $index $position]
+            set x1 [lindex $index $position-1]
+            set x2 [lindex $index $position-2]
+            return [expr {$near + ($near - $far) * ($x - $x1) / double($x1 - $x2)}]
+        }
+    }
+    return ""
 }
 
 # Start bracket of a point from its finished neighbours

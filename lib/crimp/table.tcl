@@ -1,0 +1,60 @@
+# Table lookup
+
+namespace eval crimp::table {}
+
+# Interval of an index that a value falls in, the end ones stretched
+#   Returns the lower position; values past either end take the end
+#   interval, which gives linear extrapolation.
+proc crimp::table::interval {index value} {
+    set count [llength $index]
+    if {$count < 2} {
+        error "an index needs two or more values, got [llength $index]"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $index $i] <= [lindex $index $i-1]} {
+            error "index values must rise: [join $index {, }]"
+        }
+    }
+    set position 0
+    while {$position < $count - 2 && $value > [lindex $index $position+1]} {
+        incr position
+    }
+    return $position
+}
+
+# Bilinear lookup in index values, linear beyond the last point
+#   rows follow index_1 and columns index_2, as Liberty's values do
+proc crimp::table::bilinear {index_1 index_2 rows x y} {
+    if {[llength $rows] != [llength $index_1]} {
+        error "the table has [llength $rows] rows for [llength $index_1] index_1 values"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $index_2]} {
+            error "a table row has [llength $row] values for [llength $index_2] index_2 values"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "table value \"$value\" is not a number"
+            }
+        }
+    }
+    foreach value [list $x $y] {
+        if {![string is double -strict $value]} {
+            error "lookup point \"$value\" is not a number"
+        }
+    }
+    set i [interval $index_1 $x]
+    set j [interval $index_2 $y]
+    set x0 [lindex $index_1 $i]
+    set x1 [lindex $index_1 $i+1]
+    set y0 [lindex $index_2 $j]
+    set y1 [lindex $index_2 $j+1]
+    set u [expr {($x - $x0) / double($x1 - $x0)}]
+    set v [expr {($y - $y0) / double($y1 - $y0)}]
+    set v00 [lindex $rows $i $j]
+    set v01 [lindex $rows $i $j+1]
+    set v10 [lindex $rows $i+1 $j]
+    set v11 [lindex $rows $i+1 $j+1]
+    return [expr {(1.0 - $u) * (1.0 - $v) * $v00 + (1.0 - $u) * $v * $v01
+        + $u * (1.0 - $v) * $v10 + $u * $v * $v11}]
+}

@@ -1,0 +1,586 @@
+# Setup and hold at unseen points
+
+package require json::write
+
+namespace eval crimp::verify {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable results {}
+    variable errors {}
+    # Points drawn by -seed, for each table
+    variable draws 6
+}
+
+# Scale of a Liberty time_unit to ns
+proc crimp::verify::time_scale {unit} {
+    if {![regexp {^\s*([0-9.]+)\s*(ns|ps)\s*$} [string tolower $unit] -> number suffix]
+            || ![string is double -strict $number]} {
+        error "time_unit \"$unit\" is not a number of ns or ps"
+    }
+    return [expr {$number * ($suffix eq "ps" ? 1e-3 : 1.0)}]
+}
+
+# Rows of a values group as numbers
+proc crimp::verify::rows {table where} {
+    if {![dict exists $table complex values]} {
+        error "$where has no values"
+    }
+    set rows {}
+    foreach line [dict get $table complex values] {
+        lappend rows [crimp::libparse::numbers $line "$where values"]
+    }
+    return $rows
+}
+
+# Setup and hold tables of one cell, values and indexes in ns
+#   Each is a dict of pin, related_pin, timing_type, edge, index_1
+#   (constrained pin), index_2 (related pin) and rows.
+proc crimp::verify::tables {path cell} {
+    set unit [crimp::libparse::attribute [crimp::libparse::header $path] time_unit]
+    if {[catch {time_scale $unit} scale]} {
+        error "$path: $scale"
+    }
+    set group [crimp::libparse::cell $path $cell]
+    set templates [crimp::kit::templates $path]
+    set result {}
+    dict for {pin node} [crimp::kit::pin_groups $group] {
+        foreach timing [crimp::libparse::children $node timing] {
+            set type [crimp::libparse::attribute $timing timing_type]
+            if {![regexp {^(setup|hold)_(rising|falling)$} $type]} {
+                continue
+            }
+            set related [crimp::libparse::attribute $timing related_pin]
+            foreach table [dict get $timing groups] {
+                set edges {rise_constraint rise fall_constraint fall}
+                if {![dict exists $edges [dict get $table type]]} {
+                    continue
+                }
+                set edge [dict get $edges [dict get $table type]]
+                set where "$path, cell $cell, pin $pin $type [dict get $table type]"
+                set template [lindex [dict get $table args] 0]
+                if {![dict exists $templates $template]} {
+                    error "$where: no lu_table_template $template"
+                }
+                set axes [crimp::kit::table_axes $table $templates $where]
+                set variables [list [dict get $templates $template variable_1] \
+                    [dict get $templates $template variable_2]]
+                set rows [rows $table $where]
+                set widths [lsort -unique [lmap row $rows {llength $row}]]
+                if {[llength $widths] != 1} {
+                    error "$where: values rows differ in length ([join [lmap row $rows {llength $row}] {, }])"
+                }
+                switch -- $variables {
+                    {constrained_pin_transition related_pin_transition} {
+                        set index_1 [dict get $axes index_1]
+                        set index_2 [dict get $axes index_2]
+                    }
+                    {related_pin_transition constrained_pin_transition} {
+                        set index_1 [dict get $axes index_2]
+                        set index_2 [dict get $axes index_1]
+                        set turned {}
+                        for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
+                            lappend turned [lmap row $rows {lindex $row $column}]
+                        }
+                        set rows $turned
+                    }
+                    default {
+                        error "$where: template $template has variables\
+                            [join $variables {, }], not the two pin transitions"
+                    }
+                }
+                if {[llength $rows] != [llength $index_1]
+                        || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+                        || [llength [lindex $rows 0]] != [llength $index_2]} {
+                    error "$where: values are not [llength $index_1] by [llength $index_2]"
+                }
+                lappend result [dict create pin $pin related_pin $related timing_type $type edge $edge \
+                    index_1 [lmap value $index_1 {expr {$value * $scale}}] \
+                    index_2 [lmap value $index_2 {expr {$value * $scale}}] \
+                    rows [lmap row $rows {lmap value $row {expr {$value * $scale}}}]]
+            }
+        }
+    }
+    if {[llength $result] == 0} {
+        error "$path: cell $cell has no setup or hold table"
+    }
+    return $result
+}
+
+# Largest error allowed at a point, from the fresh value (ns)
+proc crimp::verify::bound {fresh limits accuracy} {
+    set share [expr {[dict get $limits arc_error_pct] / 100.0 * abs($fresh)}]
+    return [expr {max($share, [dict get $limits arc_error_ps] * 1e-3,
+        [dict get $accuracy constraint_floor_ps] * 1e-3)}]
+}
+
+# Table value against a fresh one: error, bound and verdict
+proc crimp::verify::judge {fresh table limits accuracy} {
+    set error [expr {$table - $fresh}]
+    set limit [bound $fresh $limits $accuracy]
+    return [dict create fresh $fresh table $table error $error bound $limit \
+        miss [expr {abs($error) > $limit}]]
+}
+
+# Point of a table that comes closest to its bound, or misses by most
+#   Ties keep the first point.
+proc crimp::verify::worst {points} {
+    if {[llength $points] == 0} {
+        error "no point to pick the worst from"
+    }
+    set found ""
+    foreach point $points {
+        set share [expr {abs([dict get $point error]) / [dict get $point bound]}]
+        if {$found eq "" || $share > $most} {
+            set found $point
+            set most $share
+        }
+    }
+    return $found
+}
+
+# Points of a points file, or of the specification
+proc crimp::verify::points {data where} {
+    if {![dict exists $data unseen] || [llength [dict get $data unseen]] == 0} {
+        error "$where has no \[\[unseen\]\] point"
+    }
+    set result {}
+    foreach entry [dict get $data unseen] {
+        foreach key {constrained_ns related_ns} {
+            if {![dict exists $entry $key]} {
+                error "$where: an \[\[unseen\]\] point has no $key"
+            }
+            crimp::config::positive $where $key [dict get $entry $key]
+        }
+        set point [dict create constrained [dict get $entry constrained_ns] \
+            related [dict get $entry related_ns]]
+        foreach key {cells corners} {
+            if {[dict exists $entry $key]} {
+                dict set point $key [dict get $entry $key]
+            }
+        }
+        lappend result $point
+    }
+    return $result
+}
+
+# Points drawn for a table, even on a log scale between its end points
+proc crimp::verify::draw {table count} {
+    set result {}
+    foreach axis {index_1 index_2} {
+        set low [lindex [dict get $table $axis] 0]
+        set high [lindex [dict get $table $axis] end]
+        set values($axis) {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend values($axis) [format %.4g [expr {$low * pow($high / $low, rand())}]]
+        }
+    }
+    foreach x $values(index_1) y $values(index_2) {
+        lappend result [dict create constrained $x related $y]
+    }
+    return $result
+}
+
+# Middle of every interval of both axes, at each index value of the other
+proc crimp::verify::middles {table} {
+    set result {}
+    set rows [dict get $table index_1]
+    set columns [dict get $table index_2]
+    for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+        set middle [format %.6g [expr {([lindex $rows $i] + [lindex $rows $i+1]) / 2.0}]]
+        foreach y $columns {
+            lappend result [dict create constrained $middle related $y axis constrained interval $i]
+        }
+    }
+    for {set j 0} {$j < [llength $columns] - 1} {incr j} {
+        set middle [format %.6g [expr {([lindex $columns $j] + [lindex $columns $j+1]) / 2.0}]]
+        foreach x $rows {
+            lappend result [dict create constrained $x related $middle axis related interval $j]
+        }
+    }
+    return $result
+}
+
+# Intervals whose worst point errs by more than half its bound
+#   results: verdicts with point_info {axis interval}; returns a dict of
+#   axis -> interval -> {share error point}, and the picked intervals
+proc crimp::verify::pick {results} {
+    set worst {}
+    foreach result $results {
+        set info [dict get $result point_info]
+        set key [list [dict get $info axis] [dict get $info interval]]
+        set share [expr {abs([dict get $result error]) / [dict get $result bound]}]
+        if {![dict exists $worst $key] || $share > [lindex [dict get $worst $key] 0]} {
+            dict set worst $key [list $share [dict get $result error] [dict get $result point]]
+        }
+    }
+    set picked {}
+    foreach key [lsort -dictionary [dict keys $worst]] {
+        if {[lindex [dict get $worst $key] 0] > 0.5} {
+            lappend picked $key
+        }
+    }
+    return [dict create worst $worst picked $picked]
+}
+
+# Does an entry of a points file apply here
+proc crimp::verify::applies {point cell corner} {
+    foreach {key value} [list cells $cell corners $corner] {
+        if {[dict exists $point $key] && $value ni [dict get $point $key]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Library file of a corner in a folder
+proc crimp::verify::library {dir corner} {
+    set found [glob -nocomplain -directory [file join $dir $corner] *.lib]
+    if {[llength $found] != 1} {
+        error "expected one Liberty file in [file join $dir $corner], found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+# Context of the fresh runs: the kit's own SPICE, never the prepared netlist
+proc crimp::verify::context {cell corner spec} {
+    set files [crimp::kit::files]
+    set ports [crimp::kit::subckt_ports [dict get $files spice] $cell]
+    return [dict create cell $cell desc [crimp::desc::cell $cell] corner $corner spec $spec \
+        common [crimp::deck::common $cell $corner [dict get $files spice] $ports]]
+}
+
+# The description's check behind a Liberty table
+proc crimp::verify::check_of {ctx table} {
+    set desc [dict get $ctx desc]
+    set clock [dict get [crimp::flipflop::roles $desc] clock]
+    if {[dict get $table related_pin] ne $clock} {
+        error "[dict get $ctx cell]: [dict get $table timing_type] of [dict get $table pin]\
+            is related to [dict get $table related_pin], not to the clock $clock"
+    }
+    foreach check [dict get $desc checks] {
+        if {[dict get $check pin] eq [dict get $table pin]
+                && [dict get $check timing_type] eq [dict get $table timing_type]} {
+            return $check
+        }
+    }
+    error "[dict get $ctx cell] has no [dict get $table timing_type] check of\
+        [dict get $table pin] in its description"
+}
+
+# Fresh bisection at one point in one ngspice session
+proc crimp::verify::point {ctx table point limits} {
+    crimp::pool::session_begin [dict get $ctx corner name]
+    try {
+        search $ctx $table $point $limits
+    } finally {
+        crimp::pool::session_end
+    }
+}
+
+# Fresh bisection at one point, against the interpolated table
+proc crimp::verify::search {ctx table point limits} {
+    variable results
+    variable errors
+    set spec [dict get $ctx spec constraint]
+    set corner [dict get $ctx corner]
+    set check [check_of $ctx $table]
+    set edge [dict get $table edge]
+    set x [dict get $point constrained]
+    set y [dict get $point related]
+    set label [format "%s %s %s %s at %s/%s ns" [dict get $ctx cell] [dict get $corner name] \
+        [dict get $table timing_type] "[dict get $table pin] $edge" $x $y]
+    try {
+        set value [crimp::table::bilinear [dict get $table index_1] [dict get $table index_2] \
+            [dict get $table rows] $x $y]
+
+        # clock to output with the data far from the edge
+        set load [dict get $spec load_pf]
+        set far [expr {[crimp::deck::ramp $x] + [crimp::deck::ramp $y]
+            + 2.0 * [crimp::deck::settle $corner $load]}]
+        set deck [crimp::characterise::constraint_deck $ctx $check $edge $x $y $far]
+        set values [crimp::characterise::simulate $ctx $deck "$label reference"]
+        set reference {}
+        foreach output [dict get $deck outputs] {
+            set index [dict get $output index]
+            if {![dict exists $values delay_$index]} {
+                error "the reference run does not capture at output [dict get $output name]"
+            }
+            lappend reference [dict get $values delay_$index]
+        }
+        if {![dict get [crimp::measure::constraint $values [dict get $corner vdd] \
+                [dict get $deck outputs] $reference $spec] passfail]} {
+            error "the reference run does not settle"
+        }
+
+        # bisect from a bracket as wide as the bound on each side of the table
+        set half [bound $value $limits [dict get $ctx spec accuracy]]
+        set evaluate [list crimp::characterise::constraint_run $ctx $check $edge $x $y $reference]
+        set history {}
+        set found [crimp::search::find $evaluate pushout [expr {$value - $half}] \
+            [expr {$value + $half}] [expr {[dict get $spec resolution_ps] * 1e-3}] \
+            [dict get $spec bracket_doublings] history]
+        set verdict [judge [dict get $found value] $value $limits [dict get $ctx spec accuracy]]
+        dict set verdict runs [expr {[dict size $history] + 1}]
+        dict set verdict label $label
+        dict set verdict key [list [dict get $ctx cell] [dict get $corner name] \
+            [dict get $table timing_type] [dict get $table pin] $edge]
+        dict set verdict point [list $x $y]
+        dict set verdict index_1 [dict get $table index_1]
+        dict set verdict index_2 [dict get $table index_2]
+        if {[dict exists $point axis]} {
+            dict set verdict point_info [dict create axis [dict get $point axis] \
+                interval [dict get $point interval]]
+        }
+        lappend results $verdict
+        puts [format "  %s: fresh %.1f ps, table %.1f ps, error %+.1f ps, bound %.1f ps, %s (%d transients)" \
+            $label [expr {[dict get $verdict fresh] * 1e3}] [expr {$value * 1e3}] \
+            [expr {[dict get $verdict error] * 1e3}] [expr {[dict get $verdict bound] * 1e3}] \
+            [expr {[dict get $verdict miss] ? "MISS" : "within"}] [dict get $verdict runs]]
+    } on error message {
+        lappend errors "$label: $message"
+        puts "  $label: ERROR $message"
+    }
+    flush stdout
+}
+
+# Verify some cells at some corners
+#   options: lib, corners, cells, tables, points (file or ""), seed ("" for
+#   the fixed list), jobs, out
+proc crimp::verify::run {options command} {
+    variable results
+    variable errors
+    variable draws
+    set results {}
+    set errors {}
+    set jobs [dict get $options jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs must be a whole number of 1 or more, not \"$jobs\""
+    }
+    set seed [dict get $options seed]
+    if {$seed ne "" && ![string is integer -strict $seed]} {
+        error "-seed must be a whole number, not \"$seed\""
+    }
+    set spec [crimp::config::spec]
+    set limits [dict get [crimp::config::limits] limits]
+    if {[dict get $options points] eq ""} {
+        set where "the specification"
+        set fixed [points $spec $where]
+    } else {
+        set where [dict get $options points]
+        set fixed [points [crimp::config::toml $where] $where]
+    }
+    set selections [lmap item [dict get $options tables] {split $item :}]
+    foreach selection $selections {
+        if {[lindex $selection 0] ni {setup hold} || [llength $selection] > 2} {
+            error "unknown table selection [join $selection :], expected setup, hold, setup:PIN or hold:PIN"
+        }
+    }
+
+    # every table of every cell at every corner, checked before any run
+    set work {}
+    foreach name [dict get $options corners] {
+        set corner [crimp::config::corner $name]
+        set path [library [dict get $options lib] $name]
+        set cells [dict get $options cells]
+        if {$cells eq ""} {
+            set cells [lsort [crimp::libparse::cell_names $path]]
+        }
+        foreach cell $cells {
+            if {$cell ni [crimp::libparse::cell_names $path]} {
+                error "$path has no cell $cell"
+            }
+            set ctx [context $cell $corner $spec]
+            foreach table [tables $path $cell] {
+                if {[llength $selections] && ![selected $selections $table]} {
+                    continue
+                }
+                check_of $ctx $table
+                if {[dict get $options study]} {
+                    set chosen [middles $table]
+                } elseif {$seed eq ""} {
+                    set chosen [lmap point $fixed {
+                        if {![applies $point $cell $name]} continue
+                        set point
+                    }]
+                } else {
+                    expr {srand($seed)}
+                    set chosen [draw $table $draws]
+                }
+                lappend work [list $ctx $table $chosen $path]
+            }
+        }
+    }
+    if {[llength $work] == 0} {
+        error "no setup or hold table is selected"
+    }
+
+    crimp::pool::init $jobs
+    set planned 0
+    foreach item $work {
+        lassign $item ctx table chosen
+        foreach point $chosen {
+            incr planned
+            crimp::pool::job "verify [dict get $ctx cell] [dict get $table timing_type]" \
+                [list crimp::verify::point $ctx $table $point $limits]
+        }
+    }
+    puts "verify: $planned points on [llength $work] tables, from $where[expr {$seed eq "" ? "" : ", drawn with seed $seed"}]"
+    crimp::pool::run
+    foreach {name message} $crimp::pool::failures {
+        lappend errors "$name: $message"
+    }
+
+    set libraries [lsort -unique [lmap item $work {lindex $item 3}]]
+    set report [report $results $errors $command $libraries $crimp::pool::transients $seed $where]
+    set out [dict get $options out]
+    file mkdir [file dirname $out]
+    set fd [open $out w]
+    puts -nonewline $fd $report
+    close $fd
+    set fd [open [file rootname $out].json w]
+    puts $fd [to_json $results $errors $command $crimp::pool::transients]
+    close $fd
+    return [dict create results $results errors $errors transients $crimp::pool::transients \
+        planned $planned out $out]
+}
+
+# Results as JSON, for tests and scripts
+proc crimp::verify::to_json {results errors command transients} {
+    set points {}
+    foreach result $results {
+        lassign [dict get $result key] cell corner type pin edge
+        lassign [dict get $result point] x y
+        set fields [list corner [json::write string $corner] cell [json::write string $cell] \
+            timing_type [json::write string $type] pin [json::write string $pin] \
+            edge [json::write string $edge] constrained_ns $x related_ns $y]
+        foreach key {fresh table error bound} {
+            lappend fields ${key}_ns [format %.6g [dict get $result $key]]
+        }
+        lappend fields miss [expr {[dict get $result miss] ? "true" : "false"}] \
+            transients [dict get $result runs]
+        lappend points [json::write object {*}$fields]
+    }
+    return [json::write object command [json::write string $command] \
+        transients $transients points [json::write array {*}$points] \
+        errors [json::write array {*}[lmap message $errors {json::write string $message}]]]
+}
+
+# Does a table match a selection of kind and pin
+proc crimp::verify::selected {selections table} {
+    set kind [lindex [split [dict get $table timing_type] _] 0]
+    foreach selection $selections {
+        lassign $selection wanted pin
+        if {$wanted eq $kind && ($pin eq "" || $pin eq [dict get $table pin])} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Cells and corners with a missed or failed point
+proc crimp::verify::missed {results errors} {
+    set found {}
+    foreach result $results {
+        if {[dict get $result miss]} {
+            lassign [dict get $result key] cell corner
+            dict set found $cell,$corner [list $cell $corner]
+        }
+    }
+    return [dict values $found]
+}
+
+# The report: every point, each table's worst point and the run's count
+proc crimp::verify::report {results errors command libraries transients seed where} {
+    set lines {}
+    lappend lines "# Setup and hold at unseen points" ""
+    lappend lines "Written by `$command` at commit [crimp::characterise::commit] from\
+        [join [lmap path $libraries {file tail $path}] {, }], with points from $where.\
+        Each point is a fresh pushout bisection on the kit's own SPICE netlist, against\
+        the table interpolated bilinearly at that point. The bound is the larger of\
+        arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps."
+    lappend lines ""
+    if {$seed ne ""} {
+        lappend lines "The points were drawn with seed $seed. This is a score for review, not a gate." ""
+    }
+    lappend lines "| corner | cell | check | edge | data slew (ns) | clock slew (ns) | fresh (ps) | table (ps) | error (ps) | bound (ps) | verdict | transients |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set sorted [lsort -command crimp::verify::order $results]
+    foreach result $sorted {
+        lassign [dict get $result key] cell corner type pin edge
+        lassign [dict get $result point] x y
+        lappend lines [format "| %s | %s | %s %s | %s | %s | %s | %.1f | %.1f | %+.1f | %.1f | %s | %d |" \
+            $corner $cell $type $pin $edge $x $y [expr {[dict get $result fresh] * 1e3}] \
+            [expr {[dict get $result table] * 1e3}] [expr {[dict get $result error] * 1e3}] \
+            [expr {[dict get $result bound] * 1e3}] \
+            [expr {[dict get $result miss] ? "miss" : "within"}] [dict get $result runs]]
+    }
+
+    # worst point of each table
+    lappend lines "" "Worst point of each table, as a share of its bound:" ""
+    lappend lines "| corner | cell | check | edge | point (ns) | error (ps) | bound (ps) | share |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    set groups {}
+    foreach result $sorted {
+        dict lappend groups [dict get $result key] $result
+    }
+    dict for {key members} $groups {
+        lassign $key cell corner type pin edge
+        set found [worst $members]
+        lappend lines [format "| %s | %s | %s %s | %s | %s | %+.1f | %.1f | %.2f |" $corner $cell \
+            $type $pin $edge [join [dict get $found point] /] [expr {[dict get $found error] * 1e3}] \
+            [expr {[dict get $found bound] * 1e3}] \
+            [expr {abs([dict get $found error]) / [dict get $found bound]}]]
+    }
+
+    # grid study: each interval's worst point and the intervals picked
+    if {[llength $results] && [dict exists [lindex $results 0] point_info]} {
+        lappend lines "" "Worst point of each interval, as a share of its bound; an interval\
+            is picked for a new point where the share exceeds 0.5:" ""
+        lappend lines "| corner | cell | check | edge | axis | interval (ns) | point (ns) | error (ps) | share | picked |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+        dict for {key members} $groups {
+            lassign $key cell corner type pin edge
+            set found [pick $members]
+            dict for {interval info} [dict get $found worst] {
+                lassign $interval axis position
+                lassign $info share error point
+                set index [expr {$axis eq "constrained" ? "index_1" : "index_2"}]
+                set bounds [dict get [lindex $members 0] $index]
+                lappend lines [format "| %s | %s | %s %s | %s | %s | %s to %s | %s | %+.1f | %.2f | %s |" \
+                    $corner $cell $type $pin $edge $axis [lindex $bounds $position] \
+                    [lindex $bounds $position+1] [join $point /] [expr {$error * 1e3}] $share \
+                    [expr {$interval in [dict get $found picked] ? "yes" : "no"}]]
+            }
+        }
+    }
+
+    set misses [llength [lmap result $results {if {![dict get $result miss]} continue; set result}]]
+    lappend lines "" "[llength $results] points, $misses missed, [llength $errors] could not be\
+        judged, $transients transients."
+    if {[llength $errors]} {
+        lappend lines "" "Points that could not be judged:" ""
+        foreach message $errors {
+            lappend lines "- $message"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# Report order: corner, cell, check, pin, edge, point
+proc crimp::verify::order {first second} {
+    set rank {fast 0 typ 1 slow 2}
+    set a [dict get $first key]
+    set b [dict get $second key]
+    lset a 1 [expr {[dict exists $rank [lindex $a 1]] ? [dict get $rank [lindex $a 1]] : [lindex $a 1]}]
+    lset b 1 [expr {[dict exists $rank [lindex $b 1]] ? [dict get $rank [lindex $b 1]] : [lindex $b 1]}]
+    set a [concat [lrange $a 1 1] [lindex $a 0] [lrange $a 2 end] [dict get $first point]]
+    set b [concat [lrange $b 1 1] [lindex $b 0] [lrange $b 2 end] [dict get $second point]]
+    foreach x $a y $b {
+        if {$x ne $y} {
+            if {[string is double -strict $x] && [string is double -strict $y]} {
+                return [expr {$x < $y ? -1 : 1}]
+            }
+            return [string compare $x $y]
+        }
+    }
+    return 0
+}
