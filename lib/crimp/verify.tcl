@@ -491,7 +491,13 @@ proc crimp::verify::missed {results errors} {
 # The report: every point, each table's worst point and the run's count
 proc crimp::verify::report {results errors command libraries transients seed where} {
     set lines {}
-    lappend lines "# Setup and hold at unseen points" ""
+    set study [expr {[llength $results] && [dict exists [lindex $results 0] point_info]}]
+    if {$study} {
+        lappend lines "# Constraint grid study" ""
+        set where "the middle of every interval of each axis, at every index value of the other"
+    } else {
+        lappend lines "# Setup and hold at unseen points" ""
+    }
     lappend lines "Written by `$command` at commit [crimp::characterise::commit] from\
         [join [lmap path $libraries {file tail $path}] {, }], with points from $where.\
         Each point is a fresh pushout bisection on the kit's own SPICE netlist, against\
@@ -501,10 +507,14 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     if {$seed ne ""} {
         lappend lines "The points were drawn with seed $seed. This is a score for review, not a gate." ""
     }
-    lappend lines "| corner | cell | check | edge | data slew (ns) | clock slew (ns) | fresh (ps) | table (ps) | error (ps) | bound (ps) | verdict | transients |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
     set sorted [lsort -command crimp::verify::order $results]
-    foreach result $sorted {
+    if {$study} {
+        lappend lines "Each point's figures are in the JSON file beside this report." ""
+    } else {
+        lappend lines "| corner | cell | check | edge | data slew (ns) | clock slew (ns) | fresh (ps) | table (ps) | error (ps) | bound (ps) | verdict | transients |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    }
+    foreach result [expr {$study ? {} : $sorted}] {
         lassign [dict get $result key] cell corner type pin edge
         lassign [dict get $result point] x y
         lappend lines [format "| %s | %s | %s %s | %s | %s | %s | %.1f | %.1f | %+.1f | %.1f | %s | %d |" \
@@ -532,7 +542,7 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     }
 
     # grid study: each interval's worst point and the intervals picked
-    if {[llength $results] && [dict exists [lindex $results 0] point_info]} {
+    if {$study} {
         lappend lines "" "Worst point of each interval, as a share of its bound; an interval\
             is picked for a new point where the share exceeds 0.5:" ""
         lappend lines "| corner | cell | check | edge | axis | interval (ns) | point (ns) | error (ps) | share | picked |"
