@@ -18,6 +18,8 @@ foreach {name row} {
     signoff_reference_wildcard {crimp-lib:reference:* tool: every cell over}
     accuracy_row_in_capitals {brief:check:Timed_Paths open: one path over}
     unbuilt_key_of_another_kind {brief:check:unseen not built yet}
+    verify_unseen_not_built {brief:check:verify_unseen not built yet}
+    kit_median_report_not_built {brief:report:kit_median not built yet}
 } {
     check "pending_refuses_$name" {guard $row} 1
 }
@@ -27,8 +29,6 @@ check pending_refuses_every_accuracy_row_of_a_list {
 
 puts "-- rows that may stand"
 check pending_allows_timed_paths_not_built {guard "brief:check:timed_paths   not built yet"} 0
-check pending_allows_verify_unseen_not_built {guard "brief:check:verify_unseen not built yet"} 0
-check pending_allows_kit_median_report_not_built {guard "brief:report:kit_median not built yet"} 0
 check pending_allows_other_rows {
     guard "brief:cell:sg13g2_dlhq_1 not built yet: not described\nbrief:arc:other_output_load open: 4 % at slow"
 } 0

@@ -9,8 +9,6 @@ namespace eval crimp::pending {
     # with the reason "not built yet" and nothing more
     variable unbuilt {
         brief:check:timed_paths
-        brief:check:verify_unseen
-        brief:report:kit_median
     }
 }
 
