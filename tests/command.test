@@ -42,7 +42,14 @@ check command_missing_kit {
 
 puts "-- crimp run and liberty with a cell left out"
 # Call main with stand-ins for characterisation and the writer, and an exit that returns
+#   missed: {cell corner} pairs that the stand-in verify reports as missed;
+#   ::left_out holds each leave_out call of the last run
 proc crimp_main {skipped args} {
+    set missed {}
+    if {[lindex $args 0] eq "-missed"} {
+        set missed [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
     set child [interp create]
     $child eval [list set auto_path $::auto_path]
     $child eval [list source $::crimp_command]
@@ -50,10 +57,18 @@ proc crimp_main {skipped args} {
         proc crimp::characterise::run {args} {}
         rename exit {}
         proc exit {{status 0}} {return -code error -errorcode [list EXIT $status] "exit $status"}
+        set ::left_out {}
+        proc leave_out {corner cells outdir} {lappend ::left_out $corner $cells}
     }
     $child eval [list proc crimp::liberty::write_corner {corner outdir} \
         [list return [dict create file lib written {} skipped $skipped]]]
+    set results [lmap pair $missed {
+        dict create key [list {*}$pair setup_rising D rise] miss 1 error 0.003 bound 0.002 label $pair
+    }]
+    $child eval [list proc crimp::verify::run {options command} [list return [dict create \
+        results $results errors {} failed {} planned [llength $results] transients 0 out report.md]]]
     catch {$child eval [list main $args]} message options
+    set ::left_out [$child eval {set ::left_out}]
     interp delete $child
     if {[lindex [dict get $options -errorcode] 0] eq "EXIT"} {
         return [lindex [dict get $options -errorcode] 1]
@@ -62,4 +77,23 @@ proc crimp_main {skipped args} {
 }
 check command_run_exits_1_with_a_cell_left_out {crimp_main {sg13g2_dfrbp_1 {{void run}}} run} 1
 check command_run_exits_0_with_every_cell_written {crimp_main {} run} 0
+check command_run_exits_1_when_verify_misses {
+    crimp_main {} -missed {{sg13g2_dfrbp_1 slow}} run
+} 1
+check command_run_leaves_out_the_missed_corner_only {
+    crimp_main {} -missed {{sg13g2_dfrbp_1 slow}} run
+    set ::left_out
+} {slow sg13g2_dfrbp_1}
 check command_liberty_exits_1_with_a_cell_left_out {crimp_main {sg13g2_dfrbp_1 {{void run}}} liberty} 1
+
+puts "-- leaving a cell out of a written library"
+check command_leave_out_removes_a_library_left_empty {
+    set folder [scratch leave_out]
+    file mkdir [file join $folder typ]
+    file copy [case verify_ps.lib] [file join $folder typ]
+    set child [interp create]
+    $child eval [list source $::crimp_command]
+    $child eval [list leave_out typ good_ff $folder]
+    interp delete $child
+    llength [glob -nocomplain [file join $folder typ *.lib]]
+} 0

@@ -121,6 +121,35 @@ fails both_garbled_seed {
     crimp::search::both [list standin 0.2 0.1] {0.1 0.2 0.3} {} $resolution $doublings
 } {*bracket or a guess*}
 
+# Walk bounded by proved runs, and a guess outside them
+check from_stops_at_a_proved_failing_run {
+    set ::standin_runs 0
+    set history [dict create 0.095 {pushout 0 passfail 0}]
+    set found [crimp::search::from [list standin 0.0952 0.0952] pushout 0.0980 0.002 $resolution $doublings history {0.095 ""}]
+    list [dict get $found lo] [expr {abs([dict get $found value] - 0.0952) <= $resolution}] $::standin_runs
+} {0.095 1 3}
+check from_guess_outside_proved_bracket_uses_it {
+    set history [dict create 0.10 {pushout 0 passfail 0} 0.14 {pushout 1 passfail 1}]
+    set found [crimp::search::from [list standin 0.12 0.12] pushout 0.30 0.002 $resolution $doublings history {0.10 0.14}]
+    expr {abs([dict get $found value] - 0.12) <= $resolution}
+} 1
+
+# A walk of 2 ps steps reaches 127 steps, so 254 ps
+fails from_reach_of_six_doublings {
+    set history {}
+    crimp::search::from [list standin 0.2541 0.2541] pushout 0.0 0.002 $resolution $doublings history
+} {no pushout bracket after 6 doublings*}
+check from_reach_just_inside {
+    set history {}
+    set found [crimp::search::from [list standin 0.2539 0.2539] pushout 0.0 0.002 $resolution $doublings history]
+    dict get $found doublings
+} 6
+
+# First step: the least inside, an eighth of the line's last change on an edge
+check first_step_inside {crimp::search::first_step {0,0 0.2 0,1 0.25 1,0 0.3} 1 1 0.002} 0.002
+near first_step_edge {crimp::search::first_step {0,0 0.10 1,0 0.30} 2 0 0.002} 0.025 1e-12
+check first_step_edge_small_change {crimp::search::first_step {0,0 0.100 1,0 0.101} 2 0 0.002} 0.002
+
 # Prediction from finished neighbours
 #   Inside: 0.30 + 0.25 - 0.20 = 0.35. Edge on an uneven index 0.1, 0.2, 0.5:
 #   0.14 + (0.14 - 0.12) * (0.5 - 0.2) / (0.2 - 0.1) = 0.20.

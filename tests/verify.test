@@ -232,3 +232,19 @@ foreach {name words pattern} [list \
         list $status [string match $pattern $output]
     } {1 1}
 }
+
+puts "-- the bracket's low end"
+# Fresh -19.05 ps passes and -19.55 ps fails; against a table of -17.05 ps the
+# fresh end errs by 2.0 ps, inside 2 ps, and the low end by 2.5 ps, outside
+check judge_low_end_outside_the_bound {
+    set limits [dict get [crimp::config::limits] limits]
+    set accuracy [dict get [crimp::config::spec] accuracy]
+    set verdict [crimp::verify::judge -0.01905 -0.01705 $limits $accuracy -0.01955]
+    list [dict get $verdict miss] [format %.2f [dict get $verdict share]]
+} {1 1.25}
+check judge_both_ends_inside_the_bound {
+    set limits [dict get [crimp::config::limits] limits]
+    set accuracy [dict get [crimp::config::spec] accuracy]
+    set verdict [crimp::verify::judge -0.01905 -0.01765 $limits $accuracy -0.01955]
+    list [dict get $verdict miss] [format %.2f [dict get $verdict share]]
+} {0 0.95}

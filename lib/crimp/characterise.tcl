@@ -13,7 +13,7 @@ namespace eval crimp::characterise {
     # Width of a bracket seeded from a single neighbour (ns)
     variable single 0.1
     # First step away from a predicted value (ns)
-    variable step 0.002
+    variable step 0.001
 }
 
 # Short commit of the work tree, or uncommitted
@@ -277,13 +277,17 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         set data_slew [lindex $data_slews $row]
         set clock_slew [lindex $clock_slews $column]
 
-        # clock to output with the data far from the edge
-        if {![dict exists $references $column]} {
+        # clock to output with the data far from the edge, at this point's own slews
+        #   The clock edge of a deck comes later with a slower data ramp, and the
+        #   longer settling makes clock-to-Q up to 1 ps faster (fast, hold of D
+        #   falling at 1.8852 ns), so a reference taken at another data slew
+        #   moves a flat pushout boundary by several ps.
+        if {![dict exists $references $row,$column]} {
             set far [expr {[crimp::deck::ramp $data_slew] + [crimp::deck::ramp $clock_slew]
                 + 2.0 * [crimp::deck::settle $corner $load]}]
             set deck [constraint_deck $ctx $check $edge $data_slew $clock_slew $far]
             incr runs
-            if {[catch {simulate $ctx $deck "$label reference clock slew $clock_slew"} values]} {
+            if {[catch {simulate $ctx $deck "$label reference data slew $data_slew clock slew $clock_slew"} values]} {
                 void $ctx $values
                 break
             }
@@ -298,12 +302,12 @@ proc crimp::characterise::constraint_points {ctx check edge} {
             }
             if {"" in $delays || ![dict get [crimp::measure::constraint $values [dict get $corner vdd] \
                     [dict get $deck outputs] $delays $spec] passfail]} {
-                void $ctx "$label: the reference run at clock slew $clock_slew ns does not capture"
+                void $ctx "$label: the reference run at data slew $data_slew ns, clock slew $clock_slew ns does not capture"
                 break
             }
-            dict set references $column $delays
+            dict set references $row,$column $delays
         }
-        set reference [dict get $references $column]
+        set reference [dict get $references $row,$column]
 
         # start from the neighbours' prediction, else from a bracket
         set seed [crimp::search::predict $pushout $data_slews $clock_slews $row $column]
@@ -316,7 +320,10 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         set pf_seed [crimp::search::predict $passfail $data_slews $clock_slews $row $column]
         set evaluate [list crimp::characterise::constraint_run $ctx $check $edge \
             $data_slew $clock_slew $reference]
-        if {[catch {crimp::search::both $evaluate $seed $pf_seed $resolution $doublings 0.008 $step} found]} {
+        set push_step [crimp::search::first_step $pushout $row $column $step]
+        set pf_step [crimp::search::first_step $passfail $row $column $step]
+        if {[catch {crimp::search::both $evaluate $seed $pf_seed $resolution $doublings 0.008 \
+                $push_step $pf_step} found]} {
             void $ctx "$label at data slew $data_slew ns, clock slew $clock_slew ns: $found"
             break
         }

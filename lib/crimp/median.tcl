@@ -54,7 +54,7 @@ proc crimp::median::entries {path} {
         }
         set kind [expr {[regexp {^(setup|hold)_} $row(timing_type)] ? "constraints" : "plain"}]
         lappend result [dict create cell $row(cell) kind $kind \
-            error [expr {abs($row(own_ps) - $row(kit_ps)) / abs($row(kit_ps)) * 100.0}]]
+            error [expr {abs(double($row(own_ps)) - $row(kit_ps)) / abs(double($row(kit_ps))) * 100.0}]]
     }
     if {[llength $result] == 0} {
         error "$path has no entries"
@@ -89,9 +89,14 @@ proc crimp::median::report {folder corners command} {
     if {![dict exists $data figures]} {
         error "$path has no figures"
     }
+    set shown $path
+    set here "[file normalize [pwd]]/"
+    if {[string first $here [file normalize $path]] == 0} {
+        set shown [string range [file normalize $path] [string length $here] end]
+    }
     set lines [list "# Kit median by cell" "" \
-        "Written by `$command` at commit [crimp::characterise::commit] from $path and the\
-        reference tables beside it (verdict [dict get $data verdict]). Each figure is the\
+        "Written by `$command` at commit [crimp::characterise::commit] from $shown and the\
+        reference tables beside it (verdict [expr {[dict exists $data verdict] ? [dict get $data verdict] : "not given"}]). Each figure is the\
         median of |own - kit| / kit over the cell's delay and slew entries (plain) or setup\
         and hold entries (constraints), as signoff's reference check takes them." "" \
         "| corner | cell | plain median (%) | plain entries | constraint median (%) | constraint entries |" \

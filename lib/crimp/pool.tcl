@@ -8,6 +8,7 @@ namespace eval crimp::pool {
     variable done 0
     variable transients 0
     variable failures {}
+    variable runs_area runs
     # Open ngspice sessions, by the coroutine of the job that owns each
     variable sessions
     array set sessions {}
@@ -21,13 +22,15 @@ proc crimp::pool::cores {} {
     return $count
 }
 
-# Set up N worker slots
-proc crimp::pool::init {count} {
+# Set up N worker slots, with their folders under build/AREA
+#   verify keeps its own area, so it can run beside a characterisation.
+proc crimp::pool::init {count {area runs}} {
     variable free
     variable waiting
     variable running
     variable transients
     variable failures
+    variable runs_area $area
     if {![string is integer -strict $count] || $count < 1} {
         error "the number of jobs must be a whole number of at least 1, not $count"
     }
@@ -44,7 +47,8 @@ proc crimp::pool::init {count} {
 # Folder of a worker at a corner, with the kit's .spiceinit beside the deck
 proc crimp::pool::folder {corner slot} {
     variable root
-    set dir [file join $root build runs $corner [format w%02d $slot]]
+    variable runs_area
+    set dir [file join $root build $runs_area $corner [format w%02d $slot]]
     if {![file exists [file join $dir .spiceinit]]} {
         file mkdir $dir
         file copy -force [dict get [crimp::kit::files] spiceinit] [file join $dir .spiceinit]

@@ -61,16 +61,27 @@ proc crimp::search::find {evaluate criterion lo hi resolution doublings historyV
 #   The first run is at the guess and the second one step away on the side
 #   that the first points to; the step doubles until the outcome changes,
 #   at most doublings times, and the proved bracket is halved.
-proc crimp::search::from {evaluate criterion guess step resolution doublings historyVar} {
+#   A run already proved on the walking side ends the walk where the next
+#   step would pass it: proved is {fail pass}, either end may be empty.
+proc crimp::search::from {evaluate criterion guess step resolution doublings historyVar {proved {"" ""}}} {
     upvar 1 $historyVar history
     if {$step <= 0} {
         error "search step $step is not positive"
+    }
+    lassign $proved failing passing
+    if {$failing ne "" && $passing ne "" && ($guess <= $failing || $guess >= $passing)} {
+        return [find $evaluate $criterion $failing $passing $resolution $doublings history]
     }
     set pass [outcome $evaluate $criterion $guess history]
     set edge $guess
     set widened 0
     while {1} {
         set next [expr {$pass ? $edge - $step : $edge + $step}]
+        if {$pass && $failing ne "" && $next <= $failing} {
+            set next $failing
+        } elseif {!$pass && $passing ne "" && $next >= $passing} {
+            set next $passing
+        }
         if {[outcome $evaluate $criterion $next history] != $pass} {
             break
         }
@@ -124,15 +135,25 @@ proc crimp::search::proven {history criterion} {
 # Both criteria from one set of runs: pushout first, then pass-fail
 #   seed and pf_seed are a start bracket {lo hi}, a single guess, or
 #   empty for pass-fail, which then starts from what the pushout runs prove
-proc crimp::search::both {evaluate seed pf_seed resolution doublings {least 0.008} {step 0.002}} {
+#   step and pf_step are the first steps away from a guess
+proc crimp::search::both {evaluate seed pf_seed resolution doublings {least 0.008} {step 0.002} {pf_step ""}} {
+    if {$pf_step eq ""} {
+        set pf_step $step
+    }
     set history {}
     set pushout [start $evaluate pushout $seed $resolution $doublings $step history]
     set pushout_runs [dict size $history]
 
-    # a proved pass-fail bracket no wider than a guessed one is taken as it is
+    # what the pushout runs prove bounds the pass-fail search
     lassign [proven $history passfail] pf_lo pf_hi
     if {$pf_lo ne "" && $pf_hi ne "" && $pf_hi - $pf_lo <= 2.0 * $step} {
         set pf_seed [list $pf_lo $pf_hi]
+    }
+    if {[llength $pf_seed] == 1} {
+        set passfail [from $evaluate passfail [lindex $pf_seed 0] $pf_step $resolution \
+            $doublings history [list $pf_lo $pf_hi]]
+        return [dict create pushout [dict get $pushout value] passfail [dict get $passfail value] \
+            runs [dict size $history] pushout_runs $pushout_runs history $history]
     }
     if {[llength $pf_seed] == 0} {
         if {$pf_hi eq ""} {
@@ -187,6 +208,28 @@ proc crimp::search::predict {results rows columns row column} {
         }
     }
     return ""
+}
+
+# First step away from a prediction
+#   Inside the table the plane through three neighbours is close, so the
+#   least step serves. On an edge the straight line can be far off where
+#   the table bends, so the step grows with the line's own last change,
+#   which keeps the reach of six doublings (127 steps) well past it.
+proc crimp::search::first_step {results row column least} {
+    set up [expr {$row - 1}]
+    set left [expr {$column - 1}]
+    if {[dict exists $results $up,$column] && [dict exists $results $row,$left]
+            && [dict exists $results $up,$left]} {
+        return $least
+    }
+    foreach {first second} [list $up,$column [expr {$row - 2}],$column \
+            $row,$left $row,[expr {$column - 2}]] {
+        if {[dict exists $results $first] && [dict exists $results $second]} {
+            set change [expr {abs([dict get $results $first] - [dict get $results $second])}]
+            return [expr {max($least, $change / 8.0)}]
+        }
+    }
+    return $least
 }
 
 # Start bracket of a point from its finished neighbours

@@ -6,6 +6,7 @@ namespace eval crimp::verify {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable results {}
     variable errors {}
+    variable failed {}
     # Points drawn by -seed, for each table
     variable draws 6
 }
@@ -113,11 +114,26 @@ proc crimp::verify::bound {fresh limits accuracy} {
 }
 
 # Table value against a fresh one: error, bound and verdict
-proc crimp::verify::judge {fresh table limits accuracy} {
+#   The search proves the boundary only to its last bracket, failing at low
+#   and passing at fresh; where low is given, a point passes only when both
+#   ends of the bracket lie within the bound.
+proc crimp::verify::judge {fresh table limits accuracy {low ""}} {
     set error [expr {$table - $fresh}]
     set limit [bound $fresh $limits $accuracy]
-    return [dict create fresh $fresh table $table error $error bound $limit \
-        miss [expr {abs($error) > $limit}]]
+    set share [expr {abs($error) / $limit}]
+    if {$low ne ""} {
+        set share [expr {max($share, abs($table - $low) / [bound $low $limits $accuracy])}]
+    }
+    return [dict create fresh $fresh table $table error $error bound $limit share $share \
+        miss [expr {$share > 1.0}]]
+}
+
+# Error of a point as a share of its bound, over both ends of its bracket
+proc crimp::verify::share {point} {
+    if {[dict exists $point share]} {
+        return [dict get $point share]
+    }
+    return [expr {abs([dict get $point error]) / [dict get $point bound]}]
 }
 
 # Point of a table that comes closest to its bound, or misses by most
@@ -128,7 +144,7 @@ proc crimp::verify::worst {points} {
     }
     set found ""
     foreach point $points {
-        set share [expr {abs([dict get $point error]) / [dict get $point bound]}]
+        set share [share $point]
         if {$found eq "" || $share > $most} {
             set found $point
             set most $share
@@ -207,7 +223,7 @@ proc crimp::verify::pick {results} {
     foreach result $results {
         set info [dict get $result point_info]
         set key [list [dict get $info axis] [dict get $info interval]]
-        set share [expr {abs([dict get $result error]) / [dict get $result bound]}]
+        set share [share $result]
         if {![dict exists $worst $key] || $share > [lindex [dict get $worst $key] 0]} {
             dict set worst $key [list $share [dict get $result error] [dict get $result point]]
         }
@@ -318,7 +334,9 @@ proc crimp::verify::search {ctx table point limits} {
         set found [crimp::search::find $evaluate pushout [expr {$value - $half}] \
             [expr {$value + $half}] [expr {[dict get $spec resolution_ps] * 1e-3}] \
             [dict get $spec bracket_doublings] history]
-        set verdict [judge [dict get $found value] $value $limits [dict get $ctx spec accuracy]]
+        set verdict [judge [dict get $found value] $value $limits [dict get $ctx spec accuracy] \
+            [dict get $found lo]]
+        dict set verdict low [dict get $found lo]
         dict set verdict runs [expr {[dict size $history] + 1}]
         dict set verdict label $label
         dict set verdict key [list [dict get $ctx cell] [dict get $corner name] \
@@ -331,11 +349,14 @@ proc crimp::verify::search {ctx table point limits} {
                 interval [dict get $point interval]]
         }
         lappend results $verdict
-        puts [format "  %s: fresh %.1f ps, table %.1f ps, error %+.1f ps, bound %.1f ps, %s (%d transients)" \
-            $label [expr {[dict get $verdict fresh] * 1e3}] [expr {$value * 1e3}] \
+        puts [format "  %s: fresh %.1f ps (fails at %.1f), table %.1f ps, error %+.1f ps, bound %.1f ps, %s (%d transients)" \
+            $label [expr {[dict get $verdict fresh] * 1e3}] [expr {[dict get $verdict low] * 1e3}] \
+            [expr {$value * 1e3}] \
             [expr {[dict get $verdict error] * 1e3}] [expr {[dict get $verdict bound] * 1e3}] \
             [expr {[dict get $verdict miss] ? "MISS" : "within"}] [dict get $verdict runs]]
     } on error message {
+        variable failed
+        lappend failed [list [dict get $ctx cell] [dict get $corner name]]
         lappend errors "$label: $message"
         puts "  $label: ERROR $message"
     }
@@ -349,8 +370,10 @@ proc crimp::verify::run {options command} {
     variable results
     variable errors
     variable draws
+    variable failed
     set results {}
     set errors {}
+    set failed {}
     set jobs [dict get $options jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "-jobs must be a whole number of 1 or more, not \"$jobs\""
@@ -413,7 +436,7 @@ proc crimp::verify::run {options command} {
         error "no setup or hold table is selected"
     }
 
-    crimp::pool::init $jobs
+    crimp::pool::init $jobs verify_runs
     set planned 0
     foreach item $work {
         lassign $item ctx table chosen
@@ -440,7 +463,7 @@ proc crimp::verify::run {options command} {
     puts $fd [to_json $results $errors $command $crimp::pool::transients]
     close $fd
     return [dict create results $results errors $errors transients $crimp::pool::transients \
-        planned $planned out $out]
+        planned $planned out $out failed $failed]
 }
 
 # Results as JSON, for tests and scripts
@@ -452,9 +475,10 @@ proc crimp::verify::to_json {results errors command transients} {
         set fields [list corner [json::write string $corner] cell [json::write string $cell] \
             timing_type [json::write string $type] pin [json::write string $pin] \
             edge [json::write string $edge] constrained_ns $x related_ns $y]
-        foreach key {fresh table error bound} {
+        foreach key {fresh low table error bound} {
             lappend fields ${key}_ns [format %.6g [dict get $result $key]]
         }
+        lappend fields share [format %.4g [share $result]]
         lappend fields miss [expr {[dict get $result miss] ? "true" : "false"}] \
             transients [dict get $result runs]
         lappend points [json::write object {*}$fields]
@@ -476,14 +500,17 @@ proc crimp::verify::selected {selections table} {
     return 0
 }
 
-# Cells and corners with a missed or failed point
-proc crimp::verify::missed {results errors} {
+# Cells and corners with a missed point, or one that could not be judged
+proc crimp::verify::missed {outcome} {
     set found {}
-    foreach result $results {
+    foreach result [dict get $outcome results] {
         if {[dict get $result miss]} {
             lassign [dict get $result key] cell corner
             dict set found $cell,$corner [list $cell $corner]
         }
+    }
+    foreach pair [dict get $outcome failed] {
+        dict set found [join $pair ,] $pair
     }
     return [dict values $found]
 }
@@ -511,16 +538,19 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     if {$study} {
         lappend lines "Each point's figures are in the JSON file beside this report." ""
     } else {
-        lappend lines "| corner | cell | check | edge | data slew (ns) | clock slew (ns) | fresh (ps) | table (ps) | error (ps) | bound (ps) | verdict | transients |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+        lappend lines "The fresh value passes and the bracket's low end fails. A point is within\
+            its bound only where both ends are, so the share is taken over both." ""
+        lappend lines "| corner | cell | check | edge | data slew (ns) | clock slew (ns) | fresh (ps) | low (ps) | table (ps) | error (ps) | bound (ps) | share | verdict | transients |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     }
     foreach result [expr {$study ? {} : $sorted}] {
         lassign [dict get $result key] cell corner type pin edge
         lassign [dict get $result point] x y
-        lappend lines [format "| %s | %s | %s %s | %s | %s | %s | %.1f | %.1f | %+.1f | %.1f | %s | %d |" \
+        lappend lines [format "| %s | %s | %s %s | %s | %s | %s | %.1f | %.1f | %.1f | %+.1f | %.1f | %.2f | %s | %d |" \
             $corner $cell $type $pin $edge $x $y [expr {[dict get $result fresh] * 1e3}] \
+            [expr {[dict get $result low] * 1e3}] \
             [expr {[dict get $result table] * 1e3}] [expr {[dict get $result error] * 1e3}] \
-            [expr {[dict get $result bound] * 1e3}] \
+            [expr {[dict get $result bound] * 1e3}] [share $result] \
             [expr {[dict get $result miss] ? "miss" : "within"}] [dict get $result runs]]
     }
 
@@ -537,8 +567,7 @@ proc crimp::verify::report {results errors command libraries transients seed whe
         set found [worst $members]
         lappend lines [format "| %s | %s | %s %s | %s | %s | %+.1f | %.1f | %.2f |" $corner $cell \
             $type $pin $edge [join [dict get $found point] /] [expr {[dict get $found error] * 1e3}] \
-            [expr {[dict get $found bound] * 1e3}] \
-            [expr {abs([dict get $found error]) / [dict get $found bound]}]]
+            [expr {[dict get $found bound] * 1e3}] [share $found]]
     }
 
     # grid study: each interval's worst point and the intervals picked

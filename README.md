@@ -20,7 +20,7 @@ Everything else that the design names stands on the pending list, `signoff/pendi
 
 ## Method
 
-Each transient is its own ngspice process with the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. The deck templates are in `decks/` and the cell descriptions in `cells/`.
+Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. A delay or capacitance transient is its own ngspice process. A setup or hold table keeps one ngspice process for all of its runs (`ngspice -p`, fed on its standard input), because reading the kit's models is most of a run's time: the circuit is loaded once, and each run changes only its PWL sources with `alter` before its `tran` and measures. A run then takes about 0.24 s against 0.39 s in its own process at typ, with the same values to the last printed digit. A deck whose circuit differs in more than its sources, and every void run, starts a fresh process. The deck templates are in `decks/` and the cell descriptions in `cells/`.
 
 | quantity | definition |
 |---|---|
@@ -32,12 +32,29 @@ Each transient is its own ngspice process with the kit's `.spiceinit` beside the
 | pin capacitance | charge drawn from the pin's source over a rail-to-rail ramp, divided by VDD, the largest over the states listed in `cells/` |
 | max_transition | the last slew index, on every pin |
 | max_capacitance | the smaller of the kit's last load index and the load where the slowest output transition reaches max_transition |
-| constraint grid | 6 x 6: the kit's 4 points and 0.0966 and 0.267 ns on both axes |
+| constraint grid | 11 x 11: the kit's 4 points, 0.0966 and 0.267 ns on both axes, and the middle of each of the 6 x 6 grid's intervals, which the constraint grid study asks for (see below) |
 | setup and hold | bisection of the data-to-clock offset to 0.5 ps, every output loaded with 0.01 pF |
+| search start | the value that the finished neighbours predict, v(r-1,c) + v(r,c-1) - v(r-1,c-1) inside the table and a straight line through the two previous points on its edges; the first run is at the prediction and the next 2 ps away, doubling at most 6 times until the outcome changes |
 | pushout criterion | every output reaches the captured value with clock-to-output at most 1.10 times its value with the data far from the edge, and moves back from its rail by at most 10 % of VDD; this is what Liberty carries |
 | pass-fail criterion | every output ends within 10 % of VDD of its new rail and stays there; kept in the results beside the pushout value |
 
 A run that ngspice ends with an error, that stops before its stop time, or that misses a printed value is void, and so is a delay or transition run whose clock-to-output, clear or preset delay or output transition is zero or negative. A void run voids its table, and the cell is then left out of the library with the reason, never filled in.
+
+## Constraints between grid points
+
+`crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged.
+
+    bin/crimp verify
+    bin/crimp verify -lib build/lib -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -points FILE -jobs 8
+    bin/crimp verify -seed 7
+
+A points file holds `[[unseen]]` entries with `constrained_ns` and `related_ns`, and may narrow an entry to some `cells` or `corners`. `-seed N` draws six points a table on a log scale between the first and last index instead of the fixed list. Its result is printed as a score for review, and a miss among drawn points does not change the exit status.
+
+`crimp study` is the constraint grid study. At typ and slow it runs the same fresh bisection at the middle of every interval of each axis, at every index value of the other axis, and lists each interval's worst error as a share of its bound. An interval whose share exceeds 0.5 gets its middle added to the grid, and the description in `cells/` names the added points with the study's run. The study of commit d4cb904 on the 6 x 6 library found every interval of both axes over half its bound at typ or slow, worst +12.5 ps against 2.0 ps, and its report is in `reports/constraint-grid-study.md`.
+
+`crimp median` reads the last sign-off run's `report.json` and its reference tables and writes the kit median of each cell at typ and fast, for delay and slew entries and for setup and hold entries. It refuses to write when its corner median differs from the sign-off's own figure by more than 0.01 points.
+
+`crimp run` characterises, writes the libraries and runs `crimp verify`. A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again without it, and the command exits with status 1.
 
 ## Running
 
@@ -68,19 +85,13 @@ The project needs the `signoff` command of this machine (`signoff help models`).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts PASS or OPEN and fails on anything else.
 
-CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). Three rows may stand while nothing of them is built, each only with the reason `not built yet` and nothing after it:
+CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI.
 
-| row | may stand until |
-|---|---|
-| `brief:check:timed_paths` | the timed paths exist |
-| `brief:check:verify_unseen` | `crimp verify` lands |
-| `brief:report:kit_median` | the per-cell kit median report is written (the kit median itself is judged by signoff's `reference` check on every run) |
-
-Once `crimp verify` and the kit median report are built, `brief:check:timed_paths` is the one accuracy row allowed. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI.
+The sign-off configuration also bounds the kit median of the setup and hold tables at typ and fast (`kit_median_error_typ_constraints_pct` and `kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. Its planted faults are the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at typ `crimp verify` must fail.
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, and prints `signoff/pending` with the guard's verdict. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs `crimp verify` at the six unseen points of every corner, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, writes the kit median by cell, and prints `signoff/pending` with the guard's verdict. It fails when `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
 The run of commit 6ee1869 on 2026-12-22, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 42 min 44 s (2564 s) and ended in SIGNOFF PASS, with `tclsh tests/all.tcl` at 421 passed, 0 failed. Its tables took the same transients as the run of commit ac6aa4e in an earlier session, which took 34 min 15 s, so each transient took longer on this run's machine. The margin to 45 minutes is small, and a CI that characterises more than this one cell will not fit:
 
