@@ -734,3 +734,109 @@ an unknown table name is refused (before, ``-tables nonsense`` ran nothing
 and exited 0), and ``crimp run`` exits 1 when a cell is left out, as
 ``crimp liberty`` does. A constraint table prints a line for each finished
 point. ``tests/command.test`` covers the command line.
+
+
+Constraints between grid points
+===============================
+
+``crimp verify`` runs a fresh pushout bisection on the kit's own SPICE file
+at the six unseen points of the specification and compares it with the
+written table, interpolated bilinearly. On the 6 x 6 library of results
+commit 4242e0f it missed at 8 of 72 points (every corner, hold more than
+setup, 1.01 to 1.75 times the bound), so the held-out second measurement was
+right and the misses are misses under Crimp's own definition. The
+constraint grid study of commit d4cb904 (``crimp study`` at typ and slow, the
+middle of every interval of each axis at every index value of the other)
+found every interval of both axes over half its bound, worst +12.5 ps
+against the 2 ps floor (slow, setup of D falling, data slew 0.0966 ns,
+clock slew 0.88968 ns). The middle of each interval was added on both axes,
+which makes the grid 11 x 11.
+
+The larger grid did not fit the CI budget with a process for each run and a
+bracket centred on a neighbour (17 to 22 runs a point). Two changes make
+the search cheaper. Each table keeps one ngspice process and changes its
+PWL sources with ``alter`` between runs, which took 0.24 s a run against
+0.39 s at typ with the same printed values. Each search starts from the
+value that its finished neighbours predict and walks out from it, which
+took 9 to 10 runs a point on the 11 x 11 grid. The change was given, with
+the requirements alone, to a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 32 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - Verify passed a real miss. At typ, hold of D falling at
+       0.0186/0.0186 ns, a 0.1 ps scan puts the boundary at -19.35 ps. A
+       table value of -17.05 ps errs by 2.3 ps against a 2 ps bound, but the
+       search from the bracket -19.05 to -15.05 ps ended passing at
+       -19.05 ps and judged an error of 2.0 ps, within. Bracket ends sit at
+       the table value plus a multiple of 0.5 ps, so an error up to 0.5 ps
+       past the bound always passed.
+     - A point is within its bound only where both ends of the last
+       bracket are. The report gives the failing end and the share of the
+       bound over both.
+     - ``tests/verify.test`` (``judge_low_end_outside_the_bound`` on this
+       case, and both ends inside)
+   * - V2
+     - The walk from a prediction with a 2 ps first step and 6 doublings
+       reaches 254 ps. On the slow 6 x 6 tables, the straight-line
+       prediction on a table edge was 130 ps off for pushout (hold of D
+       falling at 1.263/0.0186 ns) and 153 ps for pass-fail (2.5074/0.0186
+       ns), using the last doubling, so a more curved cell would void its
+       table where the centred bracket succeeds.
+     - On a table edge the first step is an eighth of the line's last
+       change, at least the least step, so six doublings reach 16 times that
+       change. Inside the table the plane through three neighbours was at
+       most 67 ps off on the 6 x 6 tables, inside the reach.
+     - ``tests/search.test`` (reach of six doublings just inside and just
+       past, the first step inside and on an edge)
+   * - V3
+     - The pass-fail walk used a bracket proved by the pushout runs only
+       when it was at most 4 ps wide, and otherwise walked from its own
+       guess past runs that had already decided (slow, hold of D falling at
+       2.5074/0.0186 ns, a guess 153 ps below the boundary with a proved
+       pass at -763 ps).
+     - A guess outside the proved bracket takes that bracket, and a walk
+       inside it stops at the proved run instead of stepping past it.
+     - ``tests/search.test`` (a walk that stops at a proved failing run,
+       a guess outside a proved bracket)
+   * - V4
+     - Characterisation took each column's clock-to-output reference at
+       the first data slew, while verify takes it at the point's own
+       slews. A slower data ramp puts the clock edge later, and the longer
+       settling makes clock-to-Q faster: 135.5 ps against 134.5 ps for Q at
+       fast, hold of D falling, clock slew 0.0186 ns, data slews 0.0186 and
+       1.8852 ns. On the 11 x 11 table the pushout criterion is flat there,
+       so the table read -208.5 ps where verify found -200.3 ps, and the
+       unseen point 2.0/0.03 ns missed by 11.6 ps against 10.0 ps. With
+       the column's reference the runs passed at -208.5 ps, failed at
+       -205.0 ps and passed at -200.7 ps; with the point's own reference
+       they failed at all three.
+     - Characterisation takes the reference at each point's own slews, one
+       run more a point.
+     - ``crimp verify`` in CI at the six unseen points of every corner
+   * - V5
+     - ``search::from`` does not raise the not-monotonic error that
+       ``search::find`` raises when a proved bracket is inverted, so a
+       criterion that is not monotonic could be halved without notice. No
+       such case was found in scans of typ hold of D falling at 0.0186 ns
+       and three slow hold points.
+     - Not fixed, and on the pending list as
+       ``brief:search:monotonic_walk``. A non-monotonic stretch is still
+       seen by ``crimp verify`` where the table and the fresh search land on
+       different crossings.
+     - ``crimp verify`` in CI
+   * - V6
+     - A session waits for its end marker with no limit, so an ngspice
+       process that hangs would hang its job. Over 1,000 runs in one
+       process the memory grew from 18.1 to 37.3 MB, and aborted runs,
+       altered sources with another number of PWL points and changed stop
+       times all matched fresh processes to 15 digits.
+     - Not fixed, and on the pending list as
+       ``brief:runner:session_hang``. No hang was seen.
+     - none

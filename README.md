@@ -34,7 +34,8 @@ Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and th
 | max_capacitance | the smaller of the kit's last load index and the load where the slowest output transition reaches max_transition |
 | constraint grid | 11 x 11: the kit's 4 points, 0.0966 and 0.267 ns on both axes, and the middle of each of the 6 x 6 grid's intervals, which the constraint grid study asks for (see below) |
 | setup and hold | bisection of the data-to-clock offset to 0.5 ps, every output loaded with 0.01 pF |
-| search start | the value that the finished neighbours predict, v(r-1,c) + v(r,c-1) - v(r-1,c-1) inside the table and a straight line through the two previous points on its edges; the first run is at the prediction and the next 2 ps away, doubling at most 6 times until the outcome changes |
+| search start | the value that the finished neighbours predict, v(r-1,c) + v(r,c-1) - v(r-1,c-1) inside the table and a straight line through the two previous points on its edges; the first run is at the prediction and the next one step away, the step doubling at most 6 times until the outcome changes; the first step is 1 ps inside the table and an eighth of the line's last change on its edges, and the pass-fail walk stops at any offset that the pushout runs have already proved |
+| pushout reference | clock-to-output with the data far from the edge, run at each point's own data and clock slews |
 | pushout criterion | every output reaches the captured value with clock-to-output at most 1.10 times its value with the data far from the edge, and moves back from its rail by at most 10 % of VDD; this is what Liberty carries |
 | pass-fail criterion | every output ends within 10 % of VDD of its new rail and stays there; kept in the results beside the pushout value |
 
@@ -42,7 +43,7 @@ A run that ngspice ends with an error, that stops before its stop time, or that 
 
 ## Constraints between grid points
 
-`crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged.
+`crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The search ends on a bracket no wider than 0.5 ps whose upper end passes (the fresh value) and whose lower end fails, and a point is within its bound only where both ends are. The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged.
 
     bin/crimp verify
     bin/crimp verify -lib build/lib -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -points FILE -jobs 8
