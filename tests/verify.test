@@ -248,3 +248,23 @@ check judge_both_ends_inside_the_bound {
     set verdict [crimp::verify::judge -0.01905 -0.01765 $limits $accuracy -0.01955]
     list [dict get $verdict miss] [format %.2f [dict get $verdict share]]
 } {0 0.95}
+
+puts "-- verify with a kit named nokit"
+# A copy of the project whose limits name the kit nokit
+check verify_command_kit_nokit {
+    set folder [scratch verify_nokit]
+    foreach part {bin lib cells decks spec signoff} {
+        file copy [file join $crimp::test::root $part] $folder
+    }
+    file mkdir [file join $folder build lib typ]
+    file copy [case verify_ps.lib] [file join $folder build lib typ]
+    set path [file join $folder signoff crimp.limits.toml]
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set fd [open $path w]
+    puts -nonewline $fd [string map {{kit = "ihp-sg13g2"} {kit = "nokit"}} $text]
+    close $fd
+    set status [catch {exec tclsh [file join $folder bin crimp] verify -corners typ 2>@1} output]
+    list $status [string match "crimp: unknown kit nokit*" $output]
+} {1 1}

@@ -12,6 +12,20 @@ proc crimp::search::outcome {evaluate criterion offset historyVar} {
     return [dict get $history $key $criterion]
 }
 
+# Halve a proved bracket until it is no wider than the resolution
+proc crimp::search::halve {evaluate criterion lo hi resolution historyVar} {
+    upvar 1 $historyVar history
+    while {$hi - $lo > $resolution * (1.0 + 1e-9)} {
+        set middle [expr {($lo + $hi) / 2.0}]
+        if {[outcome $evaluate $criterion $middle history]} {
+            set hi $middle
+        } else {
+            set lo $middle
+        }
+    }
+    return [list $lo $hi]
+}
+
 # Smallest passing offset: prove the bracket, then halve it
 #   lo must fail and hi pass; a bracket that does not is widened by
 #   doubling, at most doublings times. Offsets and resolution in ns.
@@ -46,14 +60,7 @@ proc crimp::search::find {evaluate criterion lo hi resolution doublings historyV
     }
 
     # halve to the resolution
-    while {$hi - $lo > $resolution * (1.0 + 1e-9)} {
-        set middle [expr {($lo + $hi) / 2.0}]
-        if {[outcome $evaluate $criterion $middle history]} {
-            set hi $middle
-        } else {
-            set lo $middle
-        }
-    }
+    lassign [halve $evaluate $criterion $lo $hi $resolution history] lo hi
     return [dict create value $hi lo $lo hi $hi doublings $widened]
 }
 
@@ -102,14 +109,7 @@ proc crimp::search::from {evaluate criterion guess step resolution doublings his
     }
 
     # halve to the resolution
-    while {$hi - $lo > $resolution * (1.0 + 1e-9)} {
-        set middle [expr {($lo + $hi) / 2.0}]
-        if {[outcome $evaluate $criterion $middle history]} {
-            set hi $middle
-        } else {
-            set lo $middle
-        }
-    }
+    lassign [halve $evaluate $criterion $lo $hi $resolution history] lo hi
     return [dict create value $hi lo $lo hi $hi doublings $widened]
 }
 

@@ -525,8 +525,16 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     } else {
         lappend lines "# Setup and hold at unseen points" ""
     }
+    set sources [lmap path $libraries {
+        set comment [crimp::libparse::attribute [crimp::libparse::header $path] comment]
+        if {[regexp {Results commit: ([^.]+)\.} $comment -> commits]} {
+            set path "[file tail $path] (results commit $commits)"
+        } else {
+            file tail $path
+        }
+    }]
     lappend lines "Written by `$command` at commit [crimp::characterise::commit] from\
-        [join [lmap path $libraries {file tail $path}] {, }], with points from $where.\
+        [join $sources {, }], with points from $where.\
         Each point is a fresh pushout bisection on the kit's own SPICE netlist, against\
         the table interpolated bilinearly at that point. The bound is the larger of\
         arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps."
@@ -536,7 +544,7 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     }
     set sorted [lsort -command crimp::verify::order $results]
     if {$study} {
-        lappend lines "Each point's figures are in the JSON file beside this report." ""
+        lappend lines "Each point's figures were written to a JSON file beside the report where the study ran." ""
     } else {
         lappend lines "The fresh value passes and the bracket's low end fails. A point is within\
             its bound only where both ends are, so the share is taken over both." ""

@@ -16,7 +16,7 @@ The corners and limits are stated once in `signoff/crimp.limits.toml`, and the m
 |---|---|---|
 | sg13g2_dfrbp_1 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), setup and hold of D, pin capacitance | fast, typ, slow |
 
-Everything else that the design names stands on the pending list, `signoff/pending`, with its reason. The list is printed by every CI run.
+Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list, `signoff/pending`, with its reason. The list is printed by every CI run.
 
 ## Method
 
