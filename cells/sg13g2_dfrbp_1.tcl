@@ -35,5 +35,5 @@ defer recovery_rising removal_rising min_pulse_width power
 grid load {0.003 0.0066 0.0122} "at slow, CLK to Q_N fall transition at 0.4851 ns slew reads 7.6 % low at 0.0122 pF between the kit's load points 0.001 and 0.0234 pF, and within 0.8 % at the middle of every interval once these points are added (Load points for sg13g2_dfrbp_1)."
 
 # added constraint points, from the constraint grid study at typ and slow
-grid constrained {0.0576 0.1818 0.39168 0.88968 1.8852} "the constraint grid study of commit d4cb904 at typ and slow found every interval of both axes of the 6 x 6 grid in error at its middle by more than half the bound, worst +12.5 ps against 2.0 ps (slow, setup of D falling, data slew 0.0966 ns, clock slew 0.88968 ns), so the middle of each interval is added (Constraint grid study)."
+grid constrained {0.0576 0.1818 0.39168 0.88968 1.8852} "the constraint grid study of commit 69aa85c at typ and slow found every interval of both axes of the 6 x 6 grid in error at its middle by more than half the bound, worst +12.5 ps against 2.0 ps (slow, setup of D falling, data slew 0.0966 ns, clock slew 0.88968 ns), so the middle of each interval is added (Constraint grid study)."
 grid related {0.0576 0.1818 0.39168 0.88968 1.8852} "as for the constrained pin's axis (Constraint grid study)."

@@ -20,7 +20,7 @@ Its setup and hold tables are held at the specification's unseen points by `crim
 
 ## Method
 
-Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. A delay or capacitance transient is its own ngspice process. A setup or hold table keeps one ngspice process for all of its runs (`ngspice -p`, fed on its standard input), because reading the kit's models is most of a run's time: the circuit is loaded once, and each run changes only its PWL sources with `alter` before its `tran` and measures. A run then takes about 0.24 s against 0.39 s in its own process at typ, with the same values to the last printed digit. A deck whose circuit differs in more than its sources, and every void run, starts a fresh process. The deck templates are in `decks/` and the cell descriptions in `cells/`.
+Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. A delay or capacitance transient is its own ngspice process. A setup or hold table keeps one ngspice process for all of its runs (`ngspice -p`, fed on its standard input), because reading the kit's models is most of a run's time: the circuit is loaded once, and each run changes only its PWL sources with `alter` before its `tran` and measures. Twenty runs of one setup deck at typ took 126 ms a run in a session against 306 ms in a process each, with the same printed values (report Session timing). A deck whose circuit differs in more than its sources, and every void run, starts a fresh process. The deck templates are in `decks/` and the cell descriptions in `cells/`.
 
 | quantity | definition |
 |---|---|
@@ -51,7 +51,7 @@ A run that ngspice ends with an error, that stops before its stop time, or that 
 
 A points file holds `[[unseen]]` entries with `constrained_ns` and `related_ns`, and may narrow an entry to some `cells` or `corners`. `-seed N` draws six points a table on a log scale between the first and last index instead of the fixed list. Its result is printed as a score for review, and a miss among drawn points does not change the exit status.
 
-`crimp study` is the constraint grid study. At typ and slow it runs the same fresh bisection at the middle of every interval of each axis, at every index value of the other axis, and lists each interval's worst error as a share of its bound. An interval whose share exceeds 0.5 gets its middle added to the grid, and the description in `cells/` names the added points with the study's run. The study of commit d4cb904 on the 6 x 6 library found every interval of both axes over half its bound at typ or slow, worst +12.5 ps against 2.0 ps, and its report is in `reports/constraint-grid-study.md`.
+`crimp study` is the constraint grid study. At typ and slow it runs the same fresh bisection at the middle of every interval of each axis, at every index value of the other axis, and lists each interval's worst error as a share of its bound. An interval whose share exceeds 0.5 gets its middle added to the grid, and the description in `cells/` names the added points with the study's run. The study of commit 69aa85c on the 6 x 6 library (report Constraint grid study) found every interval of both axes over half its bound at typ or slow, worst +12.5 ps against 2.0 ps, so the middle of each interval was added.
 
 `crimp median` reads the last sign-off run's `report.json` and its reference tables and writes the kit median of each cell at typ and fast, for delay and slew entries and for setup and hold entries. It refuses to write when its corner median differs from the sign-off's own figure by more than 0.01 points.
 
@@ -76,7 +76,7 @@ The tests are run with:
 
     tclsh tests/all.tcl
 
-Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/` and the pass-fail values in `build/results/typ/`, so the library must have been written first. `.ci/run` does both in this order and then runs the sign-off.
+Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/` and the pass-fail values in `build/results/typ/`, and the kit median tests (`tests/median.test`) read the last sign-off run in `build/signoff/crimp/`, so the library and the sign-off must have been run first. `.ci/run` runs the tests after both.
 
 ## Sign-off
 

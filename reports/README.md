@@ -1,0 +1,13 @@
+# Reports
+
+Each report here is written by a command or script of this project and names the run that made it in its first paragraph. None is edited by hand.
+
+| report | written by |
+|---|---|
+| Load points for sg13g2_dfrbp_1 | `tclsh reports/grid_load_points.tcl` |
+| Session timing | `tclsh reports/session_timing.tcl` |
+| Constraint grid study (6 x 6 library) | `crimp study -lib DIR` on the library of results commit 4242e0f |
+| Constraint grid study (11 x 11 library) | `crimp study` on the library of results commits 2201ee9 and 3ef23dd |
+| Setup and hold at unseen points (6 x 6 library) | `crimp verify -lib DIR` on the library of results commit 4242e0f |
+| Setup and hold at unseen points (CI) | `crimp verify` in the CI run named in the README |
+| Kit median by cell | `crimp median` in the CI run named in the README |
