@@ -757,8 +757,8 @@ which makes the grid 11 x 11.
 The larger grid did not fit the CI budget with a process for each run and a
 bracket centred on a neighbour (17 to 22 runs a point). Two changes make
 the search cheaper. Each table keeps one ngspice process and changes its
-PWL sources with ``alter`` between runs, which took 126 ms a run against
-306 ms at typ with the same printed values (report Session timing). Each search starts from the
+PWL sources with ``alter`` between runs, which took 130 ms a run against
+307 ms at typ with the same printed values (report Session timing). Each search starts from the
 value that its finished neighbours predict and walks out from it, which
 took 9 to 10 runs a point on the 11 x 11 grid. The change was given, with
 the requirements alone, to a reviewer who had no part in it.

@@ -20,7 +20,7 @@ Its setup and hold tables are held at the specification's unseen points by `crim
 
 ## Method
 
-Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. A delay or capacitance transient is its own ngspice process. A setup or hold table keeps one ngspice process for all of its runs (`ngspice -p`, fed on its standard input), because reading the kit's models is most of a run's time: the circuit is loaded once, and each run changes only its PWL sources with `alter` before its `tran` and measures. Twenty runs of one setup deck at typ took 126 ms a run in a session against 306 ms in a process each, with the same printed values (report Session timing). A deck whose circuit differs in more than its sources, and every void run, starts a fresh process. The deck templates are in `decks/` and the cell descriptions in `cells/`.
+Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. A delay or capacitance transient is its own ngspice process. A setup or hold table keeps one ngspice process for all of its runs (`ngspice -p`, fed on its standard input), because reading the kit's models is most of a run's time: the circuit is loaded once, and each run changes only its PWL sources with `alter` before its `tran` and measures. Twenty runs of one setup deck at typ took 130 ms a run in a session against 307 ms in a process each, with the same printed values (report Session timing). A deck whose circuit differs in more than its sources, and every void run, starts a fresh process. The deck templates are in `decks/` and the cell descriptions in `cells/`.
 
 | quantity | definition |
 |---|---|
