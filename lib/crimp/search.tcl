@@ -152,19 +152,18 @@ proc crimp::search::both {evaluate seed pf_seed resolution doublings {least 0.00
     if {[llength $pf_seed] == 1} {
         set passfail [from $evaluate passfail [lindex $pf_seed 0] $pf_step $resolution \
             $doublings history [list $pf_lo $pf_hi]]
-        return [dict create pushout [dict get $pushout value] passfail [dict get $passfail value] \
-            runs [dict size $history] pushout_runs $pushout_runs history $history]
-    }
-    if {[llength $pf_seed] == 0} {
-        if {$pf_hi eq ""} {
-            set pf_hi [expr {[dict get $pushout hi] + $least}]
+    } else {
+        if {[llength $pf_seed] == 0} {
+            if {$pf_hi eq ""} {
+                set pf_hi [expr {[dict get $pushout hi] + $least}]
+            }
+            if {$pf_lo eq ""} {
+                set pf_lo [expr {$pf_hi - $least}]
+            }
+            set pf_seed [list $pf_lo $pf_hi]
         }
-        if {$pf_lo eq ""} {
-            set pf_lo [expr {$pf_hi - $least}]
-        }
-        set pf_seed [list $pf_lo $pf_hi]
+        set passfail [start $evaluate passfail $pf_seed $resolution $doublings $step history]
     }
-    set passfail [start $evaluate passfail $pf_seed $resolution $doublings $step history]
     return [dict create pushout [dict get $pushout value] passfail [dict get $passfail value] \
         runs [dict size $history] pushout_runs $pushout_runs history $history]
 }
