@@ -94,7 +94,16 @@ The sign-off configuration also bounds the kit median of the setup and hold tabl
 
 `.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs `crimp verify` at the six unseen points of every corner, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, writes the kit median by cell, and prints `signoff/pending` with the guard's verdict. It fails when `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit 6ee1869 on 2026-12-22, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 42 min 44 s (2564 s) and ended in SIGNOFF PASS, with `tclsh tests/all.tcl` at 421 passed, 0 failed. Its tables took the same transients as the run of commit ac6aa4e in an earlier session, which took 34 min 15 s, so each transient took longer on this run's machine. The margin to 45 minutes is small, and a CI that characterises more than this one cell will not fit:
+The run of commit cb61fe1 on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run` on an otherwise idle machine, took 42 min 23 s (2543 s) and ended in SIGNOFF PASS, with `crimp verify` at 72 of 72 points within their bound and `tclsh tests/all.tcl` at 547 passed, 0 failed. Its report of the unseen points is Setup and hold at unseen points, and its kit median report is Kit median by cell, both in `reports/`. The margin to 45 minutes is under 3 minutes, and a CI that characterises more than this one cell, or a busier machine, will not fit. The steps took:
+
+| step | seconds |
+|---|---|
+| characterisation, three corners | 1905 |
+| `crimp verify`, 72 points, 608 transients | 78 |
+| `signoff run`, of which its two planted faults took 490 | 518 |
+| unit tests | 40 |
+
+The tables took these transients, the same in every run of the same commit:
 
 | table | fast | typ | slow |
 |---|---|---|---|
@@ -103,10 +112,10 @@ The run of commit 6ee1869 on 2026-12-22, in a fresh clone with an empty HOME und
 | RESET_B to Q | 70 | 70 | 70 |
 | RESET_B to Q_N | 70 | 70 | 70 |
 | capacitance | 6 | 6 | 6 |
-| setup D rise | 592 | 656 | 762 |
-| setup D fall | 649 | 720 | 756 |
-| hold D rise | 615 | 654 | 760 |
-| hold D fall | 632 | 697 | 788 |
-| total | 2,774 | 3,013 | 3,352 |
+| setup D rise | 1,096 | 1,158 | 1,236 |
+| setup D fall | 1,055 | 1,086 | 1,118 |
+| hold D rise | 1,146 | 1,158 | 1,255 |
+| hold D fall | 1,210 | 1,253 | 1,276 |
+| total | 4,793 | 4,941 | 5,171 |
 
-A constraint table of 36 points takes 16 to 22 transients a point for both criteria, including one reference run a clock slew, which is more than the 13 that the design's budget assumed. The delay tables are 7 slews by 10 loads. `signoff run` itself took about 1.5 minutes of that run, including its planted fault.
+A constraint table of 121 points takes 8 to 10 transients a point for both criteria, and one reference run a point. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, each run in its own process.
