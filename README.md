@@ -118,4 +118,4 @@ The tables took these transients, the same in every run of the same commit:
 | hold D fall | 1,210 | 1,253 | 1,276 |
 | total | 4,793 | 4,941 | 5,171 |
 
-A constraint table of 121 points takes 8 to 10 transients a point for both criteria, and one reference run a point. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, each run in its own process.
+A constraint table of 121 points takes 8.7 to 10.5 transients a point for both criteria, including one reference run a point. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, each run in its own process.
