@@ -842,3 +842,12 @@ the requirements alone, to a reviewer who had no part in it.
      - Not fixed, and on the pending list as
        ``brief:runner:session_hang``. No hang was seen.
      - none
+
+The timed CI run of commit a5b4891 showed one more loss. A worker freed by a
+delay run went back to the free list, where a job that had not waited could
+take it before the woken job ran, so the fast corner's setup table of D
+rising, queued early, started only after every slow table had ended and ran
+alone for its last 4 minutes. A freed worker is now handed to the job that
+waited longest, and the constraint tables are started before the delay runs,
+lowest supply first. ``tests/pool.test`` fails on the earlier pool (the
+waiting jobs were served as first, first, first, second, third).

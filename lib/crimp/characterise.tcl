@@ -446,33 +446,42 @@ proc crimp::characterise::run {corners cells tables jobs command} {
     set contexts {}
 
     foreach corner $corner_list {
-        set corner_name [dict get $corner name]
         foreach cell $cells {
             set ctx [prepare $cell $corner $spec]
             lappend contexts $ctx
-            set key $cell,$corner_name
-            set state($key) [dict create void {} tables {} constraints {} capacitance {} runs {}]
-            set desc [dict get $ctx desc]
-            foreach arc [dict get $desc arcs] {
-                if {[selected $tables delay [dict get $arc related_pin]]} {
+            set state($cell,[dict get $corner name]) \
+                [dict create void {} tables {} constraints {} capacitance {} runs {}]
+        }
+    }
+
+    # Start the constraint tables first, lowest supply first, because each is
+    # one long job; the short delay and capacitance runs then fill the end.
+    foreach ctx [lsort -command {apply {{a b} {
+            expr {[dict get $a corner vdd] < [dict get $b corner vdd] ? -1 :
+                [dict get $a corner vdd] > [dict get $b corner vdd]}}}} $contexts] {
+        set key [dict get $ctx cell],[dict get $ctx corner name]
+        foreach check [dict get $ctx desc checks] {
+            set kind [lindex [split [dict get $check timing_type] _] 0]
+            if {[selected $tables $kind [dict get $check pin]]} {
+                foreach edge {rise fall} {
                     incr tables_total
-                    delay_arc $ctx $arc
+                    crimp::pool::job "$key $kind $edge" \
+                        [list crimp::characterise::constraint_table $ctx $check $edge]
                 }
             }
-            if {[selected $tables capacitance ""]} {
+        }
+    }
+    foreach ctx $contexts {
+        set key [dict get $ctx cell],[dict get $ctx corner name]
+        foreach arc [dict get $ctx desc arcs] {
+            if {[selected $tables delay [dict get $arc related_pin]]} {
                 incr tables_total
-                crimp::pool::job "$key capacitance" [list crimp::characterise::capacitance $ctx]
+                delay_arc $ctx $arc
             }
-            foreach check [dict get $desc checks] {
-                set kind [lindex [split [dict get $check timing_type] _] 0]
-                if {[selected $tables $kind [dict get $check pin]]} {
-                    foreach edge {rise fall} {
-                        incr tables_total
-                        crimp::pool::job "$key $kind $edge" \
-                            [list crimp::characterise::constraint_table $ctx $check $edge]
-                    }
-                }
-            }
+        }
+        if {[selected $tables capacitance ""]} {
+            incr tables_total
+            crimp::pool::job "$key capacitance" [list crimp::characterise::capacitance $ctx]
         }
     }
     crimp::pool::run

@@ -63,12 +63,15 @@ proc crimp::pool::environment {} {
 }
 
 # Take a free worker, waiting for one; call from inside a job
+#   A released worker is handed straight to the job that waited longest;
+#   were it put back in the free list, a job that had not waited could
+#   take it first and push a waiting table to the end of the run.
 proc crimp::pool::acquire {} {
     variable free
     variable waiting
-    while {[llength $free] == 0} {
+    if {[llength $free] == 0 || [llength $waiting]} {
         lappend waiting [info coroutine]
-        yield
+        return [yield]
     }
     set slot [lindex $free 0]
     set free [lrange $free 1 end]
@@ -79,11 +82,12 @@ proc crimp::pool::acquire {} {
 proc crimp::pool::release {slot} {
     variable free
     variable waiting
-    lappend free $slot
     if {[llength $waiting]} {
         set next [lindex $waiting 0]
         set waiting [lrange $waiting 1 end]
-        after 0 $next
+        after 0 [list $next $slot]
+    } else {
+        lappend free $slot
     }
 }
 

@@ -70,7 +70,7 @@ The parts can be run apart:
     bin/crimp characterise -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -jobs 8
     bin/crimp liberty
 
-`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/`, and the decks and logs of void runs are kept in `build/runs/void/`.
+`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and `crimp study`), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
 
 The tests are run with:
 
