@@ -851,3 +851,11 @@ alone for its last 4 minutes. A freed worker is now handed to the job that
 waited longest, and the constraint tables are started before the delay runs,
 lowest supply first. ``tests/pool.test`` fails on the earlier pool (the
 waiting jobs were served as first, first, first, second, third).
+
+The same run took 46 min 56 s, over the budget, and its planted faults took
+635 s of it. The sign-off runs a fault's build with ``OMP_NUM_THREADS=1``,
+and ``nproc`` follows that variable, so the rebuild of the setup tables of D
+at typ ran on one worker, one table after the other (9.5 minutes). The
+pool's workers are processes, so their default count now follows only the
+CPUs the process may run on. ``tests/pool.test`` sets the variable to 1 and
+expects the CPU count.

@@ -30,3 +30,16 @@ check pool_two_workers {
     crimp::pool::run
     lrange $::pool_order 0 3
 } {a b c d}
+
+puts "-- workers follow the CPUs, not OMP_NUM_THREADS"
+check pool_cores_ignore_omp_threads {
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
+    set count [crimp::pool::cores]
+    if {$saved eq ""} {
+        unset ::env(OMP_NUM_THREADS)
+    } else {
+        set ::env(OMP_NUM_THREADS) $saved
+    }
+    expr {$count == [exec env -u OMP_NUM_THREADS nproc]}
+} 1

@@ -15,8 +15,12 @@ namespace eval crimp::pool {
 }
 
 # Cores on this machine
+#   nproc also follows OMP_NUM_THREADS, which a caller may set to 1 for its
+#   own threads; the pool's workers are processes, so only the CPUs this
+#   process may run on count.
 proc crimp::pool::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is integer -strict $count]} {
         return 1
     }
     return $count
