@@ -94,7 +94,7 @@ The sign-off configuration also bounds the kit median of the setup and hold tabl
 
 `.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs `crimp verify` at the six unseen points of every corner, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, writes the kit median by cell, and prints `signoff/pending` with the guard's verdict. It fails when `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit cb61fe1 on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run` on an otherwise idle machine, took 42 min 23 s (2543 s) and ended in SIGNOFF PASS, with `crimp verify` at 72 of 72 points within their bound and `tclsh tests/all.tcl` at 547 passed, 0 failed. Its report of the unseen points is Setup and hold at unseen points, and its kit median report is Kit median by cell, both in `reports/`. The margin to 45 minutes is under 3 minutes, and a CI that characterises more than this one cell, or a busier machine, will not fit. The steps took:
+The run of commit cb61fe1 on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run` on an otherwise idle machine, took 42 min 23 s (2543 s) and ended in SIGNOFF PASS, with `crimp verify` at 72 of 72 points within their bound and `tclsh tests/all.tcl` at 547 passed, 0 failed. Its report of the unseen points is Setup and hold at unseen points, and its kit median report is Kit median by cell, both in `reports/`. The margin to 45 minutes is under 3 minutes, and a CI that characterises more than this one cell, or a slower machine, will not fit. The steps of that run took:
 
 | step | seconds |
 |---|---|
@@ -119,3 +119,5 @@ The tables took these transients, the same in every run of the same commit:
 | total | 4,793 | 4,941 | 5,171 |
 
 A constraint table of 121 points takes 8.7 to 10.5 transients a point for both criteria, including one reference run a point. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, each run in its own process.
+
+Two later runs of the same transients did not fit. The run of commit a5b4891 took 46 min 56 s, because a waiting constraint table was started only after every other table had ended and ran alone, and the sign-off ran the fault's rebuild of the setup tables on one worker (its faults took 635 s). Both causes are mended (see the design review). The run of commit cfde15b, with both mended, took 48 min 17 s on the same machine, because its transients ran slower than those of the run of cb61fe1. The budget is therefore not met reliably, and `brief:ci:time_budget` stands on the pending list.
