@@ -1,11 +1,10 @@
 # Descriptions against the kit
 
-set description_file [crimp::desc::path sg13g2_dfrbp_1]
 set variants [scratch desc_variants]
 
-# Write a changed copy of the dfrbp_1 description and load it
-proc description_variant {name map} {
-    set fd [open $::description_file]
+# Write a changed copy of a description (sg13g2_dfrbp_1 unless named) and load it
+proc description_variant {name map {cell sg13g2_dfrbp_1}} {
+    set fd [open [crimp::desc::path $cell]]
     set text [read $fd]
     close $fd
     set changed [string map $map $text]
@@ -25,7 +24,28 @@ check desc_dfrbp_1_agrees_with_fast_library {
     crimp::kit::compare_description [crimp::desc::cell sg13g2_dfrbp_1] [dict get [crimp::kit::files] liberty_fast]
 } {}
 
+foreach cell {sg13g2_dfrbp_2 sg13g2_dfrbpq_1} {
+    puts "-- $cell as committed"
+    check desc_${cell}_agrees {crimp::kit::compare_description [crimp::desc::cell $cell]} {}
+    check desc_${cell}_agrees_with_fast_library {
+        crimp::kit::compare_description [crimp::desc::cell $cell] [dict get [crimp::kit::files] liberty_fast]
+    } {}
+}
+
 puts "-- changed copies"
+check desc_dfrbp_2_arc_dropped {
+    crimp::kit::compare_description [description_variant dfrbp_2_arc_dropped \
+        [list "arc Q_N RESET_B preset negative_unate -deck reset -sides {CLK {0 1}}\n" ""] sg13g2_dfrbp_2]
+} {{kit arc RESET_B to Q_N (preset) is not in the description}}
+check desc_dfrbpq_1_arc_dropped {
+    crimp::kit::compare_description [description_variant dfrbpq_1_arc_dropped \
+        [list "arc Q CLK rising_edge non_unate -deck clk_to_q\n" ""] sg13g2_dfrbpq_1]
+} {{kit arc CLK to Q (rising_edge) is not in the description}}
+check desc_dfrbpq_1_with_q_n {
+    crimp::kit::compare_description [description_variant dfrbpq_1_with_q_n \
+        [list "pin Q output -function IQ\n" "pin Q output -function IQ\npin Q_N output -function IQN\n"] \
+        sg13g2_dfrbpq_1]
+} {{pin Q_N is not in the kit Liberty} {pin Q_N is not a port of the kit Verilog module} {pin Q_N is not a port of the kit subcircuit}}
 check desc_arc_dropped {
     crimp::kit::compare_description [description_variant arc_dropped \
         [list "arc Q_N CLK rising_edge non_unate -deck clk_to_q\n" ""]]

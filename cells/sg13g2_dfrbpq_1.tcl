@@ -1,0 +1,32 @@
+# sg13g2_dfrbpq_1
+cell sg13g2_dfrbpq_1 flipflop
+
+pin CLK input -clock
+pin D input
+pin RESET_B input
+pin Q output -function IQ
+
+ff IQ IQN -clocked_on CLK -next_state D -clear !RESET_B
+
+# clock to output
+arc Q CLK rising_edge non_unate -deck clk_to_q
+
+# reset to output, slowest of both clock levels
+arc Q RESET_B clear positive_unate -deck reset -sides {CLK {0 1}}
+
+# data against the clock
+check D CLK setup_rising
+check D CLK hold_rising
+
+# input capacitance in the states that change the load
+capacitance CLK {Q 0} {Q 1}
+capacitance D {CLK 0} {CLK 1}
+capacitance RESET_B {Q 0} {Q 1}
+
+defer recovery_rising removal_rising min_pulse_width power
+
+# added constraint points, as for sg13g2_dfrbp_1
+#   The master and slave latches are drawn with the same transistors as
+#   sg13g2_dfrbp_1's; the cell has no Q_N stage.
+grid constrained {0.0576 0.1818 0.39168 0.88968 1.8852} "the constraint grid study of commit 69aa85c on sg13g2_dfrbp_1, whose master and slave latches this cell shares transistor for transistor, found every interval of both axes of the 6 x 6 grid in error at its middle by more than half the bound, so the middle of each interval is added (Constraint grid study)."
+grid related {0.0576 0.1818 0.39168 0.88968 1.8852} "as for the constrained pin's axis (Constraint grid study)."
