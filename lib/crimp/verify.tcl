@@ -196,20 +196,22 @@ proc crimp::verify::draw {table count} {
 }
 
 # Middle of every interval of both axes, at each index value of the other
-proc crimp::verify::middles {table} {
+#   names: the point's keys for index_1 and index_2, which also name the axes
+proc crimp::verify::middles {table {names {constrained related}}} {
+    lassign $names first second
     set result {}
     set rows [dict get $table index_1]
     set columns [dict get $table index_2]
     for {set i 0} {$i < [llength $rows] - 1} {incr i} {
         set middle [format %.6g [expr {([lindex $rows $i] + [lindex $rows $i+1]) / 2.0}]]
         foreach y $columns {
-            lappend result [dict create constrained $middle related $y axis constrained interval $i]
+            lappend result [dict create $first $middle $second $y axis $first interval $i]
         }
     }
     for {set j 0} {$j < [llength $columns] - 1} {incr j} {
         set middle [format %.6g [expr {([lindex $columns $j] + [lindex $columns $j+1]) / 2.0}]]
         foreach x $rows {
-            lappend result [dict create constrained $x related $middle axis related interval $j]
+            lappend result [dict create $first $x $second $middle axis $second interval $j]
         }
     }
     return $result
