@@ -15,6 +15,9 @@ vvss VSS 0 0
 {{INSTANCE}}
 {{LOADS}}
 
+* keep only the measured nodes
+.save {{SAVES}}
+
 .control
 option num_threads=1
 tran {{STEP}} {{STOP}}

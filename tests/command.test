@@ -20,9 +20,10 @@ foreach {name words message} {
     zero_jobs {characterise -jobs 0} "crimp: -jobs must be a whole number of 1 or more, not \"0\""
     word_jobs {characterise -jobs many} "crimp: -jobs must be a whole number of 1 or more, not \"many\""
     no_description {characterise -cells sg13g2_nocell_1} "crimp: no cell description *cells/sg13g2_nocell_1.tcl"
-    unknown_table {characterise -tables nonsense} "crimp: no table nonsense in sg13g2_dfrbp_1 *"
-    table_of_an_output {characterise -tables delay:Q} "crimp: no table delay:Q in sg13g2_dfrbp_1 *"
+    unknown_table {characterise -tables nonsense} "crimp: no table nonsense in sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 *"
+    table_of_an_output {characterise -tables delay:Q} "crimp: no table delay:Q in sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 *"
     capacitance_with_a_pin {characterise -tables capacitance:D} "crimp: no table capacitance:D in *"
+    unknown_criteria {characterise -criteria passfail} "crimp: -criteria must be both or pushout, not \"passfail\""
     liberty_unknown_corner {liberty -corners bogus} "crimp: no corner named bogus *"
     pending_missing_list {pending -list absent_pending} "crimp: cannot read the pending list absent_pending"
 } {

@@ -148,3 +148,6 @@ fails desc_unknown_cell {
 fails desc_missing_library {
     crimp::kit::compare_description [crimp::desc::cell sg13g2_dfrbp_1] [file join $variants absent.lib]
 } "cannot read Liberty file *absent.lib"
+
+puts "-- cells with a description"
+check desc_names {crimp::desc::names} {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1}

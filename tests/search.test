@@ -185,3 +185,27 @@ check seed_none {
 check order_wavefront {
     crimp::search::order 2 3
 } {{0 0} {0 1} {1 0} {0 2} {1 1} {1 2}}
+
+puts "-- criteria of a characterisation run"
+# Pushout alone takes the first runs of both and finds the same value
+proc search_criteria {criteria} {
+    set ::standin_runs 0
+    set crimp::characterise::criteria $criteria
+    try {
+        set found [crimp::characterise::search_point [list standin 0.1234 0.1100] 0.1230 "" \
+            $::resolution $::doublings 0.001 0.001]
+    } finally {
+        set crimp::characterise::criteria both
+    }
+    list [format %.4f [dict get $found pushout]] [dict exists $found passfail] [dict get $found runs] $::standin_runs
+}
+check search_criteria_both {lrange [search_criteria both] 0 1} {0.1235 1}
+check search_criteria_pushout_alone {lrange [search_criteria pushout] 0 1} {0.1235 0}
+check search_criteria_pushout_takes_fewer_runs {
+    expr {[lindex [search_criteria pushout] 2] < [lindex [search_criteria both] 2]}
+} 1
+check search_criteria_runs_counted {
+    lassign [search_criteria pushout] value measured runs counted
+    expr {$runs == $counted}
+} 1
+fails search_criteria_unknown {search_criteria bogus} "criteria must be both or pushout, not \"bogus\""

@@ -233,6 +233,20 @@ foreach {name words pattern} [list \
     } {1 1}
 }
 
+check verify_command_points_leave_a_table_empty {
+    set points_folder [scratch verify_points_empty]
+    file mkdir [file join $points_folder typ]
+    set fd [open [case verify_ps.lib]]
+    set text [read $fd]
+    close $fd
+    set fd [open [file join $points_folder typ verify_ps.lib] w]
+    puts -nonewline $fd [string map {good_ff sg13g2_dfrbp_1} $text]
+    close $fd
+    lassign [verify_exec -lib $points_folder -corners typ -points [case verify_points_slow_only.toml]] \
+        status output
+    list $status [string match "crimp: *verify_points_slow_only.toml leaves setup_rising D * of sg13g2_dfrbp_1 at typ without a point" $output]
+} {1 1}
+
 puts "-- the bracket's low end"
 # Fresh -19.05 ps passes and -19.55 ps fails; against a table of -17.05 ps the
 # fresh end errs by 2.0 ps, inside 2 ps, and the low end by 2.5 ps, outside

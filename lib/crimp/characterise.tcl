@@ -14,6 +14,8 @@ namespace eval crimp::characterise {
     variable single 0.1
     # First step away from a predicted value (ns)
     variable step 0.001
+    # Criteria searched at each constraint point: both, or pushout alone
+    variable criteria both
 }
 
 # Short commit of the work tree, or uncommitted
@@ -98,7 +100,7 @@ proc crimp::characterise::simulate {ctx deck name} {
     return [dict get $verdict values]
 }
 
-# Tables of one delay arc, a job a point
+# Tables of one delay arc, a job a load
 proc crimp::characterise::delay_arc {ctx arc} {
     variable state
     set key [dict get $ctx cell],[dict get $ctx corner name]
@@ -107,11 +109,23 @@ proc crimp::characterise::delay_arc {ctx arc} {
     set loads [dict get $ctx grid load]
     set name "delay:[dict get $arc related_pin]:[dict get $arc pin]"
     set state($key,$name) [dict create left [expr {[llength $slews] * [llength $loads]}] runs 0 points {}]
-    for {set row 0} {$row < [llength $slews]} {incr row} {
-        for {set column 0} {$column < [llength $loads]} {incr column} {
-            crimp::pool::job "$key $label $row $column" \
-                [list crimp::characterise::delay_point $ctx $arc $name $row $column]
+    for {set column 0} {$column < [llength $loads]} {incr column} {
+        crimp::pool::job "$key $label load $column" \
+            [list crimp::characterise::delay_column $ctx $arc $name $column]
+    }
+}
+
+# Every slew at one load in one ngspice session
+#   The load is a circuit line, so the decks of one load differ only in
+#   their PWL sources.
+proc crimp::characterise::delay_column {ctx arc name column} {
+    crimp::pool::session_begin [dict get $ctx corner name]
+    try {
+        for {set row 0} {$row < [llength [dict get $ctx grid slew]]} {incr row} {
+            delay_point $ctx $arc $name $row $column
         }
+    } finally {
+        crimp::pool::session_end
     }
 }
 
@@ -322,14 +336,16 @@ proc crimp::characterise::constraint_points {ctx check edge} {
             $data_slew $clock_slew $reference]
         set push_step [crimp::search::first_step $pushout $row $column $step]
         set pf_step [crimp::search::first_step $passfail $row $column $step]
-        if {[catch {crimp::search::both $evaluate $seed $pf_seed $resolution $doublings 0.008 \
+        if {[catch {search_point $evaluate $seed $pf_seed $resolution $doublings \
                 $push_step $pf_step} found]} {
             void $ctx "$label at data slew $data_slew ns, clock slew $clock_slew ns: $found"
             break
         }
         incr runs [dict get $found runs]
         dict set pushout $row,$column [dict get $found pushout]
-        dict set passfail $row,$column [dict get $found passfail]
+        if {[dict exists $found passfail]} {
+            dict set passfail $row,$column [dict get $found passfail]
+        }
         dict set counts $row,$column [dict get $found runs]
         incr finished
         point_progress $ctx $label $finished [llength $points] $runs
@@ -338,12 +354,34 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     set complete [expr {[dict size $pushout] == [llength $data_slews] * [llength $clock_slews]}]
     if {$complete} {
         set table ${edge}_constraint
-        dict set state($key) constraints $kind [dict get $check pin] $table \
-            [dict create pushout [matrix $pushout [llength $data_slews] [llength $clock_slews]] \
-                passfail [matrix $passfail [llength $data_slews] [llength $clock_slews]]]
+        set found [dict create pushout [matrix $pushout [llength $data_slews] [llength $clock_slews]]]
+        if {[dict size $passfail]} {
+            dict set found passfail [matrix $passfail [llength $data_slews] [llength $clock_slews]]
+        }
+        dict set state($key) constraints $kind [dict get $check pin] $table $found
     }
     dict set state($key) runs "$kind:[dict get $check pin]:$edge" $runs
     progress $ctx $label $runs
+}
+
+# Search one point under the criteria of this run
+#   Pushout alone takes the same runs as the first half of both, so its
+#   values are the same; it serves a rebuild that reads only Liberty.
+proc crimp::characterise::search_point {evaluate seed pf_seed resolution doublings push_step pf_step} {
+    variable criteria
+    switch -- $criteria {
+        both {
+            return [crimp::search::both $evaluate $seed $pf_seed $resolution $doublings 0.008 \
+                $push_step $pf_step]
+        }
+        pushout {
+            set history {}
+            set found [crimp::search::start $evaluate pushout $seed $resolution $doublings \
+                $push_step history]
+            return [dict create pushout [dict get $found value] runs [dict size $history]]
+        }
+    }
+    error "criteria must be both or pushout, not \"$criteria\""
 }
 
 # Constraint deck at an offset (ns), loaded as the specification asks
@@ -573,7 +611,9 @@ proc crimp::characterise::merge {ctx fresh old tables} {
         foreach table {rise_constraint fall_constraint} {
             if {[dict exists $fresh constraints $kind $pin $table]} {
                 dict set entry tables $table [dict get $fresh constraints $kind $pin $table pushout]
-                dict set entry passfail $table [dict get $fresh constraints $kind $pin $table passfail]
+                if {[dict exists $fresh constraints $kind $pin $table passfail]} {
+                    dict set entry passfail $table [dict get $fresh constraints $kind $pin $table passfail]
+                }
             } else {
                 set whole 0
                 lappend reasons "no complete $table for $label"

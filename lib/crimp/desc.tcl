@@ -14,6 +14,14 @@ proc crimp::desc::path {cell} {
     return [file join $root cells $cell.tcl]
 }
 
+# Cells with a description, by name
+proc crimp::desc::names {} {
+    variable root
+    return [lsort [lmap path [glob -nocomplain -directory [file join $root cells] *.tcl] {
+        file rootname [file tail $path]
+    }]]
+}
+
 # Load a description file into a dict
 proc crimp::desc::load {path} {
     variable current

@@ -377,7 +377,10 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
     set fields [dict merge $common [dict create \
         ARC "[dict get $check timing_type] $data $edge" SLEW $data_slew RELATED_SLEW $clock_slew \
         OFFSET [format %.6g $offset] SOURCES [crimp::deck::sources $waves $vdd] \
-        STOP [format %.6gn $stop] LOADS [join $loads \n] MEASURES [join $measures \n]]]
+        STOP [format %.6gn $stop] LOADS [join $loads \n] MEASURES [join $measures \n] \
+        SAVES [join [lmap pin [list $clock $data {*}[lmap output $outputs {dict get $output name}]] {
+            format v(%s) $pin
+        }] { }]]]
     return [dict create text [crimp::deck::fill [crimp::deck::template constraint] $fields] \
         stop [expr {$stop * 1e-9}] required $required outputs $outputs]
 }

@@ -426,6 +426,10 @@ proc crimp::verify::run {options command} {
                         if {![applies $point $cell $name]} continue
                         set point
                     }]
+                    if {[llength $chosen] == 0} {
+                        error "$where leaves [dict get $table timing_type] [dict get $table pin]\
+                            [dict get $table edge] of $cell at $name without a point"
+                    }
                 } else {
                     expr {srand($seed)}
                     set chosen [draw $table $draws]
