@@ -33,3 +33,6 @@ defer recovery_rising removal_rising min_pulse_width power
 #   sg13g2_dfrbp_1's; only the output stages are wider.
 grid constrained {0.0576 0.1818 0.39168 0.88968 1.8852} "the constraint grid study of commit 69aa85c on sg13g2_dfrbp_1, whose master and slave latches this cell shares transistor for transistor, found every interval of both axes of the 6 x 6 grid in error at its middle by more than half the bound, so the middle of each interval is added (Constraint grid study)."
 grid related {0.0576 0.1818 0.39168 0.88968 1.8852} "as for the constrained pin's axis (Constraint grid study)."
+
+# added load points, from the delay grid study at typ and slow
+grid load {0.0239} "the delay grid study of commit 3039cf1 at typ and slow found the first load interval, 0.001 to 0.0468 pF, in error at its middle by more than half the bound, worst CLK to Q_N fall transition 8.0 % low at 0.3294 ns slew and 0.0239 pF (Delay grid study, round 1)."
