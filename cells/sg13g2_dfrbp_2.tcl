@@ -35,4 +35,4 @@ grid constrained {0.0576 0.1818 0.39168 0.88968 1.8852} "the constraint grid stu
 grid related {0.0576 0.1818 0.39168 0.88968 1.8852} "as for the constrained pin's axis (Constraint grid study)."
 
 # added load points, from the delay grid study at typ and slow
-grid load {0.0239} "the delay grid study of commit 3039cf1 at typ and slow found the first load interval, 0.001 to 0.0468 pF, in error at its middle by more than half the bound, worst CLK to Q_N fall transition 8.0 % low at 0.3294 ns slew and 0.0239 pF (Delay grid study, round 1)."
+grid load {0.01245 0.0239} "the delay grid study at typ and slow found the lowest load interval in error at its middle by more than half the bound in each round, so its middle was added each time: in the first round (commit 3039cf1) 0.001 to 0.0468 pF, worst CLK to Q_N fall transition 8.0 % low at 0.3294 ns slew and 0.0239 pF; in the second (commit f810048) 0.001 to 0.0239 pF, worst CLK to Q_N fall transition 6.2 % low at 0.6408 ns and 0.01245 pF (Delay grid study, first and second round)."

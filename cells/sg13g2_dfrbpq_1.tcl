@@ -32,4 +32,4 @@ grid constrained {0.0576 0.1818 0.39168 0.88968 1.8852} "the constraint grid stu
 grid related {0.0576 0.1818 0.39168 0.88968 1.8852} "as for the constrained pin's axis (Constraint grid study)."
 
 # added load points, from the delay grid study at typ and slow
-grid load {0.0122} "the delay grid study of commit 3039cf1 at typ and slow found the first load interval, 0.001 to 0.0234 pF, in error at its middle by more than half the bound, worst CLK to Q rise transition 3.8 % high at typ, 2.5074 ns slew and 0.0122 pF (Delay grid study, round 1)."
+grid load {0.0066 0.0122} "the delay grid study at typ and slow found the lowest load interval in error at its middle by more than half the bound in each round, so its middle was added each time: in the first round (commit 3039cf1) 0.001 to 0.0234 pF, worst CLK to Q rise transition 3.8 % high at typ, 2.5074 ns slew and 0.0122 pF; in the second (commit f810048) 0.001 to 0.0122 pF, worst CLK to Q rise transition 3.1 % high at typ, 1.263 ns and 0.0066 pF (Delay grid study, first and second round)."
