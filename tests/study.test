@@ -126,3 +126,22 @@ check study_middles_named {
         list [dict get $point slew] [dict get $point load] [dict get $point axis] [dict get $point interval]
     }
 } {{0.2 0.01 slew 0} {0.2 0.05 slew 0} {0.1 0.03 load 0} {0.3 0.03 load 0}}
+
+puts "-- table orientation"
+set oriented_axes {index_1 {0.01 0.05} index_2 {0.1 0.3 0.9}}
+check oriented_turned {
+    crimp::table::oriented {total_output_net_capacitance input_net_transition} input_net_transition \
+        total_output_net_capacitance $oriented_axes {{1 2 3} {4 5 6}} here
+} {{0.1 0.3 0.9} {0.01 0.05} {{1 4} {2 5} {3 6}}}
+check oriented_kept {
+    crimp::table::oriented {input_net_transition total_output_net_capacitance} input_net_transition \
+        total_output_net_capacitance {index_1 {0.1 0.3} index_2 {0.01 0.05}} {{1 2} {3 4}} here
+} {{0.1 0.3} {0.01 0.05} {{1 2} {3 4}}}
+fails oriented_other_variables {
+    crimp::table::oriented {related_pin_transition total_output_net_capacitance} input_net_transition \
+        total_output_net_capacitance $oriented_axes {{1 2 3} {4 5 6}} here
+} "here: the template has variables related_pin_transition, total_output_net_capacitance, not input_net_transition and total_output_net_capacitance"
+fails oriented_too_few_rows {
+    crimp::table::oriented {input_net_transition total_output_net_capacitance} input_net_transition \
+        total_output_net_capacitance {index_1 {0.1 0.3} index_2 {0.01 0.05}} {{1 2}} here
+} "here: values are not 2 by 2"

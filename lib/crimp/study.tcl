@@ -57,35 +57,9 @@ proc crimp::study::tables {path cell} {
                 set axes [crimp::kit::table_axes $table $templates $where]
                 set variables [list [dict get $templates $template variable_1] \
                     [dict get $templates $template variable_2]]
-                set rows [crimp::verify::rows $table $where]
-                switch -- $variables {
-                    {input_net_transition total_output_net_capacitance} {
-                        set index_1 [dict get $axes index_1]
-                        set index_2 [dict get $axes index_2]
-                    }
-                    {total_output_net_capacitance input_net_transition} {
-                        set index_1 [dict get $axes index_2]
-                        set index_2 [dict get $axes index_1]
-                        set widths [lsort -unique [lmap row $rows {llength $row}]]
-                        if {[llength $widths] != 1} {
-                            error "$where: values rows differ in length ([join [lmap row $rows {llength $row}] {, }])"
-                        }
-                        set turned {}
-                        for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
-                            lappend turned [lmap row $rows {lindex $row $column}]
-                        }
-                        set rows $turned
-                    }
-                    default {
-                        error "$where: template $template has variables\
-                            [join $variables {, }], not input slew and output load"
-                    }
-                }
-                if {[llength $rows] != [llength $index_1]
-                        || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
-                        || [llength [lindex $rows 0]] != [llength $index_2]} {
-                    error "$where: values are not [llength $index_1] by [llength $index_2]"
-                }
+                lassign [crimp::table::oriented $variables input_net_transition \
+                    total_output_net_capacitance $axes [crimp::verify::rows $table $where] $where] \
+                    index_1 index_2 rows
                 lappend result [dict create pin $pin related_pin $related timing_type $type \
                     when $when table $name \
                     index_1 [lmap value $index_1 {expr {$value * $time}}] \

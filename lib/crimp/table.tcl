@@ -58,3 +58,31 @@ proc crimp::table::bilinear {index_1 index_2 rows x y} {
     return [expr {(1.0 - $u) * (1.0 - $v) * $v00 + (1.0 - $u) * $v * $v01
         + $u * (1.0 - $v) * $v10 + $u * $v * $v11}]
 }
+
+# Axes and rows of a Liberty table in the order first, second
+#   variables: the template's variable_1 and variable_2; a table indexed the
+#   other way round is turned, and rows of unequal length are refused
+proc crimp::table::oriented {variables first second axes rows where} {
+    set widths [lsort -unique [lmap row $rows {llength $row}]]
+    if {[llength $widths] > 1} {
+        error "$where: values rows differ in length ([join [lmap row $rows {llength $row}] {, }])"
+    }
+    if {$variables eq [list $first $second]} {
+        set index_1 [dict get $axes index_1]
+        set index_2 [dict get $axes index_2]
+    } elseif {$variables eq [list $second $first]} {
+        set index_1 [dict get $axes index_2]
+        set index_2 [dict get $axes index_1]
+        set turned {}
+        for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
+            lappend turned [lmap row $rows {lindex $row $column}]
+        }
+        set rows $turned
+    } else {
+        error "$where: the template has variables [join $variables {, }], not $first and $second"
+    }
+    if {[llength $rows] != [llength $index_1] || [llength [lindex $rows 0]] != [llength $index_2]} {
+        error "$where: values are not [llength $index_1] by [llength $index_2]"
+    }
+    return [list $index_1 $index_2 $rows]
+}

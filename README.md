@@ -15,19 +15,21 @@ The corners and limits are stated once in `signoff/crimp.limits.toml`, and the m
 | cell | arcs | corners |
 |---|---|---|
 | sg13g2_dfrbp_1 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), setup and hold of D, pin capacitance | fast, typ, slow |
+| sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the kit's load axis to 0.6 pF | fast, typ, slow |
+| sg13g2_dfrbpq_1 | CLK to Q, RESET_B to Q (clear), setup and hold of D, pin capacitance | fast, typ, slow |
 
-Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list, `signoff/pending`, with its reason. The list is printed by every CI run.
+The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run` and committed with the commit and command that wrote it in its comment. Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list, `signoff/pending`, with its reason. The list is printed by every CI run.
 
 ## Method
 
-Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. A delay or capacitance transient is its own ngspice process. A setup or hold table keeps one ngspice process for all of its runs (`ngspice -p`, fed on its standard input), because reading the kit's models is most of a run's time: the circuit is loaded once, and each run changes only its PWL sources with `alter` before its `tran` and measures. Twenty runs of one setup deck at typ took 130 ms a run in a session against 307 ms in a process each, with the same printed values (report Session timing). A deck whose circuit differs in more than its sources, and every void run, starts a fresh process. The deck templates are in `decks/` and the cell descriptions in `cells/`.
+Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. A capacitance transient is its own ngspice process. A setup or hold table keeps one ngspice process for all of its runs, and so does each load of a delay table (`ngspice -p`, fed on its standard input), because reading the kit's models is most of a run's time: the circuit is loaded once, and each run changes only its PWL sources with `alter` before its `tran` and measures. Twenty runs of one setup deck at typ took 130 ms a run in a session against 307 ms in a process each, with the same printed values (report Session timing). A deck whose circuit differs in more than its sources, and every void run, starts a fresh process. The constraint decks save only the clock, data and output nodes. Neither the sessions nor the saved nodes change a printed value: sg13g2_dfrbpq_1's CLK to Q and setup tables of D at typ came out identical, run for run, to those of the process-per-run code of commit ee9f712. The deck templates are in `decks/` and the cell descriptions in `cells/`.
 
 | quantity | definition |
 |---|---|
 | input slew | 20 to 80 % time of a straight rail-to-rail ramp, which lasts the index slew divided by 0.6 |
 | delay | input 50 % to output 50 % |
 | output transition | 20 to 80 % of the output |
-| delay grid | the kit's own index lines for the cell (7 slews), with the load points that `cells/` adds and names |
+| delay grid | the kit's own index lines for the cell (7 slews, and 7 loads to 0.3 pF, or to 0.6 pF for sg13g2_dfrbp_2), with the load points that the delay grid study adds, which `cells/` names |
 | clear and preset arcs | the slowest of both clock levels, delay and transition taken apart |
 | pin capacitance | charge drawn from the pin's source over a rail-to-rail ramp, divided by VDD, the largest over the states listed in `cells/` |
 | max_transition | the last slew index, on every pin |
@@ -51,19 +53,27 @@ A run that ngspice ends with an error, that stops before its stop time, or that 
 
 A points file holds `[[unseen]]` entries with `constrained_ns` and `related_ns`, and may narrow an entry to some `cells` or `corners`. `-seed N` draws six points a table on a log scale between the first and last index instead of the fixed list. Its result is printed as a score for review, and a miss among drawn points does not change the exit status.
 
-`crimp study` is the constraint grid study. At typ and slow it runs the same fresh bisection at the middle of every interval of each axis, at every index value of the other axis, and lists each interval's worst error as a share of its bound. An interval whose share exceeds 0.5 gets its middle added to the grid, and the description in `cells/` names the added points with the study's run. The study of commit 69aa85c on the 6 x 6 library (report Constraint grid study) found every interval of both axes over half its bound at typ or slow, worst +12.5 ps against 2.0 ps, so the middle of each interval was added.
+`crimp study` is the constraint grid study, and `crimp study -kind delay` the delay grid study. At typ and slow it runs the same fresh bisection at the middle of every interval of each axis, at every index value of the other axis, and lists each interval's worst error as a share of its bound. An interval whose share exceeds 0.5 gets its middle added to the grid, and the description in `cells/` names the added points with the study's run. The study of commit 69aa85c on the 6 x 6 library (report Constraint grid study) found every interval of both axes over half its bound at typ or slow, worst +12.5 ps against 2.0 ps, so the middle of each interval was added. sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 take the same constraint points, because their master and slave latches are drawn with the same transistors as sg13g2_dfrbp_1's.
+
+The delay grid study runs one transient at the middle of every interval of each axis of every delay arc, at every index value of the other axis, at typ and slow, on the kit's own netlist. It compares each delay and transition table of the arc, interpolated there, with the fresh value, against the bound of `arc_error_pct` or `arc_error_ps`, and picks an interval for a new point where its worst share exceeds 0.5. It writes `build/study/report.md` with each interval's worst point and the points to add, and a JSON file beside it. The rounds on the committed cells are in `reports/` (Delay grid study, first to fourth round). The first round found the lowest load interval of sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 over half its bound, worst CLK to Q_N fall transition of sg13g2_dfrbp_2 8.0 % low at 0.3294 ns and 0.0239 pF, and each later round halved that interval again until none was picked. sg13g2_dfrbp_1, with the load points of its earlier study, had no interval over 0.30 of its bound in the first round.
+
+| cell | load points added (pF) |
+|---|---|
+| sg13g2_dfrbp_1 | 0.003, 0.0066, 0.0122 (report Load points for sg13g2_dfrbp_1) |
+| sg13g2_dfrbp_2 | 0.006725, 0.01245, 0.0239 |
+| sg13g2_dfrbpq_1 | 0.0066, 0.0122 |
 
 `crimp median` reads the last sign-off run's `report.json` and its reference tables and writes the kit median of each cell at typ and fast, for delay and slew entries and for setup and hold entries. It refuses to write when its corner median differs from the sign-off's own figure by more than 0.01 points.
 
-`crimp run` characterises, writes the libraries and runs `crimp verify`. A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again without it, and the command exits with status 1.
+`crimp run` characterises every cell that `cells/` describes, writes the libraries to `libs/` (or to `-out DIR`) and runs `crimp verify` at the six unseen points, writing its report to `build/verify/run.md`. A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again without it, and the command exits with status 1. Such a cell goes on the pending list by name with its measured error.
 
 ## Running
 
 You need the tools of this machine: Tcl 8.6 with tcllib, ngspice 45, OpenSTA, Yosys, and the kit in `$PDK_ROOT/ihp-sg13g2`. Crimp sets `PDK=ihp-sg13g2` for its own ngspice runs, so the machine's default `PDK` does not matter.
 
-The main job characterises the default cells at every corner and writes the Liberty files:
+The main job characterises every described cell at every corner and writes the committed library in `libs/`:
 
-    bin/crimp run
+    bin/crimp run -jobs 8
 
 The parts can be run apart:
 
@@ -80,15 +90,16 @@ Its last line is `N passed, N failed`. The second simulation of written setup an
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median:
+The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the library that CI has just built in `build/lib/` and one for the committed library in `libs/`, which names its cells:
 
     signoff run signoff/crimp.toml
+    signoff run signoff/crimp-lib.toml
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts PASS or OPEN and fails on anything else.
 
 CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI.
 
-The sign-off configuration also bounds the kit median of the setup and hold tables at typ and fast (`kit_median_error_typ_constraints_pct` and `kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. Its planted faults are the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at typ `crimp verify` must fail.
+Both configurations also bound the kit median of the setup and hold tables at typ and fast (`kit_median_error_typ_constraints_pct` and `kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at typ `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value. It takes the same runs as the first half of a search for both criteria and gives the same values.
 
 ## Continuous integration
 

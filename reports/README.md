@@ -11,3 +11,7 @@ Each report here is written by a command or script of this project and names the
 | Setup and hold at unseen points (6 x 6 library) | `crimp verify -lib DIR` on the library of results commit 4242e0f |
 | Setup and hold at unseen points (CI) | `crimp verify` in the CI run named in the README |
 | Kit median by cell | `crimp median` in the CI run named in the README |
+| Delay grid study (first round) | `crimp study -kind delay` on sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, library of results commit ee9f712 |
+| Delay grid study (second round) | the same, once the first round's load points were added (results commit f810048 for the delay tables) |
+| Delay grid study (third round) | the same, with the second round's points (results commit 9cbe41a) |
+| Delay grid study (fourth round) | `crimp study -kind delay` on sg13g2_dfrbp_2 with the third round's point (results commit 4b284a6); it picks no interval |
