@@ -67,6 +67,8 @@ The delay grid study runs one transient at the middle of every interval of each 
 
 `crimp run` characterises every cell that `cells/` describes, writes the libraries to `libs/` (or to `-out DIR`) and runs `crimp verify` at the six unseen points, writing its report to `build/verify/run.md`. A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again without it, and the command exits with status 1. Such a cell goes on the pending list by name with its measured error.
 
+The committed library was written by `crimp run -jobs 8` at commit 4b284a6 in 29 min 29 s on 8 cores. Its verify report is in `reports/` (Setup and hold at unseen points, committed library): 215 of the 216 points were within their bound. sg13g2_dfrbp_2 missed at fast, hold of D rising at 0.05/0.05 ns by +2.0 ps against 2.0 ps (+2.5 ps at the bracket's low end), so `libs/fast/` holds only sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, and `crimp-lib:liberty:sg13g2_dfrbp_2/fast/present` stands on the pending list. The sign-off of `libs/` is therefore SIGNOFF OPEN until that cell passes. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table, cell and corner. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
+
 ## Running
 
 You need the tools of this machine: Tcl 8.6 with tcllib, ngspice 45, OpenSTA, Yosys, and the kit in `$PDK_ROOT/ihp-sg13g2`. Crimp sets `PDK=ihp-sg13g2` for its own ngspice runs, so the machine's default `PDK` does not matter.
