@@ -55,7 +55,7 @@ A points file holds `[[unseen]]` entries with `constrained_ns` and `related_ns`,
 
 `crimp study` is the constraint grid study, and `crimp study -kind delay` the delay grid study. At typ and slow it runs the same fresh bisection at the middle of every interval of each axis, at every index value of the other axis, and lists each interval's worst error as a share of its bound. An interval whose share exceeds 0.5 gets its middle added to the grid, and the description in `cells/` names the added points with the study's run. The study of commit 69aa85c on the 6 x 6 library (report Constraint grid study) found every interval of both axes over half its bound at typ or slow, worst +12.5 ps against 2.0 ps, so the middle of each interval was added. sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 take the same constraint points, because their master and slave latches are drawn with the same transistors as sg13g2_dfrbp_1's.
 
-The delay grid study runs one transient at the middle of every interval of each axis of every delay arc, at every index value of the other axis, at typ and slow, on the kit's own netlist. It compares each delay and transition table of the arc, interpolated there, with the fresh value, against the bound of `arc_error_pct` or `arc_error_ps`, and picks an interval for a new point where its worst share exceeds 0.5. It writes `build/study/report.md` with each interval's worst point and the points to add, and a JSON file beside it. The rounds on the committed cells are in `reports/` (Delay grid study, first to fourth round). The first round found the lowest load interval of sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 over half its bound, worst CLK to Q_N fall transition of sg13g2_dfrbp_2 8.0 % low at 0.3294 ns and 0.0239 pF, and each later round halved that interval again until none was picked. sg13g2_dfrbp_1, with the load points of its earlier study, had no interval over 0.30 of its bound in the first round.
+The delay grid study runs one transient at the middle of every interval of each axis of every delay arc, at every index value of the other axis, at typ and slow, on the kit's own netlist. It compares each delay and transition table of the arc, interpolated there, with the fresh value, against the bound of `arc_error_pct` or `arc_error_ps`, and picks an interval for a new point where its worst share exceeds 0.5. It writes `build/study/report.md` with each interval's worst point and the points to add, and a JSON file beside it. The rounds on the committed cells are in `reports/` (Delay grid study, first to fourth round). The first round found the lowest load interval of sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 over half its bound, worst CLK to Q_N fall transition of sg13g2_dfrbp_2 8.0 % low at 0.3294 ns and 0.0239 pF, and each later round halved that interval again until none was picked. The study of the committed library (Delay grid study, committed library) picks no interval, and its worst point is 0.48 of its bound (sg13g2_dfrbp_2, CLK to Q_N fall transition at typ, 0.6408 ns and 0.0038625 pF, -0.96 ps against 2.0 ps). sg13g2_dfrbp_1, with the load points of its earlier study, had no interval over 0.30 of its bound in the first round.
 
 | cell | load points added (pF) |
 |---|---|
