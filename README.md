@@ -82,7 +82,7 @@ The parts can be run apart:
     bin/crimp characterise -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -jobs 8
     bin/crimp liberty
 
-`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and `crimp study`), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
+`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
 
 The tests are run with:
 
@@ -105,16 +105,18 @@ Both configurations also bound the kit median of the setup and hold tables at ty
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs `crimp verify` at the six unseen points of every corner, runs the unit tests, runs `signoff run signoff/crimp.toml` whole, writes the kit median by cell, and prints `signoff/pending` with the guard's verdict. It fails when `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs `crimp verify` at the six unseen points of every corner, and runs `signoff run signoff/crimp.toml` whole. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of both sign-offs (`build/median.md` and `build/median-lib.md`), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit cb61fe1 on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run` on an otherwise idle machine, took 42 min 23 s (2543 s) and ended in SIGNOFF PASS, with `crimp verify` at 72 of 72 points within their bound and `tclsh tests/all.tcl` at 547 passed, 0 failed. Its report of the unseen points is Setup and hold at unseen points, and its kit median report is Kit median by cell, both in `reports/`. The margin to 45 minutes is under 3 minutes, and a CI that characterises more than this one cell, or a slower machine, will not fit. The steps of that run took:
+The run of commit 08f09fa on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run` on an otherwise idle machine, took 44 min 42 s (2683 s). It ended with `signoff/crimp.toml` at SIGNOFF PASS, `signoff/crimp-lib.toml` at SIGNOFF OPEN (the one open item is sg13g2_dfrbp_2 at fast, left out of `libs/fast/`), `crimp verify` at 72 of 72 points within their bound on the fresh build and 64 of 64 on the committed library, and `tclsh tests/all.tcl` at 598 passed, 0 failed. Its report of the unseen points is Setup and hold at unseen points, and its kit median reports are Kit median by cell and Kit median by cell, committed library, all in `reports/`. The steps of that run took:
 
 | step | seconds |
 |---|---|
-| characterisation, three corners | 1905 |
-| `crimp verify`, 72 points, 608 transients | 78 |
-| `signoff run`, of which its two planted faults took 490 | 518 |
-| unit tests | 40 |
+| characterisation, three corners | 2150 |
+| `crimp verify`, 72 points, 608 transients | 87 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 216 | 244 |
+| `crimp verify` of `libs/`, 64 points, 593 transients | 82 |
+| `signoff run signoff/crimp-lib.toml` | 57 |
+| unit tests | 57 |
 
 The tables took these transients, the same in every run of the same commit:
 
@@ -131,6 +133,6 @@ The tables took these transients, the same in every run of the same commit:
 | hold D fall | 1,210 | 1,253 | 1,276 |
 | total | 4,793 | 4,941 | 5,171 |
 
-A constraint table of 121 points takes 8.7 to 10.5 transients a point for both criteria, including one reference run a point. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, each run in its own process.
+A constraint table of 121 points takes 8.7 to 10.5 transients a point for both criteria, including one reference run a point. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, one ngspice session a load.
 
-Two later runs of the same transients did not fit. The run of commit a5b4891 took 46 min 56 s, because a waiting constraint table was started only after every other table had ended and ran alone, and the sign-off ran the fault's rebuild of the setup tables on one worker (its faults took 635 s). Both causes are mended (see the design review). The run of commit cfde15b, with both mended, took 48 min 17 s on the same machine, because its transients ran slower than those of the run of cb61fe1. The budget is therefore not met reliably, and `brief:ci:time_budget` stands on the pending list.
+The same transients have taken from 1905 s (commit cb61fe1) to 2402 s (commit cfde15b) of characterisation on this machine, so the margin of the run of 08f09fa, 18 s, does not hold on a slower run. Earlier runs took 42 min 23 s (cb61fe1), 46 min 56 s (a5b4891, with a pool that left a table to run alone, since mended) and 48 min 17 s (cfde15b). Since then the master-latch fault's rebuild searches the pushout criterion alone (its faults took 216 s against 312 s), each delay load runs in one session, and the constraint decks save only their measured nodes. The two checks of the committed library took 139 s. The budget is still not met reliably, and `brief:ci:time_budget` stands on the pending list.

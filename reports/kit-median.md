@@ -1,6 +1,6 @@
 # Kit median by cell
 
-Written by `crimp median` at commit cb61fe1 from build/signoff/crimp/report.json and the reference tables beside it (verdict PASS). Each figure is the median of |own - kit| / kit over the cell's delay and slew entries (plain) or setup and hold entries (constraints), as signoff's reference check takes them.
+Written by `crimp median` at commit 08f09fa from build/signoff/crimp/report.json and the reference tables beside it (verdict PASS). Each figure is the median of |own - kit| / kit over the cell's delay and slew entries (plain) or setup and hold entries (constraints), as signoff's reference check takes them.
 
 | corner | cell | plain median (%) | plain entries | constraint median (%) | constraint entries |
 |---|---|---|---|---|---|

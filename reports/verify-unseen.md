@@ -1,6 +1,6 @@
 # Setup and hold at unseen points
 
-Written by `crimp verify` at commit cb61fe1 from sg13g2_crimp_fast_1p32V_m40C.lib (results commit cb61fe1), sg13g2_crimp_slow_0p90V_125C.lib (results commit cb61fe1), sg13g2_crimp_typ_1p20V_25C.lib (results commit cb61fe1), with points from the specification. Each point is a fresh pushout bisection on the kit's own SPICE netlist, against the table interpolated bilinearly at that point. The bound is the larger of arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps.
+Written by `crimp verify` at commit 08f09fa from sg13g2_crimp_fast_1p32V_m40C.lib (results commit 08f09fa), sg13g2_crimp_slow_0p90V_125C.lib (results commit 08f09fa), sg13g2_crimp_typ_1p20V_25C.lib (results commit 08f09fa), with points from the specification. Each point is a fresh pushout bisection on the kit's own SPICE netlist, against the table interpolated bilinearly at that point. The bound is the larger of arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps.
 
 The fresh value passes and the bracket's low end fails. A point is within its bound only where both ends are, so the share is taken over both.
 
