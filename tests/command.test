@@ -59,10 +59,11 @@ proc crimp_main {skipped args} {
         rename exit {}
         proc exit {{status 0}} {return -code error -errorcode [list EXIT $status] "exit $status"}
         set ::left_out {}
+        set ::written_cells {}
         proc leave_out {corner cells outdir} {lappend ::left_out $corner $cells}
     }
-    $child eval [list proc crimp::liberty::write_corner {corner outdir} \
-        [list return [dict create file lib written {} skipped $skipped]]]
+    $child eval [list proc crimp::liberty::write_corner {corner outdir {cells {}}} \
+        "lappend ::written_cells \$cells; return [list [dict create file lib written {} skipped $skipped]]"]
     set results [lmap pair $missed {
         dict create key [list {*}$pair setup_rising D rise] miss 1 error 0.003 bound 0.002 label $pair
     }]
@@ -70,6 +71,7 @@ proc crimp_main {skipped args} {
         results $results errors {} failed {} planned [llength $results] transients 0 out report.md]]]
     catch {$child eval [list main $args]} message options
     set ::left_out [$child eval {set ::left_out}]
+    set ::written_cells [$child eval {set ::written_cells}]
     interp delete $child
     if {[lindex [dict get $options -errorcode] 0] eq "EXIT"} {
         return [lindex [dict get $options -errorcode] 1]
@@ -85,6 +87,14 @@ check command_run_leaves_out_the_missed_corner_only {
     crimp_main {} -missed {{sg13g2_dfrbp_1 slow}} run
     set ::left_out
 } {slow sg13g2_dfrbp_1}
+check command_run_writes_only_the_named_cells {
+    crimp_main {} run -cells sg13g2_dfrbp_2
+    set ::written_cells
+} {sg13g2_dfrbp_2 sg13g2_dfrbp_2 sg13g2_dfrbp_2}
+check command_run_writes_every_described_cell {
+    crimp_main {} run
+    lindex $::written_cells 0
+} {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1}
 check command_liberty_exits_1_with_a_cell_left_out {crimp_main {sg13g2_dfrbp_1 {{void run}}} liberty} 1
 
 puts "-- leaving a cell out of a written library"

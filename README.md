@@ -65,7 +65,7 @@ The delay grid study runs one transient at the middle of every interval of each 
 
 `crimp median` reads the last sign-off run's `report.json` and its reference tables and writes the kit median of each cell at typ and fast, for delay and slew entries and for setup and hold entries. It refuses to write when its corner median differs from the sign-off's own figure by more than 0.01 points.
 
-`crimp run` characterises every cell that `cells/` describes, writes the libraries to `libs/` (or to `-out DIR`) and runs `crimp verify` at the six unseen points, writing its report to `build/verify/run.md`. A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again without it, and the command exits with status 1. Such a cell goes on the pending list by name with its measured error.
+`crimp run` characterises every cell that `cells/` describes (or those of `-cells`), writes their libraries to `libs/` (or to `-out DIR`) and runs `crimp verify` at the six unseen points, writing its report to `build/verify/run.md`. A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again without it, and the command exits with status 1. Such a cell goes on the pending list by name with its measured error.
 
 The committed library was written by `crimp run -jobs 8` at commit 4b284a6 in 29 min 29 s on 8 cores. Its verify report is in `reports/` (Setup and hold at unseen points, committed library): 215 of the 216 points were within their bound. sg13g2_dfrbp_2 missed at fast, hold of D rising at 0.05/0.05 ns by +2.0 ps against 2.0 ps (+2.5 ps at the bracket's low end), so `libs/fast/` holds only sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, and `crimp-lib:liberty:sg13g2_dfrbp_2/fast/present` stands on the pending list. The sign-off of `libs/` is therefore SIGNOFF OPEN until that cell passes. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table, cell and corner. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
 
@@ -135,4 +135,4 @@ The tables took these transients, the same in every run of the same commit:
 
 A constraint table of 121 points takes 8.7 to 10.5 transients a point for both criteria, including one reference run a point. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, one ngspice session a load.
 
-The same transients have taken from 1905 s (commit cb61fe1) to 2402 s (commit cfde15b) of characterisation on this machine, so the margin of the run of 08f09fa, 18 s, does not hold on a slower run. Earlier runs took 42 min 23 s (cb61fe1), 46 min 56 s (a5b4891, with a pool that left a table to run alone, since mended) and 48 min 17 s (cfde15b). Since then the master-latch fault's rebuild searches the pushout criterion alone (its faults took 216 s against 312 s), each delay load runs in one session, and the constraint decks save only their measured nodes. The two checks of the committed library took 139 s. The budget is still not met reliably, and `brief:ci:time_budget` stands on the pending list.
+The next run, of commit 792e4a4, which differs from 08f09fa only in README, `reports/` and pending text, took 38 min 31 s (2311 s) with the same outcome. Its characterisation took 1866 s, its planted faults 177 s and its two checks of `libs/` 126 s. The same transients have taken from 1866 s (commit 792e4a4) to 2402 s (commit cfde15b) of characterisation on this machine, so the margin of the run of 08f09fa, 18 s, does not hold on a slower run. Earlier runs took 42 min 23 s (cb61fe1), 46 min 56 s (a5b4891, with a pool that left a table to run alone, since mended) and 48 min 17 s (cfde15b). Since then the master-latch fault's rebuild searches the pushout criterion alone (its faults took 216 s against 312 s), each delay load runs in one session, and the constraint decks save only their measured nodes. The two checks of the committed library took 139 s. The budget is still not met reliably, and `brief:ci:time_budget` stands on the pending list.
