@@ -145,3 +145,20 @@ fails oriented_too_few_rows {
     crimp::table::oriented {input_net_transition total_output_net_capacitance} input_net_transition \
         total_output_net_capacitance {index_1 {0.1 0.3} index_2 {0.01 0.05}} {{1 2}} here
 } "here: values are not 2 by 2"
+
+puts "-- the study report"
+# Give a judged study result at one corner and slew
+proc study_judged {corner slew} {
+    dict create key [list good_ff $corner CLK Q cell_rise] point [list $slew 0.01] \
+        point_info {axis slew interval 0} fresh 0.1 table 0.1002 error 0.0002 bound 0.005 share 0.04 \
+        miss 0 index_1 {0.1 0.3 0.9} index_2 {0.01 0.05}
+}
+check study_report_order_and_unjudged {
+    set text [crimp::study::report [list [study_judged typ 0.2] [study_judged fast 0.2]] \
+        {{good_ff typ: no capture}} "crimp study -kind delay" [list $study_lib] 3]
+    set rows [lmap line [split $text \n] {
+        if {![string match "| typ *" $line] && ![string match "| fast *" $line]} continue
+        lindex [split $line |] 1
+    }]
+    list $rows [string match "*from study_tables.lib.*" $text] [lrange [split $text \n] end-3 end-1]
+} {{{ fast } { typ }} 1 {{Points that could not be judged:} {} {- good_ff typ: no capture}}}

@@ -50,16 +50,8 @@ proc crimp::study::tables {path cell} {
                     continue
                 }
                 set where "$path, cell $cell, pin $pin $name from $related"
-                set template [lindex [dict get $table args] 0]
-                if {![dict exists $templates $template]} {
-                    error "$where: no lu_table_template $template"
-                }
-                set axes [crimp::kit::table_axes $table $templates $where]
-                set variables [list [dict get $templates $template variable_1] \
-                    [dict get $templates $template variable_2]]
-                lassign [crimp::table::oriented $variables input_net_transition \
-                    total_output_net_capacitance $axes [crimp::verify::rows $table $where] $where] \
-                    index_1 index_2 rows
+                lassign [crimp::verify::values $table $templates input_net_transition \
+                    total_output_net_capacitance $where] index_1 index_2 rows
                 lappend result [dict create pin $pin related_pin $related timing_type $type \
                     when $when table $name \
                     index_1 [lmap value $index_1 {expr {$value * $time}}] \
@@ -281,14 +273,7 @@ proc crimp::study::to_json {results errors command transients} {
 # The report: each interval's worst point, the picks and the points to add
 proc crimp::study::report {results errors command libraries transients} {
     set lines [list "# Delay grid study" ""]
-    set sources [lmap path $libraries {
-        set comment [crimp::libparse::attribute [crimp::libparse::header $path] comment]
-        if {[regexp {Results commit: ([^.]+)\.} $comment -> commits]} {
-            format "%s (results commit %s)" [file tail $path] $commits
-        } else {
-            file tail $path
-        }
-    }]
+    set sources [crimp::verify::sources $libraries]
     lappend lines "Written by `$command` at commit [crimp::characterise::commit] from\
         [join $sources {, }]. One transient runs at the middle of every interval of\
         each axis, at every index value of the other, on the kit's own SPICE netlist,\
@@ -297,7 +282,7 @@ proc crimp::study::report {results errors command libraries transients} {
         An interval is picked for a new point where its worst share of the bound exceeds 0.5." ""
 
     set groups {}
-    foreach result [lsort -command crimp::study::order $results] {
+    foreach result [lsort -command crimp::verify::order $results] {
         dict lappend groups [dict get $result key] $result
     }
     lappend lines "| corner | cell | arc | table | axis | interval | worst point (ns, pF) | error (ps) | error (%) | share | picked |"
@@ -342,30 +327,6 @@ proc crimp::study::report {results errors command libraries transients} {
             }
         }
     }
-    if {[llength $errors]} {
-        lappend lines "" "Points that could not be judged:" ""
-        foreach message $errors {
-            lappend lines "- $message"
-        }
-    }
+    lappend lines {*}[crimp::verify::unjudged $errors]
     return "[join $lines \n]\n"
-}
-
-# Report order: corner, cell, arc, table, point
-proc crimp::study::order {first second} {
-    set rank {fast 0 typ 1 slow 2}
-    foreach name {a b} result [list $first $second] {
-        lassign [dict get $result key] cell corner related pin table
-        set $name [list [expr {[dict exists $rank $corner] ? [dict get $rank $corner] : 3}] \
-            $cell $related $pin $table {*}[dict get $result point]]
-    }
-    foreach x $a y $b {
-        if {$x ne $y} {
-            if {[string is double -strict $x] && [string is double -strict $y]} {
-                return [expr {$x < $y ? -1 : 1}]
-            }
-            return [string compare $x $y]
-        }
-    }
-    return 0
 }

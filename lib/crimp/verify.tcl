@@ -32,6 +32,18 @@ proc crimp::verify::rows {table where} {
     return $rows
 }
 
+# Index values and rows of one table group, ordered first, second
+proc crimp::verify::values {table templates first second where} {
+    set template [lindex [dict get $table args] 0]
+    if {![dict exists $templates $template]} {
+        error "$where: no lu_table_template $template"
+    }
+    set axes [crimp::kit::table_axes $table $templates $where]
+    set variables [list [dict get $templates $template variable_1] \
+        [dict get $templates $template variable_2]]
+    return [crimp::table::oriented $variables $first $second $axes [rows $table $where] $where]
+}
+
 # Setup and hold tables of one cell, values and indexes in ns
 #   Each is a dict of pin, related_pin, timing_type, edge, index_1
 #   (constrained pin), index_2 (related pin) and rows.
@@ -57,15 +69,8 @@ proc crimp::verify::tables {path cell} {
                 }
                 set edge [dict get $edges [dict get $table type]]
                 set where "$path, cell $cell, pin $pin $type [dict get $table type]"
-                set template [lindex [dict get $table args] 0]
-                if {![dict exists $templates $template]} {
-                    error "$where: no lu_table_template $template"
-                }
-                set axes [crimp::kit::table_axes $table $templates $where]
-                set variables [list [dict get $templates $template variable_1] \
-                    [dict get $templates $template variable_2]]
-                lassign [crimp::table::oriented $variables constrained_pin_transition \
-                    related_pin_transition $axes [rows $table $where] $where] index_1 index_2 rows
+                lassign [values $table $templates constrained_pin_transition \
+                    related_pin_transition $where] index_1 index_2 rows
                 lappend result [dict create pin $pin related_pin $related timing_type $type edge $edge \
                     index_1 [lmap value $index_1 {expr {$value * $scale}}] \
                     index_2 [lmap value $index_2 {expr {$value * $scale}}] \
@@ -494,6 +499,26 @@ proc crimp::verify::missed {outcome} {
     return [dict values $found]
 }
 
+# Library files of a report, each with the commits that measured it
+proc crimp::verify::sources {libraries} {
+    return [lmap path $libraries {
+        set comment [crimp::libparse::attribute [crimp::libparse::header $path] comment]
+        if {[regexp {Results commit: ([^.]+)\.} $comment -> commits]} {
+            format "%s (results commit %s)" [file tail $path] $commits
+        } else {
+            file tail $path
+        }
+    }]
+}
+
+# Report lines of the points that could not be judged
+proc crimp::verify::unjudged {errors} {
+    if {[llength $errors] == 0} {
+        return {}
+    }
+    return [list "" "Points that could not be judged:" "" {*}[lmap message $errors {format "- %s" $message}]]
+}
+
 # The report: every point, each table's worst point and the run's count
 proc crimp::verify::report {results errors command libraries transients seed where} {
     set lines {}
@@ -504,14 +529,7 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     } else {
         lappend lines "# Setup and hold at unseen points" ""
     }
-    set sources [lmap path $libraries {
-        set comment [crimp::libparse::attribute [crimp::libparse::header $path] comment]
-        if {[regexp {Results commit: ([^.]+)\.} $comment -> commits]} {
-            set path "[file tail $path] (results commit $commits)"
-        } else {
-            file tail $path
-        }
-    }]
+    set sources [sources $libraries]
     lappend lines "Written by `$command` at commit [crimp::characterise::commit] from\
         [join $sources {, }], with points from $where.\
         Each point is a fresh pushout bisection on the kit's own SPICE netlist, against\
@@ -582,16 +600,11 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     set misses [llength [lmap result $results {if {![dict get $result miss]} continue; set result}]]
     lappend lines "" "[llength $results] points, $misses missed, [llength $errors] could not be\
         judged, $transients transients."
-    if {[llength $errors]} {
-        lappend lines "" "Points that could not be judged:" ""
-        foreach message $errors {
-            lappend lines "- $message"
-        }
-    }
+    lappend lines {*}[unjudged $errors]
     return "[join $lines \n]\n"
 }
 
-# Report order: corner, cell, check, pin, edge, point
+# Report order: corner, cell, the rest of the key, point
 proc crimp::verify::order {first second} {
     set rank {fast 0 typ 1 slow 2}
     set a [dict get $first key]
