@@ -10,13 +10,14 @@ vvss VSS 0 0
 
 * inputs
 {{SOURCES}}
+{{FINE}}
 
 * cell with open outputs
 {{INSTANCE}}
 
 .control
 option num_threads=1
-tran {{STEP}} {{STOP}}
+{{TRAN}}
 let stop_time = time[length(time)-1]
 print stop_time
 

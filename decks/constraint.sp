@@ -10,6 +10,7 @@ vvss VSS 0 0
 
 * inputs
 {{SOURCES}}
+{{FINE}}
 
 * cell, with the constraint load on every output
 {{INSTANCE}}
@@ -20,7 +21,7 @@ vvss VSS 0 0
 
 .control
 option num_threads=1
-tran {{STEP}} {{STOP}}
+{{TRAN}}
 let stop_time = time[length(time)-1]
 print stop_time
 {{MEASURES}}

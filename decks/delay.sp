@@ -10,6 +10,7 @@ vvss VSS 0 0
 
 * inputs
 {{SOURCES}}
+{{FINE}}
 
 * cell, with the load on the measured output only
 {{INSTANCE}}
@@ -20,7 +21,7 @@ option num_threads=1
 * tight truncation error control, so a 10 ps output edge at 1 fF is resolved
 * without a fine print step over the whole window
 option trtol=1 chgtol=1e-16
-tran {{STEP}} {{STOP}}
+{{TRAN}}
 let stop_time = time[length(time)-1]
 print stop_time
 {{MEASURES}}

@@ -859,3 +859,66 @@ at typ ran on one worker, one table after the other (9.5 minutes). The
 pool's workers are processes, so their default count now follows only the
 CPUs the process may run on. ``tests/pool.test`` sets the variable to 1 and
 expects the CPU count.
+
+
+Search precision and cost
+=========================
+
+The review of the constraint search's precision and cost found five faults.
+The first is the transient step, and its study is built. The rest wait for
+the crossing, the Newton start and the grid per table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - S1
+     - Against a 1 ps step, setup of D rising on sg13g2_dfrbp_1 at slow
+       (0.0186/0.51636 ns) is -1.80 ps off at the 20 ps step, and
+       ``crimp verify`` cannot see it, because it runs at the same step.
+     - serious
+     - Each deck kind takes its own setting from ``decks/steps.toml``, a
+       reference for verify apart from characterisation's, chosen by
+       ``crimp study -kind step`` (report Step study). The study's run
+       found no converged setting for the setup and hold decks: 1 ps and
+       2 ps runs ended with ``Timestep too small`` at PWL corners. So
+       characterisation and verify still run at 20 ps, and both stand on
+       the pending list.
+     - ``tests/steps.test`` (choice, bounds, settings file, each deck
+       kind's transient line and breakpoints), ``tests/step_recheck.test``
+       (second simulations at the reference, the setup and hold cases
+       listed as misses)
+     - partly built
+   * - S2
+     - One grid for every corner grows sg13g2_dfrbp_1 from 484 to 1,030
+       constraint points a corner.
+     - serious
+     - A grid per (cell, corner, check, data edge).
+     - not yet
+     - not built
+   * - S3
+     - About 9 to 10 transients a point remain for both criteria.
+     - serious
+     - A Newton step on the measured margin, the bracket still proved.
+     - not yet
+     - not built
+   * - S4
+     - The unseen point (1.9, 1.9) lies 2.4 % into its interval on the
+       11 x 11 grid.
+     - minor
+     - The verify report gives each point's place in its interval.
+     - not yet
+     - not built
+   * - S5
+     - A margin taken from one output puts the crossing 19 ps below the
+       bracket.
+     - minor
+     - The margin is the least share over every output.
+     - not yet
+     - not built

@@ -90,7 +90,7 @@ proc description_deck {name map} {
     foreach arc [dict get $desc arcs] {
         if {[dict get $arc related_pin] eq "RESET_B" && [dict get $arc pin] eq "Q"} {
             return [crimp::flipflop::async_deck $desc $arc $corner 0.0966 0.0234 \
-                {CELL x CORNER typ SECTION mos_tt TEMP 25 VDD 1.2 NETLIST x.sp STEP 20p INSTANCE x}]
+                [dict create CELL x CORNER typ SECTION mos_tt TEMP 25 VDD 1.2 NETLIST x.sp STEPS [crimp::deck::settings characterise] INSTANCE x]]
         }
     }
 }
@@ -107,7 +107,7 @@ fails desc_clock_arc_on_the_falling_edge {
     set desc [description_variant clock_falling \
         [list "arc Q CLK rising_edge non_unate" "arc Q CLK falling_edge non_unate"]]
     crimp::flipflop::clock_deck $desc [lindex [dict get $desc arcs] 0] [crimp::config::corner typ] 0.0966 0.0234 \
-        {CELL x CORNER typ SECTION mos_tt TEMP 25 VDD 1.2 NETLIST x.sp STEP 20p INSTANCE x}
+        [dict create CELL x CORNER typ SECTION mos_tt TEMP 25 VDD 1.2 NETLIST x.sp STEPS [crimp::deck::settings characterise] INSTANCE x]
 } "sg13g2_dfrbp_1 arc CLK to Q is falling_edge, but the clock captures on its rise edge"
 
 check desc_wrong_direction {

@@ -95,7 +95,7 @@ puts "-- one study point on a grid point of the typical library"
 set study_typ [file join $crimp::test::root build lib typ [crimp::liberty::library_name [crimp::config::corner typ]].lib]
 proc study_on_grid {} {
     set corner [crimp::config::corner typ]
-    set ctx [crimp::verify::context sg13g2_dfrbp_1 $corner [crimp::config::spec]]
+    set ctx [crimp::verify::context sg13g2_dfrbp_1 $corner [crimp::config::spec] characterise]
     set group [lmap table [crimp::study::tables $::study_typ sg13g2_dfrbp_1] {
         if {[dict get $table related_pin] ne "CLK" || [dict get $table pin] ne "Q"} continue
         set table

@@ -4,7 +4,10 @@ namespace eval crimp::deck {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # Edge used for every input change that is not measured (ns, 20-80 %)
     variable sharp 0.0186
-    variable step 20p
+    # Transient settings of decks/steps.toml, read once
+    variable steps ""
+    # Deck kinds that take a setting of their own
+    variable kinds {clock reset capacitance setup hold}
 }
 
 # Full rail-to-rail time of a straight ramp with this 20-80 % slew
@@ -93,13 +96,147 @@ proc crimp::deck::instance {ports cell} {
     return "xdut [join $ports { }] $cell"
 }
 
-# Common fields of every deck
-proc crimp::deck::common {cell corner netlist ports} {
-    variable step
+# Common fields of every deck, with the transient settings of one use
+#   use: characterise or reference, or a dict of deck kind -> setting
+proc crimp::deck::common {cell corner netlist ports {use characterise}} {
     return [dict create CELL $cell CORNER [dict get $corner name] \
         SECTION [dict get $corner section] TEMP [dict get $corner temp] \
-        VDD [dict get $corner vdd] NETLIST $netlist STEP $step \
-        INSTANCE [instance $ports $cell]]
+        VDD [dict get $corner vdd] NETLIST $netlist \
+        INSTANCE [instance $ports $cell] STEPS [settings $use]]
+}
+
+# Read and check decks/steps.toml
+proc crimp::deck::load_steps {{path ""}} {
+    variable root
+    variable kinds
+    if {$path eq ""} {
+        set path [file join $root decks steps.toml]
+    }
+    set data [crimp::config::toml $path]
+    if {![dict exists $data setting]} {
+        error "$path has no \[setting\] table"
+    }
+    dict for {name setting} [dict get $data setting] {
+        dict for {key value} $setting {
+            if {$key ni {step_ps max_step_ps fine_ps}} {
+                error "$path: setting $name has an unknown key $key"
+            }
+            crimp::config::positive $path setting.$name.$key $value
+        }
+        if {![dict exists $setting step_ps]} {
+            error "$path: setting $name has no step_ps"
+        }
+    }
+    foreach use {characterise reference} {
+        if {![dict exists $data $use]} {
+            error "$path has no \[$use\] table"
+        }
+        foreach kind $kinds {
+            if {![dict exists $data $use $kind]} {
+                error "$path: \[$use\] has no setting for $kind decks"
+            }
+            set name [dict get $data $use $kind]
+            if {![dict exists $data setting $name]} {
+                error "$path: \[$use\] $kind names $name, which is not a setting"
+            }
+        }
+    }
+    return $data
+}
+
+# One named setting, with its name
+proc crimp::deck::setting {name} {
+    variable steps
+    if {$steps eq ""} {
+        set steps [load_steps]
+    }
+    if {![dict exists $steps setting $name]} {
+        error "no transient setting $name in decks/steps.toml"
+    }
+    return [dict merge [dict get $steps setting $name] [dict create name $name]]
+}
+
+# Settings of every deck kind for a use
+proc crimp::deck::settings {use} {
+    variable steps
+    variable kinds
+    if {$steps eq ""} {
+        set steps [load_steps]
+    }
+    if {$use in {characterise reference}} {
+        set result {}
+        foreach kind $kinds {
+            dict set result $kind [setting [dict get $steps $use $kind]]
+        }
+        return $result
+    }
+    foreach kind $kinds {
+        if {![dict exists $use $kind]} {
+            error "no transient setting for $kind decks"
+        }
+    }
+    return $use
+}
+
+# The same setting for every deck kind
+proc crimp::deck::uniform {name} {
+    variable kinds
+    set result {}
+    foreach kind $kinds {
+        dict set result $kind [setting $name]
+    }
+    return $result
+}
+
+# Transient line and breakpoint source of a deck kind
+#   windows: {from to} pairs (ns) of what the deck measures; stop in ns
+proc crimp::deck::transient {common kind windows stop} {
+    set setting [dict get $common STEPS $kind]
+    set step [dict get $setting step_ps]
+    set largest [expr {[dict exists $setting max_step_ps] ? [dict get $setting max_step_ps] : $step}]
+    # stop on a whole print step: a stop between two steps can leave ngspice a
+    # last step of 1e-24 s before it, and the run then aborts at its stop time
+    set end [expr {ceil($stop * 1e3 / $step - 1e-6) * $step}]
+    set fields [dict create TRAN [format "tran %gp %.10gp 0 %gp" $step $end $largest] FINE ""]
+    if {[dict exists $setting fine_ps]} {
+        dict set fields FINE [fine [clip_windows $windows $stop] [expr {[dict get $setting fine_ps] * 1e-3}]]
+    }
+    return $fields
+}
+
+# Windows within the run, in the deck's own order
+#   Each window keeps its own source, so a session's decks keep their shape.
+proc crimp::deck::clip_windows {windows stop} {
+    set result {}
+    foreach window $windows {
+        lassign $window from to
+        lappend result [list [expr {max(0.0, $from)}] [expr {max(0.0, min($stop, $to))}]]
+    }
+    return $result
+}
+
+# A source a window, whose PWL corners put breakpoints every spacing (ns)
+#   Every corner of a PWL source is a breakpoint, whatever its level, and
+#   ngspice shortens its step after each; the sources drive nothing. The
+#   coefficients are one even ramp from the window's start in half
+#   spacings, so a session can alter them from a compose of three numbers
+#   instead of a line longer than ngspice reads.
+proc crimp::deck::fine {windows spacing} {
+    set lines {}
+    set index 0
+    foreach window $windows {
+        incr index
+        lassign $window from to
+        set pairs [expr {int(ceil(($to - $from) / $spacing - 1e-9)) + 1}]
+        set half [expr {$spacing / 2.0}]
+        set values {}
+        for {set i 0} {$i < 2 * $pairs} {incr i} {
+            lappend values [format %.10g [expr {($from + $i * $half) * 1e-9}]]
+        }
+        lappend lines "vcrimp_fine$index crimp_fine$index 0 PWL([join $values { }])" \
+            "rcrimp_fine$index crimp_fine$index 0 1meg"
+    }
+    return [join $lines \n]
 }
 
 # Delay and transition measures of one output edge

@@ -129,12 +129,15 @@ proc crimp::flipflop::clock_deck {desc arc corner slew load common} {
     set measures [list \
         [crimp::deck::edge_measures 1 $clock [dict get $roles clock_edge] $output [lindex $edges 0] $first $vdd] \
         [crimp::deck::edge_measures 2 $clock [dict get $roles clock_edge] $output [lindex $edges 1] $second $vdd]]
+    set windows [lmap edge [list $first $second] {
+        list $edge [expr {$edge + $ramp + 0.5 * $settle}]
+    }]
     set fields [dict merge $common [dict create \
         ARC "[dict get $arc related_pin] to $output" SLEW $slew LOAD $load OUTPUT $output \
         SOURCES [crimp::deck::sources $waves $vdd] STOP [format %.6gn $stop] \
-        MEASURES [join $measures \n]]]
+        MEASURES [join $measures \n]] [crimp::deck::transient $common clock $windows $stop]]
     return [dict create text [crimp::deck::fill [crimp::deck::template delay] $fields] \
-        stop [expr {$stop * 1e-9}] \
+        stop [expr {$stop * 1e-9}] windows $windows \
         required {delay_1 transition_1 delay_2 transition_2} \
         positive {delay_1 transition_1 delay_2 transition_2} \
         phases [list [list edge [lindex $edges 0] state {}] [list edge [lindex $edges 1] state {}]]]
@@ -179,6 +182,7 @@ proc crimp::flipflop::async_deck {desc arc corner slew load common} {
     }
     set levels [dict create $clock [expr {1 - $active}] $data $before]
     set measures {}
+    set windows {}
     set phases {}
     set start 0.2
     set index 0
@@ -214,6 +218,7 @@ proc crimp::flipflop::async_deck {desc arc corner slew load common} {
         set edge_time [expr {$ready + $shift + 0.3}]
         crimp::deck::move waves $pin $edge_time $asserted $ramp
         lappend measures [crimp::deck::edge_measures $index $pin $pin_edge $output $edge $edge_time $vdd]
+        lappend windows [list $edge_time [expr {$edge_time + $ramp + 0.5 * $settle}]]
         lappend phases [dict create edge $edge state $state]
         set start [expr {$edge_time + $ramp + $settle}]
     }
@@ -225,9 +230,10 @@ proc crimp::flipflop::async_deck {desc arc corner slew load common} {
     set fields [dict merge $common [dict create \
         ARC "$pin to $output" SLEW $slew LOAD $load OUTPUT $output \
         SOURCES [crimp::deck::sources $waves $vdd] STOP [format %.6gn $stop] \
-        MEASURES [join $measures \n]]]
+        MEASURES [join $measures \n]] [crimp::deck::transient $common reset $windows $stop]]
     return [dict create text [crimp::deck::fill [crimp::deck::template delay] $fields] \
-        stop [expr {$stop * 1e-9}] required $required positive $required phases $phases]
+        stop [expr {$stop * 1e-9}] required $required positive $required phases $phases \
+        windows $windows]
 }
 
 # Refuse an arc whose timing_type or timing_sense the output cannot follow
@@ -296,9 +302,12 @@ proc crimp::flipflop::capacitance_deck {desc pin state corner common} {
         PIN $pin STATE [string map {" " =} $state] SOURCE v$pin \
         SOURCES [crimp::deck::sources $waves $vdd] STOP [format %.6gn $stop] \
         RISE_FROM [format %.6gn $rise_from] RISE_TO [format %.6gn $rise_to] \
-        FALL_FROM [format %.6gn $fall_from] FALL_TO [format %.6gn $fall_to]]]
+        FALL_FROM [format %.6gn $fall_from] FALL_TO [format %.6gn $fall_to]] \
+        [crimp::deck::transient $common capacitance [set windows [list \
+            [list $first [expr {$first + $ramp + 0.5 * $settle}]] \
+            [list $second [expr {$second + $ramp + 0.5 * $settle}]]]] $stop]]
     return [dict create text [crimp::deck::fill [crimp::deck::template capacitance] $fields] \
-        stop [expr {$stop * 1e-9}] required {charge_rise charge_fall}]
+        stop [expr {$stop * 1e-9}] required {charge_rise charge_fall} windows $windows]
 }
 
 # Setup or hold run at one offset (ns); edge is the data pin's
@@ -374,7 +383,12 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
             RAIL [expr {$direction eq "rise" ? $vdd : 0}]]]
     }
 
-    set fields [dict merge $common [dict create \
+    # short steps over both edges and the outputs' answer, one window so
+    # that every offset of a search gives the deck the same shape
+    set windows [list [list \
+        [expr {min($clock_mid - $clock_ramp / 2.0 - 0.02, $data_mid - $data_ramp / 2.0)}] \
+        [expr {max($clock_mid + $clock_ramp / 2.0, $data_mid + $data_ramp / 2.0) + 0.5 * $settle}]]]
+    set fields [dict merge $common [crimp::deck::transient $common $kind $windows $stop] [dict create \
         ARC "[dict get $check timing_type] $data $edge" SLEW $data_slew RELATED_SLEW $clock_slew \
         OFFSET [format %.6g $offset] SOURCES [crimp::deck::sources $waves $vdd] \
         STOP [format %.6gn $stop] LOADS [join $loads \n] MEASURES [join $measures \n] \
@@ -382,5 +396,5 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
             format v(%s) $pin
         }] { }]]]
     return [dict create text [crimp::deck::fill [crimp::deck::template constraint] $fields] \
-        stop [expr {$stop * 1e-9}] required $required outputs $outputs]
+        stop [expr {$stop * 1e-9}] required $required outputs $outputs windows $windows]
 }

@@ -1,6 +1,7 @@
 # Open items guard
 
 namespace eval crimp::pending {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # Parts of a key that name an accuracy gate: the kit median (signoff's
     # reference check), the unseen constraint points and the timed paths
     variable accuracy {reference median verify unseen timed paths}
@@ -10,6 +11,10 @@ namespace eval crimp::pending {
     variable unbuilt {
         brief:check:timed_paths
     }
+
+    # A reason that states a measured error against a bound: a figure in ps
+    # or %, then "against" or "bound"
+    variable measured {[0-9]\s*(ps|%)[^;]*\m(against|bound)\M}
 }
 
 # Rows of a list as {line number, key, reason}; a garbled row is an error
@@ -45,12 +50,51 @@ proc crimp::pending::accuracy {key} {
     return 0
 }
 
+# Cells of a corner's written library
+proc crimp::pending::shipped {library corner} {
+    set found [glob -nocomplain -directory [file join $library $corner] *.lib]
+    if {[llength $found] != 1} {
+        error "expected one Liberty file in [file join $library $corner], found [llength $found]"
+    }
+    return [crimp::libparse::cell_names [lindex $found 0]]
+}
+
+# Why a row with a measured error may not stand, or empty where it may
+#   Only a cell that the written library leaves out may stand with its error,
+#   under a key NAME:liberty:CELL/CORNER/present.
+proc crimp::pending::measured_refusal {key reason library} {
+    variable measured
+    if {![regexp -nocase -- $measured $reason]} {
+        return ""
+    }
+    if {![regexp {^[^:]+:liberty:([^/:]+)/([^/:]+)/present$} $key -> cell corner]} {
+        return "states a measured error, and its key names no cell and corner left out of the library"
+    }
+    if {[catch {shipped $library $corner} cells]} {
+        return "states a measured error, and the library cannot be read: $cells"
+    }
+    if {$cell in $cells} {
+        return "states a measured error for $cell at $corner, which the library ships"
+    }
+    return ""
+}
+
 # Accuracy rows that may not stand, each as "line N: row"
-proc crimp::pending::standing {text} {
+#   library: the written library's folder, with a folder a corner
+proc crimp::pending::standing {text {library ""}} {
     variable unbuilt
+    variable root
+    if {$library eq ""} {
+        set library [file join $root libs]
+    }
     set found {}
     foreach row [rows $text] {
         lassign $row number key reason
+        set refusal [measured_refusal $key $reason $library]
+        if {$refusal ne ""} {
+            lappend found "line $number: $key $reason ($refusal)"
+            continue
+        }
         if {![accuracy $key]} {
             continue
         }
@@ -63,14 +107,14 @@ proc crimp::pending::standing {text} {
 }
 
 # Read a list file and refuse it while an accuracy row stands
-proc crimp::pending::check {path} {
+proc crimp::pending::check {path {library ""}} {
     if {![file readable $path]} {
         error "cannot read the pending list $path"
     }
     set fd [open $path]
     set text [read $fd]
     close $fd
-    set found [standing $text]
+    set found [standing $text $library]
     if {[llength $found]} {
         error "an accuracy check stands on $path:\n[join $found \n]"
     }

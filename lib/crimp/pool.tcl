@@ -215,7 +215,12 @@ proc crimp::pool::deck_parts {text} {
                 set value
             }]
             dict set sources [string tolower $name] $values
-            lappend shape "$name [llength $values]"
+            # the breakpoint source may change its length, which alter takes
+            if {[string match -nocase vcrimp_fine* $name]} {
+                lappend shape $name
+            } else {
+                lappend shape "$name [llength $values]"
+            }
         } else {
             lappend shape $line
         }
@@ -254,7 +259,13 @@ proc crimp::pool::session_spice {corner text} {
         lappend commands "source circuit.sp"
     } else {
         dict for {name values} [dict get $parts sources] {
-            if {[dict get $session sources $name] ne $values} {
+            if {[dict get $session sources $name] eq $values} {
+                continue
+            }
+            if {[string match vcrimp_fine* $name]} {
+                lappend commands "compose crimp_fine start=[lindex $values 0] stop=[lindex $values end]\
+                    lin=[llength $values]" "alter @$name\[pwl\] = crimp_fine"
+            } else {
                 lappend commands "alter @$name\[pwl\] = \[ [join $values { }] \]"
             }
         }

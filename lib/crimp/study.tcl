@@ -172,7 +172,7 @@ proc crimp::study::run {options command} {
             if {$cell ni [crimp::libparse::cell_names $path]} {
                 error "$path has no cell $cell"
             }
-            set ctx [crimp::verify::context $cell $corner $spec]
+            set ctx [crimp::verify::context $cell $corner $spec characterise]
             set groups {}
             foreach table [tables $path $cell] {
                 dict lappend groups [list [dict get $table pin] [dict get $table related_pin] \

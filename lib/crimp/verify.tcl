@@ -237,11 +237,21 @@ proc crimp::verify::library {dir corner} {
 }
 
 # Context of the fresh runs: the kit's own SPICE, never the prepared netlist
-proc crimp::verify::context {cell corner spec} {
+#   use: the transient settings, reference for verify and characterise for
+#   the grid study, which judges interpolation alone
+proc crimp::verify::context {cell corner spec {use reference}} {
     set files [crimp::kit::files]
     set ports [crimp::kit::subckt_ports [dict get $files spice] $cell]
     return [dict create cell $cell desc [crimp::desc::cell $cell] corner $corner spec $spec \
-        common [crimp::deck::common $cell $corner [dict get $files spice] $ports]]
+        common [crimp::deck::common $cell $corner [dict get $files spice] $ports $use]]
+}
+
+# Settings of setup and hold decks for a use, as report text
+proc crimp::verify::settings_text {use} {
+    set steps [crimp::deck::settings $use]
+    return [join [lmap kind {setup hold} {
+        format "%s %s" $kind [dict get $steps $kind name]
+    }] ", "]
 }
 
 # The description's check behind a Liberty table
@@ -391,7 +401,7 @@ proc crimp::verify::run {options command} {
             if {$cell ni [crimp::libparse::cell_names $path]} {
                 error "$path has no cell $cell"
             }
-            set ctx [context $cell $corner $spec]
+            set ctx [context $cell $corner $spec [expr {[dict get $options study] ? "characterise" : "reference"}]]
             foreach table [tables $path $cell] {
                 if {[llength $selections] && ![selected $selections $table]} {
                     continue
@@ -431,13 +441,16 @@ proc crimp::verify::run {options command} {
         }
     }
     puts "verify: $planned points on [llength $work] tables, from $where[expr {$seed eq "" ? "" : ", drawn with seed $seed"}]"
+    set started [clock milliseconds]
     crimp::pool::run
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     foreach {name message} $crimp::pool::failures {
         lappend errors "$name: $message"
     }
 
     set libraries [lsort -unique [lmap item $work {lindex $item 3}]]
-    set report [report $results $errors $command $libraries $crimp::pool::transients $seed $where]
+    set report [report $results $errors $command $libraries $crimp::pool::transients $seed $where \
+        [dict get $options study] $seconds $jobs]
     set out [dict get $options out]
     file mkdir [file dirname $out]
     set fd [open $out w]
@@ -520,9 +533,8 @@ proc crimp::verify::unjudged {errors} {
 }
 
 # The report: every point, each table's worst point and the run's count
-proc crimp::verify::report {results errors command libraries transients seed where} {
+proc crimp::verify::report {results errors command libraries transients seed where {study 0} {seconds ""} {jobs ""}} {
     set lines {}
-    set study [expr {[llength $results] && [dict exists [lindex $results 0] point_info]}]
     if {$study} {
         lappend lines "# Constraint grid study" ""
         set where "the middle of every interval of each axis, at every index value of the other"
@@ -536,6 +548,17 @@ proc crimp::verify::report {results errors command libraries transients seed whe
         the table interpolated bilinearly at that point. The bound is the larger of\
         arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps."
     lappend lines ""
+    if {$study} {
+        lappend lines "The fresh runs take characterisation's transient settings\
+            ([settings_text characterise]), because the study judges interpolation alone." ""
+    } else {
+        lappend lines "The fresh runs take the reference transient settings\
+            ([settings_text reference]), not characterisation's ([settings_text characterise]),\
+            so that the step error of the tables shows in what is judged." ""
+    }
+    if {$seconds ne ""} {
+        lappend lines "The fresh runs took $transients transients in [format %.0f $seconds] s with $jobs workers." ""
+    }
     if {$seed ne ""} {
         lappend lines "The points were drawn with seed $seed. This is a score for review, not a gate." ""
     }

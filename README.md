@@ -39,9 +39,22 @@ Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and th
 | search start | the value that the finished neighbours predict, v(r-1,c) + v(r,c-1) - v(r-1,c-1) inside the table and a straight line through the two previous points on its edges; the first run is at the prediction and the next one step away, the step doubling at most 6 times until the outcome changes; the first step is 1 ps inside the table and an eighth of the line's last change on its edges, and the pass-fail walk stops at any offset that the pushout runs have already proved |
 | pushout reference | clock-to-output with the data far from the edge, run at each point's own data and clock slews |
 | pushout criterion | every output reaches the captured value with clock-to-output at most 1.10 times its value with the data far from the edge, and moves back from its rail by at most 10 % of VDD; this is what Liberty carries |
+| transient settings | a print step, a largest internal step and, for some settings, breakpoints a fixed distance apart over the windows that a deck measures, each deck kind with its own setting in `decks/steps.toml` (see Transient settings) |
 | pass-fail criterion | every output ends within 10 % of VDD of its new rail and stays there; kept in the results beside the pushout value |
 
 A run that ngspice ends with an error, that stops before its stop time, or that misses a printed value is void, and so is a delay or transition run whose clock-to-output, clear or preset delay or output transition is zero or negative. A void run voids its table, and the cell is then left out of the library with the reason, never filled in.
+
+## Transient settings
+
+The print step of a transient also caps ngspice's internal step, so the step sets the accuracy of every measured value. `decks/steps.toml` names a setting for each deck kind (clock, reset, capacitance, setup and hold) twice: the one that characterisation uses, and the reference that `crimp verify` and the second simulations of the tests use. A setting is a print step (`step_ps`), a largest internal step (`max_step_ps`, the print step where it is not given) and, optionally, breakpoints `fine_ps` apart over the windows that the deck measures (a PWL source that drives nothing, one a window), so that the steps are short only around the measured edges. Every transient stops on a whole print step, because a stop between two steps can leave ngspice a last step of about 1e-24 s, and the run then aborts.
+
+The step study chooses the settings:
+
+    bin/crimp study -kind step -jobs 8
+
+It runs every deck kind of sg13g2_dfrbp_1 on the kit's own netlist at the three corners, at the smallest, middle and largest index of both axes, at a 1 ps reference and at each candidate setting, with setup and hold searched by both criteria to 0.05 ps. A setting is acceptable for a deck kind where the step error of every value is at most a quarter of its bound (0.5 ps near zero) and no run is void, and the cheapest acceptable one by measured seconds is chosen. The reference of `crimp verify` is the cheapest other setting whose values lie within 0.1 ps of the 1 ps step (for capacitance, within 0.25 %). It writes `build/study/steps.md` and a JSON file beside it; the committed run is in `reports/` (Step study).
+
+That run found the 20 ps step outside the quarter bound for the clock, reset and capacitance decks (worst a RESET_B to Q fall transition at slow, +1.17 ps against a quarter bound of 0.5 ps) and picked breakpoints 20 ps apart with a 200 ps largest step for the clock and reset decks and 10 ps apart for capacitance. It found no setting for the setup and hold decks, because runs at the 1 ps and 2 ps steps ended with `Timestep too small` at PWL corners, so the reference values are missing at some study points. Characterisation therefore still runs every deck at 20 ps, `crimp verify` still runs setup and hold at characterisation's own setting, and both stand on the pending list (`brief:step:characterise_setting` and `brief:step:converged_setting`). `crimp verify`'s report states both settings and the seconds its fresh runs took.
 
 ## Constraints between grid points
 
@@ -99,7 +112,7 @@ The project needs the `signoff` command of this machine (`signoff help models`).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts PASS or OPEN and fails on anything else.
 
-CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI.
+CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner (`-lib DIR` names another library).
 
 Both configurations also bound the kit median of the setup and hold tables at typ and fast (`kit_median_error_typ_constraints_pct` and `kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at typ `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value. It takes the same runs as the first half of a search for both criteria and gives the same values.
 

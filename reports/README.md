@@ -18,3 +18,5 @@ Each report here is written by a command or script of this project and names the
 | Delay grid study (committed library) | `crimp study -kind delay -lib libs` on the committed library of results commit 4b284a6; it picks no interval, worst 0.48 of the bound |
 | Setup and hold at unseen points (committed library) | `crimp run -jobs 8` at commit 4b284a6, before sg13g2_dfrbp_2 was left out of the fast library |
 | Kit median by cell (committed library) | `crimp median -signoff build/signoff/crimp-lib` in the CI run named in the README |
+| Step study | `crimp study -kind step -jobs 8` at the commit its first paragraph names |
+| Library change | `tclsh reports/library_change.tcl OLD NEW LABEL OUT`, between two libraries |
