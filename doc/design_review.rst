@@ -886,8 +886,8 @@ the crossing, the Newton start and the grid per table.
      - Each deck kind takes its own setting from ``decks/steps.toml``, a
        reference for verify apart from characterisation's, chosen by
        ``crimp study -kind step`` (report Step study). The study's run
-       found no converged setting for the setup and hold decks: 1 ps and
-       2 ps runs ended with ``Timestep too small`` at PWL corners. So
+       found no converged setting for the setup and hold decks: 1, 2 and
+       5 ps runs ended with ``Timestep too small`` at PWL corners. So
        characterisation and verify still run at 20 ps, and both stand on
        the pending list.
      - ``tests/steps.test`` (choice, bounds, settings file, each deck

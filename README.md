@@ -52,9 +52,9 @@ The step study chooses the settings:
 
     bin/crimp study -kind step -jobs 8
 
-It runs every deck kind of sg13g2_dfrbp_1 on the kit's own netlist at the three corners, at the smallest, middle and largest index of both axes, at a 1 ps reference and at each candidate setting, with setup and hold searched by both criteria to 0.05 ps. A setting is acceptable for a deck kind where the step error of every value is at most a quarter of its bound (0.5 ps near zero) and no run is void, and the cheapest acceptable one by measured seconds is chosen. The reference of `crimp verify` is the cheapest other setting whose values lie within 0.1 ps of the 1 ps step (for capacitance, within 0.25 %). It writes `build/study/steps.md` and a JSON file beside it; the committed run is in `reports/` (Step study).
+It runs every deck kind of sg13g2_dfrbp_1 on the kit's own netlist at the three corners, at the smallest, middle and largest index of both axes, at a 1 ps reference and at each candidate setting, with setup and hold searched by both criteria to 0.05 ps. A setting is acceptable for a deck kind where the step error of every value is at most a quarter of its bound (0.5 ps near zero) and no run is void, and the cheapest acceptable one by measured seconds is chosen. The reference of `crimp verify` is the cheapest other setting whose values lie within 0.1 ps of the 1 ps step (for capacitance, within 0.25 %). It writes `build/study/steps.md` and a JSON file beside it. The committed run, of commit 7a23079 with 6 workers, is in `reports/` (Step study).
 
-That run found the 20 ps step outside the quarter bound for the clock, reset and capacitance decks (worst a RESET_B to Q fall transition at slow, +1.17 ps against a quarter bound of 0.5 ps) and picked breakpoints 20 ps apart with a 200 ps largest step for the clock and reset decks and 10 ps apart for capacitance. It found no setting for the setup and hold decks, because runs at the 1 ps and 2 ps steps ended with `Timestep too small` at PWL corners, so the reference values are missing at some study points. Characterisation therefore still runs every deck at 20 ps, `crimp verify` still runs setup and hold at characterisation's own setting, and both stand on the pending list (`brief:step:characterise_setting` and `brief:step:converged_setting`). `crimp verify`'s report states both settings and the seconds its fresh runs took.
+That run found the 20 ps step outside the quarter bound for the clock, reset and capacitance decks (worst a RESET_B to Q fall transition at slow, +1.17 ps against a quarter bound of 0.5 ps) and picked breakpoints 20 ps apart with a 200 ps largest step for the clock and reset decks and 10 ps apart for capacitance. It found no setting for the setup and hold decks, because runs at the 1, 2 and 5 ps steps ended with `Timestep too small` at PWL corners, so the reference values are missing at some study points. Characterisation therefore still runs every deck at 20 ps, `crimp verify` still runs setup and hold at characterisation's own setting, and both stand on the pending list (`brief:step:characterise_setting` and `brief:step:converged_setting`). `crimp verify`'s report states both settings and the seconds its fresh runs took.
 
 ## Constraints between grid points
 
