@@ -551,6 +551,10 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     if {$study} {
         lappend lines "The fresh runs take characterisation's transient settings\
             ([settings_text characterise]), because the study judges interpolation alone." ""
+    } elseif {[settings_text reference] eq [settings_text characterise]} {
+        lappend lines "The fresh runs take characterisation's own transient settings\
+            ([settings_text characterise]), because no converged reference setting has been\
+            found for these decks yet, so the step error of the tables does not show here." ""
     } else {
         lappend lines "The fresh runs take the reference transient settings\
             ([settings_text reference]), not characterisation's ([settings_text characterise]),\
