@@ -377,6 +377,30 @@ check "commit is a short hash or uncommitted" {
     regexp {^([0-9a-f]{7,}|uncommitted)$} [crimp::liberty::commit]
 } 1
 
+proc commit_of_scratch_tree {change} {
+    set tree [scratch commit_tree]
+    exec git -C $tree init -q
+    set fd [open [file join $tree file.txt] w]
+    puts $fd one
+    close $fd
+    exec git -C $tree add file.txt
+    exec git -C $tree -c user.name=crimp -c user.email=crimp@localhost commit -q -m one
+    if {$change} {
+        set fd [open [file join $tree file.txt] w]
+        puts $fd two
+        close $fd
+    }
+    set saved $crimp::characterise::root
+    set crimp::characterise::root $tree
+    try {
+        return [regsub {^[0-9a-f]{7,}} [crimp::characterise::commit] HASH]
+    } finally {
+        set crimp::characterise::root $saved
+    }
+}
+check "report commit of a clean tree" {commit_of_scratch_tree 0} HASH
+check "report commit of a changed tree says so" {commit_of_scratch_tree 1} "HASH (with uncommitted changes)"
+
 # Run write_corner in a child interpreter whose kit reader is a stand-in
 check "write_corner reads build/results under the project root" {
     set project [scratch liberty_project]

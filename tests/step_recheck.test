@@ -66,11 +66,8 @@ proc recheck_constraint {name ctx kind edge data_slew clock_slew centre} {
             }
         }
         set spec [dict get $ctx spec constraint]
-        set far [expr {[crimp::deck::ramp $data_slew] + [crimp::deck::ramp $clock_slew]
-            + 2.0 * [crimp::deck::settle [dict get $ctx corner] [dict get $spec load_pf]]}]
-        set deck [crimp::characterise::constraint_deck $ctx $check $edge $data_slew $clock_slew $far]
-        set values [crimp::characterise::simulate $ctx $deck "$name reference"]
-        set reference [lmap output [dict get $deck outputs] {dict get $values delay_[dict get $output index]}]
+        set reference [crimp::characterise::reference_delays $ctx $check $edge $data_slew $clock_slew \
+            "$name reference"]
         set history {}
         set found [crimp::search::find [list crimp::characterise::constraint_run $ctx $check $edge \
             $data_slew $clock_slew $reference] pushout [expr {$centre - 0.002}] [expr {$centre + 0.002}] \
@@ -79,6 +76,23 @@ proc recheck_constraint {name ctx kind edge data_slew clock_slew centre} {
     } finally {
         crimp::pool::session_end
     }
+}
+
+# The reference run of a constraint search alone, in a job; records its stop
+proc recheck_far {name ctx kind edge data_slew clock_slew} {
+    foreach check [dict get $ctx desc checks] {
+        if {[string match $kind* [dict get $check timing_type]]} {
+            break
+        }
+    }
+    crimp::characterise::reference_delays $ctx $check $edge $data_slew $clock_slew "$name reference" \
+        [list recheck_far_run $name $ctx]
+}
+proc recheck_far_run {name ctx deck label} {
+    regexp -line {^tran \S+ (\S+)p } [dict get $deck text] -> stop
+    set values [crimp::characterise::simulate $ctx $deck $label]
+    dict set ::recheck_results $name [format "%.6g %.6g" [expr {$stop * 1e-12}] [dict get $values stop_time]]
+    return $values
 }
 
 # Table value at a grid point of a delay or constraint table (ns)
@@ -114,6 +128,9 @@ crimp::pool::job setup [list recheck_constraint setup [recheck_context typ] setu
 crimp::pool::job hold [list recheck_constraint hold [recheck_context typ] hold rise 0.0186 0.0186 $recheck_hold]
 crimp::pool::job slow20 [list recheck_constraint slow20 [recheck_context slow plain20] setup rise 0.0186 0.51636 $recheck_slow_setup]
 crimp::pool::job slowref [list recheck_constraint slowref [recheck_context slow] setup rise 0.0186 0.51636 $recheck_slow_setup]
+# The hold reference run at typ, 0.0186/0.0186 ns, at a 1 ps step: with a
+# largest step of exactly 1 ps it aborted at its stop time, 8.94 ns
+crimp::pool::job plain1_stop [list recheck_far plain1_stop [recheck_context typ plain1] hold rise 0.0186 0.0186]
 crimp::pool::run
 foreach {name message} $crimp::pool::failures {
     puts "recheck job $name: $message"
@@ -145,6 +162,14 @@ check step_recheck_setup_at_reference {
 check step_recheck_hold_at_reference {
     recheck_share hold $recheck_hold [dict get $recheck_results hold] $recheck_resolution
 } within -miss $recheck_open
+
+check step_recheck_plain1_runs_to_its_stop {
+    if {![dict exists $recheck_results plain1_stop]} {
+        error "the run did not finish"
+    }
+    lassign [dict get $recheck_results plain1_stop] stop reached
+    expr {$stop == $reached ? "reached $stop" : "stopped at $reached of $stop"}
+} "reached 8.94e-09"
 
 # The old 20 ps step, against the reference, at slow
 check step_recheck_slow_setup_at_20_ps_differs {

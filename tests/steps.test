@@ -144,7 +144,8 @@ proc steps_holds {kind} {
     set deck [steps_deck $kind]
     set setting [dict get [crimp::deck::settings characterise] $kind]
     set step [dict get $setting step_ps]
-    set largest [expr {[dict exists $setting max_step_ps] ? [dict get $setting max_step_ps] : $step}]
+    # a plain setting's largest step is 0.999371 of its print step
+    set largest [expr {[dict exists $setting max_step_ps] ? [dict get $setting max_step_ps] : $step * 0.999371}]
     if {![regexp -line {^tran (\S+) (\S+) 0 (\S+)$} [dict get $deck text] -> print stop most]} {
         return "no transient line"
     }
@@ -168,16 +169,49 @@ proc steps_holds {kind} {
             set inside [expr {$inside && $within}]
         }
         lappend found [format %.4g [expr {$spacing * 1e3}]] $inside
-        set expected [list [format %gp $step] [format %gp $largest] [format %.4g [dict get $setting fine_ps]] 1]
+        set expected [list [format %gp $step] [format %.10gp $largest] [format %.4g [dict get $setting fine_ps]] 1]
     } else {
         lappend found $breakpoints
-        set expected [list [format %gp $step] [format %gp $largest] 0]
+        set expected [list [format %gp $step] [format %.10gp $largest] 0]
     }
     expr {$found eq $expected ? "holds" : "deck has $found, setting is $expected"}
 }
 foreach kind {clock reset capacitance setup hold} {
     check steps_${kind}_deck_holds_its_setting [list steps_holds $kind] holds
 }
+# A hold deck's breakpoints start where the data moves to its old level
+# before the clock edge, and a setup deck's 20 ps before the clock edge
+# or where the data edge starts, whichever is first
+proc steps_window_start {kind edge} {
+    set common [crimp::deck::common sg13g2_dfrbp_1 $::steps_corner x.sp $::steps_ports]
+    dict set common STEPS [crimp::deck::uniform fine20]
+    foreach check [dict get $::steps_desc checks] {
+        if {[string match $kind* [dict get $check timing_type]]} {
+            break
+        }
+    }
+    set deck [crimp::flipflop::constraint_deck $::steps_desc $check $edge $::steps_corner \
+        0.0966 0.267 0.01 0.01 $common]
+    regexp -line {^vcrimp_fine1 \S+ 0 PWL\((\S+) } [dict get $deck text] -> first
+    regexp -line {^vD D 0 PWL\((.*)\)$} [dict get $deck text] -> data
+    regexp -line {^vCLK CLK 0 PWL\((.*)\)$} [dict get $deck text] -> clock
+    # the corners after time 0, in ns
+    set corners [lmap {time level} [lrange $data 2 end] {expr {[string trimright $time n]}}]
+    set edges [lmap {time level} [lrange $clock 2 end] {expr {[string trimright $time n]}}]
+    set found [format %.5f [expr {$first * 1e9}]]
+    if {$kind eq "hold"} {
+        set wanted [format %.5f [lindex $corners 0]]
+    } else {
+        set wanted [format %.5f [expr {min([lindex $corners end-1], [lindex $edges end-1] - 0.02)}]]
+    }
+    expr {$found eq $wanted ? "at the data's move" : "breakpoints from $found ns, data moves at $corners"}
+}
+foreach kind {setup hold} {
+    foreach edge {rise fall} {
+        check steps_${kind}_${edge}_window_starts_at_the_data {steps_window_start $kind $edge} "at the data's move"
+    }
+}
+
 check steps_reference_differs_from_characterisation {
     set differ 1
     dict for {kind setting} [crimp::deck::settings reference] {

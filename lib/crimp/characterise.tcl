@@ -19,10 +19,15 @@ namespace eval crimp::characterise {
 }
 
 # Short commit of the work tree, or uncommitted
+#   A tree whose tracked files differ from that commit says so, so that a
+#   report never names a commit whose sources did not make it.
 proc crimp::characterise::commit {} {
     variable root
     if {[catch {exec git -C $root rev-parse --short HEAD} hash]} {
         return uncommitted
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes] || $changes ne ""} {
+        return "$hash (with uncommitted changes)"
     }
     return $hash
 }
@@ -292,31 +297,11 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         set clock_slew [lindex $clock_slews $column]
 
         # clock to output with the data far from the edge, at this point's own slews
-        #   The clock edge of a deck comes later with a slower data ramp, and the
-        #   longer settling makes clock-to-Q up to 1 ps faster (fast, hold of D
-        #   falling at 1.8852 ns), so a reference taken at another data slew
-        #   moves a flat pushout boundary by several ps.
         if {![dict exists $references $row,$column]} {
-            set far [expr {[crimp::deck::ramp $data_slew] + [crimp::deck::ramp $clock_slew]
-                + 2.0 * [crimp::deck::settle $corner $load]}]
-            set deck [constraint_deck $ctx $check $edge $data_slew $clock_slew $far]
             incr runs
-            if {[catch {simulate $ctx $deck "$label reference data slew $data_slew clock slew $clock_slew"} values]} {
-                void $ctx $values
-                break
-            }
-            set delays {}
-            foreach output [dict get $deck outputs] {
-                set index [dict get $output index]
-                if {[dict exists $values delay_$index]} {
-                    lappend delays [dict get $values delay_$index]
-                } else {
-                    lappend delays ""
-                }
-            }
-            if {"" in $delays || ![dict get [crimp::measure::constraint $values [dict get $corner vdd] \
-                    [dict get $deck outputs] $delays $spec] passfail]} {
-                void $ctx "$label: the reference run at data slew $data_slew ns, clock slew $clock_slew ns does not capture"
+            if {[catch {reference_delays $ctx $check $edge $data_slew $clock_slew \
+                    "$label reference data slew $data_slew clock slew $clock_slew"} delays]} {
+                void $ctx "$label at data slew $data_slew ns, clock slew $clock_slew ns: $delays"
                 break
             }
             dict set references $row,$column $delays
@@ -388,6 +373,38 @@ proc crimp::characterise::search_point {evaluate seed pf_seed resolution doublin
 proc crimp::characterise::constraint_deck {ctx check edge data_slew clock_slew offset} {
     return [crimp::flipflop::constraint_deck [dict get $ctx desc] $check $edge [dict get $ctx corner] \
         $data_slew $clock_slew $offset [dict get $ctx spec constraint load_pf] [dict get $ctx common]]
+}
+
+# Clock to each output with the data far from the edge, the reference of a
+# constraint search (ns); raises where a run is void or does not capture
+#   The clock edge of a deck comes later with a slower data ramp, and the
+#   longer settling makes clock-to-Q up to 1 ps faster (fast, hold of D
+#   falling at 1.8852 ns), so a reference taken at another data slew moves
+#   a flat pushout boundary by several ps, and each point takes its own.
+#   run: command prefix that simulates a deck and name, by default simulate
+proc crimp::characterise::reference_delays {ctx check edge data_slew clock_slew name {run ""}} {
+    set corner [dict get $ctx corner]
+    set spec [dict get $ctx spec constraint]
+    set far [expr {[crimp::deck::ramp $data_slew] + [crimp::deck::ramp $clock_slew]
+        + 2.0 * [crimp::deck::settle $corner [dict get $spec load_pf]]}]
+    set deck [constraint_deck $ctx $check $edge $data_slew $clock_slew $far]
+    if {$run eq ""} {
+        set run [list crimp::characterise::simulate $ctx]
+    }
+    set values [{*}$run $deck $name]
+    set delays {}
+    foreach output [dict get $deck outputs] {
+        set index [dict get $output index]
+        if {![dict exists $values delay_$index]} {
+            error "the reference run does not capture at output [dict get $output name]"
+        }
+        lappend delays [dict get $values delay_$index]
+    }
+    if {![dict get [crimp::measure::constraint $values [dict get $corner vdd] \
+            [dict get $deck outputs] $delays $spec] passfail]} {
+        error "the reference run does not settle"
+    }
+    return $delays
 }
 
 # One constraint run at an offset (ns), judged against both criteria

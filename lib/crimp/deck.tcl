@@ -188,16 +188,31 @@ proc crimp::deck::uniform {name} {
     return $result
 }
 
+# Largest internal step (ps) of a setting
+#   Where a setting gives none, it is a shade under the print step. With a
+#   largest step of exactly 1, 2 or 5 ps, ngspice's time points can fall on
+#   whole multiples of it, where the stop time and many of the six-figure
+#   PWL corners lie too; it can then arrive within rounding (about 1e-23 s)
+#   of one and abort there with "Timestep too small ... vvss#branch"
+#   (report Step study, void runs). 0.999371 of the print step keeps the
+#   time points off that grid.
+proc crimp::deck::largest_step {setting} {
+    if {[dict exists $setting max_step_ps]} {
+        return [dict get $setting max_step_ps]
+    }
+    return [expr {[dict get $setting step_ps] * 0.999371}]
+}
+
 # Transient line and breakpoint source of a deck kind
 #   windows: {from to} pairs (ns) of what the deck measures; stop in ns
 proc crimp::deck::transient {common kind windows stop} {
     set setting [dict get $common STEPS $kind]
     set step [dict get $setting step_ps]
-    set largest [expr {[dict exists $setting max_step_ps] ? [dict get $setting max_step_ps] : $step}]
+    set largest [largest_step $setting]
     # stop on a whole print step: a stop between two steps can leave ngspice a
     # last step of 1e-24 s before it, and the run then aborts at its stop time
     set end [expr {ceil($stop * 1e3 / $step - 1e-6) * $step}]
-    set fields [dict create TRAN [format "tran %gp %.10gp 0 %gp" $step $end $largest] FINE ""]
+    set fields [dict create TRAN [format "tran %gp %.10gp 0 %.10gp" $step $end $largest] FINE ""]
     if {[dict exists $setting fine_ps]} {
         dict set fields FINE [fine [clip_windows $windows $stop] [expr {[dict get $setting fine_ps] * 1e-3}]]
     }

@@ -354,6 +354,7 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
         # settle the data at the old level long before the edge
         if {$q_before != 1 - $new} {
             crimp::deck::move waves $data $ready [expr {1 - $new}]
+            set settled_from $ready
         }
         set clock_mid [expr {$ready + $sharp + $settle + $clock_ramp / 2.0
             + $data_ramp / 2.0 + max(0.0, -$offset)}]
@@ -385,8 +386,15 @@ proc crimp::flipflop::constraint_deck {desc check edge corner data_slew clock_sl
 
     # short steps over both edges and the outputs' answer, one window so
     # that every offset of a search gives the deck the same shape
-    set windows [list [list \
-        [expr {min($clock_mid - $clock_ramp / 2.0 - 0.02, $data_mid - $data_ramp / 2.0)}] \
+    #   A hold deck's window starts at the data's move to its old level.
+    #   With 200 ps steps over that move and its settling, every hold value
+    #   of the fine settings came 1 to 10.4 ps off the 1 ps step, whatever
+    #   their spacing (report Step study, second run).
+    set from [expr {min($clock_mid - $clock_ramp / 2.0 - 0.02, $data_mid - $data_ramp / 2.0)}]
+    if {[info exists settled_from]} {
+        set from [expr {min($from, $settled_from)}]
+    }
+    set windows [list [list $from \
         [expr {max($clock_mid + $clock_ramp / 2.0, $data_mid + $data_ramp / 2.0) + 0.5 * $settle}]]]
     set fields [dict merge $common [crimp::deck::transient $common $kind $windows $stop] [dict create \
         ARC "[dict get $check timing_type] $data $edge" SLEW $data_slew RELATED_SLEW $clock_slew \

@@ -162,6 +162,11 @@ proc crimp::steps::simulate {ctx deck name kind setting} {
     return $result
 }
 
+# simulate with the deck and name last, as a command prefix
+proc crimp::steps::simulate_as {ctx kind setting deck name} {
+    return [simulate $ctx $deck $name $kind $setting]
+}
+
 proc crimp::steps::void {kind setting reason} {
     variable voids
     dict lappend voids [list $kind $setting] $reason
@@ -244,18 +249,8 @@ proc crimp::steps::constraint_job {ctx check edge grid start setting} {
             set label "$kind [dict get $check pin] $edge at $point $setting"
             set wrapped [list crimp::steps::simulate_constraint $ctx $check $edge $x $y $kind $setting]
             if {[catch {
-                set far [expr {[crimp::deck::ramp $x] + [crimp::deck::ramp $y]
-                    + 2.0 * [crimp::deck::settle $corner [dict get $spec load_pf]]}]
-                set deck [crimp::characterise::constraint_deck $ctx $check $edge $x $y $far]
-                set values [simulate $ctx $deck "$label reference" $kind $setting]
-                set reference {}
-                foreach output [dict get $deck outputs] {
-                    set index [dict get $output index]
-                    if {![dict exists $values delay_$index]} {
-                        error "the reference run does not capture at [dict get $output name]"
-                    }
-                    lappend reference [dict get $values delay_$index]
-                }
+                set reference [crimp::characterise::reference_delays $ctx $check $edge $x $y \
+                    "$label reference" [list crimp::steps::simulate_as $ctx $kind $setting]]
                 set centre [dict get $start $row,$column]
                 set found [crimp::search::both [concat $wrapped [list $reference]] \
                     [list [expr {$centre - $half}] [expr {$centre + $half}]] {} $resolution \

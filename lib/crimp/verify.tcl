@@ -299,23 +299,7 @@ proc crimp::verify::search {ctx table point limits} {
             [dict get $table rows] $x $y]
 
         # clock to output with the data far from the edge
-        set load [dict get $spec load_pf]
-        set far [expr {[crimp::deck::ramp $x] + [crimp::deck::ramp $y]
-            + 2.0 * [crimp::deck::settle $corner $load]}]
-        set deck [crimp::characterise::constraint_deck $ctx $check $edge $x $y $far]
-        set values [crimp::characterise::simulate $ctx $deck "$label reference"]
-        set reference {}
-        foreach output [dict get $deck outputs] {
-            set index [dict get $output index]
-            if {![dict exists $values delay_$index]} {
-                error "the reference run does not capture at output [dict get $output name]"
-            }
-            lappend reference [dict get $values delay_$index]
-        }
-        if {![dict get [crimp::measure::constraint $values [dict get $corner vdd] \
-                [dict get $deck outputs] $reference $spec] passfail]} {
-            error "the reference run does not settle"
-        }
+        set reference [crimp::characterise::reference_delays $ctx $check $edge $x $y "$label reference"]
 
         # bisect from a bracket as wide as the bound on each side of the table
         set half [bound $value $limits [dict get $ctx spec accuracy]]

@@ -46,7 +46,7 @@ A run that ngspice ends with an error, that stops before its stop time, or that 
 
 ## Transient settings
 
-The print step of a transient also caps ngspice's internal step, so the step sets the accuracy of every measured value. `decks/steps.toml` names a setting for each deck kind (clock, reset, capacitance, setup and hold) twice: the one that characterisation uses, and the reference that `crimp verify` and the second simulations of the tests use. A setting is a print step (`step_ps`), a largest internal step (`max_step_ps`, the print step where it is not given) and, optionally, breakpoints `fine_ps` apart over the windows that the deck measures (a PWL source that drives nothing, one a window), so that the steps are short only around the measured edges. Every transient stops on a whole print step, because a stop between two steps can leave ngspice a last step of about 1e-24 s, and the run then aborts.
+The print step of a transient also caps ngspice's internal step, so the step sets the accuracy of every measured value. `decks/steps.toml` names a setting for each deck kind (clock, reset, capacitance, setup and hold) twice: the one that characterisation uses, and the reference that `crimp verify` and the second simulations of the tests use. A setting is a print step (`step_ps`), a largest internal step (`max_step_ps`; where it is not given, 0.999371 of the print step) and, optionally, breakpoints `fine_ps` apart over the windows that the deck measures (a PWL source that drives nothing, one a window), so that the steps are short only around the measured edges. Every transient stops on a whole print step, because a stop between two steps can leave ngspice a last step of about 1e-24 s, and the run then aborts. The largest step stays a shade under the print step for the same reason: with a largest step of exactly 1, 2 or 5 ps, ngspice can arrive within rounding of a PWL corner or of the stop that lies a whole number of steps on, and it aborts there with `Timestep too small ... vvss#branch` (these were the void runs of the step study of commit 7a23079).
 
 The step study chooses the settings:
 

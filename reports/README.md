@@ -1,6 +1,6 @@
 # Reports
 
-Each report here is written by a command or script of this project and names the run that made it in its first paragraph. None is edited by hand.
+Each report here is written by a command or script of this project and names the run that made it in its first paragraph. None is edited by hand, except Step study, second run, whose first paragraph was added when it was committed and says so.
 
 | report | written by |
 |---|---|
@@ -19,4 +19,5 @@ Each report here is written by a command or script of this project and names the
 | Setup and hold at unseen points (committed library) | `crimp run -jobs 8` at commit 4b284a6, before sg13g2_dfrbp_2 was left out of the fast library |
 | Kit median by cell (committed library) | `crimp median -signoff build/signoff/crimp-lib` in the CI run named in the README |
 | Step study | `crimp study -kind step -jobs 8` at the commit its first paragraph names |
+| Step study, second run | `crimp study -kind step -jobs 8` on commit cfe80bf with changes that the next commit adds, uncommitted; its added first paragraph names them |
 | Library change | `tclsh reports/library_change.tcl OLD NEW LABEL OUT`, between two libraries |
