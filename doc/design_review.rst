@@ -885,15 +885,23 @@ the crossing, the Newton start and the grid per table.
      - serious
      - Each deck kind takes its own setting from ``decks/steps.toml``, a
        reference for verify apart from characterisation's, chosen by
-       ``crimp study -kind step`` (report Step study). The study's run
-       found no converged setting for the setup and hold decks: 1, 2 and
-       5 ps runs ended with ``Timestep too small`` at PWL corners. So
-       characterisation and verify still run at 20 ps, and both stand on
-       the pending list.
+       ``crimp study -kind step`` (report Step study). Its first run found
+       no converged setting for setup and hold: 1, 2 and 5 ps runs ended
+       with ``Timestep too small`` at PWL corners and at the stop, because
+       a largest step equal to the print step lands within rounding of
+       them; the largest step of a plain setting is now 0.999371 of its
+       print step, and the next runs had no void run. The second run found
+       every hold value of the breakpoint settings 1 to 10.4 ps off,
+       because 200 ps steps crossed the data's move to its old level; a
+       hold deck's breakpoints now start there. The third run picks a
+       setting for every deck kind and a converged reference. ``libs/`` is
+       not yet written again at those settings.
      - ``tests/steps.test`` (choice, bounds, settings file, each deck
-       kind's transient line and breakpoints), ``tests/step_recheck.test``
-       (second simulations at the reference, the setup and hold cases
-       listed as misses)
+       kind's transient line and breakpoints, where a constraint deck's
+       breakpoints start), ``tests/step_recheck.test`` (second simulations
+       at the reference, the 1 ps reference run that aborted at its stop,
+       the 20 ps step against the reference at slow; the setup and hold
+       cases against ``libs/`` listed as misses until it is written again)
      - partly built
    * - S2
      - One grid for every corner grows sg13g2_dfrbp_1 from 484 to 1,030

@@ -3,7 +3,10 @@
 namespace eval recheck {
     variable root $crimp::test::root
     variable cell sg13g2_dfrbp_1
-    variable liberty [file join $root build lib typ sg13g2_crimp_typ_1p20V_25C.lib]
+    # CI characterises the sample afresh at slow alone (.ci/run)
+    variable corner slow
+    variable liberty [file join $root build lib $corner \
+        [crimp::liberty::library_name [crimp::config::corner $corner]].lib]
 
     # Point CRIMP_RECHECK_LIBERTY at another file to recheck that one instead
     if {[info exists ::env(CRIMP_RECHECK_LIBERTY)]} {
@@ -11,7 +14,7 @@ namespace eval recheck {
     }
 
     # Point CRIMP_RECHECK_RESULTS at another file to take the pass-fail values from it
-    variable results [file join $root build results typ $cell.json]
+    variable results [file join $root build results $corner $cell.json]
     if {[info exists ::env(CRIMP_RECHECK_RESULTS)]} {
         set results $::env(CRIMP_RECHECK_RESULTS)
     }
@@ -276,7 +279,7 @@ proc recheck::far {dslew cslew} {
 
 # Fill a deck template into a run folder
 proc recheck::write_deck {folder kind edge dslew cslew offset} {
-    set corner [crimp::config::corner typ]
+    set corner [crimp::config::corner $recheck::corner]
     set spec [crimp::config::spec]
     set fd [open [crimp::test::case recheck_$kind.sp]]
     set text [read $fd]
@@ -620,7 +623,7 @@ proc recheck::verify {result request} {
 
 # Run one point of a table
 proc recheck::run {name kind edge dslew cslew offset} {
-    set vdd [dict get [crimp::config::corner typ] vdd]
+    set vdd [dict get [crimp::config::corner $recheck::corner] vdd]
     set folder [crimp::test::scratch recheck/$name]
     write_deck $folder $kind $edge $dslew $cslew $offset
     set result [measure $kind $edge [simulate $folder] $vdd]
@@ -1066,7 +1069,7 @@ foreach {type kind} {setup_rising setup hold_rising hold} {
             check "$tag, $label value [format %.2f [expr {$offset * 1e3}]] ps: $expected" {
                 set result [recheck::run $name $kind $edge $dslew $cslew $offset]
                 set outcome [recheck::judge $kind $result $reference \
-                    [dict get [crimp::config::corner typ] vdd]]
+                    [dict get [crimp::config::corner $recheck::corner] vdd]]
                 recheck::report $name $result $outcome
                 lindex [split $outcome :] 0
             } $expected
@@ -1077,7 +1080,7 @@ foreach {type kind} {setup_rising setup hold_rising hold} {
 # Recheck of the pass-fail values in the results
 
 puts "reading $recheck::results"
-set vdd [dict get [crimp::config::corner typ] vdd]
+set vdd [dict get [crimp::config::corner $recheck::corner] vdd]
 foreach {type kind} {setup_rising setup hold_rising hold} {
     if {![dict exists $tables $type]} {
         continue

@@ -15,8 +15,9 @@ proc results_of {corner} {
     return [json::json2dict $text]
 }
 
-# Every corner complete
-foreach corner {fast typ slow} {
+# The CI sample is characterised afresh at slow alone (.ci/run); fast and
+# typ are judged in the committed library
+foreach corner {slow} {
     check "results_${corner}_complete" {dict get [results_of $corner] status} complete
 }
 

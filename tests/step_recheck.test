@@ -135,7 +135,7 @@ crimp::pool::run
 foreach {name message} $crimp::pool::failures {
     puts "recheck job $name: $message"
 }
-set recheck_open "no converged reference setting for setup and hold decks yet (report Step study)"
+set recheck_open "libs/ was written by crimp run at commit 4b284a6 at the 20 ps step, not yet at the settings that decks/steps.toml now names"
 
 # Error of a written value as a share of a quarter of its bound, plus slack (ns)
 proc recheck_share {kind written fresh {slack 0.0}} {
@@ -177,4 +177,4 @@ check step_recheck_slow_setup_at_20_ps_differs {
     puts [format "    slow setup of D rising at 0.0186/0.51636 ns: 20 ps step %+.2f ps from the reference" \
         [expr {$difference * 1e3}]]
     expr {abs($difference) > 0.0005 ? "differs" : "agrees"}
-} differs -miss $recheck_open
+} differs

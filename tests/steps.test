@@ -220,7 +220,7 @@ check steps_reference_differs_from_characterisation {
         }
     }
     set differ
-} 1 -miss "setup and hold decks have no converged reference setting yet (report Step study)"
+} 1
 
 puts "-- pending rows with a measured error"
 proc steps_library {cells} {

@@ -89,14 +89,14 @@ fails study_arc_of_wrong_type {crimp::study::arc_of $study_desc Q RESET_B preset
 fails study_arc_of_when {crimp::study::arc_of $study_desc Q CLK rising_edge "D"} \
     "sg13g2_dfrbp_1 has no rising_edge arc CLK to Q when \"D\" in its description"
 
-puts "-- one study point on a grid point of the typical library"
+puts "-- one study point on a grid point of the slow library"
 # The study runs the kit's own netlist through a fresh deck; on a grid
 # point its value must match the characterised table, edge for edge.
-set study_typ [file join $crimp::test::root build lib typ [crimp::liberty::library_name [crimp::config::corner typ]].lib]
+set study_slow [file join $crimp::test::root build lib slow [crimp::liberty::library_name [crimp::config::corner slow]].lib]
 proc study_on_grid {} {
-    set corner [crimp::config::corner typ]
+    set corner [crimp::config::corner slow]
     set ctx [crimp::verify::context sg13g2_dfrbp_1 $corner [crimp::config::spec] characterise]
-    set group [lmap table [crimp::study::tables $::study_typ sg13g2_dfrbp_1] {
+    set group [lmap table [crimp::study::tables $::study_slow sg13g2_dfrbp_1] {
         if {[dict get $table related_pin] ne "CLK" || [dict get $table pin] ne "Q"} continue
         set table
     }]

@@ -34,7 +34,8 @@ proc verify_deck::crimp_verify {} {
     variable root
     variable cell
     variable points
-    set command [list [info nameofexecutable] bin/crimp verify -corners typ -cells $cell \
+    # the committed library: CI characterises the sample afresh at slow alone
+    set command [list [info nameofexecutable] bin/crimp verify -lib libs -corners typ -cells $cell \
         -tables setup:D -points [file join tests cases [file tail $points]] -jobs 2 \
         -out [file join build test verify_deck report.md]]
 

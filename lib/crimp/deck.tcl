@@ -194,8 +194,8 @@ proc crimp::deck::uniform {name} {
 #   whole multiples of it, where the stop time and many of the six-figure
 #   PWL corners lie too; it can then arrive within rounding (about 1e-23 s)
 #   of one and abort there with "Timestep too small ... vvss#branch"
-#   (report Step study, void runs). 0.999371 of the print step keeps the
-#   time points off that grid.
+#   (report Step study, first run, void runs). 0.999371 of the print step
+#   keeps the time points off that grid.
 proc crimp::deck::largest_step {setting} {
     if {[dict exists $setting max_step_ps]} {
         return [dict get $setting max_step_ps]

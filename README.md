@@ -54,7 +54,17 @@ The step study chooses the settings:
 
 It runs every deck kind of sg13g2_dfrbp_1 on the kit's own netlist at the three corners, at the smallest, middle and largest index of both axes, at a 1 ps reference and at each candidate setting, with setup and hold searched by both criteria to 0.05 ps. A setting is acceptable for a deck kind where the step error of every value is at most a quarter of its bound (0.5 ps near zero) and no run is void, and the cheapest acceptable one by measured seconds is chosen. The reference of `crimp verify` is the cheapest other setting whose values lie within 0.1 ps of the 1 ps step (for capacitance, within 0.25 %). It writes `build/study/steps.md` and a JSON file beside it. The committed run, of commit 7a23079 with 6 workers, is in `reports/` (Step study).
 
-That run found the 20 ps step outside the quarter bound for the clock, reset and capacitance decks (worst a RESET_B to Q fall transition at slow, +1.17 ps against a quarter bound of 0.5 ps) and picked breakpoints 20 ps apart with a 200 ps largest step for the clock and reset decks and 10 ps apart for capacitance. It found no setting for the setup and hold decks, because runs at the 1, 2 and 5 ps steps ended with `Timestep too small` at PWL corners, so the reference values are missing at some study points. Characterisation therefore still runs every deck at 20 ps, `crimp verify` still runs setup and hold at characterisation's own setting, and both stand on the pending list (`brief:step:characterise_setting` and `brief:step:converged_setting`). `crimp verify`'s report states both settings and the seconds its fresh runs took.
+The committed run, of commit 63d7453 with 8 workers (report Step study), had no void run. It found the 20 ps step outside the quarter bound for every deck kind (worst the hold of D rising at typ, 0.0186/0.0186 ns, +2.5 ps against a quarter bound of 0.53 ps) and picked:
+
+| deck kind | characterisation | reference of `crimp verify` and second simulations |
+|---|---|---|
+| clock to output | breakpoints 20 ps apart, 200 ps largest step | breakpoints 5 ps apart |
+| reset to output | breakpoints 20 ps apart | breakpoints 5 ps apart |
+| capacitance | breakpoints 10 ps apart | plain 5 ps step |
+| setup | breakpoints 20 ps apart | plain 2 ps step |
+| hold | plain 5 ps step | breakpoints 5 ps apart |
+
+The breakpoints of a hold deck start where the data moves to its old level before the clock edge: in the run before (report Step study, second run), whose breakpoints started 20 ps before the clock edge, every hold value of the fine settings was 1 to 10.4 ps off the 1 ps step, whatever their spacing. Against characterisation's old 20 ps step, a transient costs about 1.35 times as much for the clock and reset decks, 1.5 times for setup and 3.1 times for hold (seconds a transient in the same report). `crimp verify`'s report states both settings and the seconds its fresh runs took.
 
 ## Constraints between grid points
 
@@ -118,7 +128,7 @@ Both configurations also bound the kit median of the setup and hold tables at ty
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the three corners, writes the Liberty, runs `crimp verify` at the six unseen points of every corner, and runs `signoff run signoff/crimp.toml` whole. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of both sign-offs (`build/median.md` and `build/median-lib.md`), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole, which takes the slow corner from that fresh build and the fast and typical corners from `libs/`. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of both sign-offs (`build/median.md` and `build/median-lib.md`), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
 The run of commit 08f09fa on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run` on an otherwise idle machine, took 44 min 42 s (2683 s). It ended with `signoff/crimp.toml` at SIGNOFF PASS, `signoff/crimp-lib.toml` at SIGNOFF OPEN (the one open item is sg13g2_dfrbp_2 at fast, left out of `libs/fast/`), `crimp verify` at 72 of 72 points within their bound on the fresh build and 64 of 64 on the committed library, and `tclsh tests/all.tcl` at 598 passed, 0 failed. Its report of the unseen points is Setup and hold at unseen points, and its kit median reports are Kit median by cell and Kit median by cell, committed library, all in `reports/`. The steps of that run took:
 

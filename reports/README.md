@@ -1,6 +1,6 @@
 # Reports
 
-Each report here is written by a command or script of this project and names the run that made it in its first paragraph. None is edited by hand, except Step study, second run, whose first paragraph was added when it was committed and says so.
+Each report here is written by a command or script of this project and names the run that made it in its first paragraph. None is edited by hand, except Step study, first run, and Step study, second run, whose first paragraphs were added when they were committed and say so.
 
 | report | written by |
 |---|---|
@@ -18,6 +18,7 @@ Each report here is written by a command or script of this project and names the
 | Delay grid study (committed library) | `crimp study -kind delay -lib libs` on the committed library of results commit 4b284a6; it picks no interval, worst 0.48 of the bound |
 | Setup and hold at unseen points (committed library) | `crimp run -jobs 8` at commit 4b284a6, before sg13g2_dfrbp_2 was left out of the fast library |
 | Kit median by cell (committed library) | `crimp median -signoff build/signoff/crimp-lib` in the CI run named in the README |
-| Step study | `crimp study -kind step -jobs 8` at the commit its first paragraph names |
+| Step study | `crimp study -kind step -jobs 8` at commit 63d7453; the uncommitted changes that its first paragraph names were to `.ci/run`, `signoff/crimp.toml` and `tests/`, which the study does not read |
+| Step study, first run | `crimp study -kind step -jobs 6` at commit 7a23079 |
 | Step study, second run | `crimp study -kind step -jobs 8` on commit cfe80bf with changes that the next commit adds, uncommitted; its added first paragraph names them |
 | Library change | `tclsh reports/library_change.tcl OLD NEW LABEL OUT`, between two libraries |
