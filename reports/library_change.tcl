@@ -24,24 +24,6 @@ proc tables {path cell} {
     return $result
 }
 
-# Largest change of a new table against the old one, at the new index points
-proc change {old new} {
-    set most 0.0
-    set where ""
-    foreach x [dict get $new index_1] row [dict get $new rows] {
-        foreach y [dict get $new index_2] value $row {
-            set then [crimp::table::bilinear [dict get $old index_1] [dict get $old index_2] \
-                [dict get $old rows] $x $y]
-            set difference [expr {$value - $then}]
-            if {abs($difference) > abs($most)} {
-                set most $difference
-                set where "$x/$y"
-            }
-        }
-    }
-    return [list $most $where]
-}
-
 set lines [list "# Library change, $label" ""]
 lappend lines "Written by `tclsh reports/library_change.tcl [join $argv { }]` at commit\
     [crimp::characterise::commit]. Each table of the new library is compared, at each of its own\
@@ -71,7 +53,7 @@ foreach corner {fast typ slow} {
                 lappend lines "| $corner | $cell | $name, only in the new library | - | - |"
                 continue
             }
-            lassign [change [dict get $old_tables $name] $table] most where
+            lassign [crimp::table::largest_change [dict get $old_tables $name] $table] most where
             lappend lines [format "| %s | %s | %s | %+.2f | %s |" $corner $cell $name [expr {$most * 1e3}] $where]
         }
         puts "compared $cell at $corner"

@@ -28,6 +28,25 @@ near bilinear_past_last_index {crimp::table::bilinear $index_1 $index_2 $grid 2 
 # row 4, column 10 (4)
 near bilinear_on_grid_point {crimp::table::bilinear $index_1 $index_2 $grid 4 10} 7.0 1e-9
 
+# Largest change of a new table against the grid above, at its own points
+# (1.5 and 3 ns against 15 and 30, off the grid in both axes, the 3/30
+# point in the last interval of both). The grid interpolated there, by hand:
+#   1.5/15 over 1 2 / 3 5: 2.75     1.5/30 over 2 4 / 5 9: 5.0
+#   3/15 over 3 5 / 7 11: 6.5       3/30 over 5 9 / 11 20: 11.25
+proc table_change {rows} {
+    lassign [crimp::table::largest_change \
+        [dict create index_1 $::index_1 index_2 $::index_2 rows $::grid] \
+        [dict create index_1 {1.5 3} index_2 {15 30} rows $rows]] most where
+    format "%.3f %s" $most $where
+}
+check table_change_negative_last {table_change {{2.85 5.0} {6.5 10.75}}} "-0.500 3/30"
+check table_change_negative_first {table_change {{2.25 5.0} {6.5 11.45}}} "-0.500 1.5/15"
+check table_change_positive_last {table_change {{2.95 5.0} {6.5 11.85}}} "0.600 3/30"
+check table_change_positive_first {table_change {{3.35 5.0} {6.5 11.05}}} "0.600 1.5/15"
+fails table_change_short_row {table_change {{2.85 5.0} {6.5}}} "a row of the new table has 1 values for 2 index_2 values"
+fails table_change_garbled_value {table_change {{2.85 x} {6.5 10.75}}} "new table value \"x\" is not a number"
+fails table_change_missing_row {table_change {{2.85 5.0}}} "the new table has 1 rows for 2 index_1 values"
+
 fails bilinear_short_row {
     crimp::table::bilinear $index_1 $index_2 {{1 2 4} {3 5} {7 11 20}} 1.5 15
 } "a table row has 2 values for 3 index_2 values"

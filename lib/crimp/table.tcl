@@ -59,6 +59,37 @@ proc crimp::table::bilinear {index_1 index_2 rows x y} {
         + $u * (1.0 - $v) * $v10 + $u * $v * $v11}]
 }
 
+# Largest change of a new table against an old one, at the new index points
+#   Each new value is compared with the old table interpolated bilinearly
+#   there. Returns the signed change of greatest size and its point "x/y";
+#   of two of the same size the first in row order is kept.
+proc crimp::table::largest_change {old new} {
+    set most 0.0
+    set where ""
+    if {[llength [dict get $new rows]] != [llength [dict get $new index_1]]} {
+        error "the new table has [llength [dict get $new rows]] rows for\
+            [llength [dict get $new index_1]] index_1 values"
+    }
+    foreach x [dict get $new index_1] row [dict get $new rows] {
+        if {[llength $row] != [llength [dict get $new index_2]]} {
+            error "a row of the new table has [llength $row] values for\
+                [llength [dict get $new index_2]] index_2 values"
+        }
+        foreach y [dict get $new index_2] value $row {
+            if {![string is double -strict $value]} {
+                error "new table value \"$value\" is not a number"
+            }
+            set then [bilinear [dict get $old index_1] [dict get $old index_2] [dict get $old rows] $x $y]
+            set difference [expr {$value - $then}]
+            if {abs($difference) > abs($most)} {
+                set most $difference
+                set where "$x/$y"
+            }
+        }
+    }
+    return [list $most $where]
+}
+
 # Axes and rows of a Liberty table in the order first, second
 #   variables: the template's variable_1 and variable_2; a table indexed the
 #   other way round is turned, and rows of unequal length are refused
