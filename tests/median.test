@@ -1,7 +1,9 @@
 # Kit median by cell
 
 set median_signoff [case median_signoff]
-set median_real [file join $crimp::test::root build signoff crimp]
+# the sign-off of libs/: CI's fresh build is the slow corner alone, which the
+# kit does not ship
+set median_real [file join $crimp::test::root build signoff crimp-lib]
 
 # Copy the fixture folder to scratch, changing report.json by a string map
 proc median_copy {name {change {}}} {
@@ -146,10 +148,11 @@ near median_real_clk_q_cell_fall {
     expr {[llength $picked] > 0 ? $hand - [dict get [crimp::median::by_cell \
         [crimp::median::entries $path]] {sg13g2_dfrbp_1 plain} median] : "no CLK-Q cell_fall entry"}
 } 0 1e-9
-near median_real_dfrbp_plain_equals_signoff {
+# the sign-off's figure is over every cell of the library
+near median_real_all_cells_plain_equals_signoff {
     set medians [crimp::median::by_cell [crimp::median::entries \
         [file join $median_real models reference.typ.csv]]]
-    expr {[dict get $medians {sg13g2_dfrbp_1 plain} median] \
+    expr {[dict get $medians {{} plain} median] \
         - [median_figure $median_real kit_median_error_typ_plain_pct]}
 } 0 0.01
 
