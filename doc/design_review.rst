@@ -865,7 +865,7 @@ Search precision and cost
 =========================
 
 The review of the constraint search's precision and cost found five faults.
-The first is the transient step, and its study is built. The rest wait for
+The first is the transient step, and its study and library are built. The rest wait for
 the crossing, the Newton start and the grid per table.
 
 .. list-table::
@@ -894,15 +894,19 @@ the crossing, the Newton start and the grid per table.
        every hold value of the breakpoint settings 1 to 10.4 ps off,
        because 200 ps steps crossed the data's move to its old level; a
        hold deck's breakpoints now start there. The third run picks a
-       setting for every deck kind and a converged reference. ``libs/`` is
-       not yet written again at those settings.
+       setting for every deck kind and a converged reference, and
+       ``libs/`` is written again at them by ``crimp run`` at commit
+       51d8c80 (report Library change). The study's points pair the
+       smallest, middle and largest index of both axes, so a corner such
+       as a slow data edge against a sharp clock edge, where the hold
+       tables moved most, is not in it.
      - ``tests/steps.test`` (choice, bounds, settings file, each deck
        kind's transient line and breakpoints, where a constraint deck's
        breakpoints start), ``tests/step_recheck.test`` (second simulations
        at the reference, the 1 ps reference run that aborted at its stop,
        the 20 ps step against the reference at slow; the setup and hold
        cases against ``libs/`` listed as misses until it is written again)
-     - partly built
+     - built
    * - S2
      - One grid for every corner grows sg13g2_dfrbp_1 from 484 to 1,030
        constraint points a corner.

@@ -135,7 +135,6 @@ crimp::pool::run
 foreach {name message} $crimp::pool::failures {
     puts "recheck job $name: $message"
 }
-set recheck_open "libs/ was written by crimp run at commit 4b284a6 at the 20 ps step, not yet at the settings that decks/steps.toml now names"
 
 # Error of a written value as a share of a quarter of its bound, plus slack (ns)
 proc recheck_share {kind written fresh {slack 0.0}} {
@@ -158,10 +157,10 @@ check step_recheck_capacitance_at_reference {
 } within
 check step_recheck_setup_at_reference {
     recheck_share setup $recheck_setup [dict get $recheck_results setup] $recheck_resolution
-} within -miss $recheck_open
+} within
 check step_recheck_hold_at_reference {
     recheck_share hold $recheck_hold [dict get $recheck_results hold] $recheck_resolution
-} within -miss $recheck_open
+} within
 
 check step_recheck_plain1_runs_to_its_stop {
     if {![dict exists $recheck_results plain1_stop]} {

@@ -90,7 +90,7 @@ The delay grid study runs one transient at the middle of every interval of each 
 
 `crimp run` characterises every cell that `cells/` describes (or those of `-cells`), writes their libraries to `libs/` (or to `-out DIR`) and runs `crimp verify` at the six unseen points, writing its report to `build/verify/run.md`. A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again without it, and the command exits with status 1. Such a cell goes on the pending list by name with its measured error.
 
-The committed library was written by `crimp run -jobs 8` at commit 4b284a6 in 29 min 29 s on 8 cores. Its verify report is in `reports/` (Setup and hold at unseen points, committed library): 215 of the 216 points were within their bound. sg13g2_dfrbp_2 missed at fast, hold of D rising at 0.05/0.05 ns by +2.0 ps against 2.0 ps (+2.5 ps at the bracket's low end), so `libs/fast/` holds only sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, and `crimp-lib:liberty:sg13g2_dfrbp_2/fast/present` stands on the pending list. The sign-off of `libs/` is therefore SIGNOFF OPEN until that cell passes. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table, cell and corner. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
+The committed library was written by `crimp run -jobs 6` at commit 51d8c80, at the settings of the step study, in 96 min 55 s on 6 cores while a CI run used the other two. Its verify report is in `reports/` (Setup and hold at unseen points, committed library): all 216 points were within their bound at the reference settings, so every cell is in every corner's library. Each table's largest change against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table, cell and corner. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
 
 ## Running
 
@@ -111,11 +111,11 @@ The tests are run with:
 
     tclsh tests/all.tcl
 
-Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/` and the pass-fail values in `build/results/typ/`, and the kit median tests (`tests/median.test`) read the last sign-off run in `build/signoff/crimp/`, so the library and the sign-off must have been run first. `.ci/run` runs the tests after both.
+Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/slow/` and the pass-fail values in `build/results/slow/`, as do `tests/results.test` and the grid-point case of `tests/study.test`, and the kit median tests (`tests/median.test`) read the last sign-off run of the committed library in `build/signoff/crimp-lib/`, so the slow library and that sign-off must have been run first. `.ci/run` runs the tests after both.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the library that CI has just built in `build/lib/` and one for the committed library in `libs/`, which names its cells:
+The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the slow corner that CI has just built in `build/lib/slow/` and one for the committed library in `libs/`, which names its cells. The first leaves out the fast and typical corners, which stand on the pending list as `crimp:liberty:fast/present` and `crimp:liberty:typ/present`, so it ends at SIGNOFF OPEN; the second signs them off in `libs/`:
 
     signoff run signoff/crimp.toml
     signoff run signoff/crimp-lib.toml
@@ -124,11 +124,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner (`-lib DIR` names another library).
 
-Both configurations also bound the kit median of the setup and hold tables at typ and fast (`kit_median_error_typ_constraints_pct` and `kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at typ `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value. It takes the same runs as the first half of a search for both criteria and gives the same values.
+The configuration of `libs/` also bounds the kit median of the setup and hold tables at typ and fast (`kit_median_error_typ_constraints_pct` and `kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value. It takes the same runs as the first half of a search for both criteria and gives the same values.
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole, which takes the slow corner from that fresh build and the fast and typical corners from `libs/`. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of both sign-offs (`build/median.md` and `build/median-lib.md`), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
 The run of commit 08f09fa on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run` on an otherwise idle machine, took 44 min 42 s (2683 s). It ended with `signoff/crimp.toml` at SIGNOFF PASS, `signoff/crimp-lib.toml` at SIGNOFF OPEN (the one open item is sg13g2_dfrbp_2 at fast, left out of `libs/fast/`), `crimp verify` at 72 of 72 points within their bound on the fresh build and 64 of 64 on the committed library, and `tclsh tests/all.tcl` at 598 passed, 0 failed. Its report of the unseen points is Setup and hold at unseen points, and its kit median reports are Kit median by cell and Kit median by cell, committed library, all in `reports/`. The steps of that run took:
 

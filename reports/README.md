@@ -16,9 +16,9 @@ Each report here is written by a command or script of this project and names the
 | Delay grid study (third round) | the same, with the second round's points (results commit 9cbe41a) |
 | Delay grid study (fourth round) | `crimp study -kind delay` on sg13g2_dfrbp_2 with the third round's point (results commit 4b284a6); it picks no interval |
 | Delay grid study (committed library) | `crimp study -kind delay -lib libs` on the committed library of results commit 4b284a6; it picks no interval, worst 0.48 of the bound |
-| Setup and hold at unseen points (committed library) | `crimp run -jobs 8` at commit 4b284a6, before sg13g2_dfrbp_2 was left out of the fast library |
+| Setup and hold at unseen points (committed library) | `crimp run -jobs 6` at commit 51d8c80; the uncommitted changes that its first paragraph names are the `libs/` files that the same run had just written |
 | Kit median by cell (committed library) | `crimp median -signoff build/signoff/crimp-lib` in the CI run named in the README |
 | Step study | `crimp study -kind step -jobs 8` at commit 63d7453; the uncommitted changes that its first paragraph names were to `.ci/run`, `signoff/crimp.toml` and `tests/`, which the study does not read |
 | Step study, first run | `crimp study -kind step -jobs 6` at commit 7a23079 |
 | Step study, second run | `crimp study -kind step -jobs 8` on commit cfe80bf with changes that the next commit adds, uncommitted; its added first paragraph names them |
-| Library change | `tclsh reports/library_change.tcl OLD NEW LABEL OUT`, between two libraries |
+| Library change | `tclsh reports/library_change.tcl OLD NEW LABEL OUT`, between `libs/` of commit 4b284a6 and the library of `crimp run` at commit 51d8c80, on a tree whose uncommitted changes were that library and the README |
