@@ -90,7 +90,7 @@ The delay grid study runs one transient at the middle of every interval of each 
 
 `crimp run` characterises every cell that `cells/` describes (or those of `-cells`), writes their libraries to `libs/` (or to `-out DIR`) and runs `crimp verify` at the six unseen points, writing its report to `build/verify/run.md`. A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again without it, and the command exits with status 1. Such a cell goes on the pending list by name with its measured error.
 
-The committed library was written by `crimp run -jobs 6` at commit 51d8c80, at the settings of the step study, in 96 min 55 s on 6 cores while a CI run used the other two. Its verify report is in `reports/` (Setup and hold at unseen points, committed library): all 216 points were within their bound at the reference settings, so every cell is in every corner's library. Each table's largest change against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table, cell and corner. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
+The committed library was written by `crimp run -jobs 6` at commit 51d8c80, at the settings of the step study, in 96 min 55 s on 6 cores while a CI run used the other two. Its verify report is in `reports/` (Setup and hold at unseen points, committed library): all 216 points were within their bound at the reference settings, so every cell is in every corner's library. Each table's largest change against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach. The same library was judged at the reference settings at the 11 middles of `libs/grid-middles.toml`, where the constraint grid study of commit 69aa85c found a table over its whole bound (report Setup and hold at unseen points (grid middles)): 40 of its 396 points missed, every cell at typ and slow and sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at fast, worst the setup of D falling at slow, 0.0186/0.70302 ns, +4.0 ps against 2.0 ps. So the step error was not the cause of those misses: they are the interpolation error between grid points that the grid per table must remove. Those cells are still in `libs/`, although a cell that misses is to be left out of its corner's library; that is not done yet. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table, cell and corner. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
 
 ## Running
 
@@ -130,18 +130,20 @@ The configuration of `libs/` also bounds the kit median of the setup and hold ta
 
 `.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit 08f09fa on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run` on an otherwise idle machine, took 44 min 42 s (2683 s). It ended with `signoff/crimp.toml` at SIGNOFF PASS, `signoff/crimp-lib.toml` at SIGNOFF OPEN (the one open item is sg13g2_dfrbp_2 at fast, left out of `libs/fast/`), `crimp verify` at 72 of 72 points within their bound on the fresh build and 64 of 64 on the committed library, and `tclsh tests/all.tcl` at 598 passed, 0 failed. Its report of the unseen points is Setup and hold at unseen points, and its kit median reports are Kit median by cell and Kit median by cell, committed library, all in `reports/`. The steps of that run took:
+The run of commit 86ff308 on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 2,3 bash .ci/run`, took 67 min 7 s (4027 s), over the 45 minutes; another CI run of the same settings (commit 3f46f8d) used cores 0 and 1 for all of it and `crimp verify` of the grid middles cores 4 to 7 for its first half. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF PASS, `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 72 of 72 on the committed library, and `tclsh tests/all.tcl` at 658 passed, 0 failed. The steps of that run took:
 
 | step | seconds |
 |---|---|
-| characterisation, three corners | 2150 |
-| `crimp verify`, 72 points, 608 transients | 87 |
-| `signoff run signoff/crimp.toml`, of which its two planted faults took 216 | 244 |
-| `crimp verify` of `libs/`, 64 points, 593 transients | 82 |
-| `signoff run signoff/crimp-lib.toml` | 57 |
-| unit tests | 57 |
+| characterisation of sg13g2_dfrbp_1 at slow | 2179 |
+| `crimp verify` at slow, 24 points, 219 transients | 277 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 661 | 675 |
+| `crimp verify` of `libs/`, 72 points, 662 transients | 716 |
+| `signoff run signoff/crimp-lib.toml` | 77 |
+| unit tests | 100 |
 
-The tables took these transients, the same in every run of the same commit:
+The slow corner alone at the settings of the step study takes about as long as the three corners took at the 20 ps step, and no narrowing is left, so the budget waits for fewer runs a point (`brief:ci:time_budget`). The run of commit 08f09fa, at the 20 ps step and three corners, took 44 min 42 s on an otherwise idle machine.
+
+In that run of commit 08f09fa the tables took these transients, the same in every run of the same commit:
 
 | table | fast | typ | slow |
 |---|---|---|---|

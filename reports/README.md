@@ -21,4 +21,5 @@ Each report here is written by a command or script of this project and names the
 | Step study | `crimp study -kind step -jobs 8` at commit 63d7453; the uncommitted changes that its first paragraph names were to `.ci/run`, `signoff/crimp.toml` and `tests/`, which the study does not read |
 | Step study, first run | `crimp study -kind step -jobs 6` at commit 7a23079 |
 | Step study, second run | `crimp study -kind step -jobs 8` on commit cfe80bf with changes that the next commit adds, uncommitted; its added first paragraph names them |
+| Setup and hold at unseen points (grid middles) | `crimp verify -lib libs -points libs/grid-middles.toml -jobs 4` on the library of `crimp run` at commit 51d8c80, in that run's clone, whose uncommitted changes were that library |
 | Library change | `tclsh reports/library_change.tcl OLD NEW LABEL OUT`, between `libs/` of commit 4b284a6 and the library of `crimp run` at commit 51d8c80, on a tree whose uncommitted changes were that library and the README |
