@@ -275,10 +275,8 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     variable step
     set key [dict get $ctx cell],[dict get $ctx corner name]
     set spec [dict get $ctx spec constraint]
-    set corner [dict get $ctx corner]
     set data_slews [dict get $ctx grid constrained]
     set clock_slews [dict get $ctx grid related]
-    set load [dict get $spec load_pf]
     set resolution [expr {[dict get $spec resolution_ps] * 1e-3}]
     set doublings [dict get $spec bracket_doublings]
     set kind [lindex [split [dict get $check timing_type] _] 0]
