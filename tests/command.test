@@ -60,12 +60,13 @@ proc crimp_main {skipped args} {
         proc exit {{status 0}} {return -code error -errorcode [list EXIT $status] "exit $status"}
         set ::left_out {}
         set ::written_cells {}
-        proc leave_out {corner cells outdir} {lappend ::left_out $corner $cells}
+        proc leave_out {corner reasons outdir} {lappend ::left_out $corner [dict keys $reasons]}
     }
     $child eval [list proc crimp::liberty::write_corner {corner outdir {cells {}}} \
         "lappend ::written_cells \$cells; return [list [dict create file lib written {} skipped $skipped]]"]
     set results [lmap pair $missed {
-        dict create key [list {*}$pair setup_rising D rise] miss 1 error 0.003 bound 0.002 label $pair
+        dict create key [list {*}$pair setup_rising D rise] miss 1 error 0.003 bound 0.002 label $pair \
+            point {0.8 0.15}
     }]
     $child eval [list proc crimp::verify::run {options command} [list return [dict create \
         results $results errors {} failed {} planned [llength $results] transients 0 out report.md]]]
@@ -95,6 +96,57 @@ check command_run_writes_every_described_cell {
     crimp_main {} run
     lindex $::written_cells 0
 } {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1}
+check command_run_judges_at_the_unseen_points_and_at_the_middles {
+    set child [interp create]
+    $child eval [list source $::crimp_command]
+    $child eval {
+        proc crimp::characterise::run {args} {}
+        proc write_libraries {args} {return 1}
+        proc leave_out {corner reasons outdir} {}
+        rename exit {}
+        proc exit {{status 0}} {return -code error -errorcode [list EXIT $status] "exit $status"}
+        set ::judged {}
+        proc crimp::verify::run {options command} {
+            lappend ::judged [file tail [dict get $options points]]
+            return [dict create results {} errors {} failed {} planned 0 transients 0 out report.md]
+        }
+    }
+    catch {$child eval {main run}}
+    set judged [$child eval {set ::judged}]
+    interp delete $child
+    set judged
+} {{} grid-middles.toml}
+fails command_run_refuses_a_missing_points_file_before_any_run {
+    set child [interp create]
+    $child eval [list source $::crimp_command]
+    $child eval {proc crimp::characterise::run {args} {error "characterised"}}
+    try {
+        $child eval {main {run -points nothing.toml}}
+    } finally {
+        interp delete $child
+    }
+} "cannot read nothing.toml"
+check command_judge_names_a_corner_without_a_library {
+    set folder [scratch judge_corners]
+    file mkdir [file join $folder typ] [file join $folder slow]
+    file copy [case verify_ps.lib] [file join $folder typ]
+    set child [interp create]
+    $child eval [list source $::crimp_command]
+    set corners [$child eval [list written_corners $folder]]
+    interp delete $child
+    set corners
+} typ
+fails command_judge_refuses_a_folder_without_any_library {
+    set folder [scratch judge_empty]
+    set child [interp create]
+    $child eval [list source $::crimp_command]
+    try {
+        $child eval [list written_corners $folder]
+    } finally {
+        interp delete $child
+    }
+} "no corner of *judge_empty holds a library"
+
 check command_liberty_exits_1_with_a_cell_left_out {crimp_main {sg13g2_dfrbp_1 {{void run}}} liberty} 1
 
 puts "-- leaving a cell out of a written library"
@@ -104,7 +156,7 @@ check command_leave_out_removes_a_library_left_empty {
     file copy [case verify_ps.lib] [file join $folder typ]
     set child [interp create]
     $child eval [list source $::crimp_command]
-    $child eval [list leave_out typ good_ff $folder]
+    $child eval [list leave_out typ {good_ff {1 of 2 points missed}} $folder]
     interp delete $child
     llength [glob -nocomplain [file join $folder typ *.lib]]
 } 0

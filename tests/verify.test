@@ -100,6 +100,49 @@ check worst_second {dict get [crimp::verify::worst [list $lesser $greater]] poin
 check worst_first {dict get [crimp::verify::worst [list $greater $lesser]] point} {0.8 0.15}
 fails worst_empty {crimp::verify::worst {}} "no point to pick the worst from"
 
+puts "-- why a cell leaves its corner's library"
+# Verify results of one cell and corner, each with its share of the bound
+proc leave_result {cell corner share x edge} {
+    dict create key [list $cell $corner setup_rising D $edge] point [list $x 0.15] \
+        error [expr {$share * 0.002}] bound 0.002 share $share miss [expr {$share > 1.0}]
+}
+set leave_small [leave_result sg13g2_dfrbp_1 slow 1.25 0.8 rise]
+set leave_large [leave_result sg13g2_dfrbp_1 slow 2.25 1.9 fall]
+set leave_within [leave_result sg13g2_dfrbp_1 slow 1.0 0.4 rise]
+proc leave_outcome {results {failed {}}} {
+    dict create results $results failed $failed
+}
+set leave_text "2 of 3 points missed, worst setup_rising D fall at 1.9/0.15 ns: error +4.5 ps against\
+    a bound of 2.0 ps, 2.25 of the bound over the bracket"
+check leave_reasons_worst_second {
+    crimp::verify::leave_reasons [list [leave_outcome [list $leave_within $leave_small]] \
+        [leave_outcome [list $leave_large]]]
+} [dict create slow [dict create sg13g2_dfrbp_1 $leave_text]]
+check leave_reasons_worst_first {
+    crimp::verify::leave_reasons [list [leave_outcome [list $leave_large $leave_within $leave_small]]]
+} [dict create slow [dict create sg13g2_dfrbp_1 $leave_text]]
+check leave_reasons_share_of_1_stays {
+    crimp::verify::leave_reasons [list [leave_outcome [list $leave_within]]]
+} {}
+check leave_reasons_just_past_1_leaves {
+    dict keys [dict get [crimp::verify::leave_reasons [list [leave_outcome \
+        [list [leave_result sg13g2_dfrbp_2 fast 1.001 0.8 rise]]]]] fast]
+} sg13g2_dfrbp_2
+check leave_reasons_each_corner_apart {
+    set found [crimp::verify::leave_reasons [list [leave_outcome [list $leave_large \
+        [leave_result sg13g2_dfrbp_1 typ 0.5 0.8 rise]]]]]
+    lsort [dict keys $found]
+} slow
+check leave_reasons_unjudged_point {
+    crimp::verify::leave_reasons [list [leave_outcome [list $leave_within] {{sg13g2_dfrbp_1 slow}}] \
+        [leave_outcome {} {{sg13g2_dfrbp_1 slow}}]]
+} {slow {sg13g2_dfrbp_1 {2 points could not be judged}}}
+check leave_reasons_miss_and_unjudged {
+    dict get [crimp::verify::leave_reasons [list [leave_outcome [list $leave_large] \
+        {{sg13g2_dfrbp_1 slow}}]]] slow sg13g2_dfrbp_1
+} "1 of 1 points missed, worst setup_rising D fall at 1.9/0.15 ns: error +4.5 ps against\
+    a bound of 2.0 ps, 2.25 of the bound over the bracket; 1 points could not be judged"
+
 puts "-- intervals picked by the grid study"
 # Give a study result on one interval
 proc verify_result {axis interval error point} {

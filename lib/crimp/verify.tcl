@@ -481,19 +481,47 @@ proc crimp::verify::selected {selections table} {
     return 0
 }
 
-# Cells and corners with a missed point, or one that could not be judged
-proc crimp::verify::missed {outcome} {
-    set found {}
-    foreach result [dict get $outcome results] {
-        if {[dict get $result miss]} {
+# Why each cell leaves each corner's library, from some verify outcomes
+#   corner -> cell -> reason: how many of its points missed and the one that
+#   missed by the largest share of its bound, and how many could not be
+#   judged. A cell with neither is not named.
+proc crimp::verify::leave_reasons {outcomes} {
+    set judged {}
+    set missed {}
+    set unjudged {}
+    foreach outcome $outcomes {
+        foreach result [dict get $outcome results] {
             lassign [dict get $result key] cell corner
-            dict set found $cell,$corner [list $cell $corner]
+            dict incr judged [list $corner $cell]
+            if {[dict get $result miss]} {
+                dict lappend missed [list $corner $cell] $result
+            }
+        }
+        foreach pair [dict get $outcome failed] {
+            lassign $pair cell corner
+            dict incr unjudged [list $corner $cell]
         }
     }
-    foreach pair [dict get $outcome failed] {
-        dict set found [join $pair ,] $pair
+    set reasons {}
+    foreach key [lsort -unique [concat [dict keys $missed] [dict keys $unjudged]]] {
+        lassign $key corner cell
+        set parts {}
+        if {[dict exists $missed $key]} {
+            set results [dict get $missed $key]
+            set most [worst $results]
+            lassign [dict get $most key] - - type pin edge
+            lassign [dict get $most point] x y
+            lappend parts [format "%d of %d points missed, worst %s %s %s at %s/%s ns:\
+                error %+.1f ps against a bound of %.1f ps, %.2f of the bound over the bracket" \
+                [llength $results] [dict get $judged $key] $type $pin $edge $x $y \
+                [expr {[dict get $most error] * 1e3}] [expr {[dict get $most bound] * 1e3}] [share $most]]
+        }
+        if {[dict exists $unjudged $key]} {
+            lappend parts "[dict get $unjudged $key] points could not be judged"
+        }
+        dict set reasons $corner $cell [join $parts "; "]
     }
-    return [dict values $found]
+    return $reasons
 }
 
 # Library files of a report, each with the commits that measured it
