@@ -899,19 +899,32 @@ the crossing, the Newton start and the grid per table.
        51d8c80 (report Library change). The study's points pair the
        smallest, middle and largest index of both axes, so a corner such
        as a slow data edge against a sharp clock edge, where the hold
-       tables moved most, is not in it.
+       tables moved most, is not in it. ``crimp judge`` then ran
+       ``crimp verify`` on that library at the reference settings at the
+       six unseen points and at the 11 middles of ``libs/grid-middles.toml``
+       and left out each cell that missed at a corner (report Setup and
+       hold at unseen points, grid middles): the misses are interpolation
+       error, finding S2, not step error.
      - ``tests/steps.test`` (choice, bounds, settings file, each deck
        kind's transient line and breakpoints, where a constraint deck's
-       breakpoints start), ``tests/step_recheck.test`` (second simulations
-       at the reference, the 1 ps reference run that aborted at its stop,
-       the 20 ps step against the reference at slow; the setup and hold
-       cases against ``libs/`` listed as misses until it is written again)
+       breakpoints start, the pending guard on rows with a measured error
+       and on cells and corners left out with no row),
+       ``tests/step_recheck.test`` (second simulations at the reference of
+       the typical library that characterisation wrote, kept in
+       ``tests/cases/written``, the 1 ps reference run that aborted at its
+       stop, the 20 ps step against the reference at slow),
+       ``tests/verify.test`` and ``tests/command.test`` (why a cell leaves,
+       the worst point in both orders, a share just past 1, both point sets
+       of ``crimp run``)
      - built
    * - S2
      - One grid for every corner grows sg13g2_dfrbp_1 from 484 to 1,030
        constraint points a corner.
      - serious
-     - A grid per (cell, corner, check, data edge).
+     - A grid per (cell, corner, check, data edge). Until it is built,
+       every cell that misses at the grid middles of the study of commit
+       69aa85c is left out of that corner's library in ``libs/`` and stands
+       on the pending list with its measured error.
      - not yet
      - not built
    * - S3

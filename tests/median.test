@@ -1,8 +1,8 @@
 # Kit median by cell
 
 set median_signoff [case median_signoff]
-# the sign-off of libs/: CI's fresh build is the slow corner alone, which the
-# kit does not ship
+# the sign-off of libs/ at fast: CI's fresh build is the slow corner alone,
+# which the kit does not ship, and libs/ leaves out every cell at typ
 set median_real [file join $crimp::test::root build signoff crimp-lib]
 
 # Copy the fixture folder to scratch, changing report.json by a string map
@@ -123,7 +123,7 @@ fails median_table_missing {
 puts "-- signoff's own run folder"
 # Work out the median of CLK-Q cell_fall apart from crimp, then through it
 near median_real_clk_q_cell_fall {
-    set fd [open [file join $median_real models reference.typ.csv]]
+    set fd [open [file join $median_real models reference.fast.csv]]
     set lines [lrange [split [string trim [read $fd]] \n] 1 end]
     close $fd
     set picked {}
@@ -151,9 +151,9 @@ near median_real_clk_q_cell_fall {
 # the sign-off's figure is over every cell of the library
 near median_real_all_cells_plain_equals_signoff {
     set medians [crimp::median::by_cell [crimp::median::entries \
-        [file join $median_real models reference.typ.csv]]]
+        [file join $median_real models reference.fast.csv]]]
     expr {[dict get $medians {{} plain} median] \
-        - [median_figure $median_real kit_median_error_typ_plain_pct]}
+        - [median_figure $median_real kit_median_error_fast_plain_pct]}
 } 0 0.01
 
 puts "-- median command"
@@ -169,3 +169,20 @@ check median_command_rows {
     close $fd
     list $status [lsort $rows]
 } {0 {{fast sg13g2_dfrbp_1} {fast sg13g2_inv_1} {fast {all cells}} {typ sg13g2_dfrbp_1} {typ sg13g2_inv_1} {typ {all cells}}}}
+check median_command_one_corner {
+    set out [file join [scratch median_command_fast] median.md]
+    set status [catch {exec tclsh [file join $crimp::test::root bin crimp] median \
+        -signoff $median_signoff -corners fast -out $out 2>@1} output]
+    set fd [open $out]
+    set rows [lmap line [split [read $fd] \n] {
+        if {![regexp {^\| (typ|fast) \| ([^|]+?) \|} $line -> corner cell]} continue
+        list $corner $cell
+    }]
+    close $fd
+    list $status [lsort $rows]
+} {0 {{fast sg13g2_dfrbp_1} {fast sg13g2_inv_1} {fast {all cells}}}}
+check median_command_refuses_a_corner_without_kit_tables {
+    set status [catch {exec tclsh [file join $crimp::test::root bin crimp] median \
+        -signoff $median_signoff -corners slow 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} {1 {crimp: the kit ships tables at typ and fast, not at "slow"}}

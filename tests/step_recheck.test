@@ -1,12 +1,18 @@
 # Written values against a second simulation at the reference setting
 
-# The committed typical library is re-simulated one value a deck kind with
-# the project's own decks at the reference setting, on the kit's netlist.
+# The typical library of sg13g2_dfrbp_1 that characterisation wrote at the
+# settings of the step study is re-simulated one value a deck kind with the
+# project's own decks at the reference setting, on the kit's netlist. It is
+# read from tests/cases/written, written by crimp liberty from the results of
+# the crimp run of libs/ at commit 51d8c80, because libs/ leaves the cell out
+# at typ and slow where it misses at the grid middles; the values are the
+# same as that run wrote to libs/.
 # A value must lie within a quarter of its bound of the fresh one; a setup
 # or hold value is the passing end of a bracket of resolution_ps, so that
 # much is allowed on top.
 
-set recheck_lib [crimp::verify::library [file join $crimp::test::root libs] typ]
+set recheck_written [file join $crimp::test::root tests cases written]
+set recheck_lib [crimp::verify::library $recheck_written typ]
 set recheck_limits [dict get [crimp::config::limits] limits]
 set recheck_spec [crimp::config::spec]
 set recheck_cell sg13g2_dfrbp_1
@@ -118,7 +124,7 @@ set recheck_constraints [crimp::verify::tables $recheck_lib $recheck_cell]
 set recheck_setup [recheck_table $recheck_constraints {timing_type setup_rising pin D edge rise} 0.0186 0.51636]
 set recheck_hold [recheck_table $recheck_constraints {timing_type hold_rising pin D edge rise} 0.0186 0.0186]
 set recheck_slow_setup [recheck_table [crimp::verify::tables \
-    [crimp::verify::library [file join $crimp::test::root libs] slow] $recheck_cell] \
+    [crimp::verify::library $recheck_written slow] $recheck_cell] \
     {timing_type setup_rising pin D edge rise} 0.0186 0.51636]
 crimp::pool::init 4 test_step_recheck
 crimp::pool::job clock [list recheck_delay clock [recheck_context typ] clock Q CLK 0.0186 0.001]

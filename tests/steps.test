@@ -252,6 +252,49 @@ check pending_measured_share_against_a_bound {
 check pending_figure_without_a_bound {
     llength [crimp::pending::standing "brief:arc:other_output_load open: Q is 4 % to 5.7 % faster" [steps_library {}]]
 } 0
+set steps_corner_row "crimp-lib:liberty:slow/present  open: sg13g2_dfrbp_1 missed setup of D falling by +4.0 ps against a bound of 2.0 ps"
+check pending_measured_error_of_a_corner_left_out {
+    llength [crimp::pending::standing $steps_corner_row [steps_library {sg13g2_dfrbp_1}]]
+} 0
+check pending_measured_error_of_a_corner_that_ships_a_cell {
+    set folder [steps_library {sg13g2_dfrbp_1}]
+    file mkdir [file join $folder slow]
+    file copy [file join $folder fast lib.lib] [file join $folder slow lib.lib]
+    llength [crimp::pending::standing $steps_corner_row $folder]
+} 1
+fails pending_two_libraries_at_a_corner {
+    set folder [steps_library {sg13g2_dfrbp_1}]
+    file copy [file join $folder fast lib.lib] [file join $folder fast other.lib]
+    crimp::pending::shipped $folder fast
+} "expected one Liberty file in *fast, found 2"
+check pending_corner_folder_missing_ships_nothing {
+    crimp::pending::shipped [steps_library {sg13g2_dfrbp_1}] typ
+} {}
+
+puts "-- what the library leaves out must stand on the list"
+set steps_cells {sg13g2_dfrbp_1 sg13g2_dfrbp_2}
+check pending_unlisted_corner {
+    crimp::pending::unlisted "" [steps_library $steps_cells] $steps_cells {fast typ}
+} {{the library ships no cell at typ, and no row NAME:liberty:typ/present says so}}
+check pending_listed_corner {
+    crimp::pending::unlisted "crimp-lib:liberty:typ/present open: left out" \
+        [steps_library $steps_cells] $steps_cells {fast typ}
+} {}
+check pending_unlisted_cell {
+    crimp::pending::unlisted "crimp-lib:liberty:sg13g2_dfrbp_1/typ/present open: left out" \
+        [steps_library {sg13g2_dfrbp_1}] $steps_cells {fast}
+} {{the library leaves sg13g2_dfrbp_2 out at fast, and no row NAME:liberty:sg13g2_dfrbp_2/fast/present says so}}
+check pending_listed_cell {
+    crimp::pending::unlisted "crimp-lib:liberty:sg13g2_dfrbp_2/fast/present open: left out" \
+        [steps_library {sg13g2_dfrbp_1}] $steps_cells {fast}
+} {}
+fails pending_unlisted_without_a_library_folder {
+    crimp::pending::unlisted "" [file join $crimp::test::root build test no_library] $steps_cells {fast}
+} "no library folder *no_library"
+check pending_committed_list_and_library {
+    expr {[crimp::pending::check [file join $crimp::test::root signoff pending]] > 0}
+} 1
+
 check pending_measured_error_without_a_library {
     llength [crimp::pending::standing $steps_row [file join $crimp::test::root build test no_library]]
 } 1

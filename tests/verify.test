@@ -285,15 +285,21 @@ proc verify_exec {args} {
 # before the first ngspice run, so output that starts with crimp: shows that
 # nothing was simulated.
 foreach {name words pattern} [list \
-    missing_lib [list -lib [file join $folder absent]] "crimp: expected one Liberty file in *absent*" \
-    word_seed {-seed x} "crimp: -seed must be a whole number, not \"x\"" \
-    bogus_tables {-tables bogus} "crimp: unknown table selection bogus, *" \
+    missing_lib [list -lib [file join $folder absent] -corners typ] "crimp: expected one Liberty file in *absent*" \
+    word_seed {-seed x -corners typ} "crimp: -seed must be a whole number, not \"x\"" \
+    bogus_tables {-tables bogus -corners typ} "crimp: unknown table selection bogus, *" \
 ] {
     check "verify_command_$name" {
         lassign [verify_exec {*}$words] status output
         list $status [string match $pattern $output]
     } {1 1}
 }
+
+# Without -corners, the corners that hold a library; a folder with none is refused
+check verify_command_no_library_at_any_corner {
+    lassign [verify_exec -lib [file join $folder absent]] status output
+    list $status [string match "no library at fast in *absent, so nothing there is judged\n*crimp: no corner of *absent holds a library" $output]
+} {1 1}
 
 check verify_command_points_leave_a_table_empty {
     set points_folder [scratch verify_points_empty]
@@ -324,6 +330,30 @@ check judge_both_ends_inside_the_bound {
     set verdict [crimp::verify::judge -0.01905 -0.01765 $limits $accuracy -0.01955]
     list [dict get $verdict miss] [format %.2f [dict get $verdict share]]
 } {0 0.95}
+
+# The search started at the table value less the bound, so the low end lies
+# 2.0 ps under the table to the last digit, and the share comes out a few
+# parts in 1e16 over 1 in floating point (the fast corner's point of
+# sg13g2_dfrbpq_1, hold of D falling at 0.70302/1.263 ns, in the judgement
+# of commit b9e3eeb): an end on the bound is within it
+check judge_low_end_on_the_bound {
+    set limits [dict get [crimp::config::limits] limits]
+    set accuracy [dict get [crimp::config::spec] accuracy]
+    set table -0.0374498
+    set verdict [crimp::verify::judge [expr {$table - 0.0015}] $table $limits $accuracy \
+        [expr {$table - 0.002}]]
+    list [dict get $verdict miss] [expr {[dict get $verdict share] > 1.0}]
+} {0 1}
+check judge_low_end_just_past_the_bound {
+    set limits [dict get [crimp::config::limits] limits]
+    set accuracy [dict get [crimp::config::spec] accuracy]
+    set verdict [crimp::verify::judge 0.0240555 0.0255555 $limits $accuracy 0.0235545]
+    list [dict get $verdict miss] [format %.4f [dict get $verdict share]]
+} {1 1.0005}
+check past_on_the_limit {crimp::verify::past [expr {0.0020000000000000018 / 0.002}] 1.0} 0
+check past_just_over {crimp::verify::past 1.000001 1.0} 1
+check past_half_on_the_limit {crimp::verify::past [expr {(0.0255555 - 0.0245555) / 0.002}] 0.5} 0
+check past_half_just_over {crimp::verify::past 0.500001 0.5} 1
 
 puts "-- verify with a kit named nokit"
 # A copy of the project whose limits name the kit nokit

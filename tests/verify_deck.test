@@ -34,8 +34,10 @@ proc verify_deck::crimp_verify {} {
     variable root
     variable cell
     variable points
-    # the committed library: CI characterises the sample afresh at slow alone
-    set command [list [info nameofexecutable] bin/crimp verify -lib libs -corners typ -cells $cell \
+    # the typical library that characterisation wrote at the settings of the
+    # step study (tests/cases/written): CI characterises the sample afresh at
+    # slow alone, and libs/ leaves the cell out at typ
+    set command [list [info nameofexecutable] bin/crimp verify -lib tests/cases/written -corners typ -cells $cell \
         -tables setup:D -points [file join tests cases [file tail $points]] -jobs 2 \
         -out [file join build test verify_deck report.md]]
 

@@ -51,32 +51,73 @@ proc crimp::pending::accuracy {key} {
 }
 
 # Cells of a corner's written library
+#   A corner whose folder is missing or holds no Liberty file ships no cell;
+#   a library folder that is missing cannot be read.
 proc crimp::pending::shipped {library corner} {
+    if {![file isdirectory $library]} {
+        error "no library folder $library"
+    }
     set found [glob -nocomplain -directory [file join $library $corner] *.lib]
-    if {[llength $found] != 1} {
+    if {[llength $found] > 1} {
         error "expected one Liberty file in [file join $library $corner], found [llength $found]"
+    }
+    if {[llength $found] == 0} {
+        return {}
     }
     return [crimp::libparse::cell_names [lindex $found 0]]
 }
 
 # Why a row with a measured error may not stand, or empty where it may
 #   Only a cell that the written library leaves out may stand with its error,
-#   under a key NAME:liberty:CELL/CORNER/present.
+#   under a key NAME:liberty:CELL/CORNER/present, or a corner that it leaves
+#   out whole, under NAME:liberty:CORNER/present.
 proc crimp::pending::measured_refusal {key reason library} {
     variable measured
     if {![regexp -nocase -- $measured $reason]} {
         return ""
     }
-    if {![regexp {^[^:]+:liberty:([^/:]+)/([^/:]+)/present$} $key -> cell corner]} {
-        return "states a measured error, and its key names no cell and corner left out of the library"
+    if {[regexp {^[^:]+:liberty:([^/:]+)/([^/:]+)/present$} $key -> cell corner]} {
+        if {[catch {shipped $library $corner} cells]} {
+            return "states a measured error, and the library cannot be read: $cells"
+        }
+        if {$cell in $cells} {
+            return "states a measured error for $cell at $corner, which the library ships"
+        }
+        return ""
     }
-    if {[catch {shipped $library $corner} cells]} {
-        return "states a measured error, and the library cannot be read: $cells"
+    if {[regexp {^[^:]+:liberty:([^/:]+)/present$} $key -> corner]} {
+        if {[catch {shipped $library $corner} cells]} {
+            return "states a measured error, and the library cannot be read: $cells"
+        }
+        if {[llength $cells]} {
+            return "states a measured error for the corner $corner, whose library ships [join $cells {, }]"
+        }
+        return ""
     }
-    if {$cell in $cells} {
-        return "states a measured error for $cell at $corner, which the library ships"
+    return "states a measured error, and its key names no cell and corner left out of the library"
+}
+
+# What the written library leaves out with no row to say so, each as a line
+#   A corner with no cell needs a row NAME:liberty:CORNER/present; a cell
+#   missing from a corner that ships others needs NAME:liberty:CELL/CORNER/present.
+proc crimp::pending::unlisted {text library cells corners} {
+    set keys [lmap row [rows $text] {lindex $row 1}]
+    set found {}
+    foreach corner $corners {
+        set shipped [shipped $library $corner]
+        if {[llength $shipped] == 0} {
+            if {[lsearch -regexp $keys "^\[^:\]+:liberty:$corner/present\$"] < 0} {
+                lappend found "the library ships no cell at $corner, and no row NAME:liberty:$corner/present says so"
+            }
+            continue
+        }
+        foreach cell $cells {
+            if {$cell ni $shipped && [lsearch -regexp $keys "^\[^:\]+:liberty:$cell/$corner/present\$"] < 0} {
+                lappend found "the library leaves $cell out at $corner, and no row NAME:liberty:$cell/$corner/present says so"
+            }
+        }
     }
-    return ""
+    return $found
 }
 
 # Accuracy rows that may not stand, each as "line N: row"
@@ -106,8 +147,13 @@ proc crimp::pending::standing {text {library ""}} {
     return $found
 }
 
-# Read a list file and refuse it while an accuracy row stands
+# Read a list file and refuse it while an accuracy row stands, or while the
+# written library leaves out a described cell or a corner with no row
 proc crimp::pending::check {path {library ""}} {
+    variable root
+    if {$library eq ""} {
+        set library [file join $root libs]
+    }
     if {![file readable $path]} {
         error "cannot read the pending list $path"
     }
@@ -117,6 +163,11 @@ proc crimp::pending::check {path {library ""}} {
     set found [standing $text $library]
     if {[llength $found]} {
         error "an accuracy check stands on $path:\n[join $found \n]"
+    }
+    set corners [lmap corner [crimp::config::corners] {dict get $corner name}]
+    set missing [unlisted $text $library [crimp::desc::names] $corners]
+    if {[llength $missing]} {
+        error "$path does not list what $library leaves out:\n[join $missing \n]"
     }
     return [llength [rows $text]]
 }

@@ -301,7 +301,7 @@ proc crimp::study::report {results errors command libraries transients} {
                 set member
             }] 0]
             incr count
-            if {$share > 1.0} {
+            if {[crimp::verify::past $share 1.0]} {
                 incr over
             }
             lappend lines [format "| %s | %s | %s to %s | %s | %s | %s to %s | %s | %+.2f | %+.2f | %.2f | %s |" \

@@ -91,6 +91,16 @@ proc crimp::verify::bound {fresh limits accuracy} {
         [dict get $accuracy constraint_floor_ps] * 1e-3)}]
 }
 
+# Is a share of a bound past a limit
+#   An end that lies on the bound to the last digit can come out a few parts
+#   in 1e16 over it in floating point (a bracket end 2.0 ps from the table
+#   value that the search started from, against a bound of 2.0 ps), so a
+#   share is past its limit only beyond 1e-9 of it, far below the search's
+#   0.5 ps resolution.
+proc crimp::verify::past {share limit} {
+    return [expr {$share > $limit * (1.0 + 1e-9)}]
+}
+
 # Table value against a fresh one: error, bound and verdict
 #   The search proves the boundary only to its last bracket, failing at low
 #   and passing at fresh; where low is given, a point passes only when both
@@ -103,7 +113,7 @@ proc crimp::verify::judge {fresh table limits accuracy {low ""}} {
         set share [expr {max($share, abs($table - $low) / [bound $low $limits $accuracy])}]
     }
     return [dict create fresh $fresh table $table error $error bound $limit share $share \
-        miss [expr {$share > 1.0}]]
+        miss [past $share 1.0]]
 }
 
 # Error of a point as a share of its bound, over both ends of its bracket
@@ -210,7 +220,7 @@ proc crimp::verify::pick {results} {
     }
     set picked {}
     foreach key [lsort -dictionary [dict keys $worst]] {
-        if {[lindex [dict get $worst $key] 0] > 0.5} {
+        if {[past [lindex [dict get $worst $key] 0] 0.5]} {
             lappend picked $key
         }
     }
