@@ -899,12 +899,23 @@ the crossing, the Newton start and the grid per table.
        51d8c80 (report Library change). The study's points pair the
        smallest, middle and largest index of both axes, so a corner such
        as a slow data edge against a sharp clock edge, where the hold
-       tables moved most, is not in it. ``crimp judge`` then ran
+       tables moved most, is not in it. A scratch probe after commit
+       86ff308, whose script is not committed, searched the hold of D
+       rising of sg13g2_dfrbp_1 at fast, 2.5074/0.0576 ns, to 0.1 ps with
+       the project's decks: -201.0 ps at the old 20 ps step, -182.9 ps at
+       characterisation's plain 5 ps step, -181.9 ps at the reference
+       (breakpoints 5 ps apart) and -181.7 ps at the 1 ps step. The
+       reference is 0.2 ps off there, over the 0.1 ps that a reference must
+       meet, and the study does not see it. ``crimp judge`` then ran
        ``crimp verify`` on that library at the reference settings at the
        six unseen points and at the 11 middles of ``libs/grid-middles.toml``
        and left out each cell that missed at a corner (report Setup and
        hold at unseen points, grid middles): the misses are interpolation
-       error, finding S2, not step error.
+       error, finding S2, not step error. Its first run, at commit
+       b9e3eeb, also left sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 out at fast,
+       each for a bracket end that lay on the bound to the last digit and
+       came out a few parts in 1e16 over it in floating point; a share is
+       now past its limit only beyond 1e-9 of it.
      - ``tests/steps.test`` (choice, bounds, settings file, each deck
        kind's transient line and breakpoints, where a constraint deck's
        breakpoints start, the pending guard on rows with a measured error
@@ -914,8 +925,8 @@ the crossing, the Newton start and the grid per table.
        ``tests/cases/written``, the 1 ps reference run that aborted at its
        stop, the 20 ps step against the reference at slow),
        ``tests/verify.test`` and ``tests/command.test`` (why a cell leaves,
-       the worst point in both orders, a share just past 1, both point sets
-       of ``crimp run``)
+       the worst point in both orders, a share just past 1, a bracket end
+       on the bound and just past it, both point sets of ``crimp run``)
      - built
    * - S2
      - One grid for every corner grows sg13g2_dfrbp_1 from 484 to 1,030

@@ -12,13 +12,13 @@ The corners and limits are stated once in `signoff/crimp.limits.toml`, and the m
 
 ## What is built
 
-| cell | arcs | corners |
-|---|---|---|
-| sg13g2_dfrbp_1 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), setup and hold of D, pin capacitance | fast, typ, slow |
-| sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the kit's load axis to 0.6 pF | fast, typ, slow |
-| sg13g2_dfrbpq_1 | CLK to Q, RESET_B to Q (clear), setup and hold of D, pin capacitance | fast, typ, slow |
+| cell | arcs | characterised at | in `libs/` at |
+|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), setup and hold of D, pin capacitance | fast, typ, slow | fast |
+| sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the kit's load axis to 0.6 pF | fast, typ, slow | fast |
+| sg13g2_dfrbpq_1 | CLK to Q, RESET_B to Q (clear), setup and hold of D, pin capacitance | fast, typ, slow | fast |
 
-The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run` and committed with the commit and command that wrote it in its comment. Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list, `signoff/pending`, with its reason. The list is printed by every CI run.
+The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run` and committed with the commit and command that wrote it in its comment. Only the fast corner has one today: at typ and slow every cell misses the bound of its setup or hold tables between grid points, so `crimp judge` left it out, and each such corner stands on the pending list, `signoff/pending`, with every cell's measured error (see Constraints between grid points). Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list with its reason. The list is printed by every CI run.
 
 ## Method
 
@@ -50,7 +50,11 @@ The print step of a transient also caps ngspice's internal step, so the step set
 
 The step study chooses the settings:
 
-    bin/crimp study -kind step -jobs 8
+    bin/crimp characterise -cells sg13g2_dfrbp_1 -jobs 8
+    bin/crimp liberty
+    bin/crimp study -kind step -lib build/lib -jobs 8
+
+It takes the first bracket of each search from a library of every corner, `libs/` by default; `libs/` holds only the fast corner today, so the study reads a library just written to `build/lib`.
 
 It runs every deck kind of sg13g2_dfrbp_1 on the kit's own netlist at the three corners, at the smallest, middle and largest index of both axes, at a 1 ps reference and at each candidate setting, with setup and hold searched by both criteria to 0.05 ps. A setting is acceptable for a deck kind where the step error of every value is at most a quarter of its bound (0.5 ps near zero) and no run is void, and the cheapest acceptable one by measured seconds is chosen. The reference of `crimp verify` is the cheapest other setting whose values lie within 0.1 ps of the 1 ps step (for capacitance, within 0.25 %). It writes `build/study/steps.md` and a JSON file beside it. The committed run, of commit 7a23079 with 6 workers, is in `reports/` (Step study).
 
@@ -68,7 +72,7 @@ The breakpoints of a hold deck start where the data moves to its old level befor
 
 ## Constraints between grid points
 
-`crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The search ends on a bracket no wider than 0.5 ps whose upper end passes (the fresh value) and whose lower end fails, and a point is within its bound only where both ends are. The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged.
+`crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The search ends on a bracket no wider than 0.5 ps whose upper end passes (the fresh value) and whose lower end fails, and a point is within its bound only where both ends are. The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged. Without `-corners` it judges the corners whose folder holds a library and names each corner that holds none; a folder with no library at any corner is refused.
 
     bin/crimp verify
     bin/crimp verify -lib build/lib -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -points FILE -jobs 8
@@ -86,11 +90,13 @@ The delay grid study runs one transient at the middle of every interval of each 
 | sg13g2_dfrbp_2 | 0.006725, 0.01245, 0.0239 |
 | sg13g2_dfrbpq_1 | 0.0066, 0.0122 |
 
-`crimp median` reads the last sign-off run's `report.json` and its reference tables and writes the kit median of each cell at typ and fast, for delay and slew entries and for setup and hold entries. It refuses to write when its corner median differs from the sign-off's own figure by more than 0.01 points.
+`crimp median` reads the last sign-off run's `report.json` and its reference tables and writes the kit median of each cell at typ and fast (or at the corners of `-corners`), for delay and slew entries and for setup and hold entries. It refuses to write when its corner median differs from the sign-off's own figure by more than 0.01 points.
 
-`crimp run` characterises every cell that `cells/` describes (or those of `-cells`), writes their libraries to `libs/` (or to `-out DIR`) and runs `crimp verify` at the six unseen points, writing its report to `build/verify/run.md`. A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again without it, and the command exits with status 1. Such a cell goes on the pending list by name with its measured error.
+`crimp run` characterises every cell that `cells/` describes (or those of `-cells`), writes their libraries to `libs/` (or to `-out DIR`) and then judges them as `crimp judge` does. `crimp judge` runs `crimp verify` on a written library twice, at the reference settings: at the six unseen points of the specification (report `build/verify/run.md`) and at each points file of `-points` (by default `libs/grid-middles.toml`, the 11 middles where the constraint grid study of commit 69aa85c found a table over its whole bound; report `build/verify/run-grid-middles.md`). A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again from `build/results` without it, or removed when no cell is left, and the command prints why each cell left (how many points missed, and the worst) and exits with status 1. A point misses where either end of its fresh bracket errs by more than the bound; an end that lies on the bound to the last digit is within it. Such a cell or corner goes on the pending list by name with its measured error, which `crimp pending` requires (see Sign-off).
 
-The committed library was written by `crimp run -jobs 6` at commit 51d8c80, at the settings of the step study, in 96 min 55 s on 6 cores while a CI run used the other two. Its verify report is in `reports/` (Setup and hold at unseen points, committed library): all 216 points were within their bound at the reference settings, so every cell is in every corner's library. Each table's largest change against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach. The same library was judged at the reference settings at the 11 middles of `libs/grid-middles.toml`, where the constraint grid study of commit 69aa85c found a table over its whole bound (report Setup and hold at unseen points (grid middles)): 40 of its 396 points missed, every cell at typ and slow and sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at fast, worst the setup of D falling at slow, 0.0186/0.70302 ns, +4.0 ps against 2.0 ps. So the step error was not the cause of those misses: they are the interpolation error between grid points that the grid per table must remove. Those cells are still in `libs/`, although a cell that misses is to be left out of its corner's library; that is not done yet. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table, cell and corner. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
+    bin/crimp judge -jobs 8
+
+The committed library was written by `crimp run -jobs 6` at commit 51d8c80, at the settings of the step study, in 96 min 55 s on 6 cores while a CI run used the other two, and judged by `crimp judge -jobs 8` at commit 74e672a in 18 min 24 s on 8 cores. All 216 points at the specification's unseen points were within their bound (report Setup and hold at unseen points, committed library). At the 11 grid middles (report Setup and hold at unseen points, grid middles) 32 of the 396 points missed: every cell at typ (3 points each, worst the hold of D falling at 0.70302/1.8852 ns, +2.5 ps against 2.0 ps) and at slow (7 or 8 points each, worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), so `libs/` holds no typical and no slow library. At fast every point is within its bound. So the step error was not the cause of those misses: they are the interpolation error between grid points that the grid per table must remove (design review, finding S2). Each table's largest change against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table and cell of every corner that it holds. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
 
 ## Running
 
@@ -104,6 +110,7 @@ The parts can be run apart:
 
     bin/crimp characterise -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -jobs 8
     bin/crimp liberty
+    bin/crimp judge -lib libs
 
 `characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
 
@@ -115,20 +122,20 @@ Its last line is `N passed, N failed`. The second simulation of written setup an
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the slow corner that CI has just built in `build/lib/slow/` and one for the committed library in `libs/`, which names its cells. The first leaves out the fast and typical corners, which stand on the pending list as `crimp:liberty:fast/present` and `crimp:liberty:typ/present`, so it ends at SIGNOFF OPEN; the second signs them off in `libs/`:
+The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the slow corner that CI has just built in `build/lib/slow/` and one for the committed library in `libs/`, which names its cells. The first leaves out the fast and typical corners, which stand on the pending list as `crimp:liberty:fast/present` and `crimp:liberty:typ/present`, so it ends at SIGNOFF OPEN; the second signs off the fast corner in `libs/`, the only one that holds a library, and names the typical and slow corners nowhere, because `crimp judge` left every cell out of them (pending rows `crimp-lib:liberty:typ/present` and `crimp-lib:liberty:slow/present`). So the kit median at typ, of signoff's reference check and of the constraint goal below, has no cell to judge until they return:
 
     signoff run signoff/crimp.toml
     signoff run signoff/crimp-lib.toml
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts PASS or OPEN and fails on anything else.
 
-CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner (`-lib DIR` names another library).
+CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner, or `NAME:liberty:CORNER/present` for a corner where it holds no library (`-lib DIR` names another library). The other way round, every described cell that a corner's library leaves out, and every corner with no library, must stand on the list under such a key, or `crimp pending` fails.
 
-The configuration of `libs/` also bounds the kit median of the setup and hold tables at typ and fast (`kit_median_error_typ_constraints_pct` and `kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value. It takes the same runs as the first half of a search for both criteria and gives the same values.
+The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast (`kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits; the same goal at typ returns with the typical corner. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value. It takes the same runs as the first half of a search for both criteria and gives the same values.
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast corner is judged in the committed library in the same run, and the typical corner is judged nowhere while `libs/` holds no typical library. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` at the corners that hold a library and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at fast (`build/median-lib.md`; the slow corner has no kit table, and `libs/` holds no typical library), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
 The run of commit 86ff308 on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 2,3 bash .ci/run`, took 67 min 7 s (4027 s), over the 45 minutes; another CI run of the same settings (commit 3f46f8d) used cores 0 and 1 for all of it and `crimp verify` of the grid middles cores 4 to 7 for its first half. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF PASS, `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 72 of 72 on the committed library, and `tclsh tests/all.tcl` at 658 passed, 0 failed. The steps of that run took:
 

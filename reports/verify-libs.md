@@ -1,10 +1,10 @@
 # Setup and hold at unseen points
 
-Written by `crimp run -jobs 6` at commit 51d8c80 (with uncommitted changes) from sg13g2_crimp_fast_1p32V_m40C.lib (results commit 51d8c80), sg13g2_crimp_slow_0p90V_125C.lib (results commit 51d8c80), sg13g2_crimp_typ_1p20V_25C.lib (results commit 51d8c80), with points from the specification. Each point is a fresh pushout bisection on the kit's own SPICE netlist, against the table interpolated bilinearly at that point. The bound is the larger of arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps.
+Written by `crimp judge -jobs 8` at commit 74e672a from sg13g2_crimp_fast_1p32V_m40C.lib (results commit 51d8c80), sg13g2_crimp_slow_0p90V_125C.lib (results commit 51d8c80), sg13g2_crimp_typ_1p20V_25C.lib (results commit 51d8c80), with points from the specification. Each point is a fresh pushout bisection on the kit's own SPICE netlist, against the table interpolated bilinearly at that point. The bound is the larger of arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps.
 
 The fresh runs take the reference transient settings (setup plain2, hold fine5), not characterisation's (setup fine20, hold plain5), so that the step error of the tables shows in what is judged.
 
-The fresh runs took 1825 transients in 653 s with 6 workers.
+The fresh runs took 1825 transients in 414 s with 8 workers.
 
 The fresh value passes and the bracket's low end fails. A point is within its bound only where both ends are, so the share is taken over both.
 

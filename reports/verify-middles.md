@@ -1,10 +1,10 @@
 # Setup and hold at unseen points
 
-Written by `crimp verify -lib libs -points libs/grid-middles.toml -jobs 4 -out build/verify/middles.md` at commit 51d8c80 (with uncommitted changes) from sg13g2_crimp_fast_1p32V_m40C.lib (results commit 51d8c80), sg13g2_crimp_slow_0p90V_125C.lib (results commit 51d8c80), sg13g2_crimp_typ_1p20V_25C.lib (results commit 51d8c80), with points from libs/grid-middles.toml. Each point is a fresh pushout bisection on the kit's own SPICE netlist, against the table interpolated bilinearly at that point. The bound is the larger of arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps.
+Written by `crimp judge -jobs 8` at commit 74e672a from sg13g2_crimp_fast_1p32V_m40C.lib (results commit 51d8c80), sg13g2_crimp_slow_0p90V_125C.lib (results commit 51d8c80), sg13g2_crimp_typ_1p20V_25C.lib (results commit 51d8c80), with points from /work/judge/libs/grid-middles.toml. Each point is a fresh pushout bisection on the kit's own SPICE netlist, against the table interpolated bilinearly at that point. The bound is the larger of arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps.
 
 The fresh runs take the reference transient settings (setup plain2, hold fine5), not characterisation's (setup fine20, hold plain5), so that the step error of the tables shows in what is judged.
 
-The fresh runs took 3068 transients in 1609 s with 4 workers.
+The fresh runs took 3068 transients in 688 s with 8 workers.
 
 The fresh value passes and the bracket's low end fails. A point is within its bound only where both ends are, so the share is taken over both.
 
@@ -79,7 +79,7 @@ The fresh value passes and the bracket's low end fails. A point is within its bo
 | fast | sg13g2_dfrbp_2 | setup_rising D | fall | 0.0186 | 0.70302 | -34.4 | -34.9 | -33.9 | +0.5 | 2.0 | 0.50 | within | 6 |
 | fast | sg13g2_dfrbp_2 | setup_rising D | fall | 0.0381 | 0.0186 | 80.4 | 80.1 | 80.4 | +0.0 | 4.0 | 0.06 | within | 8 |
 | fast | sg13g2_dfrbp_2 | setup_rising D | fall | 0.0966 | 1.07634 | -32.2 | -32.7 | -31.2 | +1.0 | 2.0 | 0.75 | within | 6 |
-| fast | sg13g2_dfrbp_2 | setup_rising D | fall | 0.1818 | 0.70302 | 24.1 | 23.6 | 25.6 | +1.5 | 2.0 | 1.00 | miss | 6 |
+| fast | sg13g2_dfrbp_2 | setup_rising D | fall | 0.1818 | 0.70302 | 24.1 | 23.6 | 25.6 | +1.5 | 2.0 | 1.00 | within | 6 |
 | fast | sg13g2_dfrbp_2 | setup_rising D | fall | 0.39168 | 0.70302 | 77.9 | 77.4 | 79.4 | +1.5 | 3.9 | 0.51 | within | 7 |
 | fast | sg13g2_dfrbp_2 | setup_rising D | fall | 0.39168 | 1.5741 | 20.5 | 20.0 | 21.5 | +1.0 | 2.0 | 0.75 | within | 6 |
 | fast | sg13g2_dfrbp_2 | setup_rising D | fall | 0.70302 | 1.263 | 94.8 | 94.5 | 93.1 | -1.7 | 4.7 | 0.37 | within | 8 |
@@ -104,7 +104,7 @@ The fresh value passes and the bracket's low end fails. A point is within its bo
 | fast | sg13g2_dfrbpq_1 | hold_rising D | fall | 0.1818 | 0.70302 | 19.1 | 18.6 | 18.1 | -1.0 | 2.0 | 0.50 | within | 6 |
 | fast | sg13g2_dfrbpq_1 | hold_rising D | fall | 0.39168 | 0.70302 | -25.2 | -25.7 | -26.2 | -1.0 | 2.0 | 0.50 | within | 6 |
 | fast | sg13g2_dfrbpq_1 | hold_rising D | fall | 0.39168 | 1.5741 | 26.3 | 25.8 | 25.3 | -1.0 | 2.0 | 0.50 | within | 6 |
-| fast | sg13g2_dfrbpq_1 | hold_rising D | fall | 0.70302 | 1.263 | -38.9 | -39.4 | -37.4 | +1.5 | 2.0 | 1.00 | miss | 6 |
+| fast | sg13g2_dfrbpq_1 | hold_rising D | fall | 0.70302 | 1.263 | -38.9 | -39.4 | -37.4 | +1.5 | 2.0 | 1.00 | within | 6 |
 | fast | sg13g2_dfrbpq_1 | hold_rising D | fall | 0.70302 | 1.8852 | -8.7 | -9.2 | -7.2 | +1.5 | 2.0 | 1.00 | within | 6 |
 | fast | sg13g2_dfrbpq_1 | hold_rising D | fall | 0.88968 | 1.5741 | -47.9 | -48.2 | -48.5 | -0.6 | 2.4 | 0.25 | within | 7 |
 | fast | sg13g2_dfrbpq_1 | hold_rising D | fall | 1.07634 | 1.8852 | -56.3 | -56.6 | -55.3 | +1.0 | 2.8 | 0.49 | within | 7 |
@@ -164,12 +164,12 @@ The fresh value passes and the bracket's low end fails. A point is within its bo
 | typ | sg13g2_dfrbp_1 | hold_rising D | rise | 0.88968 | 1.5741 | -144.1 | -144.6 | -144.6 | -0.5 | 7.2 | 0.06 | within | 8 |
 | typ | sg13g2_dfrbp_1 | hold_rising D | rise | 1.07634 | 1.8852 | -156.9 | -157.4 | -156.0 | +1.0 | 7.8 | 0.19 | within | 8 |
 | typ | sg13g2_dfrbp_1 | hold_rising D | rise | 1.5741 | 2.5074 | -191.1 | -191.4 | -189.3 | +1.8 | 9.6 | 0.22 | within | 9 |
-| typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.0186 | 0.70302 | -30.9 | -31.4 | -29.4 | +1.5 | 2.0 | 1.00 | miss | 6 |
+| typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.0186 | 0.70302 | -30.9 | -31.4 | -29.4 | +1.5 | 2.0 | 1.00 | within | 6 |
 | typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.0381 | 0.0186 | 128.0 | 127.6 | 128.0 | +0.0 | 6.4 | 0.06 | within | 8 |
 | typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.0966 | 1.07634 | -36.9 | -37.4 | -35.9 | +1.0 | 2.0 | 0.75 | within | 6 |
 | typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.1818 | 0.70302 | 36.9 | 36.4 | 38.9 | +2.0 | 2.0 | 1.25 | miss | 8 |
 | typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.39168 | 0.70302 | 111.2 | 110.9 | 113.3 | +2.1 | 5.6 | 0.45 | within | 8 |
-| typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.39168 | 1.5741 | 29.7 | 29.2 | 31.2 | +1.5 | 2.0 | 1.00 | miss | 6 |
+| typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.39168 | 1.5741 | 29.7 | 29.2 | 31.2 | +1.5 | 2.0 | 1.00 | within | 6 |
 | typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.70302 | 1.263 | 138.0 | 137.5 | 135.0 | -3.0 | 6.9 | 0.43 | within | 8 |
 | typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.70302 | 1.8852 | 90.8 | 90.5 | 88.0 | -2.8 | 4.5 | 0.61 | within | 8 |
 | typ | sg13g2_dfrbp_1 | setup_rising D | fall | 0.88968 | 1.5741 | 154.2 | 153.7 | 155.6 | +1.5 | 7.7 | 0.25 | within | 8 |
@@ -208,12 +208,12 @@ The fresh value passes and the bracket's low end fails. A point is within its bo
 | typ | sg13g2_dfrbp_2 | hold_rising D | rise | 0.88968 | 1.5741 | -141.9 | -142.3 | -142.3 | -0.4 | 7.1 | 0.06 | within | 8 |
 | typ | sg13g2_dfrbp_2 | hold_rising D | rise | 1.07634 | 1.8852 | -155.3 | -155.8 | -153.9 | +1.4 | 7.8 | 0.25 | within | 8 |
 | typ | sg13g2_dfrbp_2 | hold_rising D | rise | 1.5741 | 2.5074 | -189.1 | -189.4 | -187.0 | +2.0 | 9.5 | 0.25 | within | 9 |
-| typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.0186 | 0.70302 | -29.7 | -30.2 | -28.2 | +1.5 | 2.0 | 1.00 | miss | 6 |
+| typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.0186 | 0.70302 | -29.7 | -30.2 | -28.2 | +1.5 | 2.0 | 1.00 | within | 6 |
 | typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.0381 | 0.0186 | 129.8 | 129.4 | 129.8 | +0.0 | 6.5 | 0.06 | within | 8 |
 | typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.0966 | 1.07634 | -36.0 | -36.5 | -35.0 | +1.0 | 2.0 | 0.75 | within | 6 |
 | typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.1818 | 0.70302 | 37.9 | 37.7 | 40.2 | +2.3 | 2.0 | 1.26 | miss | 9 |
 | typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.39168 | 0.70302 | 112.4 | 112.0 | 114.5 | +2.1 | 5.6 | 0.45 | within | 8 |
-| typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.39168 | 1.5741 | 30.7 | 30.2 | 32.2 | +1.5 | 2.0 | 1.00 | miss | 6 |
+| typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.39168 | 1.5741 | 30.7 | 30.2 | 32.2 | +1.5 | 2.0 | 1.00 | within | 6 |
 | typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.70302 | 1.263 | 139.0 | 138.6 | 136.0 | -3.0 | 7.0 | 0.43 | within | 8 |
 | typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.70302 | 1.8852 | 91.9 | 91.6 | 89.4 | -2.5 | 4.6 | 0.55 | within | 8 |
 | typ | sg13g2_dfrbp_2 | setup_rising D | fall | 0.88968 | 1.5741 | 155.4 | 154.9 | 156.9 | +1.5 | 7.8 | 0.25 | within | 8 |
@@ -252,12 +252,12 @@ The fresh value passes and the bracket's low end fails. A point is within its bo
 | typ | sg13g2_dfrbpq_1 | hold_rising D | rise | 0.88968 | 1.5741 | -148.8 | -149.3 | -149.3 | -0.5 | 7.4 | 0.06 | within | 8 |
 | typ | sg13g2_dfrbpq_1 | hold_rising D | rise | 1.07634 | 1.8852 | -162.1 | -162.4 | -160.9 | +1.3 | 8.1 | 0.19 | within | 9 |
 | typ | sg13g2_dfrbpq_1 | hold_rising D | rise | 1.5741 | 2.5074 | -196.2 | -196.5 | -194.3 | +1.8 | 9.8 | 0.22 | within | 9 |
-| typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.0186 | 0.70302 | -33.5 | -34.0 | -32.0 | +1.5 | 2.0 | 1.00 | miss | 6 |
+| typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.0186 | 0.70302 | -33.5 | -34.0 | -32.0 | +1.5 | 2.0 | 1.00 | within | 6 |
 | typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.0381 | 0.0186 | 125.1 | 124.7 | 125.1 | +0.0 | 6.3 | 0.06 | within | 8 |
 | typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.0966 | 1.07634 | -39.5 | -40.0 | -38.5 | +1.0 | 2.0 | 0.75 | within | 6 |
 | typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.1818 | 0.70302 | 34.4 | 33.9 | 36.4 | +2.0 | 2.0 | 1.25 | miss | 8 |
 | typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.39168 | 0.70302 | 108.7 | 108.3 | 110.7 | +2.1 | 5.4 | 0.45 | within | 8 |
-| typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.39168 | 1.5741 | 26.9 | 26.4 | 28.4 | +1.5 | 2.0 | 1.00 | miss | 6 |
+| typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.39168 | 1.5741 | 26.9 | 26.4 | 28.4 | +1.5 | 2.0 | 1.00 | within | 6 |
 | typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.70302 | 1.263 | 134.6 | 134.2 | 131.8 | -2.9 | 6.7 | 0.43 | within | 8 |
 | typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.70302 | 1.8852 | 87.8 | 87.5 | 84.9 | -2.9 | 4.4 | 0.66 | within | 8 |
 | typ | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.88968 | 1.5741 | 150.8 | 150.3 | 152.2 | +1.4 | 7.5 | 0.25 | within | 8 |
@@ -448,4 +448,4 @@ Worst point of each table, as a share of its bound:
 | slow | sg13g2_dfrbpq_1 | setup_rising D | fall | 0.39168/1.5741 | +4.0 | 2.0 | 2.25 |
 | slow | sg13g2_dfrbpq_1 | setup_rising D | rise | 0.0186/0.70302 | +1.7 | 8.7 | 0.22 |
 
-396 points, 40 missed, 0 could not be judged, 3068 transients.
+396 points, 32 missed, 0 could not be judged, 3068 transients.
