@@ -137,16 +137,18 @@ The configuration of `libs/` also bounds the kit median of the setup and hold ta
 
 `.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast corner is judged in the committed library in the same run, and the typical corner is judged nowhere while `libs/` holds no typical library. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` at the corners that hold a library and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at fast (`build/median-lib.md`; the slow corner has no kit table, and `libs/` holds no typical library), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit 86ff308 on 2026-12-23, in a fresh clone with an empty HOME under `taskset -c 2,3 bash .ci/run`, took 67 min 7 s (4027 s), over the 45 minutes; another CI run of the same settings (commit 3f46f8d) used cores 0 and 1 for all of it and `crimp verify` of the grid middles cores 4 to 7 for its first half. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF PASS, `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 72 of 72 on the committed library, and `tclsh tests/all.tcl` at 658 passed, 0 failed. The steps of that run took:
+The run of commit e3837b5 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 52 min 44 s (3164 s), over the 45 minutes, while characterisation runs of the side-by-side report used cores 2 to 7. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open items are the typical and slow corners, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 24 of 24 on the committed library, which holds the fast corner alone, and `tclsh tests/all.tcl` at 688 passed, 0 failed. The steps of that run took:
 
 | step | seconds |
 |---|---|
-| characterisation of sg13g2_dfrbp_1 at slow | 2179 |
-| `crimp verify` at slow, 24 points, 219 transients | 277 |
-| `signoff run signoff/crimp.toml`, of which its two planted faults took 661 | 675 |
-| `crimp verify` of `libs/`, 72 points, 662 transients | 716 |
-| `signoff run signoff/crimp-lib.toml` | 77 |
-| unit tests | 100 |
+| characterisation of sg13g2_dfrbp_1 at slow | 1974 |
+| `crimp verify` at slow, 24 points, 219 transients | 267 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 589 | 604 |
+| `crimp verify` of `libs/`, 24 points at fast, 207 transients | 187 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 26 |
+| unit tests | 102 |
+
+The run before, of commit 86ff308 under `taskset -c 2,3`, took 67 min 7 s (4027 s), when `libs/` still held three corners and its check took 716 s.
 
 The slow corner alone at the settings of the step study takes about as long as the three corners took at the 20 ps step, and no narrowing is left, so the budget waits for fewer runs a point (`brief:ci:time_budget`). The run of commit 08f09fa, at the 20 ps step and three corners, took 44 min 42 s on an otherwise idle machine.
 
