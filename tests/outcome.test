@@ -94,3 +94,47 @@ check outputs_second_not_settled {
 fails outputs_missing_reference {
     crimp::measure::constraint $good 1.2 $both {1e-10} $limits
 } {no reference delay for output 2}
+
+puts "-- the margin of a run"
+# Two outputs with reference delays of 100 ps, so limits of 110 ps, and a
+# glitch bound of 0.12 V at 1.2 V. Q's delay of 105 ps leaves 5/110 = 0.04545,
+# Q_N's of 108 ps leaves 2/110 = 0.01818; excursions of 0.03 V leave 0.75.
+set margin_outputs {{index 1 direction rise} {index 2 direction fall}}
+set margin_values {q_end_1 1.2 q_end_2 0.0 delay_1 1.05e-10 delay_2 1.08e-10 excursion_1 0.03 excursion_2 0.03}
+proc margin_of {values {outputs ""}} {
+    if {$outputs eq ""} {
+        set outputs $::margin_outputs
+    }
+    set verdict [crimp::measure::constraint $values 1.2 $outputs {1e-10 1e-10} $::limits]
+    list [format %.5f [dict get $verdict margin]] [dict get $verdict binding]
+}
+check margin_second_output_binds {margin_of $margin_values} {0.01818 {2 delay}}
+check margin_first_output_binds {
+    margin_of [dict replace $margin_values delay_1 1.09e-10 delay_2 1.05e-10]
+} {0.00909 {1 delay}}
+check margin_outputs_in_the_other_order {
+    margin_of $margin_values {{index 2 direction fall} {index 1 direction rise}}
+} {0.01818 {2 delay}}
+# an excursion of 0.119 V leaves 0.001/0.12 = 0.00833, under Q_N's delay margin
+check margin_excursion_binds {
+    margin_of [dict replace $margin_values excursion_1 0.119]
+} {0.00833 {1 excursion}}
+# Q_N at 120 ps is 10 ps over its limit: -10/110
+check margin_below_zero_fails {
+    set verdict [crimp::measure::constraint [dict replace $margin_values delay_2 1.2e-10] 1.2 \
+        $margin_outputs {1e-10 1e-10} $limits]
+    list [dict get $verdict pushout] [format %.5f [dict get $verdict margin]]
+} {0 -0.09091}
+check margin_without_capture_is_empty {
+    set verdict [crimp::measure::constraint [dict remove $margin_values delay_2] 1.2 \
+        $margin_outputs {1e-10 1e-10} $limits]
+    list [dict get $verdict pushout] [dict get $verdict margin]
+} {0 {}}
+check margin_garbled_print_voids_the_run {
+    set text "stop_time = 2e-08\nq_end_1 = 1.2\nq_end_2 = 0.0\ndelay_1 = 1.05e-10\nexcursion_1 = 0.0x3\n"
+    dict get [crimp::measure::run $text 2e-8 {q_end_1 q_end_2}] status
+} void
+check margin_missing_end_level_voids_the_run {
+    set text "stop_time = 2e-08\nq_end_1 = 1.2\ndelay_1 = 1.05e-10\nexcursion_1 = 0.03\n"
+    dict get [crimp::measure::run $text 2e-8 {q_end_1 q_end_2}] status
+} void

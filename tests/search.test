@@ -209,3 +209,127 @@ check search_criteria_runs_counted {
     expr {$runs == $counted}
 } 1
 fails search_criteria_unknown {search_criteria bogus} "criteria must be both or pushout, not \"bogus\""
+
+puts "-- the crossing of the margin"
+# Stand-in whose margin is a straight line through zero at the boundary
+#   slope in 1/ns; a run passes where its margin is zero or more
+proc straight {boundary slope offset} {
+    incr ::standin_runs
+    set margin [expr {$slope * ($offset - $boundary)}]
+    return [dict create pushout [expr {$margin >= 0}] passfail [expr {$offset >= $boundary - 0.01}] \
+        margin $margin]
+}
+near crossing_on_a_straight_margin {
+    set history {}
+    set found [crimp::search::find [list straight 0.12345 40.0] pushout 0.1 0.2 $resolution $doublings history]
+    dict get [crimp::search::crossed $found $history] value
+} 0.12345 1e-5
+check crossing_keeps_both_ends {
+    set history {}
+    set found [crimp::search::crossed [crimp::search::find [list straight 0.12345 40.0] pushout \
+        0.1 0.2 $resolution $doublings history] $history]
+    list [expr {[dict get $found lo] < 0.12345 && 0.12345 < [dict get $found end]}] \
+        [expr {[dict get $found margin_lo] < 0 && [dict get $found margin_hi] >= 0}] \
+        [dict get $found from] [format %.1f [dict get $found slope]]
+} {1 1 crossing 40.0}
+# A margin that changes from delay to excursion inside the bracket: the
+# least of two lines, 0.5 + 100 (x - 0.2) for the delay and 0.1 + 20 (x - 0.2)
+# for the excursion. At 0.19 ns the delay binds (-0.5), at 0.2 ns the
+# excursion (0.1), and the crossing lies on the straight line between them.
+near crossing_between_two_bindings {
+    dict get [crimp::search::crossing 0.19 0.2 \
+        [expr {min(0.5 + 100 * (0.19 - 0.2), 0.1 + 20 * (0.19 - 0.2))}] \
+        [expr {min(0.5 + 100 * (0.2 - 0.2), 0.1 + 20 * (0.2 - 0.2))}]] value
+} [expr {0.19 + 0.01 * 0.5 / 0.6}] 1e-12
+check crossing_at_the_passing_end {crimp::search::crossing 0.1 0.1005 -0.2 0.0} {value 0.1005 from crossing}
+fails crossing_ends_of_the_same_sign {crimp::search::crossing 0.1 0.1005 0.01 0.02} \
+    "the margins at the bracket's ends do not differ in sign: 0.01 at 0.1000 ns, which fails, and 0.02 at 0.1005 ns, which passes"
+fails crossing_ends_both_below_zero {crimp::search::crossing 0.1 0.1005 -0.02 -0.01} \
+    "the margins at the bracket's ends do not differ in sign*"
+check crossing_end_without_capture {crimp::search::crossing 0.1 0.1005 "" 0.02} {value 0.1005 from {passing end}}
+check crossing_passing_end_without_margin {crimp::search::crossing 0.1 0.1005 -0.02 ""} {value 0.1005 from {passing end}}
+
+puts "-- the Newton step"
+# With the true slope, the guess, the estimate and one step prove the bracket
+check newton_three_runs {
+    set ::standin_runs 0
+    set history {}
+    set found [crimp::search::crossed [crimp::search::newton [list straight 0.12345 40.0] 0.1300 40.0 \
+        0.001 $resolution $doublings history] $history]
+    list $::standin_runs [format %.5f [dict get $found value]]
+} {3 0.12345}
+# A slope of zero or of the wrong sign walks from the guess as from does
+proc newton_keys {slope} {
+    set history {}
+    crimp::search::newton [list straight 0.12345 40.0] 0.1300 $slope 0.001 $::resolution $::doublings history
+    lsort -real [dict keys $history]
+}
+proc walk_keys {} {
+    set history {}
+    crimp::search::from [list straight 0.12345 40.0] pushout 0.1300 0.001 $::resolution $::doublings history
+    lsort -real [dict keys $history]
+}
+check newton_slope_zero_walks {expr {[newton_keys 0.0] eq [walk_keys]}} 1
+check newton_slope_of_the_wrong_sign_walks {expr {[newton_keys -40.0] eq [walk_keys]}} 1
+check newton_no_slope_walks {expr {[newton_keys ""] eq [walk_keys]}} 1
+# A guess without capture has no margin, and walks as from does
+check newton_guess_without_margin_walks {
+    set evaluate {apply {{offset} {
+        set pass [expr {$offset >= 0.12345}]
+        dict create pushout $pass passfail $pass margin [expr {$offset < 0.125 ? "" : 40.0 * ($offset - 0.12345)}]
+    }}}
+    set history {}
+    crimp::search::newton $evaluate 0.1200 40.0 0.001 $resolution $doublings history
+    set newton [lsort -real [dict keys $history]]
+    set history {}
+    crimp::search::from $evaluate pushout 0.1200 0.001 $resolution $doublings history
+    expr {$newton eq [lsort -real [dict keys $history]]}
+} 1
+# A slope 100 times too small is held within the walk's reach of the guess
+check newton_jump_held_within_reach {
+    set history {}
+    set found [crimp::search::newton [list straight 0.12345 40.0] 0.1300 0.4 0.001 $resolution $doublings history]
+    set far [lindex [lsort -real [dict keys $history]] 0]
+    list [expr {abs([dict get $found value] - 0.12345) <= $resolution}] [expr {$far >= 0.1300 - 0.0635 - 1e-9}]
+} {1 1}
+# The slope of a point's neighbours, and none at a table's first point
+check neighbour_slope_first_point {crimp::search::neighbour_slope {} 0 0} {}
+check neighbour_slope_one_neighbour {crimp::search::neighbour_slope {0,0 30.0} 1 0} 30.0
+check neighbour_slope_mean_of_two {crimp::search::neighbour_slope {0,1 30.0 1,0 50.0 0,0 90.0} 1 1} 40.0
+check both_newton_fields {
+    set found [crimp::search::both [list straight 0.12345 40.0] 0.1300 {} $resolution $doublings 0.008 0.001 0.001 40.0]
+    list [format %.5f [dict get $found pushout]] [expr {[dict get $found pushout_end] >= 0.12345}] \
+        [dict get $found from] [expr {[dict get $found passfail] <= [dict get $found pushout_end]}]
+} {0.12345 1 crossing 1}
+# A margin that saturates away from the boundary, as clock-to-Q does with
+# the data far from the edge (0.0909 = 1 - 1/1.1), and no capture more than
+# 20 ps under the boundary: from a guess 30 ps over it with the slope at
+# the boundary, the steps still close a bracket no wider than the resolution
+proc saturating {boundary offset} {
+    incr ::standin_runs
+    set d [expr {$offset - $boundary}]
+    set margin [expr {$d < -0.020 ? "" : 0.0909 * tanh($d / 0.005)}]
+    return [dict create pushout [expr {$d >= 0}] passfail [expr {$d >= -0.010}] margin $margin]
+}
+check newton_saturating_margin {
+    set ::standin_runs 0
+    set history {}
+    set found [crimp::search::crossed [crimp::search::newton [list saturating 0.2] 0.23 18.18 0.001 \
+        $resolution $doublings history] $history]
+    list [expr {[dict get $found hi] - [dict get $found lo] <= $resolution * 1.000001}] \
+        [expr {[dict get $found lo] < 0.2 && 0.2 <= [dict get $found hi]}] \
+        [expr {abs([dict get $found value] - 0.2) < 0.0001}] [expr {$::standin_runs <= 8}]
+} {1 1 1 1}
+check newton_from_the_side_without_capture {
+    set history {}
+    set found [crimp::search::newton [list saturating 0.2] 0.15 18.18 0.001 $resolution $doublings history]
+    list [expr {[dict get $found lo] < 0.2 && 0.2 <= [dict get $found hi]}] \
+        [expr {[dict get $found hi] - [dict get $found lo] <= $resolution * 1.000001}]
+} {1 1}
+# A stand-in whose margin never changes sign passes everywhere above its
+# guess: the steps run out and the search is an error
+fails newton_runs_bounded {
+    set history {}
+    set evaluate {apply {{offset} {dict create pushout 1 passfail 1 margin [expr {0.05 + 0.001 * $offset}]}}}
+    crimp::search::newton $evaluate 0.2 40.0 0.001 $resolution $doublings history
+} "no pushout bracket of 0.0005 ns after * Newton steps from 0.2000 ns"

@@ -67,13 +67,15 @@ proc crimp::characterise::prepare {cell corner spec} {
         common [crimp::deck::common $cell $corner $netlist $ports]]
 }
 
-# Print a finished table
-proc crimp::characterise::progress {ctx table runs} {
+# Print a finished table, with its transients a point where it has points
+proc crimp::characterise::progress {ctx table runs {points 0}} {
     variable tables_total
     variable tables_done
     incr tables_done
-    puts [format {[%d/%d] %s %s %s (%d transients)} $tables_done $tables_total \
-        [dict get $ctx cell] [dict get $ctx corner name] $table $runs]
+    set each [expr {$points > 0 ? [format ", %.2f a point over %d points" \
+        [expr {double($runs) / $points}] $points] : ""}]
+    puts [format {[%d/%d] %s %s %s (%d transients%s)} $tables_done $tables_total \
+        [dict get $ctx cell] [dict get $ctx corner name] $table $runs $each]
     flush stdout
 }
 
@@ -286,6 +288,9 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     set passfail {}
     set references {}
     set counts {}
+    set kept {}
+    set slopes {}
+    set gaps {}
     set points [crimp::search::order [llength $data_slews] [llength $clock_slews]]
     set finished 0
 
@@ -306,8 +311,14 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         }
         set reference [dict get $references $row,$column]
 
-        # start from the neighbours' prediction, else from a bracket
+        # start from the neighbours' prediction, else from a bracket; with a
+        # margin slope from the neighbours, a single neighbour's value is the
+        # guess of a Newton step
+        set slope [crimp::search::neighbour_slope $slopes $row $column]
         set seed [crimp::search::predict $pushout $data_slews $clock_slews $row $column]
+        if {$seed eq "" && $slope ne ""} {
+            set seed [crimp::search::nearest $pushout $data_slews $clock_slews $row $column]
+        }
         if {$seed eq ""} {
             set seed [crimp::search::seed $pushout $row $column 0.008 $single]
         }
@@ -315,19 +326,30 @@ proc crimp::characterise::constraint_points {ctx check edge} {
             set seed $unseeded
         }
         set pf_seed [crimp::search::predict $passfail $data_slews $clock_slews $row $column]
+        # pass-fail starts under this point's passing end by the gap between
+        # the criteria that the neighbours predict, one resolution step away
+        # inside the table
+        set pf_gap [crimp::search::nearest $gaps $data_slews $clock_slews $row $column]
         set evaluate [list crimp::characterise::constraint_run $ctx $check $edge \
             $data_slew $clock_slew $reference]
         set push_step [crimp::search::first_step $pushout $row $column $step]
-        set pf_step [crimp::search::first_step $passfail $row $column $step]
+        set pf_step [crimp::search::first_step $gaps $row $column $resolution]
         if {[catch {search_point $evaluate $seed $pf_seed $resolution $doublings \
-                $push_step $pf_step} found]} {
+                $push_step $pf_step $slope $pf_gap} found]} {
             void $ctx "$label at data slew $data_slew ns, clock slew $clock_slew ns: $found"
             break
         }
         incr runs [dict get $found runs]
         dict set pushout $row,$column [dict get $found pushout]
+        foreach field {pushout_end pushout_lo margin_lo margin_hi from} {
+            dict set kept $field $row,$column [dict get $found $field]
+        }
+        if {[dict get $found slope] ne ""} {
+            dict set slopes $row,$column [dict get $found slope]
+        }
         if {[dict exists $found passfail]} {
             dict set passfail $row,$column [dict get $found passfail]
+            dict set gaps $row,$column [expr {[dict get $found pushout_end] - [dict get $found passfail]}]
         }
         dict set counts $row,$column [dict get $found runs]
         incr finished
@@ -338,30 +360,38 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     if {$complete} {
         set table ${edge}_constraint
         set found [dict create pushout [matrix $pushout [llength $data_slews] [llength $clock_slews]]]
+        # both ends of each last bracket, their margins, and whether the
+        # crossing or the passing end was written (1 or 0)
+        foreach field {pushout_end pushout_lo margin_lo margin_hi} {
+            dict set found $field [matrix [dict get $kept $field] [llength $data_slews] [llength $clock_slews]]
+        }
+        dict set found crossing [matrix [dict map {point from} [dict get $kept from] {
+            expr {$from eq "crossing"}
+        }] [llength $data_slews] [llength $clock_slews]]
         if {[dict size $passfail]} {
             dict set found passfail [matrix $passfail [llength $data_slews] [llength $clock_slews]]
         }
         dict set state($key) constraints $kind [dict get $check pin] $table $found
     }
     dict set state($key) runs "$kind:[dict get $check pin]:$edge" $runs
-    progress $ctx $label $runs
+    progress $ctx $label $runs $finished
 }
 
 # Search one point under the criteria of this run
 #   Pushout alone takes the same runs as the first half of both, so its
 #   values are the same; it serves a rebuild that reads only Liberty.
-proc crimp::characterise::search_point {evaluate seed pf_seed resolution doublings push_step pf_step} {
+proc crimp::characterise::search_point {evaluate seed pf_seed resolution doublings push_step pf_step {slope ""} {pf_gap ""}} {
     variable criteria
     switch -- $criteria {
         both {
             return [crimp::search::both $evaluate $seed $pf_seed $resolution $doublings 0.008 \
-                $push_step $pf_step]
+                $push_step $pf_step $slope $pf_gap]
         }
         pushout {
             set history {}
-            set found [crimp::search::start $evaluate pushout $seed $resolution $doublings \
-                $push_step history]
-            return [dict create pushout [dict get $found value] runs [dict size $history]]
+            set found [crimp::search::crossed [crimp::search::pushout $evaluate $seed $slope \
+                $resolution $doublings $push_step history] $history]
+            return [dict merge [crimp::search::fields $found] [dict create runs [dict size $history]]]
         }
     }
     error "criteria must be both or pushout, not \"$criteria\""
@@ -629,6 +659,10 @@ proc crimp::characterise::merge {ctx fresh old tables} {
                 if {[dict exists $fresh constraints $kind $pin $table passfail]} {
                     dict set entry passfail $table [dict get $fresh constraints $kind $pin $table passfail]
                 }
+                set bracket [dict remove [dict get $fresh constraints $kind $pin $table] pushout passfail]
+                if {[dict size $bracket]} {
+                    dict set entry brackets $table $bracket
+                }
             } else {
                 set whole 0
                 lappend reasons "no complete $table for $label"
@@ -731,6 +765,10 @@ proc crimp::characterise::to_json {result} {
     set numbers {values {json::write array {*}[lmap value $values {format %.6g $value}]}}
     set matrix {rows {json::write array {*}[lmap row $rows {json::write array {*}[lmap value $row {format %.6g $value}]}]}}
     set text {value {json::write string $value}}
+    # a margin is empty, or null when read back, where a run did not capture
+    set maybe {rows {json::write array {*}[lmap row $rows {json::write array {*}[lmap value $row {
+        expr {$value in {"" null} ? "null" : [format %.6g $value]}
+    }]}]}}
 
     set index {}
     dict for {axis values} [dict get $result index] {
@@ -764,6 +802,17 @@ proc crimp::characterise::to_json {result} {
                 }
                 lappend fields $group [json::write object {*}$tables]
             }
+        }
+        if {[dict exists $arc brackets]} {
+            set tables {}
+            dict for {name fields_of} [dict get $arc brackets] {
+                set matrices {}
+                dict for {field rows} $fields_of {
+                    lappend matrices $field [apply $maybe $rows]
+                }
+                lappend tables $name [json::write object {*}$matrices]
+            }
+            lappend fields brackets [json::write object {*}$tables]
         }
         lappend arcs [json::write object {*}$fields]
     }

@@ -99,10 +99,17 @@ proc crimp::measure::run {text stop required {exit_code 0} {positive {}}} {
 # Judge a completed constraint run against both criteria
 #   outputs: dicts of index and direction, the expected edge of each output
 #   references: each output's clock-to-output delay with the data far from the edge
-#   A run passes a criterion only where every output passes it.
+#   A run passes a criterion only where every output passes it. Its margin
+#   is the least, over every output, of its delay margin and its excursion
+#   margin, each as a share of its limit, with the output and the kind that
+#   bind; an output that does not capture leaves the run without a margin
+#   (margin empty).
 proc crimp::measure::constraint {values vdd outputs references limits} {
     set push 1
     set passfail 1
+    set margin ""
+    set binding ""
+    set captured 1
     foreach output $outputs reference $references {
         if {$reference eq ""} {
             error "no reference delay for output [dict get $output index]"
@@ -111,11 +118,26 @@ proc crimp::measure::constraint {values vdd outputs references limits} {
             $vdd $reference $limits]
         set push [expr {$push && [dict get $verdict pushout]}]
         set passfail [expr {$passfail && [dict get $verdict passfail]}]
+        if {[dict get $verdict margin] eq ""} {
+            set captured 0
+        } elseif {$margin eq "" || [dict get $verdict margin] < $margin} {
+            set margin [dict get $verdict margin]
+            set binding [list [dict get $output index] [dict get $verdict binding]]
+        }
     }
-    return [dict create pushout $push passfail $passfail]
+    if {!$captured} {
+        set margin ""
+        set binding ""
+    }
+    return [dict create pushout $push passfail $passfail margin $margin binding $binding]
 }
 
 # Judge one output of a constraint run
+#   margin: the lesser of (limit - delay) / limit for the delay, whose limit
+#   is the pushout bound on the reference, and (limit - excursion) / limit
+#   for the excursion, whose limit is the glitch bound; empty where the
+#   output never crossed 50 % or never came near its rail. binding names
+#   the one that is less, delay or excursion.
 proc crimp::measure::output {values index direction vdd reference limits} {
     variable settle_pct
     set rail [expr {$direction eq "rise" ? $vdd : 0.0}]
@@ -133,9 +155,23 @@ proc crimp::measure::output {values index direction vdd reference limits} {
 
     # clock to output within the pushout bound, with no glitch
     set push 0
-    if {$ended && [dict exists $values excursion_$index] && [dict exists $values delay_$index] && $reference > 0} {
-        set push [expr {[dict get $values delay_$index] <= $pushout * $reference
-            && [dict get $values excursion_$index] <= $glitch}]
+    set margin ""
+    set binding ""
+    if {[dict exists $values excursion_$index] && [dict exists $values delay_$index] && $reference > 0} {
+        set limit [expr {$pushout * $reference}]
+        set delay_margin [expr {($limit - [dict get $values delay_$index]) / $limit}]
+        set excursion_margin [expr {($glitch - [dict get $values excursion_$index]) / $glitch}]
+        if {$delay_margin <= $excursion_margin} {
+            set margin $delay_margin
+            set binding delay
+        } else {
+            set margin $excursion_margin
+            set binding excursion
+        }
+        if {$ended} {
+            set push [expr {[dict get $values delay_$index] <= $limit
+                && [dict get $values excursion_$index] <= $glitch}]
+        }
     }
-    return [dict create pushout $push passfail $passfail]
+    return [dict create pushout $push passfail $passfail margin $margin binding $binding]
 }

@@ -113,6 +113,130 @@ proc crimp::search::from {evaluate criterion guess step resolution doublings his
     return [dict create value $hi lo $lo hi $hi doublings $widened]
 }
 
+# Margin of the run at an offset, or empty where it has none or none ran
+proc crimp::search::margin_at {history offset} {
+    set key [format %.12g $offset]
+    if {![dict exists $history $key margin]} {
+        return ""
+    }
+    return [dict get $history $key margin]
+}
+
+# Crossing of the margin inside a proved bracket, lo failing and hi passing
+#   The margin is interpolated on a straight line between the two ends. The
+#   failing end must have a margin below zero and the passing end one of
+#   zero or more, or the search is an error. Where an end has no margin (no
+#   capture), the passing end stands, and from says so.
+proc crimp::search::crossing {lo hi margin_lo margin_hi} {
+    if {$margin_lo eq "" || $margin_hi eq ""} {
+        return [dict create value $hi from "passing end"]
+    }
+    if {!($margin_lo < 0 && $margin_hi >= 0)} {
+        error [format "the margins at the bracket's ends do not differ in sign:\
+            %.4g at %.4f ns, which fails, and %.4g at %.4f ns, which passes" \
+            $margin_lo $lo $margin_hi $hi]
+    }
+    return [dict create value [expr {$lo + ($hi - $lo) * $margin_lo / ($margin_lo - $margin_hi)}] \
+        from crossing]
+}
+
+# A finished pushout search with its crossing: value is the crossing, end
+# the passing end, and margin_lo, margin_hi and slope (margin per ns) those
+# of the last bracket; from is crossing or passing end
+proc crimp::search::crossed {found history} {
+    set lo [dict get $found lo]
+    set hi [dict get $found hi]
+    set margin_lo [margin_at $history $lo]
+    set margin_hi [margin_at $history $hi]
+    set cross [crossing $lo $hi $margin_lo $margin_hi]
+    set slope ""
+    if {$margin_lo ne "" && $margin_hi ne ""} {
+        set slope [expr {($margin_hi - $margin_lo) / ($hi - $lo)}]
+    }
+    return [dict merge $found [dict create value [dict get $cross value] end $hi \
+        from [dict get $cross from] margin_lo $margin_lo margin_hi $margin_hi slope $slope]]
+}
+
+# Smallest passing offset from a guess, by Newton steps on the margin
+#   The run at the guess gives its margin, and slope, the margin's rise per
+#   ns that the finished neighbours measured, gives the next offset, guess -
+#   margin / slope. Each later step takes the slope of the last two runs
+#   with margins where it is positive (a secant), else slope. A step stays
+#   within the reach of the guess that a walk of resolution steps would
+#   have, and inside the bracket once one is proved, where it falls back to
+#   the middle; a step of less than half a resolution from the last run
+#   moves a whole resolution towards the boundary, so that the bracket
+#   closes around the estimate. A run without a margin (no capture) is
+#   followed by the middle of the bracket, or by a resolution step up. The
+#   search ends on a proved bracket no wider than the resolution, and the
+#   runs are bounded by the doublings and the halvings that a walk and a
+#   bisection over that reach would take. Without a margin at the guess,
+#   with a margin whose sign disagrees with its outcome, or with a slope
+#   that is empty, zero or negative, the walk of from starts at the guess
+#   with step instead.
+proc crimp::search::newton {evaluate guess slope step resolution doublings historyVar} {
+    upvar 1 $historyVar history
+    set pass [outcome $evaluate pushout $guess history]
+    set margin [margin_at $history $guess]
+    if {$margin eq "" || $slope eq "" || $slope <= 0 || ($margin < 0) == $pass} {
+        return [from $evaluate pushout $guess $step $resolution $doublings history]
+    }
+    set reach [expr {$resolution * (2 ** ($doublings + 1) - 1)}]
+    set limit [expr {$doublings + 2 + int(ceil(log($reach / $resolution) / log(2)))}]
+    set lo [expr {$pass ? "" : $guess}]
+    set hi [expr {$pass ? $guess : ""}]
+    set x $guess
+    set m $margin
+    set before ""
+    set runs 0
+    while {$lo eq "" || $hi eq "" || $hi - $lo > $resolution * (1.0 + 1e-9)} {
+        # the next offset: a Newton or secant step, or the bracket's middle
+        set next ""
+        if {$m ne ""} {
+            set used $slope
+            if {$before ne "" && [lindex $before 1] ne "" && [lindex $before 0] != $x} {
+                set secant [expr {($m - [lindex $before 1]) / ($x - [lindex $before 0])}]
+                if {$secant > 0} {
+                    set used $secant
+                }
+            }
+            set next [expr {$x - $m / $used}]
+            set next [expr {max($guess - $reach, min($guess + $reach, $next))}]
+        }
+        if {$next eq "" || ($lo ne "" && $next <= $lo) || ($hi ne "" && $next >= $hi)} {
+            if {$lo ne "" && $hi ne ""} {
+                set next [expr {($lo + $hi) / 2.0}]
+            } elseif {$next eq ""} {
+                set next [expr {$x + $resolution}]
+            }
+        }
+        if {abs($next - $x) < $resolution / 2.0} {
+            set next [expr {$pass ? $x - $resolution : $x + $resolution}]
+            if {$lo ne "" && $hi ne "" && ($next <= $lo || $next >= $hi)} {
+                set next [expr {($lo + $hi) / 2.0}]
+            }
+        }
+        incr runs
+        if {$runs > $limit} {
+            error [format "no pushout bracket of %.4f ns after %d Newton steps from %.4f ns" \
+                $resolution $limit $guess]
+        }
+        set before [list $x $m]
+        set x $next
+        set pass [outcome $evaluate pushout $x history]
+        set m [margin_at $history $x]
+        if {$pass && ($hi eq "" || $x < $hi)} {
+            set hi $x
+        } elseif {!$pass && ($lo eq "" || $x > $lo)} {
+            set lo $x
+        }
+        if {$lo ne "" && $hi ne "" && $lo >= $hi} {
+            error [format "pushout passes at %.4f ns and fails at %.4f ns, so it is not monotonic" $hi $lo]
+        }
+    }
+    return [dict create value $hi lo $lo hi $hi doublings 0]
+}
+
 # Tightest bracket that earlier runs prove for a criterion
 proc crimp::search::proven {history criterion} {
     set hi ""
@@ -136,13 +260,26 @@ proc crimp::search::proven {history criterion} {
 #   seed and pf_seed are a start bracket {lo hi}, a single guess, or
 #   empty for pass-fail, which then starts from what the pushout runs prove
 #   step and pf_step are the first steps away from a guess
-proc crimp::search::both {evaluate seed pf_seed resolution doublings {least 0.008} {step 0.002} {pf_step ""}} {
+#   slope: the margin's rise per ns from finished neighbours; with it, a
+#   single guess takes a Newton step (newton)
+#   pf_gap: the pushout passing end less the pass-fail value that the
+#   finished neighbours predict; with it, pass-fail starts at this point's
+#   passing end less that gap, instead of at pf_seed
+#   pushout is the crossing of the margin in the last bracket, pushout_end
+#   and pushout_lo its ends, and passfail the passing end of its own search
+proc crimp::search::both {evaluate seed pf_seed resolution doublings {least 0.008} {step 0.002} {pf_step ""} {slope ""} {pf_gap ""}} {
     if {$pf_step eq ""} {
         set pf_step $step
     }
     set history {}
-    set pushout [start $evaluate pushout $seed $resolution $doublings $step history]
+    set pushout [crossed [pushout $evaluate $seed $slope $resolution $doublings $step history] $history]
     set pushout_runs [dict size $history]
+
+    # a predicted gap between the criteria puts the pass-fail guess that far
+    # under this point's own passing end
+    if {$pf_gap ne ""} {
+        set pf_seed [expr {[dict get $pushout end] - $pf_gap}]
+    }
 
     # what the pushout runs prove bounds the pass-fail search
     lassign [proven $history passfail] pf_lo pf_hi
@@ -164,8 +301,26 @@ proc crimp::search::both {evaluate seed pf_seed resolution doublings {least 0.00
         }
         set passfail [start $evaluate passfail $pf_seed $resolution $doublings $step history]
     }
-    return [dict create pushout [dict get $pushout value] passfail [dict get $passfail value] \
-        runs [dict size $history] pushout_runs $pushout_runs history $history]
+    return [dict merge [fields $pushout] [dict create passfail [dict get $passfail value] \
+        runs [dict size $history] pushout_runs $pushout_runs history $history]]
+}
+
+# The pushout search of one point: a Newton step from a single guess where
+# a slope is given, else a walk from the guess or a search from a bracket
+proc crimp::search::pushout {evaluate seed slope resolution doublings step historyVar} {
+    upvar 1 $historyVar history
+    if {[llength $seed] == 1 && $slope ne ""} {
+        return [newton $evaluate [lindex $seed 0] $slope $step $resolution $doublings history]
+    }
+    return [start $evaluate pushout $seed $resolution $doublings $step history]
+}
+
+# Result fields of a crossed pushout search
+proc crimp::search::fields {crossed} {
+    return [dict create pushout [dict get $crossed value] pushout_end [dict get $crossed end] \
+        pushout_lo [dict get $crossed lo] margin_lo [dict get $crossed margin_lo] \
+        margin_hi [dict get $crossed margin_hi] from [dict get $crossed from] \
+        slope [dict get $crossed slope]]
 }
 
 # Search from a bracket or from a guess
@@ -204,6 +359,38 @@ proc crimp::search::predict {results rows columns row column} {
             set x1 [lindex $index $position-1]
             set x2 [lindex $index $position-2]
             return [expr {$near + ($near - $far) * ($x - $x1) / double($x1 - $x2)}]
+        }
+    }
+    return ""
+}
+
+# Margin slope (per ns) of a point from its finished neighbours, or empty
+#   The mean of the slopes of the last brackets above and to the left; a
+#   point with neither takes none, and its search walks.
+proc crimp::search::neighbour_slope {slopes row column} {
+    set found {}
+    foreach key [list [expr {$row - 1}],$column $row,[expr {$column - 1}]] {
+        if {[dict exists $slopes $key]} {
+            lappend found [dict get $slopes $key]
+        }
+    }
+    if {[llength $found] == 0} {
+        return ""
+    }
+    return [expr {[tcl::mathop::+ {*}$found] / double([llength $found])}]
+}
+
+# Value of a point from its finished neighbours: the prediction, or where
+# that has too few neighbours, the value of the one neighbour above or to
+# the left; empty at a table's first point
+proc crimp::search::nearest {results rows columns row column} {
+    set value [predict $results $rows $columns $row $column]
+    if {$value ne ""} {
+        return $value
+    }
+    foreach key [list [expr {$row - 1}],$column $row,[expr {$column - 1}]] {
+        if {[dict exists $results $key]} {
+            return [dict get $results $key]
         }
     }
     return ""

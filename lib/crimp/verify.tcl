@@ -91,6 +91,24 @@ proc crimp::verify::bound {fresh limits accuracy} {
         [dict get $accuracy constraint_floor_ps] * 1e-3)}]
 }
 
+# Place of a point in its interval on each axis, as "data/clock" shares
+#   0 at an index value, above 1 beyond the last index, below 0 before the first
+proc crimp::verify::place {result} {
+    lassign [dict get $result point] x y
+    return [join [lmap value [list $x $y] index [list [dict get $result index_1] [dict get $result index_2]] {
+        set at [expr {[llength $index] - 2}]
+        for {set i 0} {$i < [llength $index] - 1} {incr i} {
+            if {$value < [lindex $index $i+1]} {
+                set at $i
+                break
+            }
+        }
+        set low [lindex $index $at]
+        set high [lindex $index $at+1]
+        format %.2f [expr {($value - $low) / double($high - $low)}]
+    }] /]
+}
+
 # Is a share of a bound past a limit
 #   An end that lies on the bound to the last digit can come out a few parts
 #   in 1e16 over it in floating point (a bracket end 2.0 ps from the table
@@ -318,9 +336,12 @@ proc crimp::verify::search {ctx table point limits} {
         set found [crimp::search::find $evaluate pushout [expr {$value - $half}] \
             [expr {$value + $half}] [expr {[dict get $spec resolution_ps] * 1e-3}] \
             [dict get $spec bracket_doublings] history]
-        set verdict [judge [dict get $found value] $value $limits [dict get $ctx spec accuracy] \
+        set crossed [crimp::search::crossed $found $history]
+        set verdict [judge [dict get $found hi] $value $limits [dict get $ctx spec accuracy] \
             [dict get $found lo]]
         dict set verdict low [dict get $found lo]
+        dict set verdict crossing [dict get $crossed value]
+        dict set verdict crossing_from [dict get $crossed from]
         dict set verdict runs [expr {[dict size $history] + 1}]
         dict set verdict label $label
         dict set verdict key [list [dict get $ctx cell] [dict get $corner name] \
@@ -333,8 +354,9 @@ proc crimp::verify::search {ctx table point limits} {
                 interval [dict get $point interval]]
         }
         lappend results $verdict
-        puts [format "  %s: fresh %.1f ps (fails at %.1f), table %.1f ps, error %+.1f ps, bound %.1f ps, %s (%d transients)" \
+        puts [format "  %s: fresh %.1f ps (fails at %.1f, crossing %.2f), table %.1f ps, error %+.1f ps, bound %.1f ps, %s (%d transients)" \
             $label [expr {[dict get $verdict fresh] * 1e3}] [expr {[dict get $verdict low] * 1e3}] \
+            [expr {[dict get $verdict crossing] * 1e3}] \
             [expr {$value * 1e3}] \
             [expr {[dict get $verdict error] * 1e3}] [expr {[dict get $verdict bound] * 1e3}] \
             [expr {[dict get $verdict miss] ? "MISS" : "within"}] [dict get $verdict runs]]
@@ -466,7 +488,7 @@ proc crimp::verify::to_json {results errors command transients} {
         set fields [list corner [json::write string $corner] cell [json::write string $cell] \
             timing_type [json::write string $type] pin [json::write string $pin] \
             edge [json::write string $edge] constrained_ns $x related_ns $y]
-        foreach key {fresh low table error bound} {
+        foreach key {fresh low crossing table error bound} {
             lappend fields ${key}_ns [format %.6g [dict get $result $key]]
         }
         lappend fields share [format %.4g [share $result]]
@@ -593,16 +615,21 @@ proc crimp::verify::report {results errors command libraries transients seed whe
         lappend lines "Each point's figures were written to a JSON file beside the report where the study ran." ""
     } else {
         lappend lines "The fresh value passes and the bracket's low end fails. A point is within\
-            its bound only where both ends are, so the share is taken over both." ""
-        lappend lines "| corner | cell | check | edge | data slew (ns) | clock slew (ns) | fresh (ps) | low (ps) | table (ps) | error (ps) | bound (ps) | share | verdict | transients |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+            its bound only where both ends are, so the share is taken over both. The crossing\
+            is where the margin interpolated between the two ends is zero (the passing end\
+            where an end has no margin, marked *), and the error is the table's against the\
+            passing end. The place is the point's share of its interval on each axis, above\
+            1 beyond the last index." ""
+        lappend lines "| corner | cell | check | edge | data slew (ns) | clock slew (ns) | place | fresh (ps) | low (ps) | crossing (ps) | table (ps) | error (ps) | bound (ps) | share | verdict | transients |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     }
     foreach result [expr {$study ? {} : $sorted}] {
         lassign [dict get $result key] cell corner type pin edge
         lassign [dict get $result point] x y
-        lappend lines [format "| %s | %s | %s %s | %s | %s | %s | %.1f | %.1f | %.1f | %+.1f | %.1f | %.2f | %s | %d |" \
-            $corner $cell $type $pin $edge $x $y [expr {[dict get $result fresh] * 1e3}] \
-            [expr {[dict get $result low] * 1e3}] \
+        lappend lines [format "| %s | %s | %s %s | %s | %s | %s | %s | %.1f | %.1f | %.2f%s | %.1f | %+.1f | %.1f | %.2f | %s | %d |" \
+            $corner $cell $type $pin $edge $x $y [place $result] [expr {[dict get $result fresh] * 1e3}] \
+            [expr {[dict get $result low] * 1e3}] [expr {[dict get $result crossing] * 1e3}] \
+            [expr {[dict get $result crossing_from] eq "crossing" ? "" : "*"}] \
             [expr {[dict get $result table] * 1e3}] [expr {[dict get $result error] * 1e3}] \
             [expr {[dict get $result bound] * 1e3}] [share $result] \
             [expr {[dict get $result miss] ? "miss" : "within"}] [dict get $result runs]]
