@@ -865,8 +865,9 @@ Search precision and cost
 =========================
 
 The review of the constraint search's precision and cost found five faults.
-The first is the transient step, and its study and library are built. The rest wait for
-the crossing, the Newton start and the grid per table.
+The transient step (S1), the crossing (S5), the Newton start (S3) and the
+place of a verify point in its interval (S4) are built; the grid per table
+(S2) is not.
 
 .. list-table::
    :header-rows: 1
@@ -941,20 +942,43 @@ the crossing, the Newton start and the grid per table.
    * - S3
      - About 9 to 10 transients a point remain for both criteria.
      - serious
-     - A Newton step on the measured margin, the bracket still proved.
-     - not yet
-     - not built
+     - A Newton step on the margin measured at the neighbours' prediction,
+       with the slope of their last brackets, then secant steps that stay
+       inside a proved bracket and move at least the resolution, so that
+       the bracket closes around the estimate; the runs stay bounded by the
+       doublings and halvings of a walk and a bisection over the same reach.
+       Pass-fail starts at the point's pushout passing end less the gap
+       between the criteria that the neighbours predict, with a first step
+       of the resolution. Side by side at typ (report Search side by side)
+       and in every constraint table of sg13g2_dfrbp_1 at every corner
+       (README), the transients a point are counted from the runs.
+     - ``tests/search.test`` (a straight margin in three runs, a slope of
+       zero, of the wrong sign and none, a guess without capture, a
+       saturating margin, a jump held within reach, runs bounded, the
+       neighbours' slope at a table's first point), the side-by-side report
+     - built
    * - S4
      - The unseen point (1.9, 1.9) lies 2.4 % into its interval on the
        11 x 11 grid.
      - minor
-     - The verify report gives each point's place in its interval.
-     - not yet
-     - not built
+     - The verify report gives each point's place in its interval on both
+       axes.
+     - ``tests/verify.test`` (place in an interval, at an index value and
+       beyond the last one)
+     - built
    * - S5
      - A margin taken from one output puts the crossing 19 ps below the
        bracket.
      - minor
-     - The margin is the least share over every output.
-     - not yet
-     - not built
+     - The margin is the least share over every output of its delay and
+       excursion margins, and the pushout value written is its crossing in
+       the last bracket; ends whose margins do not differ in sign are an
+       error, and an end without capture writes the passing end.
+     - ``tests/outcome.test`` (two outputs each binding in turn, in both
+       orders, a margin from the excursion, no capture, a garbled or missing
+       print), ``tests/search.test`` (a straight margin exact to 0.01 ps, a
+       margin that changes from delay to excursion inside the bracket, ends
+       of the same sign, an end without capture), ``tests/crossing_recheck.test``
+       (a second simulation 0.2 ps either side of one written crossing of
+       each table at typ)
+     - built

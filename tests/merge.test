@@ -73,3 +73,19 @@ puts "-- index comparison"
 check same_index_to_six_digits {crimp::characterise::same_index {0.0966 0.267} {0.09660000001 0.267}} 1
 check same_index_differs_in_the_sixth_digit {crimp::characterise::same_index {0.0966 0.267} {0.0966 0.267001}} 0
 check same_index_of_unequal_length {crimp::characterise::same_index {0.0966 0.267} {0.0966}} 0
+
+puts "-- brackets of a constraint table in the results"
+# Both ends, both margins and whether the crossing was written survive a
+# write and a read, a margin left empty where a run did not capture too
+check merge_brackets_round_trip {
+    set arc [dict create pin D related_pin CLK timing_type setup_rising \
+        tables {rise_constraint {{0.1 0.2} {0.3 0.4}}} passfail {rise_constraint {{0.05 0.1} {0.2 0.3}}} \
+        brackets {rise_constraint {pushout_end {{0.1 0.2} {0.3 0.4}} margin_lo {{-0.01 {}} {-0.02 -0.03}} crossing {{1 0} {1 1}}}} \
+        commit abc]
+    set result [dict create cell c corner typ status complete void {} area 1 index {slew {1 2}} added {} \
+        capacitance {} max_capacitance {} arcs [list $arc] counts {} runs 0 command x commit y]
+    set text [crimp::characterise::to_json $result]
+    set back [json::json2dict $text]
+    list [dict get [lindex [dict get $back arcs] 0] brackets rise_constraint margin_lo] \
+        [string equal $text [crimp::characterise::to_json $back]]
+} {{{-0.01 null} {-0.02 -0.03}} 1}

@@ -333,3 +333,10 @@ fails newton_runs_bounded {
     set evaluate {apply {{offset} {dict create pushout 1 passfail 1 margin [expr {0.05 + 0.001 * $offset}]}}}
     crimp::search::newton $evaluate 0.2 40.0 0.001 $resolution $doublings history
 } "no pushout bracket of 0.0005 ns after * Newton steps from 0.2000 ns"
+# The value a search starts from: the prediction, one neighbour, or none
+check nearest_prediction_inside {
+    crimp::search::nearest {0,0 0.10 0,1 0.12 1,0 0.15} {1 2} {1 2} 1 1
+} 0.17
+check nearest_one_neighbour_above {crimp::search::nearest {0,0 0.10} {1 2} {1 2} 1 0} 0.10
+check nearest_one_neighbour_left {crimp::search::nearest {0,0 0.10} {1 2} {1 2} 0 1} 0.10
+check nearest_first_point {crimp::search::nearest {} {1 2} {1 2} 0 0} {}

@@ -355,6 +355,16 @@ check past_just_over {crimp::verify::past 1.000001 1.0} 1
 check past_half_on_the_limit {crimp::verify::past [expr {(0.0255555 - 0.0245555) / 0.002}] 0.5} 0
 check past_half_just_over {crimp::verify::past 0.500001 0.5} 1
 
+puts "-- place of a point in its interval"
+proc place_at {x y} {
+    crimp::verify::place [dict create point [list $x $y] index_1 {0.1 0.2 0.4} index_2 {1 2 4}]
+}
+check place_inside_both {place_at 0.15 3} 0.50/0.50
+check place_on_index_values {place_at 0.2 1} 0.00/0.00
+check place_beyond_the_last_index {place_at 0.6 5} 2.00/1.50
+check place_before_the_first_index {place_at 0.05 0.5} -0.50/-0.50
+check place_in_the_last_interval {place_at 0.39 3.9} 0.95/0.95
+
 puts "-- verify with a kit named nokit"
 # A copy of the project whose limits name the kit nokit
 check verify_command_kit_nokit {

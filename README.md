@@ -35,8 +35,12 @@ Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and th
 | max_transition | the last slew index, on every pin |
 | max_capacitance | the smaller of the kit's last load index and the load where the slowest output transition reaches max_transition |
 | constraint grid | 11 x 11: the kit's 4 points, 0.0966 and 0.267 ns on both axes, and the middle of each of the 6 x 6 grid's intervals, which the constraint grid study asks for (see below) |
-| setup and hold | bisection of the data-to-clock offset to 0.5 ps, every output loaded with 0.01 pF |
-| search start | the value that the finished neighbours predict, v(r-1,c) + v(r,c-1) - v(r-1,c-1) inside the table and a straight line through the two previous points on its edges; the first run is at the prediction and the next one step away, the step doubling at most 6 times until the outcome changes; the first step is 1 ps inside the table and an eighth of the line's last change on its edges, and the pass-fail walk stops at any offset that the pushout runs have already proved |
+| setup and hold | a search of the data-to-clock offset that ends on a proved bracket no wider than 0.5 ps, every output loaded with 0.01 pF; the pushout value is the crossing of the margin inside that bracket, and the pass-fail value its passing end |
+| margin of a run | the least, over every output, of its delay margin (1.10 times its reference delay less its delay) and its excursion margin (10 % of VDD less its largest excursion), each as a share of its limit; none where an output does not capture |
+| crossing | the offset where the margin, interpolated on a straight line between the last bracket's two ends, is zero; the two ends must have margins of opposite sign, or the search is an error, and where an end has no margin the passing end is written and the results say so. The results keep both ends, both margins and the crossing |
+| search start | the value that the finished neighbours predict, v(r-1,c) + v(r,c-1) - v(r-1,c-1) inside the table and a straight line through the two previous points on its edges, or the one neighbour's value where there is no line yet |
+| pushout steps | a Newton step on the margin measured at the prediction, with the mean slope of the last brackets above and to the left; each later step takes the slope of the last two runs (a secant), stays inside the bracket once one is proved, and moves at least 0.5 ps, so that the bracket closes around the estimate; the runs are bounded by the doublings and halvings that a walk and a bisection over the same reach would take. Where there is no slope or the prediction's run has no margin, the search walks from the prediction: one step away, the step doubling at most 6 times until the outcome changes, then halving; the first step is 1 ps inside the table and an eighth of the line's last change on its edges |
+| pass-fail start | this point's pushout passing end less the gap between the criteria that the finished neighbours predict, walked with a first step of 0.5 ps inside the table; the walk stops at any offset that the pushout runs have already proved |
 | pushout reference | clock-to-output with the data far from the edge, run at each point's own data and clock slews |
 | pushout criterion | every output reaches the captured value with clock-to-output at most 1.10 times its value with the data far from the edge, and moves back from its rail by at most 10 % of VDD; this is what Liberty carries |
 | transient settings | a print step, a largest internal step and, for some settings, breakpoints a fixed distance apart over the windows that a deck measures, each deck kind with its own setting in `decks/steps.toml` (see Transient settings) |
@@ -72,7 +76,7 @@ The breakpoints of a hold deck start where the data moves to its old level befor
 
 ## Constraints between grid points
 
-`crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The search ends on a bracket no wider than 0.5 ps whose upper end passes (the fresh value) and whose lower end fails, and a point is within its bound only where both ends are. The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged. Without `-corners` it judges the corners whose folder holds a library and names each corner that holds none; a folder with no library at any corner is refused.
+`crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The search ends on a bracket no wider than 0.5 ps whose upper end passes (the fresh value) and whose lower end fails, and a point is within its bound only where both ends are. The report also gives the fresh crossing of the margin inside that bracket, and each point's place in its interval on both axes (0 at an index value, above 1 beyond the last one). The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged. Without `-corners` it judges the corners whose folder holds a library and names each corner that holds none; a folder with no library at any corner is refused.
 
     bin/crimp verify
     bin/crimp verify -lib build/lib -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -points FILE -jobs 8

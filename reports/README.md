@@ -23,3 +23,4 @@ Each report here is written by a command or script of this project and names the
 | Step study, second run | `crimp study -kind step -jobs 8` on commit cfe80bf with changes that the next commit adds, uncommitted; its added first paragraph names them |
 | Setup and hold at unseen points (grid middles) | the second verify run of the same `crimp judge`, at the 11 middles of `libs/grid-middles.toml`; the cells that missed were then left out of `libs/` |
 | Library change | `tclsh reports/library_change.tcl OLD NEW LABEL OUT`, between `libs/` of commit 4b284a6 and the library of `crimp run` at commit 51d8c80, on a tree whose uncommitted changes were that library and the README |
+| Search side by side | `tclsh reports/search_side_by_side.tcl`, on the results of `crimp characterise -corners typ -cells sg13g2_dfrbp_1 -jobs 6` at commit e3837b5 and at the commit of the crossing and the Newton steps, run one after the other on cores 2 to 7 |
