@@ -212,7 +212,9 @@ fails search_criteria_unknown {search_criteria bogus} "criteria must be both or 
 
 puts "-- the crossing of the margin"
 # Stand-in whose margin is a straight line through zero at the boundary
-#   slope in 1/ns; a run passes where its margin is zero or more
+#   slope in 1/ns; a run passes where its margin is zero or more. From a
+#   proved bracket, the secant lands on the boundary and one step of the
+#   resolution under it closes the bracket.
 proc straight {boundary slope offset} {
     incr ::standin_runs
     set margin [expr {$slope * ($offset - $boundary)}]
@@ -228,7 +230,7 @@ check crossing_keeps_both_ends {
     set history {}
     set found [crimp::search::crossed [crimp::search::find [list straight 0.12345 40.0] pushout \
         0.1 0.2 $resolution $doublings history] $history]
-    list [expr {[dict get $found lo] < 0.12345 && 0.12345 < [dict get $found end]}] \
+    list [expr {[dict get $found lo] < 0.12345 && 0.12345 <= [dict get $found end]}] \
         [expr {[dict get $found margin_lo] < 0 && [dict get $found margin_hi] >= 0}] \
         [dict get $found from] [format %.1f [dict get $found slope]]
 } {1 1 crossing 40.0}
@@ -340,3 +342,15 @@ check nearest_prediction_inside {
 check nearest_one_neighbour_above {crimp::search::nearest {0,0 0.10} {1 2} {1 2} 1 0} 0.10
 check nearest_one_neighbour_left {crimp::search::nearest {0,0 0.10} {1 2} {1 2} 0 1} 0.10
 check nearest_first_point {crimp::search::nearest {} {1 2} {1 2} 0 0} {}
+check find_secant_closes_in_two_runs {
+    set ::standin_runs 0
+    set history {}
+    set found [crimp::search::find [list straight 0.12345 40.0] pushout 0.1 0.2 $resolution $doublings history]
+    list $::standin_runs [expr {[dict get $found hi] - [dict get $found lo] <= $resolution * 1.000001}]
+} {4 1}
+# A stand-in without margins is halved as before
+check find_halves_without_margins {
+    set history {}
+    set found [crimp::search::find [list standin 0.12345 0.12345] pushout 0.1 0.2 $resolution $doublings history]
+    dict size $history
+} 10

@@ -59,6 +59,18 @@ proc crimp::search::find {evaluate criterion lo hi resolution doublings historyV
         }
     }
 
+    # close to the resolution: secant steps on the pushout margin where both
+    # ends have one, within as many runs as the halvings and two more
+    set margin_lo [margin_at $history $lo]
+    set margin_hi [margin_at $history $hi]
+    if {$criterion eq "pushout" && $margin_lo ne "" && $margin_hi ne ""
+            && $margin_lo < 0 && $margin_hi >= 0 && $hi - $lo > $resolution * (1.0 + 1e-9)} {
+        set limit [expr {2 + int(ceil(log(($hi - $lo) / $resolution) / log(2)))}]
+        set found [steps $evaluate $hi 1 $margin_hi [list $lo $margin_lo] $lo $hi "" $hi \
+            [expr {$hi - $lo}] $resolution $limit history]
+        return [dict replace $found doublings $widened]
+    }
+
     # halve to the resolution
     lassign [halve $evaluate $criterion $lo $hi $resolution history] lo hi
     return [dict create value $hi lo $lo hi $hi doublings $widened]
@@ -185,9 +197,16 @@ proc crimp::search::newton {evaluate guess slope step resolution doublings histo
     set limit [expr {$doublings + 2 + int(ceil(log($reach / $resolution) / log(2)))}]
     set lo [expr {$pass ? "" : $guess}]
     set hi [expr {$pass ? $guess : ""}]
-    set x $guess
-    set m $margin
-    set before ""
+    return [steps $evaluate $guess $pass $margin "" $lo $hi $slope $guess $reach $resolution $limit history]
+}
+
+# Newton and secant steps from a run at x, until a proved bracket is no
+# wider than the resolution
+#   pass and margin are x's; before is {offset margin} of the run before,
+#   or empty; lo and hi the bracket proved so far, either may be empty.
+#   Steps stay within reach of centre and take at most limit runs.
+proc crimp::search::steps {evaluate x pass m before lo hi slope centre reach resolution limit historyVar} {
+    upvar 1 $historyVar history
     set runs 0
     while {$lo eq "" || $hi eq "" || $hi - $lo > $resolution * (1.0 + 1e-9)} {
         # the next offset: a Newton or secant step, or the bracket's middle
@@ -200,8 +219,13 @@ proc crimp::search::newton {evaluate guess slope step resolution doublings histo
                     set used $secant
                 }
             }
-            set next [expr {$x - $m / $used}]
-            set next [expr {max($guess - $reach, min($guess + $reach, $next))}]
+            if {$used ne "" && $used > 0} {
+                set next [expr {$x - $m / $used}]
+                set next [expr {max($centre - $reach, min($centre + $reach, $next))}]
+            }
+        }
+        if {$next ne "" && abs($next - $x) < $resolution / 2.0} {
+            set next [expr {$pass ? $x - $resolution : $x + $resolution}]
         }
         if {$next eq "" || ($lo ne "" && $next <= $lo) || ($hi ne "" && $next >= $hi)} {
             if {$lo ne "" && $hi ne ""} {
@@ -210,16 +234,10 @@ proc crimp::search::newton {evaluate guess slope step resolution doublings histo
                 set next [expr {$x + $resolution}]
             }
         }
-        if {abs($next - $x) < $resolution / 2.0} {
-            set next [expr {$pass ? $x - $resolution : $x + $resolution}]
-            if {$lo ne "" && $hi ne "" && ($next <= $lo || $next >= $hi)} {
-                set next [expr {($lo + $hi) / 2.0}]
-            }
-        }
         incr runs
         if {$runs > $limit} {
             error [format "no pushout bracket of %.4f ns after %d Newton steps from %.4f ns" \
-                $resolution $limit $guess]
+                $resolution $limit $centre]
         }
         set before [list $x $m]
         set x $next
