@@ -39,10 +39,10 @@ proc tables {data} {
         dict for {name rows} [dict get $arc tables] {
             if {[string match *_constraint $name]} {
                 set edge [lindex [split $name _] 0]
-                dict set found "$type [dict get $arc pin] $edge" [list $rows constrained related]
+                dict set found "$type [dict get $arc pin] $edge" [list $rows {constrained related}]
             } else {
                 dict set found "[dict get $arc related_pin] to [dict get $arc pin] $name" \
-                    [list $rows slew load]
+                    [list $rows {slew load}]
             }
         }
     }
@@ -80,7 +80,7 @@ lappend lines "| run | transients | seconds | seconds a transient |" "|---|---|-
 foreach name {old new} seconds [list $old_seconds $new_seconds] {
     set data [set $name]
     lappend lines [format "| %s (%s) | %d | %.0f | %.3f |" $name [dict get $data commit] \
-        [dict get $data runs] $seconds [expr {$seconds / [dict get $data runs]}]]
+        [dict get $data runs] $seconds [expr {double($seconds) / [dict get $data runs]}]]
 }
 lappend lines "" "| table | old transients | new transients | old a point | new a point | largest change (ps) | point |" \
     "|---|---|---|---|---|---|---|"
