@@ -3,10 +3,12 @@
 # The typical library of sg13g2_dfrbp_1 that characterisation wrote at the
 # settings of the step study is re-simulated one value a deck kind with the
 # project's own decks at the reference setting, on the kit's netlist. It is
-# read from tests/cases/written, written by crimp liberty from the results of
-# the crimp run of libs/ at commit 51d8c80, because libs/ leaves the cell out
-# at typ and slow where it misses at the grid middles; the values are the
-# same as that run wrote to libs/.
+# read from tests/cases/written, because libs/ leaves the cell out at typ
+# and slow where it misses at the grid middles: the typical library was
+# written by crimp liberty from the new side of the side-by-side run (report
+# Search side by side, commit f8b0df5), whose setup and hold values are
+# crossings, and the slow one from the results of the crimp run of libs/ at
+# commit 51d8c80, the values that run wrote to libs/.
 # A value must lie within a quarter of its bound of the fresh one; a setup
 # or hold value is the passing end of a bracket of resolution_ps, so that
 # much is allowed on top.
