@@ -300,6 +300,7 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         set clock_slew [lindex $clock_slews $column]
 
         # clock to output with the data far from the edge, at this point's own slews
+        set new_reference [expr {![dict exists $references $row,$column]}]
         if {![dict exists $references $row,$column]} {
             incr runs
             if {[catch {reference_delays $ctx $check $edge $data_slew $clock_slew \
@@ -344,6 +345,7 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         foreach field {pushout_end pushout_lo margin_lo margin_hi from} {
             dict set kept $field $row,$column [dict get $found $field]
         }
+        dict set kept runs $row,$column [expr {[dict get $found runs] + $new_reference}]
         if {[dict get $found slope] ne ""} {
             dict set slopes $row,$column [dict get $found slope]
         }
@@ -360,9 +362,10 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     if {$complete} {
         set table ${edge}_constraint
         set found [dict create pushout [matrix $pushout [llength $data_slews] [llength $clock_slews]]]
-        # both ends of each last bracket, their margins, and whether the
-        # crossing or the passing end was written (1 or 0)
-        foreach field {pushout_end pushout_lo margin_lo margin_hi} {
+        # both ends of each last bracket, their margins, whether the crossing
+        # or the passing end was written (1 or 0), and each point's
+        # transients, its reference run included
+        foreach field {pushout_end pushout_lo margin_lo margin_hi runs} {
             dict set found $field [matrix [dict get $kept $field] [llength $data_slews] [llength $clock_slews]]
         }
         dict set found crossing [matrix [dict map {point from} [dict get $kept from] {
