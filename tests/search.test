@@ -354,3 +354,27 @@ check find_halves_without_margins {
     set found [crimp::search::find [list standin 0.12345 0.12345] pushout 0.1 0.2 $resolution $doublings history]
     dict size $history
 } 10
+
+puts "-- points that -near remakes"
+# On an index of 0.1 0.2 0.4 each way: a point inside one interval takes its
+# four corners, one on an index value the interval above it, one beyond the
+# last index the last interval, and two points in one interval the same four
+check near_points_inside {crimp::characterise::near_points {0.1 0.2 0.4} {0.1 0.2 0.4} {{0.15 0.3}}} {0,1 0,2 1,1 1,2}
+check near_points_on_an_index_value {crimp::characterise::near_points {0.1 0.2 0.4} {0.1 0.2 0.4} {{0.2 0.1}}} {1,0 1,1 2,0 2,1}
+check near_points_beyond_the_last {crimp::characterise::near_points {0.1 0.2 0.4} {0.1 0.2 0.4} {{0.9 0.5}}} {1,1 1,2 2,1 2,2}
+check near_points_two_in_one_interval {
+    crimp::characterise::near_points {0.1 0.2 0.4} {0.1 0.2 0.4} {{0.15 0.3} {0.16 0.31}}
+} {0,1 0,2 1,1 1,2}
+fails near_without_tables {
+    crimp::characterise::run typ sg13g2_dfrbp_1 {} 1 test [file join $crimp::test::root spec crimp.toml]
+} "-near needs -tables to name the setup or hold tables that it remakes"
+fails near_with_a_delay_table {
+    crimp::characterise::run typ sg13g2_dfrbp_1 {setup:D delay:CLK} 1 test [file join $crimp::test::root spec crimp.toml]
+} "-near remakes setup and hold tables only, not delay:CLK"
+fails near_with_a_garbled_points_file {
+    crimp::characterise::run typ sg13g2_dfrbp_1 setup:D 1 test [case median_garbled.csv]
+} "cannot parse *"
+# CI characterises the slow corner alone, so no fast results of sg13g2_dfrbpq_1 exist there
+fails near_without_earlier_results {
+    crimp::characterise::run fast sg13g2_dfrbpq_1 setup:D 1 test [file join $crimp::test::root spec crimp.toml]
+} "cannot read results *build/results/fast/sg13g2_dfrbpq_1.json"

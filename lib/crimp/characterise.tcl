@@ -269,9 +269,113 @@ proc crimp::characterise::constraint_table {ctx check edge} {
     }
 }
 
+# What -near needs of a cell and corner: the earlier results and the
+# points of the file that apply here, refused before any run where the
+# earlier results are missing or were measured on another grid
+proc crimp::characterise::near_context {ctx points tables where} {
+    variable root
+    set cell [dict get $ctx cell]
+    set corner [dict get $ctx corner name]
+    set path [file join $root build results $corner $cell.json]
+    set old [crimp::liberty::read_results $path]
+    foreach axis {constrained related} {
+        if {![dict exists $old index $axis] || ![same_index [dict get $old index $axis] [dict get $ctx grid $axis]]} {
+            error "$path was not measured on this run's $axis index, so -near has no earlier table to keep"
+        }
+    }
+    set here [lmap point $points {
+        if {![crimp::verify::applies $point $cell $corner]} continue
+        list [dict get $point constrained] [dict get $point related]
+    }]
+    if {[llength $here] == 0} {
+        error "$where has no point for $cell at $corner"
+    }
+    foreach check [dict get $ctx desc checks] {
+        set kind [lindex [split [dict get $check timing_type] _] 0]
+        if {![selected $tables $kind [dict get $check pin]]} {
+            continue
+        }
+        set entry [find_arc [dict get $old arcs] $check]
+        foreach table {rise_constraint fall_constraint} {
+            if {$entry eq "" || ![dict exists $entry tables $table]} {
+                error "$path has no earlier $table of [dict get $check timing_type] [dict get $check pin] for -near to keep"
+            }
+        }
+    }
+    return [dict create old $old points $here]
+}
+
+# Grid points (row,column) next to some points: the corners of the interval
+# of each axis that holds each point, the last interval beyond the last index
+proc crimp::characterise::near_points {rows columns points} {
+    set found {}
+    foreach point $points {
+        lassign $point x y
+        set pairs {}
+        foreach value [list $x $y] index [list $rows $columns] {
+            set at [expr {[llength $index] - 2}]
+            for {set i 0} {$i < [llength $index] - 1} {incr i} {
+                if {$value < [lindex $index $i+1]} {
+                    set at $i
+                    break
+                }
+            }
+            lappend pairs $at
+        }
+        lassign $pairs r c
+        foreach dr {0 1} {
+            foreach dc {0 1} {
+                dict set found [expr {$r + $dr}],[expr {$c + $dc}] 1
+            }
+        }
+    }
+    return [lsort -dictionary [dict keys $found]]
+}
+
+# Earlier values of a constraint table as "row,column" dicts: pushout,
+# passfail, the bracket fields and each point's margin slope
+proc crimp::characterise::near_earlier {ctx check edge} {
+    set entry [find_arc [dict get $ctx near old arcs] $check]
+    set table ${edge}_constraint
+    set found [dict create pushout {} passfail {} kept {} slopes {} gaps {}]
+    set rows [dict get $entry tables $table]
+    set brackets [expr {[dict exists $entry brackets $table] ? [dict get $entry brackets $table] : {}}]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        for {set c 0} {$c < [llength [lindex $rows $r]]} {incr c} {
+            set value [lindex $rows $r $c]
+            dict set found pushout $r,$c $value
+            foreach field {pushout_end pushout_lo margin_lo margin_hi} {
+                if {[dict exists $brackets $field]} {
+                    set v [lindex [dict get $brackets $field] $r $c]
+                    dict set found kept $field $r,$c [expr {$v eq "null" ? "" : $v}]
+                }
+            }
+            dict set found kept from $r,$c [expr {[dict exists $brackets crossing] && [lindex [dict get $brackets crossing] $r $c] == 1 ? "crossing" : "passing end"}]
+            dict set found kept runs $r,$c 0
+            if {[dict exists $found kept margin_lo $r,$c] && [dict exists $found kept margin_hi $r,$c]} {
+                set lo [dict get $found kept margin_lo $r,$c]
+                set hi [dict get $found kept margin_hi $r,$c]
+                set a [dict get $found kept pushout_lo $r,$c]
+                set b [dict get $found kept pushout_end $r,$c]
+                if {$lo ne "" && $hi ne "" && $b > $a} {
+                    dict set found slopes $r,$c [expr {($hi - $lo) / ($b - $a)}]
+                }
+            }
+            if {[dict exists $entry passfail $table]} {
+                set pf [lindex [dict get $entry passfail $table] $r $c]
+                dict set found passfail $r,$c $pf
+                set end [expr {[dict exists $found kept pushout_end $r,$c] ? [dict get $found kept pushout_end $r,$c] : $value}]
+                dict set found gaps $r,$c [expr {$end - $pf}]
+            }
+        }
+    }
+    return $found
+}
+
 # Points of a constraint table: a check on one data edge, in wavefront order
 proc crimp::characterise::constraint_points {ctx check edge} {
     variable state
+    variable criteria
     variable unseeded
     variable single
     variable step
@@ -293,6 +397,23 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     set gaps {}
     set points [crimp::search::order [llength $data_slews] [llength $clock_slews]]
     set finished 0
+
+    # -near: start from the earlier table and remake only the points next
+    # to the given ones, in the same order
+    if {[dict exists $ctx near]} {
+        set earlier [near_earlier $ctx $check $edge]
+        foreach name {pushout passfail kept slopes gaps} {
+            set $name [dict get $earlier $name]
+        }
+        set remade [near_points $data_slews $clock_slews [dict get $ctx near points]]
+        set points [lmap point $points {
+            if {"[lindex $point 0],[lindex $point 1]" ni $remade} continue
+            set point
+        }]
+        if {$criteria eq "pushout"} {
+            set passfail {}
+        }
+    }
 
     foreach point $points {
         lassign $point row column
@@ -358,7 +479,8 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         point_progress $ctx $label $finished [llength $points] $runs
     }
 
-    set complete [expr {[dict size $pushout] == [llength $data_slews] * [llength $clock_slews]}]
+    set complete [expr {[dict size $pushout] == [llength $data_slews] * [llength $clock_slews]
+        && $finished == [llength $points]}]
     if {$complete} {
         set table ${edge}_constraint
         set found [dict create pushout [matrix $pushout [llength $data_slews] [llength $clock_slews]]]
@@ -509,7 +631,7 @@ proc crimp::characterise::selected {tables kind pin} {
 }
 
 # Characterise cells at corners
-proc crimp::characterise::run {corners cells tables jobs command} {
+proc crimp::characterise::run {corners cells tables jobs command {near ""}} {
     variable state
     variable tables_total
     variable tables_done
@@ -531,9 +653,23 @@ proc crimp::characterise::run {corners cells tables jobs command} {
     crimp::pool::init $jobs
     set contexts {}
 
+    if {$near ne ""} {
+        set near_points [crimp::verify::points [crimp::config::toml $near] $near]
+        foreach table $tables {
+            if {[lindex [split $table :] 0] ni {setup hold}} {
+                error "-near remakes setup and hold tables only, not $table"
+            }
+        }
+        if {[llength $tables] == 0} {
+            error "-near needs -tables to name the setup or hold tables that it remakes"
+        }
+    }
     foreach corner $corner_list {
         foreach cell $cells {
             set ctx [prepare $cell $corner $spec]
+            if {$near ne ""} {
+                dict set ctx near [near_context $ctx $near_points $tables $near]
+            }
             lappend contexts $ctx
             set state($cell,[dict get $corner name]) \
                 [dict create void {} tables {} constraints {} capacitance {} runs {}]
