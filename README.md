@@ -116,7 +116,7 @@ The parts can be run apart:
     bin/crimp liberty
     bin/crimp judge -lib libs
 
-`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
+`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-near FILE` remakes, in the setup and hold tables that `-tables` names, only the grid points at the corners of the intervals that hold the points of FILE (a points file as `crimp verify` reads, or `spec/crimp.toml` for its unseen points), and keeps every other point of those tables from the earlier results, which must exist on the same grid; the results' transients a point are 0 at the kept points. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
 
 The tests are run with:
 
@@ -135,7 +135,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner, or `NAME:liberty:CORNER/present` for a corner where it holds no library (`-lib DIR` names another library). The other way round, every described cell that a corner's library leaves out, and every corner with no library, must stand on the list under such a key, or `crimp pending` fails.
 
-The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast (`kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits; the same goal at typ returns with the typical corner. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value. It takes the same runs as the first half of a search for both criteria and gives the same values.
+The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast (`kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits; the same goal at typ returns with the typical corner. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value, and it remakes only what its check reads (`-near spec/crimp.toml`): the grid points at the corners of the intervals that hold the specification's unseen points, 24 of the 121 of each table, keeping the others from the fresh build. A search of the pushout criterion alone takes the same runs as the first half of a search for both criteria and gives the same values.
 
 ## Continuous integration
 
