@@ -378,3 +378,17 @@ fails near_with_a_garbled_points_file {
 fails near_without_earlier_results {
     crimp::characterise::run fast sg13g2_dfrbpq_1 setup:D 1 test [file join $crimp::test::root spec crimp.toml]
 } "cannot read results *build/results/fast/sg13g2_dfrbpq_1.json"
+# A cubic margin, flat at its zero, on which secant steps crawl: the middle
+# of the bracket follows two steps that did not halve it, and the search
+# still closes within its bound of runs
+check find_cubic_margin_closes {
+    set history {}
+    set evaluate {apply {{offset} {
+        set margin [expr {1e6 * pow($offset - 0.2, 3)}]
+        dict create pushout [expr {$margin >= 0}] passfail 1 margin $margin
+    }}}
+    set found [crimp::search::find $evaluate pushout 0.1 0.4 $resolution $doublings history]
+    list [expr {[dict get $found lo] < 0.2 && 0.2 <= [dict get $found hi]}] \
+        [expr {[dict get $found hi] - [dict get $found lo] <= $resolution * 1.000001}] \
+        [expr {[dict size $history] <= 2 + 2 + 2 * 10}]
+} {1 1 1}

@@ -60,12 +60,12 @@ proc crimp::search::find {evaluate criterion lo hi resolution doublings historyV
     }
 
     # close to the resolution: secant steps on the pushout margin where both
-    # ends have one, within as many runs as the halvings and two more
+    # ends have one, within twice as many runs as the halvings and two more
     set margin_lo [margin_at $history $lo]
     set margin_hi [margin_at $history $hi]
     if {$criterion eq "pushout" && $margin_lo ne "" && $margin_hi ne ""
             && $margin_lo < 0 && $margin_hi >= 0 && $hi - $lo > $resolution * (1.0 + 1e-9)} {
-        set limit [expr {2 + int(ceil(log(($hi - $lo) / $resolution) / log(2)))}]
+        set limit [expr {2 + 2 * int(ceil(log(($hi - $lo) / $resolution) / log(2)))}]
         set found [steps $evaluate $hi 1 $margin_hi [list $lo $margin_lo] $lo $hi "" $hi \
             [expr {$hi - $lo}] $resolution $limit history]
         return [dict replace $found doublings $widened]
@@ -181,8 +181,9 @@ proc crimp::search::crossed {found history} {
 #   closes around the estimate. A run without a margin (no capture) is
 #   followed by the middle of the bracket, or by a resolution step up. The
 #   search ends on a proved bracket no wider than the resolution, and the
-#   runs are bounded by the doublings and the halvings that a walk and a
-#   bisection over that reach would take. Without a margin at the guess,
+#   runs are bounded by the doublings and twice the halvings that a walk and
+#   a bisection over that reach would take, since where two steps have not
+#   halved a proved bracket the next run is at its middle. Without a margin at the guess,
 #   with a margin whose sign disagrees with its outcome, or with a slope
 #   that is empty, zero or negative, the walk of from starts at the guess
 #   with step instead.
@@ -194,7 +195,7 @@ proc crimp::search::newton {evaluate guess slope step resolution doublings histo
         return [from $evaluate pushout $guess $step $resolution $doublings history]
     }
     set reach [expr {$resolution * (2 ** ($doublings + 1) - 1)}]
-    set limit [expr {$doublings + 2 + int(ceil(log($reach / $resolution) / log(2)))}]
+    set limit [expr {$doublings + 2 + 2 * int(ceil(log($reach / $resolution) / log(2)))}]
     set lo [expr {$pass ? "" : $guess}]
     set hi [expr {$pass ? $guess : ""}]
     return [steps $evaluate $guess $pass $margin "" $lo $hi $slope $guess $reach $resolution $limit history]
@@ -208,10 +209,15 @@ proc crimp::search::newton {evaluate guess slope step resolution doublings histo
 proc crimp::search::steps {evaluate x pass m before lo hi slope centre reach resolution limit historyVar} {
     upvar 1 $historyVar history
     set runs 0
+    set halve 0
+    set widths {}
     while {$lo eq "" || $hi eq "" || $hi - $lo > $resolution * (1.0 + 1e-9)} {
         # the next offset: a Newton or secant step, or the bracket's middle
+        # where the last two steps did not halve the bracket
         set next ""
-        if {$m ne ""} {
+        if {$halve} {
+            set next [expr {($lo + $hi) / 2.0}]
+        } elseif {$m ne ""} {
             set used $slope
             if {$before ne "" && [lindex $before 1] ne "" && [lindex $before 0] != $x} {
                 set secant [expr {($m - [lindex $before 1]) / ($x - [lindex $before 0])}]
@@ -251,6 +257,11 @@ proc crimp::search::steps {evaluate x pass m before lo hi slope centre reach res
         if {$lo ne "" && $hi ne "" && $lo >= $hi} {
             error [format "pushout passes at %.4f ns and fails at %.4f ns, so it is not monotonic" $hi $lo]
         }
+        if {$lo ne "" && $hi ne ""} {
+            lappend widths [expr {$hi - $lo}]
+        }
+        set halve [expr {!$halve && [llength $widths] >= 3
+            && [lindex $widths end] > [lindex $widths end-2] / 2.0}]
     }
     return [dict create value $hi lo $lo hi $hi doublings 0]
 }
