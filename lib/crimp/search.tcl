@@ -179,7 +179,8 @@ proc crimp::search::crossed {found history} {
 #   the middle; a step of less than half a resolution from the last run
 #   moves a whole resolution towards the boundary, so that the bracket
 #   closes around the estimate. A run without a margin (no capture) is
-#   followed by the middle of the bracket, or by a resolution step up. The
+#   followed by the middle of the bracket, or by a step up that doubles
+#   with each run. The
 #   search ends on a proved bracket no wider than the resolution, and the
 #   runs are bounded by the doublings and twice the halvings that a walk and
 #   a bisection over that reach would take, since where two steps have not
@@ -237,7 +238,7 @@ proc crimp::search::steps {evaluate x pass m before lo hi slope centre reach res
             if {$lo ne "" && $hi ne ""} {
                 set next [expr {($lo + $hi) / 2.0}]
             } elseif {$next eq ""} {
-                set next [expr {$x + $resolution}]
+                set next [expr {$x + $resolution * 2 ** min($runs, 20)}]
             }
         }
         incr runs
