@@ -67,13 +67,15 @@ proc crimp::characterise::prepare {cell corner spec} {
         common [crimp::deck::common $cell $corner $netlist $ports]]
 }
 
-# Print a finished table
-proc crimp::characterise::progress {ctx table runs} {
+# Print a finished table, with its transients a point where it has points
+proc crimp::characterise::progress {ctx table runs {points 0}} {
     variable tables_total
     variable tables_done
     incr tables_done
-    puts [format {[%d/%d] %s %s %s (%d transients)} $tables_done $tables_total \
-        [dict get $ctx cell] [dict get $ctx corner name] $table $runs]
+    set each [expr {$points > 0 ? [format ", %.2f a point over %d points" \
+        [expr {double($runs) / $points}] $points] : ""}]
+    puts [format {[%d/%d] %s %s %s (%d transients%s)} $tables_done $tables_total \
+        [dict get $ctx cell] [dict get $ctx corner name] $table $runs $each]
     flush stdout
 }
 
@@ -267,9 +269,113 @@ proc crimp::characterise::constraint_table {ctx check edge} {
     }
 }
 
+# What -near needs of a cell and corner: the earlier results and the
+# points of the file that apply here, refused before any run where the
+# earlier results are missing or were measured on another grid
+proc crimp::characterise::near_context {ctx points tables where} {
+    variable root
+    set cell [dict get $ctx cell]
+    set corner [dict get $ctx corner name]
+    set path [file join $root build results $corner $cell.json]
+    set old [crimp::liberty::read_results $path]
+    foreach axis {constrained related} {
+        if {![dict exists $old index $axis] || ![same_index [dict get $old index $axis] [dict get $ctx grid $axis]]} {
+            error "$path was not measured on this run's $axis index, so -near has no earlier table to keep"
+        }
+    }
+    set here [lmap point $points {
+        if {![crimp::verify::applies $point $cell $corner]} continue
+        list [dict get $point constrained] [dict get $point related]
+    }]
+    if {[llength $here] == 0} {
+        error "$where has no point for $cell at $corner"
+    }
+    foreach check [dict get $ctx desc checks] {
+        set kind [lindex [split [dict get $check timing_type] _] 0]
+        if {![selected $tables $kind [dict get $check pin]]} {
+            continue
+        }
+        set entry [find_arc [dict get $old arcs] $check]
+        foreach table {rise_constraint fall_constraint} {
+            if {$entry eq "" || ![dict exists $entry tables $table]} {
+                error "$path has no earlier $table of [dict get $check timing_type] [dict get $check pin] for -near to keep"
+            }
+        }
+    }
+    return [dict create old $old points $here]
+}
+
+# Grid points (row,column) next to some points: the corners of the interval
+# of each axis that holds each point, the last interval beyond the last index
+proc crimp::characterise::near_points {rows columns points} {
+    set found {}
+    foreach point $points {
+        lassign $point x y
+        set pairs {}
+        foreach value [list $x $y] index [list $rows $columns] {
+            set at [expr {[llength $index] - 2}]
+            for {set i 0} {$i < [llength $index] - 1} {incr i} {
+                if {$value < [lindex $index $i+1]} {
+                    set at $i
+                    break
+                }
+            }
+            lappend pairs $at
+        }
+        lassign $pairs r c
+        foreach dr {0 1} {
+            foreach dc {0 1} {
+                dict set found [expr {$r + $dr}],[expr {$c + $dc}] 1
+            }
+        }
+    }
+    return [lsort -dictionary [dict keys $found]]
+}
+
+# Earlier values of a constraint table as "row,column" dicts: pushout,
+# passfail, the bracket fields and each point's margin slope
+proc crimp::characterise::near_earlier {ctx check edge} {
+    set entry [find_arc [dict get $ctx near old arcs] $check]
+    set table ${edge}_constraint
+    set found [dict create pushout {} passfail {} kept {} slopes {} gaps {}]
+    set rows [dict get $entry tables $table]
+    set brackets [expr {[dict exists $entry brackets $table] ? [dict get $entry brackets $table] : {}}]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        for {set c 0} {$c < [llength [lindex $rows $r]]} {incr c} {
+            set value [lindex $rows $r $c]
+            dict set found pushout $r,$c $value
+            foreach field {pushout_end pushout_lo margin_lo margin_hi} {
+                if {[dict exists $brackets $field]} {
+                    set v [lindex [dict get $brackets $field] $r $c]
+                    dict set found kept $field $r,$c [expr {$v eq "null" ? "" : $v}]
+                }
+            }
+            dict set found kept from $r,$c [expr {[dict exists $brackets crossing] && [lindex [dict get $brackets crossing] $r $c] == 1 ? "crossing" : "passing end"}]
+            dict set found kept runs $r,$c 0
+            if {[dict exists $found kept margin_lo $r,$c] && [dict exists $found kept margin_hi $r,$c]} {
+                set lo [dict get $found kept margin_lo $r,$c]
+                set hi [dict get $found kept margin_hi $r,$c]
+                set a [dict get $found kept pushout_lo $r,$c]
+                set b [dict get $found kept pushout_end $r,$c]
+                if {$lo ne "" && $hi ne "" && $b > $a} {
+                    dict set found slopes $r,$c [expr {($hi - $lo) / ($b - $a)}]
+                }
+            }
+            if {[dict exists $entry passfail $table]} {
+                set pf [lindex [dict get $entry passfail $table] $r $c]
+                dict set found passfail $r,$c $pf
+                set end [expr {[dict exists $found kept pushout_end $r,$c] ? [dict get $found kept pushout_end $r,$c] : $value}]
+                dict set found gaps $r,$c [expr {$end - $pf}]
+            }
+        }
+    }
+    return $found
+}
+
 # Points of a constraint table: a check on one data edge, in wavefront order
 proc crimp::characterise::constraint_points {ctx check edge} {
     variable state
+    variable criteria
     variable unseeded
     variable single
     variable step
@@ -286,8 +392,28 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     set passfail {}
     set references {}
     set counts {}
+    set kept {}
+    set slopes {}
+    set gaps {}
     set points [crimp::search::order [llength $data_slews] [llength $clock_slews]]
     set finished 0
+
+    # -near: start from the earlier table and remake only the points next
+    # to the given ones, in the same order
+    if {[dict exists $ctx near]} {
+        set earlier [near_earlier $ctx $check $edge]
+        foreach name {pushout passfail kept slopes gaps} {
+            set $name [dict get $earlier $name]
+        }
+        set remade [near_points $data_slews $clock_slews [dict get $ctx near points]]
+        set points [lmap point $points {
+            if {"[lindex $point 0],[lindex $point 1]" ni $remade} continue
+            set point
+        }]
+        if {$criteria eq "pushout"} {
+            set passfail {}
+        }
+    }
 
     foreach point $points {
         lassign $point row column
@@ -295,6 +421,7 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         set clock_slew [lindex $clock_slews $column]
 
         # clock to output with the data far from the edge, at this point's own slews
+        set new_reference [expr {![dict exists $references $row,$column]}]
         if {![dict exists $references $row,$column]} {
             incr runs
             if {[catch {reference_delays $ctx $check $edge $data_slew $clock_slew \
@@ -306,8 +433,14 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         }
         set reference [dict get $references $row,$column]
 
-        # start from the neighbours' prediction, else from a bracket
+        # start from the neighbours' prediction, else from a bracket; with a
+        # margin slope from the neighbours, a single neighbour's value is the
+        # guess of a Newton step
+        set slope [crimp::search::neighbour_slope $slopes $row $column]
         set seed [crimp::search::predict $pushout $data_slews $clock_slews $row $column]
+        if {$seed eq "" && $slope ne ""} {
+            set seed [crimp::search::nearest $pushout $data_slews $clock_slews $row $column]
+        }
         if {$seed eq ""} {
             set seed [crimp::search::seed $pushout $row $column 0.008 $single]
         }
@@ -315,53 +448,75 @@ proc crimp::characterise::constraint_points {ctx check edge} {
             set seed $unseeded
         }
         set pf_seed [crimp::search::predict $passfail $data_slews $clock_slews $row $column]
+        # pass-fail starts under this point's passing end by the gap between
+        # the criteria that the neighbours predict, one resolution step away
+        # inside the table
+        set pf_gap [crimp::search::nearest $gaps $data_slews $clock_slews $row $column]
         set evaluate [list crimp::characterise::constraint_run $ctx $check $edge \
             $data_slew $clock_slew $reference]
         set push_step [crimp::search::first_step $pushout $row $column $step]
-        set pf_step [crimp::search::first_step $passfail $row $column $step]
+        set pf_step [crimp::search::first_step $gaps $row $column $resolution]
         if {[catch {search_point $evaluate $seed $pf_seed $resolution $doublings \
-                $push_step $pf_step} found]} {
+                $push_step $pf_step $slope $pf_gap} found]} {
             void $ctx "$label at data slew $data_slew ns, clock slew $clock_slew ns: $found"
             break
         }
         incr runs [dict get $found runs]
         dict set pushout $row,$column [dict get $found pushout]
+        foreach field {pushout_end pushout_lo margin_lo margin_hi from} {
+            dict set kept $field $row,$column [dict get $found $field]
+        }
+        dict set kept runs $row,$column [expr {[dict get $found runs] + $new_reference}]
+        if {[dict get $found slope] ne ""} {
+            dict set slopes $row,$column [dict get $found slope]
+        }
         if {[dict exists $found passfail]} {
             dict set passfail $row,$column [dict get $found passfail]
+            dict set gaps $row,$column [expr {[dict get $found pushout_end] - [dict get $found passfail]}]
         }
         dict set counts $row,$column [dict get $found runs]
         incr finished
         point_progress $ctx $label $finished [llength $points] $runs
     }
 
-    set complete [expr {[dict size $pushout] == [llength $data_slews] * [llength $clock_slews]}]
+    set complete [expr {[dict size $pushout] == [llength $data_slews] * [llength $clock_slews]
+        && $finished == [llength $points]}]
     if {$complete} {
         set table ${edge}_constraint
         set found [dict create pushout [matrix $pushout [llength $data_slews] [llength $clock_slews]]]
+        # both ends of each last bracket, their margins, whether the crossing
+        # or the passing end was written (1 or 0), and each point's
+        # transients, its reference run included
+        foreach field {pushout_end pushout_lo margin_lo margin_hi runs} {
+            dict set found $field [matrix [dict get $kept $field] [llength $data_slews] [llength $clock_slews]]
+        }
+        dict set found crossing [matrix [dict map {point from} [dict get $kept from] {
+            expr {$from eq "crossing"}
+        }] [llength $data_slews] [llength $clock_slews]]
         if {[dict size $passfail]} {
             dict set found passfail [matrix $passfail [llength $data_slews] [llength $clock_slews]]
         }
         dict set state($key) constraints $kind [dict get $check pin] $table $found
     }
     dict set state($key) runs "$kind:[dict get $check pin]:$edge" $runs
-    progress $ctx $label $runs
+    progress $ctx $label $runs $finished
 }
 
 # Search one point under the criteria of this run
 #   Pushout alone takes the same runs as the first half of both, so its
 #   values are the same; it serves a rebuild that reads only Liberty.
-proc crimp::characterise::search_point {evaluate seed pf_seed resolution doublings push_step pf_step} {
+proc crimp::characterise::search_point {evaluate seed pf_seed resolution doublings push_step pf_step {slope ""} {pf_gap ""}} {
     variable criteria
     switch -- $criteria {
         both {
             return [crimp::search::both $evaluate $seed $pf_seed $resolution $doublings 0.008 \
-                $push_step $pf_step]
+                $push_step $pf_step $slope $pf_gap]
         }
         pushout {
             set history {}
-            set found [crimp::search::start $evaluate pushout $seed $resolution $doublings \
-                $push_step history]
-            return [dict create pushout [dict get $found value] runs [dict size $history]]
+            set found [crimp::search::crossed [crimp::search::pushout $evaluate $seed $slope \
+                $resolution $doublings $push_step history] $history]
+            return [dict merge [crimp::search::fields $found] [dict create runs [dict size $history]]]
         }
     }
     error "criteria must be both or pushout, not \"$criteria\""
@@ -476,7 +631,7 @@ proc crimp::characterise::selected {tables kind pin} {
 }
 
 # Characterise cells at corners
-proc crimp::characterise::run {corners cells tables jobs command} {
+proc crimp::characterise::run {corners cells tables jobs command {near ""}} {
     variable state
     variable tables_total
     variable tables_done
@@ -498,9 +653,23 @@ proc crimp::characterise::run {corners cells tables jobs command} {
     crimp::pool::init $jobs
     set contexts {}
 
+    if {$near ne ""} {
+        set near_points [crimp::verify::points [crimp::config::toml $near] $near]
+        foreach table $tables {
+            if {[lindex [split $table :] 0] ni {setup hold}} {
+                error "-near remakes setup and hold tables only, not $table"
+            }
+        }
+        if {[llength $tables] == 0} {
+            error "-near needs -tables to name the setup or hold tables that it remakes"
+        }
+    }
     foreach corner $corner_list {
         foreach cell $cells {
             set ctx [prepare $cell $corner $spec]
+            if {$near ne ""} {
+                dict set ctx near [near_context $ctx $near_points $tables $near]
+            }
             lappend contexts $ctx
             set state($cell,[dict get $corner name]) \
                 [dict create void {} tables {} constraints {} capacitance {} runs {}]
@@ -629,6 +798,10 @@ proc crimp::characterise::merge {ctx fresh old tables} {
                 if {[dict exists $fresh constraints $kind $pin $table passfail]} {
                     dict set entry passfail $table [dict get $fresh constraints $kind $pin $table passfail]
                 }
+                set bracket [dict remove [dict get $fresh constraints $kind $pin $table] pushout passfail]
+                if {[dict size $bracket]} {
+                    dict set entry brackets $table $bracket
+                }
             } else {
                 set whole 0
                 lappend reasons "no complete $table for $label"
@@ -731,6 +904,10 @@ proc crimp::characterise::to_json {result} {
     set numbers {values {json::write array {*}[lmap value $values {format %.6g $value}]}}
     set matrix {rows {json::write array {*}[lmap row $rows {json::write array {*}[lmap value $row {format %.6g $value}]}]}}
     set text {value {json::write string $value}}
+    # a margin is empty, or null when read back, where a run did not capture
+    set maybe {rows {json::write array {*}[lmap row $rows {json::write array {*}[lmap value $row {
+        expr {$value in {"" null} ? "null" : [format %.6g $value]}
+    }]}]}}
 
     set index {}
     dict for {axis values} [dict get $result index] {
@@ -764,6 +941,17 @@ proc crimp::characterise::to_json {result} {
                 }
                 lappend fields $group [json::write object {*}$tables]
             }
+        }
+        if {[dict exists $arc brackets]} {
+            set tables {}
+            dict for {name fields_of} [dict get $arc brackets] {
+                set matrices {}
+                dict for {field rows} $fields_of {
+                    lappend matrices $field [apply $maybe $rows]
+                }
+                lappend tables $name [json::write object {*}$matrices]
+            }
+            lappend fields brackets [json::write object {*}$tables]
         }
         lappend arcs [json::write object {*}$fields]
     }

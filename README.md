@@ -35,8 +35,12 @@ Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and th
 | max_transition | the last slew index, on every pin |
 | max_capacitance | the smaller of the kit's last load index and the load where the slowest output transition reaches max_transition |
 | constraint grid | 11 x 11: the kit's 4 points, 0.0966 and 0.267 ns on both axes, and the middle of each of the 6 x 6 grid's intervals, which the constraint grid study asks for (see below) |
-| setup and hold | bisection of the data-to-clock offset to 0.5 ps, every output loaded with 0.01 pF |
-| search start | the value that the finished neighbours predict, v(r-1,c) + v(r,c-1) - v(r-1,c-1) inside the table and a straight line through the two previous points on its edges; the first run is at the prediction and the next one step away, the step doubling at most 6 times until the outcome changes; the first step is 1 ps inside the table and an eighth of the line's last change on its edges, and the pass-fail walk stops at any offset that the pushout runs have already proved |
+| setup and hold | a search of the data-to-clock offset that ends on a proved bracket no wider than 0.5 ps, every output loaded with 0.01 pF; the pushout value is the crossing of the margin inside that bracket, and the pass-fail value its passing end |
+| margin of a run | the least, over every output, of its delay margin (1.10 times its reference delay less its delay) and its excursion margin (10 % of VDD less its largest excursion), each as a share of its limit; none where an output does not capture |
+| crossing | the offset where the margin, interpolated on a straight line between the last bracket's two ends, is zero; the two ends must have margins of opposite sign, or the search is an error, and where an end has no margin the passing end is written and the results say so. The results keep both ends, both margins and the crossing |
+| search start | the value that the finished neighbours predict, v(r-1,c) + v(r,c-1) - v(r-1,c-1) inside the table and a straight line through the two previous points on its edges, or the one neighbour's value where there is no line yet |
+| pushout steps | a Newton step on the margin measured at the prediction, with the mean slope of the last brackets above and to the left; each later step takes the slope of the last two runs (a secant), stays inside the bracket once one is proved, and moves at least 0.5 ps, so that the bracket closes around the estimate; the runs are bounded by the doublings and halvings that a walk and a bisection over the same reach would take. Where there is no slope or the prediction's run has no margin, the search walks from the prediction: one step away, the step doubling at most 6 times until the outcome changes, then halving; the first step is 1 ps inside the table and an eighth of the line's last change on its edges |
+| pass-fail start | this point's pushout passing end less the gap between the criteria that the finished neighbours predict, walked with a first step of 0.5 ps inside the table; the walk stops at any offset that the pushout runs have already proved |
 | pushout reference | clock-to-output with the data far from the edge, run at each point's own data and clock slews |
 | pushout criterion | every output reaches the captured value with clock-to-output at most 1.10 times its value with the data far from the edge, and moves back from its rail by at most 10 % of VDD; this is what Liberty carries |
 | transient settings | a print step, a largest internal step and, for some settings, breakpoints a fixed distance apart over the windows that a deck measures, each deck kind with its own setting in `decks/steps.toml` (see Transient settings) |
@@ -72,7 +76,7 @@ The breakpoints of a hold deck start where the data moves to its old level befor
 
 ## Constraints between grid points
 
-`crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The search ends on a bracket no wider than 0.5 ps whose upper end passes (the fresh value) and whose lower end fails, and a point is within its bound only where both ends are. The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged. Without `-corners` it judges the corners whose folder holds a library and names each corner that holds none; a folder with no library at any corner is refused.
+`crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The search ends on a bracket no wider than 0.5 ps whose upper end passes (the fresh value) and whose lower end fails, and a point is within its bound only where both ends are. The report also gives the fresh crossing of the margin inside that bracket, and each point's place in its interval on both axes (0 at an index value, above 1 beyond the last one). The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged. Without `-corners` it judges the corners whose folder holds a library and names each corner that holds none; a folder with no library at any corner is refused.
 
     bin/crimp verify
     bin/crimp verify -lib build/lib -corners typ -cells sg13g2_dfrbp_1 -tables setup:D -points FILE -jobs 8
@@ -112,7 +116,7 @@ The parts can be run apart:
     bin/crimp liberty
     bin/crimp judge -lib libs
 
-`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
+`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-near FILE` remakes, in the setup and hold tables that `-tables` names, only the grid points at the corners of the intervals that hold the points of FILE (a points file as `crimp verify` reads, or `spec/crimp.toml` for its unseen points), and keeps every other point of those tables from the earlier results, which must exist on the same grid; the results' transients a point are 0 at the kept points. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
 
 The tests are run with:
 
@@ -131,7 +135,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner, or `NAME:liberty:CORNER/present` for a corner where it holds no library (`-lib DIR` names another library). The other way round, every described cell that a corner's library leaves out, and every corner with no library, must stand on the list under such a key, or `crimp pending` fails.
 
-The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast (`kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits; the same goal at typ returns with the typical corner. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value. It takes the same runs as the first half of a search for both criteria and gives the same values.
+The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast (`kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits; the same goal at typ returns with the typical corner. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value, and it remakes only what its check reads (`-near spec/crimp.toml`): the grid points at the corners of the intervals that hold the specification's unseen points, 24 of the 121 of each table, keeping the others from the fresh build. A search of the pushout criterion alone takes the same runs as the first half of a search for both criteria and gives the same values.
 
 ## Continuous integration
 
@@ -167,6 +171,12 @@ In that run of commit 08f09fa the tables took these transients, the same in ever
 | hold D fall | 1,210 | 1,253 | 1,276 |
 | total | 4,793 | 4,941 | 5,171 |
 
-A constraint table of 121 points takes 8.7 to 10.5 transients a point for both criteria, including one reference run a point. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, one ngspice session a load.
+A constraint table of 121 points took 8.7 to 10.5 transients a point for both criteria, including one reference run a point, with the search of the passing end by walks and halvings. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, one ngspice session a load.
+
+With the crossing and the Newton steps, `crimp characterise` prints each constraint table's transients a point, reference runs included. For sg13g2_dfrbp_1 they were, counted from the runs of commit f8b0df5 (typ, the new side of report Search side by side) and of commit 7f94207 (fast and slow, `crimp characterise -corners fast,slow -cells sg13g2_dfrbp_1 -jobs 6`, whose search code is that of f8b0df5):
+
+TRANSIENTS_TABLE
+
+The aim of 6 a point is not reached. Inside a table a point takes about 6: one reference run, 2 to 3 pushout runs (the run at the prediction, the Newton estimate, and where they do not already bracket the boundary, one step of 0.5 ps), and 2 to 3 pass-fail runs (the run at the predicted gap under the passing end, and one or two more where that prediction is off by more than 0.5 ps). The 21 points on the first row and column of each table take about 10 to 15, because their prediction is a straight line along the edge, which misses by several ps where the table bends, and the first point of each table takes about 20, since it starts from a bracket of -1 to 1 ns with a margin that saturates far from the boundary. Side by side at typ (report Search side by side) the cell took 4,007 transients in 672 s against 4,903 in 841 s with the commit before, on the same cores. Each setup and hold value moved by at most 0.54 ps. A change over the old rounding of 0.5 ps can only come from the crossing itself, and at the largest, the setup of D falling at row 1 and column 5, the old search found 29.49 ps failing and the new one 29.57 ps passing, while the margins of the new bracket's ends (29.07 and 29.57 ps) put the crossing at 29.45 ps: the margin is not straight over 0.5 ps at the characterisation setting's 20 ps breakpoints, whose step noise the design review's finding S1 measured (0.53 to 2.69 ps of delay per 0.5 ps of offset at a 20 ps step), so the crossing carries up to about 0.05 ps of that noise, inside the quarter of the bound that the step study leaves to the step.
 
 The next run, of commit 792e4a4, which differs from 08f09fa only in README, `reports/` and pending text, took 38 min 31 s (2311 s) with the same outcome. Its characterisation took 1866 s, its planted faults 177 s and its two checks of `libs/` 126 s. The same transients have taken from 1866 s (commit 792e4a4) to 2402 s (commit cfde15b) of characterisation on this machine, so the margin of the run of 08f09fa, 18 s, does not hold on a slower run. Earlier runs took 42 min 23 s (cb61fe1), 46 min 56 s (a5b4891, with a pool that left a table to run alone, since mended) and 48 min 17 s (cfde15b). Since then the master-latch fault's rebuild searches the pushout criterion alone (its faults took 216 s against 312 s), each delay load runs in one session, and the constraint decks save only their measured nodes. The two checks of the committed library took 139 s. The budget is still not met reliably, and `brief:ci:time_budget` stands on the pending list.
