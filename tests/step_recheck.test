@@ -6,7 +6,7 @@
 # read from tests/cases/written, because libs/ leaves the cell out at typ
 # and slow where it misses at the grid middles: the typical library was
 # written by crimp liberty from the new side of the side-by-side run (report
-# Search side by side, commit f8b0df5), whose setup and hold values are
+# Search side by side, commit 671d0dc), whose setup and hold values are
 # crossings, and the slow one from the results of the crimp run of libs/ at
 # commit 51d8c80, the values that run wrote to libs/.
 # A value must lie within a quarter of its bound of the fresh one; a setup

@@ -173,10 +173,10 @@ In that run of commit 08f09fa the tables took these transients, the same in ever
 
 A constraint table of 121 points took 8.7 to 10.5 transients a point for both criteria, including one reference run a point, with the search of the passing end by walks and halvings. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, one ngspice session a load.
 
-With the crossing and the Newton steps, `crimp characterise` prints each constraint table's transients a point, reference runs included. For sg13g2_dfrbp_1 they were, counted from the runs of commit f8b0df5 (typ, the new side of report Search side by side) and of commit 7f94207 (fast and slow, `crimp characterise -corners fast,slow -cells sg13g2_dfrbp_1 -jobs 6`, whose search code is that of f8b0df5):
+With the crossing and the Newton steps, `crimp characterise` prints each constraint table's transients a point, reference runs included, and keeps each point's count in its results. For sg13g2_dfrbp_1 they were, counted from the runs of commit 671d0dc (typ, the new side of report Search side by side; fast and slow, `crimp characterise -corners fast,slow -cells sg13g2_dfrbp_1 -jobs 6` on cores 2 to 7):
 
 TRANSIENTS_TABLE
 
-The aim of 6 a point is not reached. Inside a table a point takes about 6: one reference run, 2 to 3 pushout runs (the run at the prediction, the Newton estimate, and where they do not already bracket the boundary, one step of 0.5 ps), and 2 to 3 pass-fail runs (the run at the predicted gap under the passing end, and one or two more where that prediction is off by more than 0.5 ps). The 21 points on the first row and column of each table take about 10 to 15, because their prediction is a straight line along the edge, which misses by several ps where the table bends, and the first point of each table takes about 20, since it starts from a bracket of -1 to 1 ns with a margin that saturates far from the boundary. Side by side at typ (report Search side by side) the cell took 4,007 transients in 672 s against 4,903 in 841 s with the commit before, on the same cores. Each setup and hold value moved by at most 0.54 ps. A change over the old rounding of 0.5 ps can only come from the crossing itself, and at the largest, the setup of D falling at row 1 and column 5, the old search found 29.49 ps failing and the new one 29.57 ps passing, while the margins of the new bracket's ends (29.07 and 29.57 ps) put the crossing at 29.45 ps: the margin is not straight over 0.5 ps at the characterisation setting's 20 ps breakpoints, whose step noise the design review's finding S1 measured (0.53 to 2.69 ps of delay per 0.5 ps of offset at a 20 ps step), so the crossing carries up to about 0.05 ps of that noise, inside the quarter of the bound that the step study leaves to the step.
+The aim of 6 a point is not reached. From the counts of each point in the typical results, a point inside a table took 6.4 to 7.9: one reference run, 2 to 3 pushout runs (the run at the prediction, the Newton estimate, and where they do not already bracket the boundary, one step of 0.5 ps) and 2 to 4 pass-fail runs (the run at the predicted gap under the passing end, and more where that prediction is off by more than 0.5 ps, since pass-fail has no smooth margin to step on). The 20 points on the first row and column took 9.5 to 10.3, because their prediction is a straight line along the edge, which misses by several ps where the table bends, and the first point 20 to 22, since it starts from a bracket of -1 to 1 ns on a margin that saturates far from the boundary. Side by side at typ (report Search side by side) the cell took 4,020 transients in 643 s against 4,903 in 841 s with commit e3837b5, on the same cores. Each setup and hold value moved by at most 0.55 ps. A change over the old rounding of 0.5 ps can only come from the crossing itself. At the setup of D falling, row 1 and column 5, the old search found 29.49 ps failing and the new one 29.59 ps passing, while the margins of the new bracket's ends (29.09 and 29.59 ps) put the crossing at 29.46 ps, so the crossing lies at least 0.03 ps under an offset that fails. The margin is not straight over 0.5 ps at characterisation's setting (breakpoints 20 ps apart): the design review's finding S1 measured delay against offset at a 20 ps step as jagged (0.53, 2.69 and 0.81 ps per 0.5 ps), and the crossing carries that step noise, which the step study's quarter of the bound covers.
 
 The next run, of commit 792e4a4, which differs from 08f09fa only in README, `reports/` and pending text, took 38 min 31 s (2311 s) with the same outcome. Its characterisation took 1866 s, its planted faults 177 s and its two checks of `libs/` 126 s. The same transients have taken from 1866 s (commit 792e4a4) to 2402 s (commit cfde15b) of characterisation on this machine, so the margin of the run of 08f09fa, 18 s, does not hold on a slower run. Earlier runs took 42 min 23 s (cb61fe1), 46 min 56 s (a5b4891, with a pool that left a table to run alone, since mended) and 48 min 17 s (cfde15b). Since then the master-latch fault's rebuild searches the pushout criterion alone (its faults took 216 s against 312 s), each delay load runs in one session, and the constraint decks save only their measured nodes. The two checks of the committed library took 139 s. The budget is still not met reliably, and `brief:ci:time_budget` stands on the pending list.
