@@ -945,17 +945,28 @@ place of a verify point in its interval (S4) are built; the grid per table
      - A Newton step on the margin measured at the neighbours' prediction,
        with the slope of their last brackets, then secant steps that stay
        inside a proved bracket and move at least the resolution, so that
-       the bracket closes around the estimate; the runs stay bounded by the
-       doublings and halvings of a walk and a bisection over the same reach.
+       the bracket closes around the estimate; where two steps have not
+       halved a proved bracket the next run is at its middle, so the runs
+       stay bounded by the doublings and twice the halvings of a walk and a
+       bisection over the same reach. A bracket proved by doubling, as at a
+       table's first point and in ``crimp verify``, is closed the same way
+       from the margins of its ends.
        Pass-fail starts at the point's pushout passing end less the gap
        between the criteria that the neighbours predict, with a first step
        of the resolution. Side by side at typ (report Search side by side)
        and in every constraint table of sg13g2_dfrbp_1 at every corner
-       (README), the transients a point are counted from the runs.
+       (README), the transients a point are counted from the runs: 7.2 to
+       8.4 at typ against 8.9 to 10.2 before, short of the aim of 6,
+       because the first row and column and the pass-fail search, which has
+       no smooth margin, take more. The master-latch fault's rebuild now
+       remakes only the 24 grid points a table next to the unseen points
+       that its check reads (``characterise -near``).
      - ``tests/search.test`` (a straight margin in three runs, a slope of
        zero, of the wrong sign and none, a guess without capture, a
-       saturating margin, a jump held within reach, runs bounded, the
-       neighbours' slope at a table's first point), the side-by-side report
+       saturating margin, a jump held within reach, runs bounded, a cubic
+       margin on which secant steps crawl, the neighbours' slope at a
+       table's first point, the points that ``-near`` remakes and its
+       refusals), the side-by-side report
      - built
    * - S4
      - The unseen point (1.9, 1.9) lies 2.4 % into its interval on the

@@ -175,7 +175,14 @@ A constraint table of 121 points took 8.7 to 10.5 transients a point for both cr
 
 With the crossing and the Newton steps, `crimp characterise` prints each constraint table's transients a point, reference runs included, and keeps each point's count in its results. For sg13g2_dfrbp_1 they were, counted from the runs of commit 671d0dc (typ, the new side of report Search side by side; fast and slow, `crimp characterise -corners fast,slow -cells sg13g2_dfrbp_1 -jobs 6` on cores 2 to 7):
 
-TRANSIENTS_TABLE
+| table | fast | typ | slow |
+|---|---|---|---|
+| setup D rise | 914 (7.55 a point) | 914 (7.55) | 907 (7.50) |
+| setup D fall | 859 (7.10) | 865 (7.15) | 894 (7.39) |
+| hold D rise | 879 (7.26) | 935 (7.73) | 1,073 (8.87) |
+| hold D fall | 943 (7.79) | 1,020 (8.43) | 1,110 (9.17) |
+
+The fast and slow run took 1,342 s on 6 cores while a CI run used the other two. Against the run of commit 08f09fa above (8.7 to 10.5 a point), the four tables take about a fifth fewer transients at every corner.
 
 The aim of 6 a point is not reached. From the counts of each point in the typical results, a point inside a table took 6.4 to 7.9: one reference run, 2 to 3 pushout runs (the run at the prediction, the Newton estimate, and where they do not already bracket the boundary, one step of 0.5 ps) and 2 to 4 pass-fail runs (the run at the predicted gap under the passing end, and more where that prediction is off by more than 0.5 ps, since pass-fail has no smooth margin to step on). The 20 points on the first row and column took 9.5 to 10.3, because their prediction is a straight line along the edge, which misses by several ps where the table bends, and the first point 20 to 22, since it starts from a bracket of -1 to 1 ns on a margin that saturates far from the boundary. Side by side at typ (report Search side by side) the cell took 4,020 transients in 643 s against 4,903 in 841 s with commit e3837b5, on the same cores. Each setup and hold value moved by at most 0.55 ps. A change over the old rounding of 0.5 ps can only come from the crossing itself. At the setup of D falling, row 1 and column 5, the old search found 29.49 ps failing and the new one 29.59 ps passing, while the margins of the new bracket's ends (29.09 and 29.59 ps) put the crossing at 29.46 ps, so the crossing lies at least 0.03 ps under an offset that fails. The margin is not straight over 0.5 ps at characterisation's setting (breakpoints 20 ps apart): the design review's finding S1 measured delay against offset at a 20 ps step as jagged (0.53, 2.69 and 0.81 ps per 0.5 ps), and the crossing carries that step noise, which the step study's quarter of the bound covers.
 
