@@ -6,7 +6,8 @@ set merge_desc [crimp::desc::cell sg13g2_dfrbp_1]
 # Build a context on a grid, and a fresh run that remade the CLK arcs
 proc merge_context {grid} {
     return [dict create cell sg13g2_dfrbp_1 desc $::merge_desc corner {name slow} \
-        grid $grid area 52.6176 max_capacitance {Q 0.3 Q_N 0.3}]
+        grid $grid tables [crimp::characterise::table_grids $::merge_desc $grid slow] \
+        area 52.6176 max_capacitance {Q 0.3 Q_N 0.3}]
 }
 
 proc merge_fresh {} {

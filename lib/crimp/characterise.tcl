@@ -61,10 +61,58 @@ proc crimp::characterise::prepare {cell corner spec} {
         }
         dict set grid $axis [lsort -real -unique [concat [dict get $grid $axis] [dict get $added points]]]
     }
+    set tables [table_grids $desc $grid [dict get $corner name]]
     return [dict create cell $cell desc $desc corner $corner netlist $netlist spec $spec \
-        grid $grid max_capacitance [dict get $index max_capacitance] \
+        grid $grid tables $tables max_capacitance [dict get $index max_capacitance] \
         area [crimp::kit::lef_area [dict get $files lef] $cell] \
         common [crimp::deck::common $cell $corner $netlist $ports]]
+}
+
+# Constraint index of every setup and hold table at one corner
+#   Each table takes the cell's grid and the points that the description adds
+#   to it alone, which must lie inside the kit's range of that axis.
+#   Returns "TIMING_TYPE PIN EDGE" -> {constrained VALUES related VALUES}.
+proc crimp::characterise::table_grids {desc grid corner} {
+    set names [lmap entry [crimp::config::corners] {dict get $entry name}]
+    foreach entry [dict get $desc table_grid] {
+        if {[dict get $entry corner] ni $names} {
+            error "[dict get $desc name] adds grid points at corner [dict get $entry corner],\
+                which is not one of [join $names {, }]"
+        }
+    }
+    set result {}
+    foreach check [dict get $desc checks] {
+        foreach edge {rise fall} {
+            set added [crimp::desc::table_points $desc $corner [dict get $check timing_type] \
+                [dict get $check pin] $edge]
+            set axes {}
+            foreach axis {constrained related} {
+                if {![dict exists $grid $axis]} {
+                    error "[dict get $desc name] has a [dict get $check timing_type] check but its kit tables have no $axis index"
+                }
+                set base [dict get $grid $axis]
+                foreach point [dict get $added $axis] {
+                    if {$point <= [lindex $base 0] || $point >= [lindex $base end]} {
+                        error "[dict get $desc name]: added $axis point $point ns of\
+                            [dict get $check timing_type] [dict get $check pin] $edge at $corner\
+                            is not inside the axis range [lindex $base 0] to [lindex $base end] ns"
+                    }
+                }
+                dict set axes $axis [lsort -real -unique [concat $base [dict get $added $axis]]]
+            }
+            dict set result [list [dict get $check timing_type] [dict get $check pin] $edge] $axes
+        }
+    }
+    return $result
+}
+
+# Constraint index of one table of a prepared cell
+proc crimp::characterise::table_grid {ctx check edge} {
+    set key [list [dict get $check timing_type] [dict get $check pin] $edge]
+    if {![dict exists $ctx tables $key]} {
+        error "[dict get $ctx cell] has no $edge table of [dict get $check timing_type] [dict get $check pin]"
+    }
+    return [dict get $ctx tables $key]
 }
 
 # Print a finished table, with its transients a point where it has points
@@ -273,36 +321,76 @@ proc crimp::characterise::constraint_table {ctx check edge} {
 # points of the file that apply here, refused before any run where the
 # earlier results are missing or were measured on another grid
 proc crimp::characterise::near_context {ctx points tables where} {
+    set here [lmap point $points {
+        if {![crimp::verify::applies $point [dict get $ctx cell] [dict get $ctx corner name]]} continue
+        list [dict get $point constrained] [dict get $point related]
+    }]
+    if {[llength $here] == 0} {
+        error "$where has no point for [dict get $ctx cell] at [dict get $ctx corner name]"
+    }
+    return [dict create old [earlier_context $ctx $tables -near 1] points $here]
+}
+
+# Earlier results that -near or -grow keeps points of, checked before any run
+#   same: 1 where each table's earlier index must equal this run's, 0 where
+#   this run's index need only hold every earlier value (-grow).
+proc crimp::characterise::earlier_context {ctx tables option same} {
     variable root
     set cell [dict get $ctx cell]
     set corner [dict get $ctx corner name]
     set path [file join $root build results $corner $cell.json]
     set old [crimp::liberty::read_results $path]
-    foreach axis {constrained related} {
-        if {![dict exists $old index $axis] || ![same_index [dict get $old index $axis] [dict get $ctx grid $axis]]} {
-            error "$path was not measured on this run's $axis index, so -near has no earlier table to keep"
-        }
-    }
-    set here [lmap point $points {
-        if {![crimp::verify::applies $point $cell $corner]} continue
-        list [dict get $point constrained] [dict get $point related]
-    }]
-    if {[llength $here] == 0} {
-        error "$where has no point for $cell at $corner"
-    }
     foreach check [dict get $ctx desc checks] {
         set kind [lindex [split [dict get $check timing_type] _] 0]
         if {![selected $tables $kind [dict get $check pin]]} {
             continue
         }
         set entry [find_arc [dict get $old arcs] $check]
-        foreach table {rise_constraint fall_constraint} {
+        foreach edge {rise fall} {
+            set table ${edge}_constraint
             if {$entry eq "" || ![dict exists $entry tables $table]} {
-                error "$path has no earlier $table of [dict get $check timing_type] [dict get $check pin] for -near to keep"
+                error "$path has no earlier $table of [dict get $check timing_type] [dict get $check pin] for $option to keep"
+            }
+            set grid [table_grid $ctx $check $edge]
+            foreach axis {constrained related} {
+                set then [old_index $old $entry $table $axis]
+                set now [dict get $grid $axis]
+                if {$same ? ![same_index $then $now] : [llength [positions $then $now]] != [llength $then]} {
+                    error "$path has the $table of [dict get $check timing_type] [dict get $check pin]\
+                        on a $axis index ([join $then {, }]) that this run's ([join $now {, }])\
+                        [expr {$same ? "does not equal" : "does not hold"}], so $option has no earlier table to keep"
+                }
             }
         }
     }
-    return [dict create old $old points $here]
+    return $old
+}
+
+# Index of an earlier table: its own where the results keep one, else the cell's
+proc crimp::characterise::old_index {old entry table axis} {
+    if {[dict exists $entry index $table $axis]} {
+        return [dict get $entry index $table $axis]
+    }
+    if {[dict exists $old index $axis]} {
+        return [dict get $old index $axis]
+    }
+    return {}
+}
+
+# Position in a new index of each value of an old one that it holds
+#   Returns old position -> new position, compared to six digits.
+proc crimp::characterise::positions {old new} {
+    set found {}
+    set keys [lmap value $new {format %.6g $value}]
+    set i 0
+    foreach value $old {
+        set at [lsearch -exact $keys [format %.6g $value]]
+        if {$at >= 0} {
+            dict set found $i $at
+        }
+        incr i
+    }
+    return $found
 }
 
 # Grid points (row,column) next to some points: the corners of the interval
@@ -334,23 +422,33 @@ proc crimp::characterise::near_points {rows columns points} {
 
 # Earlier values of a constraint table as "row,column" dicts: pushout,
 # passfail, the bracket fields and each point's margin slope
-proc crimp::characterise::near_earlier {ctx check edge} {
-    set entry [find_arc [dict get $ctx near old arcs] $check]
+#   old: the earlier results; their points are placed on this run's grid by
+#   their index values
+proc crimp::characterise::near_earlier {ctx old check edge} {
+    set entry [find_arc [dict get $old arcs] $check]
     set table ${edge}_constraint
+    set grid [table_grid $ctx $check $edge]
+    set row_at [positions [old_index $old $entry $table constrained] [dict get $grid constrained]]
+    set column_at [positions [old_index $old $entry $table related] [dict get $grid related]]
     set found [dict create pushout {} passfail {} kept {} slopes {} gaps {}]
     set rows [dict get $entry tables $table]
     set brackets [expr {[dict exists $entry brackets $table] ? [dict get $entry brackets $table] : {}}]
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        for {set c 0} {$c < [llength [lindex $rows $r]]} {incr c} {
-            set value [lindex $rows $r $c]
+    for {set i 0} {$i < [llength $rows]} {incr i} {
+        for {set j 0} {$j < [llength [lindex $rows $i]]} {incr j} {
+            if {![dict exists $row_at $i] || ![dict exists $column_at $j]} {
+                continue
+            }
+            set r [dict get $row_at $i]
+            set c [dict get $column_at $j]
+            set value [lindex $rows $i $j]
             dict set found pushout $r,$c $value
             foreach field {pushout_end pushout_lo margin_lo margin_hi} {
                 if {[dict exists $brackets $field]} {
-                    set v [lindex [dict get $brackets $field] $r $c]
+                    set v [lindex [dict get $brackets $field] $i $j]
                     dict set found kept $field $r,$c [expr {$v eq "null" ? "" : $v}]
                 }
             }
-            dict set found kept from $r,$c [expr {[dict exists $brackets crossing] && [lindex [dict get $brackets crossing] $r $c] == 1 ? "crossing" : "passing end"}]
+            dict set found kept from $r,$c [expr {[dict exists $brackets crossing] && [lindex [dict get $brackets crossing] $i $j] == 1 ? "crossing" : "passing end"}]
             dict set found kept runs $r,$c 0
             if {[dict exists $found kept margin_lo $r,$c] && [dict exists $found kept margin_hi $r,$c]} {
                 set lo [dict get $found kept margin_lo $r,$c]
@@ -362,7 +460,7 @@ proc crimp::characterise::near_earlier {ctx check edge} {
                 }
             }
             if {[dict exists $entry passfail $table]} {
-                set pf [lindex [dict get $entry passfail $table] $r $c]
+                set pf [lindex [dict get $entry passfail $table] $i $j]
                 dict set found passfail $r,$c $pf
                 set end [expr {[dict exists $found kept pushout_end $r,$c] ? [dict get $found kept pushout_end $r,$c] : $value}]
                 dict set found gaps $r,$c [expr {$end - $pf}]
@@ -381,8 +479,9 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     variable step
     set key [dict get $ctx cell],[dict get $ctx corner name]
     set spec [dict get $ctx spec constraint]
-    set data_slews [dict get $ctx grid constrained]
-    set clock_slews [dict get $ctx grid related]
+    set grid [table_grid $ctx $check $edge]
+    set data_slews [dict get $grid constrained]
+    set clock_slews [dict get $grid related]
     set resolution [expr {[dict get $spec resolution_ps] * 1e-3}]
     set doublings [dict get $spec bracket_doublings]
     set kind [lindex [split [dict get $check timing_type] _] 0]
@@ -401,13 +500,28 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     # -near: start from the earlier table and remake only the points next
     # to the given ones, in the same order
     if {[dict exists $ctx near]} {
-        set earlier [near_earlier $ctx $check $edge]
+        set earlier [near_earlier $ctx [dict get $ctx near old] $check $edge]
         foreach name {pushout passfail kept slopes gaps} {
             set $name [dict get $earlier $name]
         }
         set remade [near_points $data_slews $clock_slews [dict get $ctx near points]]
         set points [lmap point $points {
             if {"[lindex $point 0],[lindex $point 1]" ni $remade} continue
+            set point
+        }]
+        if {$criteria eq "pushout"} {
+            set passfail {}
+        }
+    }
+
+    # -grow: keep every earlier point that the grown grid still holds
+    if {[dict exists $ctx grow]} {
+        set earlier [near_earlier $ctx [dict get $ctx grow] $check $edge]
+        foreach name {pushout passfail kept slopes gaps} {
+            set $name [dict get $earlier $name]
+        }
+        set points [lmap point $points {
+            if {[dict exists $pushout [lindex $point 0],[lindex $point 1]]} continue
             set point
         }]
         if {$criteria eq "pushout"} {
@@ -496,6 +610,7 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         if {[dict size $passfail]} {
             dict set found passfail [matrix $passfail [llength $data_slews] [llength $clock_slews]]
         }
+        dict set found index $grid
         dict set state($key) constraints $kind [dict get $check pin] $table $found
     }
     dict set state($key) runs "$kind:[dict get $check pin]:$edge" $runs
@@ -631,7 +746,8 @@ proc crimp::characterise::selected {tables kind pin} {
 }
 
 # Characterise cells at corners
-proc crimp::characterise::run {corners cells tables jobs command {near ""}} {
+#   near: a points file for -near, or ""; grow: 1 for -grow
+proc crimp::characterise::run {corners cells tables jobs command {near ""} {grow 0}} {
     variable state
     variable tables_total
     variable tables_done
@@ -664,11 +780,27 @@ proc crimp::characterise::run {corners cells tables jobs command {near ""}} {
             error "-near needs -tables to name the setup or hold tables that it remakes"
         }
     }
+    if {$grow} {
+        if {$near ne ""} {
+            error "-grow and -near cannot be given together"
+        }
+        if {[llength $tables] == 0} {
+            error "-grow needs -tables to name the setup or hold tables that it grows"
+        }
+        foreach table $tables {
+            if {[lindex [split $table :] 0] ni {setup hold}} {
+                error "-grow grows setup and hold tables only, not $table"
+            }
+        }
+    }
     foreach corner $corner_list {
         foreach cell $cells {
             set ctx [prepare $cell $corner $spec]
             if {$near ne ""} {
                 dict set ctx near [near_context $ctx $near_points $tables $near]
+            }
+            if {$grow} {
+                dict set ctx grow [earlier_context $ctx $tables -grow 0]
             }
             lappend contexts $ctx
             set state($cell,[dict get $corner name]) \
@@ -780,7 +912,7 @@ proc crimp::characterise::merge {ctx fresh old tables} {
         set pin [dict get $check pin]
         set label "[dict get $check timing_type] of $pin"
         if {![selected $tables $kind $pin]} {
-            lassign [earlier $old $check {constrained related} $grid $label] entry reason
+            lassign [earlier_check $ctx $old $check $label] entry reason
             if {$reason eq ""} {
                 lappend arcs $entry
             } else {
@@ -798,7 +930,8 @@ proc crimp::characterise::merge {ctx fresh old tables} {
                 if {[dict exists $fresh constraints $kind $pin $table passfail]} {
                     dict set entry passfail $table [dict get $fresh constraints $kind $pin $table passfail]
                 }
-                set bracket [dict remove [dict get $fresh constraints $kind $pin $table] pushout passfail]
+                dict set entry index $table [dict get $fresh constraints $kind $pin $table index]
+                set bracket [dict remove [dict get $fresh constraints $kind $pin $table] pushout passfail index]
                 if {[dict size $bracket]} {
                     dict set entry brackets $table $bracket
                 }
@@ -845,6 +978,10 @@ proc crimp::characterise::merge {ctx fresh old tables} {
     return [dict create cell [dict get $ctx cell] corner [dict get $ctx corner name] \
         status [expr {[llength $reasons] ? "void" : "complete"}] void [lsort -unique $reasons] \
         area [dict get $ctx area] index $grid added [dict get $desc grid] \
+        table_added [lmap entry [dict get $desc table_grid] {
+            if {[dict get $entry corner] ne [dict get $ctx corner name]} continue
+            dict remove $entry corner
+        }] \
         capacitance $capacitance \
         max_capacitance [dict get $ctx max_capacitance] arcs $arcs counts $counts runs $total]
 }
@@ -860,6 +997,30 @@ proc crimp::characterise::earlier {old arc axes grid label} {
         if {![same_index $then [dict get $grid $axis]]} {
             return [list "" "the earlier table for $label was measured on $axis index\
                 ([join $then {, }]), not on this run's ([join [dict get $grid $axis] {, }])"]
+        }
+    }
+    if {![dict exists $entry commit]} {
+        dict set entry commit [old_commit $old]
+    }
+    return [list $entry ""]
+}
+
+# An earlier setup or hold entry, kept only where each table's index equals
+# this run's index of that table
+proc crimp::characterise::earlier_check {ctx old check label} {
+    set entry [find_arc [expr {[dict exists $old arcs] ? [dict get $old arcs] : {}}] $check]
+    if {$entry eq ""} {
+        return [list "" "no earlier table for $label"]
+    }
+    foreach edge {rise fall} {
+        set grid [table_grid $ctx $check $edge]
+        foreach axis {constrained related} {
+            set then [old_index $old $entry ${edge}_constraint $axis]
+            if {![same_index $then [dict get $grid $axis]]} {
+                return [list "" "the earlier ${edge}_constraint for $label was measured on $axis index\
+                    ([join $then {, }]), not on this run's ([join [dict get $grid $axis] {, }])"]
+            }
+            dict set entry index ${edge}_constraint $axis $then
         }
     }
     if {![dict exists $entry commit]} {
@@ -942,6 +1103,17 @@ proc crimp::characterise::to_json {result} {
                 lappend fields $group [json::write object {*}$tables]
             }
         }
+        if {[dict exists $arc index]} {
+            set tables {}
+            dict for {name axes} [dict get $arc index] {
+                set pairs {}
+                dict for {axis values} $axes {
+                    lappend pairs $axis [apply $numbers $values]
+                }
+                lappend tables $name [json::write object {*}$pairs]
+            }
+            lappend fields index [json::write object {*}$tables]
+        }
         if {[dict exists $arc brackets]} {
             set tables {}
             dict for {name fields_of} [dict get $arc brackets] {
@@ -960,6 +1132,14 @@ proc crimp::characterise::to_json {result} {
         lappend added $axis [json::write object points [apply $numbers [dict get $info points]] \
             reason [apply $text [dict get $info reason]]]
     }
+    set table_added {}
+    foreach entry [expr {[dict exists $result table_added] ? [dict get $result table_added] : {}}] {
+        lappend table_added [json::write object \
+            timing_type [apply $text [dict get $entry timing_type]] pin [apply $text [dict get $entry pin]] \
+            edge [apply $text [dict get $entry edge]] axis [apply $text [dict get $entry axis]] \
+            points [apply $numbers [dict get $entry points]] round [dict get $entry round] \
+            reason [apply $text [dict get $entry reason]]]
+    }
     set counts {}
     dict for {name runs} [dict get $result counts] {
         lappend counts $name $runs
@@ -973,6 +1153,7 @@ proc crimp::characterise::to_json {result} {
         area [apply $number [dict get $result area]] \
         index [json::write object {*}$index] \
         added [json::write object {*}$added] \
+        table_added [json::write array {*}$table_added] \
         capacitance [json::write object {*}$capacitance] \
         max_capacitance [json::write object {*}$max_capacitance] \
         arcs [json::write array {*}$arcs] \

@@ -29,7 +29,7 @@ proc crimp::desc::load {path} {
         error "no cell description $path"
     }
     set current [dict create name "" kind "" pins {} storage {} arcs {} checks {} \
-        capacitance {} deferred {} grid {} file $path]
+        capacitance {} deferred {} grid {} table_grid {} file $path]
     set interp [interp create -safe]
     foreach command {cell pin ff latch arc check capacitance defer grid} {
         interp alias $interp $command {} crimp::desc::cmd_$command
@@ -156,7 +156,9 @@ proc crimp::desc::cmd_defer {args} {
 }
 
 # Points added to the kit's index, with the study that needs them
-proc crimp::desc::cmd_grid {axis points reason} {
+#   With -table {CORNER TIMING_TYPE PIN EDGE}, the points go into that one
+#   setup or hold table only, and -round names the study round that added them.
+proc crimp::desc::cmd_grid {axis points reason args} {
     variable current
     if {$axis ni {slew load constrained related}} {
         error "grid axis must be slew, load, constrained or related, not $axis"
@@ -166,7 +168,47 @@ proc crimp::desc::cmd_grid {axis points reason} {
             error "grid point $point on $axis is not a positive number"
         }
     }
-    dict set current grid $axis [dict create points $points reason $reason]
+    set extra [options $args {table round}]
+    if {![dict exists $extra table]} {
+        if {[dict exists $extra round]} {
+            error "grid points on $axis give -round without -table"
+        }
+        dict set current grid $axis [dict create points $points reason $reason]
+        return
+    }
+
+    # one table's own points
+    if {$axis ni {constrained related}} {
+        error "a table of its own adds constrained or related points, not $axis"
+    }
+    if {[llength [dict get $extra table]] != 4} {
+        error "-table must be {CORNER TIMING_TYPE PIN EDGE}, not \"[dict get $extra table]\""
+    }
+    lassign [dict get $extra table] corner type pin edge
+    if {$edge ni {rise fall}} {
+        error "-table edge must be rise or fall, not $edge"
+    }
+    set round [expr {[dict exists $extra round] ? [dict get $extra round] : 0}]
+    if {![string is integer -strict $round] || $round < 0} {
+        error "-round must be a whole number, not \"$round\""
+    }
+    dict lappend current table_grid [dict create corner $corner timing_type $type pin $pin \
+        edge $edge axis $axis points $points reason $reason round $round]
+}
+
+# Points that a description adds to one setup or hold table
+#   Returns axis -> points, for the constrained and related axes, of every
+#   round or of one.
+proc crimp::desc::table_points {desc corner type pin edge {round ""}} {
+    set found [dict create constrained {} related {}]
+    foreach entry [dict get $desc table_grid] {
+        if {[dict get $entry corner] eq $corner && [dict get $entry timing_type] eq $type
+                && [dict get $entry pin] eq $pin && [dict get $entry edge] eq $edge
+                && ($round eq "" || [dict get $entry round] == $round)} {
+            dict lappend found [dict get $entry axis] {*}[dict get $entry points]
+        }
+    }
+    return $found
 }
 
 # Cross-check pins named by arcs, checks and capacitance
@@ -183,6 +225,19 @@ proc crimp::desc::validate {desc} {
             if {![dict exists $pins $side]} {
                 error "[dict get $desc file]: side state names unknown pin $side"
             }
+        }
+    }
+    foreach entry [dict get $desc table_grid] {
+        set known 0
+        foreach check [dict get $desc checks] {
+            if {[dict get $check pin] eq [dict get $entry pin]
+                    && [dict get $check timing_type] eq [dict get $entry timing_type]} {
+                set known 1
+            }
+        }
+        if {!$known} {
+            error "[dict get $desc file]: grid points for [dict get $entry timing_type] of\
+                [dict get $entry pin], which is not a check of the cell"
         }
     }
     dict for {pin states} [dict get $desc capacitance] {
@@ -210,4 +265,46 @@ proc crimp::desc::side_states {arc} {
         set states $next
     }
     return $states
+}
+
+# Description lines for the middles that a constraint grid study picked
+#   study: the study's JSON as a dict; returns cell -> text to append
+proc crimp::desc::grid_lines {study} {
+    foreach key {command commit round picks} {
+        if {![dict exists $study $key]} {
+            error "the study results have no $key"
+        }
+    }
+    set round [dict get $study round]
+    set tables {}
+    foreach pick [dict get $study picks] {
+        foreach key {cell corner timing_type pin edge axis middle share} {
+            if {![dict exists $pick $key]} {
+                error "a pick of the study results has no $key"
+            }
+        }
+        set table [list [dict get $pick corner] [dict get $pick timing_type] [dict get $pick pin] [dict get $pick edge]]
+        dict lappend tables [dict get $pick cell] [list $table [dict get $pick axis] \
+            [dict get $pick middle] [dict get $pick share]]
+    }
+    set result {}
+    dict for {cell picks} $tables {
+        set lines [list "" "# constraint grid study round $round, commit [dict get $study commit],\
+            written by crimp grid from the study's results"]
+        set groups {}
+        foreach pick $picks {
+            lassign $pick table axis middle share
+            dict lappend groups [list $table $axis] [list $middle $share]
+        }
+        foreach group [lsort -dictionary [dict keys $groups]] {
+            lassign $group table axis
+            set members [lsort -real -index 0 [dict get $groups $group]]
+            set worst [lindex [lsort -real -decreasing -index 1 $members] 0]
+            set reason [format "round %d of the constraint grid study at commit %s found the middle of each interval over half its bound, worst share %.2f at %s ns (Constraint grid study, round %d)" \
+                $round [dict get $study commit] [lindex $worst 1] [lindex $worst 0] $round]
+            lappend lines "grid $axis {[join [lmap member $members {lindex $member 0}] { }]} \"$reason\" -table {$table} -round $round"
+        }
+        dict set result $cell "[join $lines \n]\n"
+    }
+    return $result
 }

@@ -198,20 +198,31 @@ proc crimp::liberty::read_results {path} {
 }
 
 # Check one index axis of a results file
-proc crimp::liberty::axis {results axis} {
+#   arc, table: where given, the table's own index is taken where the arc
+#   keeps one, and the cell's index otherwise
+proc crimp::liberty::axis {results axis {arc ""} {table ""}} {
     set cell [dict get $results cell]
-    if {![dict exists $results index $axis]} {
+    if {$arc ne "" && [dict exists $arc index $table]} {
+        if {![dict exists $arc index $table $axis]} {
+            error "results of $cell keep an index of [dict get $arc related_pin] to [dict get $arc pin]\
+                $table without $axis values"
+        }
+        set values [dict get $arc index $table $axis]
+        set what "the $axis index of [dict get $arc timing_type] [dict get $arc pin] $table"
+    } elseif {![dict exists $results index $axis]} {
         error "results of $cell have no $axis index"
+    } else {
+        set values [dict get $results index $axis]
+        set what "a $axis index"
     }
-    set values [dict get $results index $axis]
     if {[llength $values] < 2} {
-        error "results of $cell have a $axis index of [llength $values] values"
+        error "results of $cell have $what of [llength $values] values"
     }
     set previous ""
     foreach value $values {
         number $value
         if {$previous ne "" && $value <= $previous} {
-            error "results of $cell have a $axis index that does not rise: $values"
+            error "results of $cell have $what that does not rise: $values"
         }
         set previous $value
     }
@@ -270,14 +281,7 @@ proc crimp::liberty::timing {cell arc results templatesVar} {
     set tables [dict get $arc tables]
     set kind [kind $tables $where]
 
-    # Name templates by size only, because every table carries its own index
     lassign [dict get $axes $kind] first second
-    set index1 [axis $results $first]
-    set index2 [axis $results $second]
-    set template ${kind}_template_[llength $index1]x[llength $index2]
-    if {![dict exists $templates $template]} {
-        dict set templates $template [list [dict get $variables $kind] $index1 $index2]
-    }
 
     set body [list "related_pin : [quote $related];"]
     if {$kind eq "delay"} {
@@ -292,10 +296,18 @@ proc crimp::liberty::timing {cell arc results templatesVar} {
             lappend body "$key : [quote [dict get $arc $key]];"
         }
     }
+    # Name templates by size only, because every table carries its own index
     foreach name [dict get $kinds $kind] {
-        if {[dict exists $tables $name]} {
-            lappend body {*}[table $name $template $index1 $index2 [dict get $tables $name] $where]
+        if {![dict exists $tables $name]} {
+            continue
         }
+        set index1 [axis $results $first $arc $name]
+        set index2 [axis $results $second $arc $name]
+        set template ${kind}_template_[llength $index1]x[llength $index2]
+        if {![dict exists $templates $template]} {
+            dict set templates $template [list [dict get $variables $kind] $index1 $index2]
+        }
+        lappend body {*}[table $name $template $index1 $index2 [dict get $tables $name] $where]
     }
     return [list $kind [group "timing ()" $body]]
 }
@@ -522,6 +534,11 @@ proc crimp::liberty::write {header corner folder outdir {cells {}} {comment ""}}
             set unit [expr {$axis eq "load" ? "pF" : "ns"}]
             append note " [dict get $results cell] adds $axis index points\
                 [join [dict get $info points] {, }] $unit: [dict get $info reason]"
+        }
+        foreach entry [expr {[dict exists $results table_added] ? [dict get $results table_added] : {}}] {
+            append note " [dict get $results cell] adds to its [dict get $entry timing_type]\
+                [dict get $entry pin] [dict get $entry edge]_constraint table [dict get $entry axis]\
+                index points [join [dict get $entry points] {, }] ns: [dict get $entry reason]"
         }
     }
     set comment [string trim "$comment $note"]

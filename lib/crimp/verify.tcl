@@ -9,6 +9,8 @@ namespace eval crimp::verify {
     variable failed {}
     # Points drawn by -seed, for each table
     variable draws 6
+    # Most rounds of the constraint grid study
+    variable rounds 4
 }
 
 # Scale of a Liberty time_unit to ns
@@ -134,6 +136,21 @@ proc crimp::verify::judge {fresh table limits accuracy {low ""}} {
         miss [past $share 1.0]]
 }
 
+# Verdict of a finished search against the table value
+#   verify judges both ends of the bracket. The grid study judges the
+#   crossing, where it has one, so that it picks intervals for curvature and
+#   not for the bracket's width.
+proc crimp::verify::verdict {study crossed value limits accuracy} {
+    if {$study && [dict get $crossed from] eq "crossing"} {
+        set result [judge [dict get $crossed value] $value $limits $accuracy]
+        dict set result fresh [dict get $crossed hi]
+    } else {
+        set result [judge [dict get $crossed hi] $value $limits $accuracy [dict get $crossed lo]]
+    }
+    dict set result low [dict get $crossed lo]
+    return $result
+}
+
 # Error of a point as a share of its bound, over both ends of its bracket
 proc crimp::verify::share {point} {
     if {[dict exists $point share]} {
@@ -223,6 +240,45 @@ proc crimp::verify::middles {table {names {constrained related}}} {
     return $result
 }
 
+# Middles of the intervals on each side of some index values
+#   split: axis -> the values that the last round added to this table; a
+#   later round studies only the halves of the intervals just split
+proc crimp::verify::halves {table split} {
+    set result {}
+    foreach point [middles $table] {
+        set axis [dict get $point axis]
+        set index [dict get $table [expr {$axis eq "constrained" ? "index_1" : "index_2"}]]
+        set i [dict get $point interval]
+        set ends [list [format %.6g [lindex $index $i]] [format %.6g [lindex $index $i+1]]]
+        foreach value [expr {[dict exists $split $axis] ? [dict get $split $axis] : {}}] {
+            if {[format %.6g $value] in $ends} {
+                lappend result $point
+                break
+            }
+        }
+    }
+    return $result
+}
+
+# Picked middles of one table's study, by axis
+#   members: the table's verdicts; returns axis -> {middle share} pairs
+proc crimp::verify::picked_middles {members} {
+    set found [pick $members]
+    set result {}
+    foreach interval [dict get $found picked] {
+        lassign $interval axis position
+        foreach member $members {
+            set info [dict get $member point_info]
+            if {[dict get $info axis] eq $axis && [dict get $info interval] == $position} {
+                set value [lindex [dict get $member point] [expr {$axis eq "constrained" ? 0 : 1}]]
+                dict lappend result $axis [list $value [lindex [dict get $found worst $interval] 0]]
+                break
+            }
+        }
+    }
+    return $result
+}
+
 # Intervals whose worst point errs by more than half its bound
 #   results: verdicts with point_info {axis interval}; returns a dict of
 #   axis -> interval -> {share error point}, and the picked intervals
@@ -270,7 +326,7 @@ proc crimp::verify::library {dir corner} {
 proc crimp::verify::context {cell corner spec {use reference}} {
     set files [crimp::kit::files]
     set ports [crimp::kit::subckt_ports [dict get $files spice] $cell]
-    return [dict create cell $cell desc [crimp::desc::cell $cell] corner $corner spec $spec \
+    return [dict create cell $cell desc [crimp::desc::cell $cell] corner $corner spec $spec use $use \
         common [crimp::deck::common $cell $corner [dict get $files spice] $ports $use]]
 }
 
@@ -337,9 +393,8 @@ proc crimp::verify::search {ctx table point limits} {
             [expr {$value + $half}] [expr {[dict get $spec resolution_ps] * 1e-3}] \
             [dict get $spec bracket_doublings] history]
         set crossed [crimp::search::crossed $found $history]
-        set verdict [judge [dict get $found hi] $value $limits [dict get $ctx spec accuracy] \
-            [dict get $found lo]]
-        dict set verdict low [dict get $found lo]
+        set study [expr {[dict exists $ctx use] && [dict get $ctx use] eq "characterise"}]
+        set verdict [verdict $study $crossed $value $limits [dict get $ctx spec accuracy]]
         dict set verdict crossing [dict get $crossed value]
         dict set verdict crossing_from [dict get $crossed from]
         dict set verdict runs [expr {[dict size $history] + 1}]
@@ -371,7 +426,7 @@ proc crimp::verify::search {ctx table point limits} {
 
 # Verify some cells at some corners
 #   options: lib, corners, cells, tables, points (file or ""), seed ("" for
-#   the fixed list), jobs, out
+#   the fixed list), jobs, out, study (1 for the grid study) and round
 proc crimp::verify::run {options command} {
     variable results
     variable errors
@@ -424,7 +479,18 @@ proc crimp::verify::run {options command} {
                 }
                 check_of $ctx $table
                 if {[dict get $options study]} {
-                    set chosen [middles $table]
+                    set round [expr {[dict exists $options round] ? [dict get $options round] : 1}]
+                    if {$round == 1} {
+                        set chosen [middles $table]
+                    } else {
+                        set split [crimp::desc::table_points [dict get $ctx desc] $name \
+                            [dict get $table timing_type] [dict get $table pin] [dict get $table edge] \
+                            [expr {$round - 1}]]
+                        set chosen [halves $table $split]
+                    }
+                    if {[llength $chosen] == 0} {
+                        continue
+                    }
                 } elseif {$seed eq ""} {
                     set chosen [lmap point $fixed {
                         if {![applies $point $cell $name]} continue
@@ -443,6 +509,9 @@ proc crimp::verify::run {options command} {
         }
     }
     if {[llength $work] == 0} {
+        if {[dict get $options study] && [dict exists $options round] && [dict get $options round] > 1} {
+            error "round [expr {[dict get $options round] - 1}] of the study added no point to the selected tables, so round [dict get $options round] has nothing to study"
+        }
         error "no setup or hold table is selected"
     }
 
@@ -465,22 +534,46 @@ proc crimp::verify::run {options command} {
     }
 
     set libraries [lsort -unique [lmap item $work {lindex $item 3}]]
+    set study [expr {[dict get $options study] ? ([dict exists $options round] ? [dict get $options round] : 1) : 0}]
     set report [report $results $errors $command $libraries $crimp::pool::transients $seed $where \
-        [dict get $options study] $seconds $jobs]
+        $study $seconds $jobs]
     set out [dict get $options out]
     file mkdir [file dirname $out]
     set fd [open $out w]
     puts -nonewline $fd $report
     close $fd
     set fd [open [file rootname $out].json w]
-    puts $fd [to_json $results $errors $command $crimp::pool::transients]
+    puts $fd [to_json $results $errors $command $crimp::pool::transients \
+        [expr {[dict get $options study] ? [study_picks $results] : ""}] \
+        [expr {[dict exists $options round] ? [dict get $options round] : 1}]]
     close $fd
     return [dict create results $results errors $errors transients $crimp::pool::transients \
         planned $planned out $out failed $failed]
 }
 
+# Middles that a study picks, a list of dicts of cell, corner, timing_type,
+# pin, edge, axis, middle and share
+proc crimp::verify::study_picks {results} {
+    set groups {}
+    foreach result $results {
+        dict lappend groups [dict get $result key] $result
+    }
+    set picks {}
+    dict for {key members} $groups {
+        lassign $key cell corner type pin edge
+        dict for {axis pairs} [picked_middles $members] {
+            foreach pair $pairs {
+                lappend picks [dict create cell $cell corner $corner timing_type $type pin $pin \
+                    edge $edge axis $axis middle [lindex $pair 0] share [lindex $pair 1]]
+            }
+        }
+    }
+    return $picks
+}
+
 # Results as JSON, for tests and scripts
-proc crimp::verify::to_json {results errors command transients} {
+#   picks: a study's picked middles, or "" for verify
+proc crimp::verify::to_json {results errors command transients {picks ""} {round 1}} {
     set points {}
     foreach result $results {
         lassign [dict get $result key] cell corner type pin edge
@@ -496,9 +589,21 @@ proc crimp::verify::to_json {results errors command transients} {
             transients [dict get $result runs]
         lappend points [json::write object {*}$fields]
     }
-    return [json::write object command [json::write string $command] \
+    set fields [list command [json::write string $command] \
         transients $transients points [json::write array {*}$points] \
         errors [json::write array {*}[lmap message $errors {json::write string $message}]]]
+    if {$picks ne ""} {
+        lappend fields commit [json::write string [crimp::characterise::commit]] round $round picks [json::write array {*}[lmap pick $picks {
+            json::write object cell [json::write string [dict get $pick cell]] \
+                corner [json::write string [dict get $pick corner]] \
+                timing_type [json::write string [dict get $pick timing_type]] \
+                pin [json::write string [dict get $pick pin]] \
+                edge [json::write string [dict get $pick edge]] \
+                axis [json::write string [dict get $pick axis]] \
+                middle [dict get $pick middle] share [format %.4g [dict get $pick share]]
+        }]]
+    }
+    return [json::write object {*}$fields]
 }
 
 # Does a table match a selection of kind and pin
@@ -579,9 +684,13 @@ proc crimp::verify::unjudged {errors} {
 # The report: every point, each table's worst point and the run's count
 proc crimp::verify::report {results errors command libraries transients seed where {study 0} {seconds ""} {jobs ""}} {
     set lines {}
-    if {$study} {
-        lappend lines "# Constraint grid study" ""
+    if {$study == 1} {
+        lappend lines "# Constraint grid study, round 1" ""
         set where "the middle of every interval of each axis, at every index value of the other"
+    } elseif {$study} {
+        lappend lines "# Constraint grid study, round $study" ""
+        set where "the middle of each half of every interval that round [expr {$study - 1}] split,\
+            at every index value of the other axis"
     } else {
         lappend lines "# Setup and hold at unseen points" ""
     }
@@ -594,7 +703,9 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     lappend lines ""
     if {$study} {
         lappend lines "The fresh runs take characterisation's transient settings\
-            ([settings_text characterise]), because the study judges interpolation alone." ""
+            ([settings_text characterise]), because the study judges interpolation alone.\
+            The error is the table's against the crossing of the margin inside the fresh bracket,\
+            or against both ends of the bracket where an end has no margin." ""
     } elseif {[settings_text reference] eq [settings_text characterise]} {
         lappend lines "The fresh runs take characterisation's own transient settings\
             ([settings_text characterise]), because no converged reference setting has been\
