@@ -1070,6 +1070,19 @@ proc crimp::characterise::to_json {result} {
         expr {$value in {"" null} ? "null" : [format %.6g $value]}
     }]}]}}
 
+    # table -> field -> value, each value written by convert
+    set nested {{data convert} {
+        set tables {}
+        dict for {name fields} $data {
+            set inner {}
+            dict for {field value} $fields {
+                lappend inner $field [apply $convert $value]
+            }
+            lappend tables $name [json::write object {*}$inner]
+        }
+        return [json::write object {*}$tables]
+    }}
+
     set index {}
     dict for {axis values} [dict get $result index] {
         lappend index $axis [apply $numbers $values]
@@ -1103,27 +1116,10 @@ proc crimp::characterise::to_json {result} {
                 lappend fields $group [json::write object {*}$tables]
             }
         }
-        if {[dict exists $arc index]} {
-            set tables {}
-            dict for {name axes} [dict get $arc index] {
-                set pairs {}
-                dict for {axis values} $axes {
-                    lappend pairs $axis [apply $numbers $values]
-                }
-                lappend tables $name [json::write object {*}$pairs]
+        foreach {group convert} [list index $numbers brackets $maybe] {
+            if {[dict exists $arc $group]} {
+                lappend fields $group [apply $nested [dict get $arc $group] $convert]
             }
-            lappend fields index [json::write object {*}$tables]
-        }
-        if {[dict exists $arc brackets]} {
-            set tables {}
-            dict for {name fields_of} [dict get $arc brackets] {
-                set matrices {}
-                dict for {field rows} $fields_of {
-                    lappend matrices $field [apply $maybe $rows]
-                }
-                lappend tables $name [json::write object {*}$matrices]
-            }
-            lappend fields brackets [json::write object {*}$tables]
         }
         lappend arcs [json::write object {*}$fields]
     }

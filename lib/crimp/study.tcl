@@ -223,12 +223,8 @@ proc crimp::study::run {options command} {
 # Middle of each picked interval, by cell and axis
 #   Returns a dict cell -> axis -> sorted list of middles.
 proc crimp::study::added {results} {
-    set groups {}
-    foreach result $results {
-        dict lappend groups [dict get $result key] $result
-    }
     set found {}
-    dict for {key members} $groups {
+    dict for {key members} [crimp::verify::by_table $results] {
         set cell [lindex $key 0]
         set picked [crimp::verify::pick $members]
         foreach interval [dict get $picked picked] {

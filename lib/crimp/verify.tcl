@@ -551,15 +551,20 @@ proc crimp::verify::run {options command} {
         planned $planned out $out failed $failed]
 }
 
-# Middles that a study picks, a list of dicts of cell, corner, timing_type,
-# pin, edge, axis, middle and share
-proc crimp::verify::study_picks {results} {
+# Results grouped by their table's key
+proc crimp::verify::by_table {results} {
     set groups {}
     foreach result $results {
         dict lappend groups [dict get $result key] $result
     }
+    return $groups
+}
+
+# Middles that a study picks, a list of dicts of cell, corner, timing_type,
+# pin, edge, axis, middle and share
+proc crimp::verify::study_picks {results} {
     set picks {}
-    dict for {key members} $groups {
+    dict for {key members} [by_table $results] {
         lassign $key cell corner type pin edge
         dict for {axis pairs} [picked_middles $members] {
             foreach pair $pairs {
@@ -750,10 +755,7 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     lappend lines "" "Worst point of each table, as a share of its bound:" ""
     lappend lines "| corner | cell | check | edge | point (ns) | error (ps) | bound (ps) | share |"
     lappend lines "|---|---|---|---|---|---|---|---|"
-    set groups {}
-    foreach result $sorted {
-        dict lappend groups [dict get $result key] $result
-    }
+    set groups [by_table $sorted]
     dict for {key members} $groups {
         lassign $key cell corner type pin edge
         set found [worst $members]

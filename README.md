@@ -34,7 +34,7 @@ Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and th
 | pin capacitance | charge drawn from the pin's source over a rail-to-rail ramp, divided by VDD, the largest over the states listed in `cells/` |
 | max_transition | the last slew index, on every pin |
 | max_capacitance | the smaller of the kit's last load index and the load where the slowest output transition reaches max_transition |
-| constraint grid | 11 x 11: the kit's 4 points, 0.0966 and 0.267 ns on both axes, and the middle of each of the 6 x 6 grid's intervals, which the constraint grid study asks for (see below) |
+| constraint grid | 11 x 11 for every table: the kit's 4 points, 0.0966 and 0.267 ns on both axes, and the middle of each of the 6 x 6 grid's intervals, which the constraint grid study asks for (see below); each (cell, corner, check, data edge) then takes the further points that the study's rounds pick for it alone, written as `index_1` and `index_2` in that table |
 | setup and hold | a search of the data-to-clock offset that ends on a proved bracket no wider than 0.5 ps, every output loaded with 0.01 pF; the pushout value is the crossing of the margin inside that bracket, and the pass-fail value its passing end |
 | margin of a run | the least, over every output, of its delay margin (1.10 times its reference delay less its delay) and its excursion margin (10 % of VDD less its largest excursion), each as a share of its limit; none where an output does not capture |
 | crossing | the offset where the margin, interpolated on a straight line between the last bracket's two ends, is zero; the two ends must have margins of opposite sign, or the search is an error, and where an end has no margin the passing end is written and the results say so. The results keep both ends, both margins and the crossing |
@@ -84,7 +84,19 @@ The breakpoints of a hold deck start where the data moves to its old level befor
 
 A points file holds `[[unseen]]` entries with `constrained_ns` and `related_ns`, and may narrow an entry to some `cells` or `corners`. `-seed N` draws six points a table on a log scale between the first and last index instead of the fixed list. Its result is printed as a score for review, and a miss among drawn points does not change the exit status.
 
-`crimp study` is the constraint grid study, and `crimp study -kind delay` the delay grid study. At typ and slow it runs the same fresh bisection at the middle of every interval of each axis, at every index value of the other axis, and lists each interval's worst error as a share of its bound. An interval whose share exceeds 0.5 gets its middle added to the grid, and the description in `cells/` names the added points with the study's run. The study of commit 69aa85c on the 6 x 6 library (report Constraint grid study) found every interval of both axes over half its bound at typ or slow, worst +12.5 ps against 2.0 ps, so the middle of each interval was added. sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 take the same constraint points, because their master and slave latches are drawn with the same transistors as sg13g2_dfrbp_1's.
+`crimp study` is the constraint grid study, and `crimp study -kind delay` the delay grid study. At every corner (or those of `-corners`) the constraint grid study runs the same fresh search, at characterisation's transient settings, at the middle of every interval of each axis of each setup and hold table, at every index value of the other axis. It compares the crossing of the margin inside the fresh bracket with the table interpolated there, so that the bracket's width does not count, and lists each interval's worst error as a share of its bound. An interval whose share exceeds 0.5 is picked, and its middle goes into that one table, because each (cell, corner, check, data edge) has its own constraint index. OpenSTA reads such a table by its own `index_1` and `index_2` and interpolates it exactly as `crimp verify` does (`tests/sta_index.test`).
+
+The study runs in rounds. `crimp grid` appends the middles that a round picked to the descriptions in `cells/`, as `grid` lines with `-table {CORNER CHECK PIN EDGE}` and `-round N` and a reason that names the round and its commit, and `crimp characterise -grow setup:D,hold:D` then measures only the new points of those tables, keeping every earlier point that the grown index still holds. The next round studies only the halves of the intervals that the round before split. The rounds stop when one picks nothing, or after round 4.
+
+    bin/crimp study -lib build/lib -jobs 8
+    bin/crimp grid
+    bin/crimp characterise -grow setup:D,hold:D -jobs 8
+    bin/crimp liberty
+    bin/crimp study -lib build/lib -round 2 -jobs 8
+
+An added point must lie inside the kit's range of its axis, or characterisation stops before its first run.
+
+The study of commit 69aa85c on the 6 x 6 library (report Constraint grid study) found every interval of both axes over half its bound at typ or slow, worst +12.5 ps against 2.0 ps, so the middle of each interval was added. sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 take the same constraint points, because their master and slave latches are drawn with the same transistors as sg13g2_dfrbp_1's.
 
 The delay grid study runs one transient at the middle of every interval of each axis of every delay arc, at every index value of the other axis, at typ and slow, on the kit's own netlist. It compares each delay and transition table of the arc, interpolated there, with the fresh value, against the bound of `arc_error_pct` or `arc_error_ps`, and picks an interval for a new point where its worst share exceeds 0.5. It writes `build/study/report.md` with each interval's worst point and the points to add, and a JSON file beside it. The rounds on the committed cells are in `reports/` (Delay grid study, first to fourth round). The first round found the lowest load interval of sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 over half its bound, worst CLK to Q_N fall transition of sg13g2_dfrbp_2 8.0 % low at 0.3294 ns and 0.0239 pF, and each later round halved that interval again until none was picked. The study of the committed library (Delay grid study, committed library) picks no interval, and its worst point is 0.48 of its bound (sg13g2_dfrbp_2, CLK to Q_N fall transition at typ, 0.6408 ns and 0.0038625 pF, -0.96 ps against 2.0 ps). sg13g2_dfrbp_1, with the load points of its earlier study, had no interval over 0.30 of its bound in the first round.
 
@@ -116,7 +128,7 @@ The parts can be run apart:
     bin/crimp liberty
     bin/crimp judge -lib libs
 
-`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-near FILE` remakes, in the setup and hold tables that `-tables` names, only the grid points at the corners of the intervals that hold the points of FILE (a points file as `crimp verify` reads, or `spec/crimp.toml` for its unseen points), and keeps every other point of those tables from the earlier results, which must exist on the same grid; the results' transients a point are 0 at the kept points. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
+`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-near FILE` remakes, in the setup and hold tables that `-tables` names, only the grid points at the corners of the intervals that hold the points of FILE (a points file as `crimp verify` reads, or `spec/crimp.toml` for its unseen points), and keeps every other point of those tables from the earlier results, which must exist on the same grid; the results' transients a point are 0 at the kept points. `-grow TABLES` remakes the named setup and hold tables on their grown index and runs only the points that the earlier results lack, keeping each earlier point whose index values the new index still holds; it refuses earlier results whose index holds a value that the new one does not. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's index of that table, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
 
 The tests are run with:
 
