@@ -11,6 +11,8 @@ namespace eval crimp::verify {
     variable draws 6
     # Most rounds of the constraint grid study
     variable rounds 4
+    # Off-grid point of the specification that places a table's first check point
+    variable anchor {0.8 0.15}
 }
 
 # Scale of a Liberty time_unit to ns
@@ -191,7 +193,7 @@ proc crimp::verify::points {data where} {
         }
         set point [dict create constrained [dict get $entry constrained_ns] \
             related [dict get $entry related_ns]]
-        foreach key {cells corners} {
+        foreach key {cells corners tables} {
             if {[dict exists $entry $key]} {
                 dict set point $key [dict get $entry $key]
             }
@@ -302,13 +304,103 @@ proc crimp::verify::pick {results} {
 }
 
 # Does an entry of a points file apply here
-proc crimp::verify::applies {point cell corner} {
-    foreach {key value} [list cells $cell corners $corner] {
+#   table: "TIMING_TYPE PIN EDGE" of the table, where the entry may name tables
+proc crimp::verify::applies {point cell corner {table ""}} {
+    foreach {key value} [list cells $cell corners $corner tables $table] {
         if {[dict exists $point $key] && $value ni [dict get $point $key]} {
             return 0
         }
     }
     return 1
+}
+
+# Check points of one table at fixed fractions of its own intervals
+#   The middle of the interval of each axis that holds the specification's
+#   off-grid point, and the middle of the last interval of both axes, so that
+#   a grown index never brings a check point close to a grid line.
+proc crimp::verify::check_points {table anchor} {
+    set result {}
+    foreach which {anchor last} {
+        set point {}
+        foreach index [list [dict get $table index_1] [dict get $table index_2]] value $anchor {
+            set at [expr {$which eq "last" ? [llength $index] - 2 : [crimp::table::interval $index $value]}]
+            lappend point [format %.6g [expr {([lindex $index $at] + [lindex $index $at+1]) / 2.0}]]
+        }
+        if {$point ni $result} {
+            lappend result $point
+        }
+    }
+    return $result
+}
+
+# Worst middle of each table among the intervals that a study did not pick
+#   points: the study's JSON points; returns "CELL CORNER TYPE PIN EDGE" ->
+#   {constrained related share}
+proc crimp::verify::worst_unpicked {points picks} {
+    set picked {}
+    foreach pick $picks {
+        dict lappend picked [list [dict get $pick cell] [dict get $pick corner] [dict get $pick timing_type] \
+            [dict get $pick pin] [dict get $pick edge] [dict get $pick axis]] [format %.6g [dict get $pick middle]]
+    }
+    set found {}
+    foreach point $points {
+        foreach key {cell corner timing_type pin edge constrained_ns related_ns share axis} {
+            if {![dict exists $point $key]} {
+                error "a point of the study results has no $key"
+            }
+        }
+        set table [list [dict get $point cell] [dict get $point corner] [dict get $point timing_type] \
+            [dict get $point pin] [dict get $point edge]]
+        set axis [dict get $point axis]
+        set middle [dict get $point [expr {$axis eq "constrained" ? "constrained_ns" : "related_ns"}]]
+        set key [concat $table $axis]
+        if {[dict exists $picked $key] && [format %.6g $middle] in [dict get $picked $key]} {
+            continue
+        }
+        set share [dict get $point share]
+        if {![dict exists $found $table] || $share > [lindex [dict get $found $table] 2]} {
+            dict set found $table [list [dict get $point constrained_ns] [dict get $point related_ns] $share]
+        }
+    }
+    return $found
+}
+
+# Text of a check points file for some libraries
+#   corners: corner -> Liberty path; studies: the JSON dicts of the last
+#   study round, whose worst unpicked middle of each table is added
+proc crimp::verify::points_text {corners studies anchor command} {
+    set worst {}
+    foreach study $studies {
+        foreach key {points picks} {
+            if {![dict exists $study $key]} {
+                error "the study results have no $key"
+            }
+        }
+        set worst [dict merge $worst [worst_unpicked [dict get $study points] [dict get $study picks]]]
+    }
+    set lines [list "# Check points of each setup and hold table, written by `$command` at commit\
+        [crimp::characterise::commit]; not to be edited" \
+        "#   The middle of the interval that holds [join $anchor /] ns and of the last interval, on each table's own index,\
+        and the worst middle that the last study round did not pick."]
+    dict for {corner path} $corners {
+        foreach cell [lsort [crimp::libparse::cell_names $path]] {
+            foreach table [tables $path $cell] {
+                set name [list [dict get $table timing_type] [dict get $table pin] [dict get $table edge]]
+                set points [check_points $table $anchor]
+                if {[dict exists $worst [concat $cell $corner $name]]} {
+                    set middle [lrange [dict get $worst [concat $cell $corner $name]] 0 1]
+                    if {$middle ni $points} {
+                        lappend points $middle
+                    }
+                }
+                foreach point $points {
+                    lappend lines "" {[[unseen]]} "constrained_ns = [lindex $point 0]" "related_ns = [lindex $point 1]" \
+                        "cells = \[\"$cell\"\]" "corners = \[\"$corner\"\]" "tables = \[\"$name\"\]"
+                }
+            }
+        }
+    }
+    return "[join $lines \n]\n"
 }
 
 # Library file of a corner in a folder
@@ -493,7 +585,8 @@ proc crimp::verify::run {options command} {
                     }
                 } elseif {$seed eq ""} {
                     set chosen [lmap point $fixed {
-                        if {![applies $point $cell $name]} continue
+                        if {![applies $point $cell $name [list [dict get $table timing_type] \
+                                [dict get $table pin] [dict get $table edge]]]} continue
                         set point
                     }]
                     if {[llength $chosen] == 0} {
@@ -590,6 +683,10 @@ proc crimp::verify::to_json {results errors command transients {picks ""} {round
             lappend fields ${key}_ns [format %.6g [dict get $result $key]]
         }
         lappend fields share [format %.4g [share $result]]
+        if {[dict exists $result point_info]} {
+            lappend fields axis [json::write string [dict get $result point_info axis]] \
+                interval [dict get $result point_info interval]
+        }
         lappend fields miss [expr {[dict get $result miss] ? "true" : "false"}] \
             transients [dict get $result runs]
         lappend points [json::write object {*}$fields]

@@ -114,6 +114,8 @@ The delay grid study runs one transient at the middle of every interval of each 
 
 The committed library was written by `crimp run -jobs 6` at commit 51d8c80, at the settings of the step study, in 96 min 55 s on 6 cores while a CI run used the other two, and judged by `crimp judge -jobs 8` at commit 74e672a in 18 min 24 s on 8 cores. All 216 points at the specification's unseen points were within their bound (report Setup and hold at unseen points, committed library). At the 11 grid middles (report Setup and hold at unseen points, grid middles) 32 of the 396 points missed: every cell at typ (3 points each, worst the hold of D falling at 0.70302/1.8852 ns, +2.5 ps against 2.0 ps) and at slow (7 or 8 points each, worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), so `libs/` holds no typical and no slow library. At fast every point is within its bound. So the step error was not the cause of those misses: they are the interpolation error between grid points that the grid per table must remove (design review, finding S2). Each table's largest change against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table and cell of every corner that it holds. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
 
+Once the tables have grids of their own, the check points follow each table's own index. `crimp points -lib libs -study FILES` writes a points file whose entries each name one table (`tables = ["setup_rising D rise"]`, beside `cells` and `corners`): the middle of the interval of each axis that holds 0.8/0.15 ns, the middle of the last interval of both axes, and the worst middle of the table that the last study round (the JSON files of `-study`) did not pick. A middle is where interpolation errs most, and a point placed there never comes close to a grid line as the index grows. `libs/verify-points.toml` keeps the two fixed points until `libs/` is written again on the grown grids.
+
 ## Running
 
 You need the tools of this machine: Tcl 8.6 with tcllib, ngspice 45, OpenSTA, Yosys, and the kit in `$PDK_ROOT/ihp-sg13g2`. Crimp sets `PDK=ihp-sg13g2` for its own ngspice runs, so the machine's default `PDK` does not matter.
