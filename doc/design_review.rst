@@ -960,10 +960,20 @@ place of a verify point in its interval (S4) are built; the grid per table
        because the first row and column and the pass-fail search, which has
        no smooth margin, take more. The master-latch fault's rebuild now
        remakes only the 24 grid points a table next to the unseen points
-       that its check reads (``characterise -near``).
+       that its check reads (``characterise -near``). The CI run of commit
+       b591419 found the steps' reach narrower than the walk's: it was 127
+       resolutions (63.5 ps) from the guess, where the walk reaches 127 of
+       its first steps, and the rebuilt setup of D rising at 0.0186/1.8852
+       ns lies about 90 ps under the unfaulted table's value. The steps
+       then alternated between two runs at the edge of the reach until
+       their count ran out, and the fault's build was void. The reach is
+       now the walk's, and a step held at its edge from a run already there
+       ends the search at once.
      - ``tests/search.test`` (a straight margin in three runs, a slope of
        zero, of the wrong sign and none, a guess without capture, a
-       saturating margin, a jump held within reach, runs bounded, a cubic
+       saturating margin, a jump held within reach, a boundary beyond 127
+       resolutions but within the walk's reach, a search that stops at the
+       edge of the reach, runs bounded, a cubic
        margin on which secant steps crawl, the neighbours' slope at a
        table's first point, the points that ``-near`` remakes and its
        refusals), the side-by-side report

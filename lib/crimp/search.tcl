@@ -174,8 +174,7 @@ proc crimp::search::crossed {found history} {
 #   ns that the finished neighbours measured, gives the next offset, guess -
 #   margin / slope. Each later step takes the slope of the last two runs
 #   with margins where it is positive (a secant), else slope. A step stays
-#   within the reach of the guess that a walk of resolution steps would
-#   have, and inside the bracket once one is proved, where it falls back to
+#   within the reach of the guess that the walk from it would have, and inside the bracket once one is proved, where it falls back to
 #   the middle; a step of less than half a resolution from the last run
 #   moves a whole resolution towards the boundary, so that the bracket
 #   closes around the estimate. A run without a margin (no capture) is
@@ -195,7 +194,7 @@ proc crimp::search::newton {evaluate guess slope step resolution doublings histo
     if {$margin eq "" || $slope eq "" || $slope <= 0 || ($margin < 0) == $pass} {
         return [from $evaluate pushout $guess $step $resolution $doublings history]
     }
-    set reach [expr {$resolution * (2 ** ($doublings + 1) - 1)}]
+    set reach [expr {max($step, $resolution) * (2 ** ($doublings + 1) - 1)}]
     set limit [expr {$doublings + 2 + 2 * int(ceil(log($reach / $resolution) / log(2)))}]
     set lo [expr {$pass ? "" : $guess}]
     set hi [expr {$pass ? $guess : ""}]
@@ -227,8 +226,15 @@ proc crimp::search::steps {evaluate x pass m before lo hi slope centre reach res
                 }
             }
             if {$used ne "" && $used > 0} {
-                set next [expr {$x - $m / $used}]
-                set next [expr {max($centre - $reach, min($centre + $reach, $next))}]
+                set wanted [expr {$x - $m / $used}]
+                set next [expr {max($centre - $reach, min($centre + $reach, $wanted))}]
+
+                # a step held at the edge of the reach from a run already there
+                # cannot prove a bracket, as a walk would run out of doublings
+                if {$next != $wanted && abs($next - $x) < $resolution / 2.0} {
+                    error [format "no pushout bracket within %.4f ns of %.4f ns: the margin at %.4f ns\
+                        is %.4g and the steps lead beyond the reach" $reach $centre $x $m]
+                }
             }
         }
         if {$next ne "" && abs($next - $x) < $resolution / 2.0} {
