@@ -866,8 +866,8 @@ Search precision and cost
 
 The review of the constraint search's precision and cost found five faults.
 The transient step (S1), the crossing (S5), the Newton start (S3) and the
-place of a verify point in its interval (S4) are built; the grid per table
-(S2) is not.
+place of a verify point in its interval (S4) are built. The grid per table
+(S2) is built, and its study rounds have not been run to their end.
 
 .. list-table::
    :header-rows: 1
@@ -933,12 +933,32 @@ place of a verify point in its interval (S4) are built; the grid per table
      - One grid for every corner grows sg13g2_dfrbp_1 from 484 to 1,030
        constraint points a corner.
      - serious
-     - A grid per (cell, corner, check, data edge). Until it is built,
-       every cell that misses at the grid middles of the study of commit
-       69aa85c is left out of that corner's library in ``libs/`` and stands
-       on the pending list with its measured error.
-     - not yet
-     - not built
+     - A grid per (cell, corner, check, data edge). A description adds
+       points to one table with ``grid AXIS POINTS REASON -table {CORNER
+       CHECK PIN EDGE} -round N``, each table keeps its own index in the
+       results and is written with its own ``index_1`` and ``index_2``, and
+       OpenSTA interpolates such a table by its own index. The constraint
+       grid study runs at every corner and judges the crossing, so that it
+       picks intervals for curvature alone; ``crimp grid`` adds the picked
+       middles to the descriptions, ``characterise -grow`` measures only
+       the new points, and a later round studies only the halves of the
+       intervals just split. Check points follow each table's own
+       intervals (``crimp points``). Until the rounds have run on a library
+       made with the crossing, every cell that misses at the grid middles
+       of the study of commit 69aa85c is left out of that corner's library
+       in ``libs/`` and stands on the pending list with its measured error.
+     - ``tests/table_grid.test`` (points of one table and of one round, an
+       added point outside the kit's range, at an unknown corner, check or
+       edge, the writer and reader of a table's own index, an index shorter
+       than its values, interpolation by hand off the grid, in the last
+       interval and beyond it, earlier points placed on a grown index, check
+       points), ``tests/sta_index.test`` (OpenSTA against the project's
+       interpolation on a table's own index, at a point that only that
+       index holds and in the last interval), ``tests/study_rounds.test``
+       (the crossing judged, halves of the intervals split, picks in both
+       orders, a round that picks nothing, description lines written and
+       read back, the place of a point next to a grid line)
+     - code built, rounds not run
    * - S3
      - About 9 to 10 transients a point remain for both criteria.
      - serious
