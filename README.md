@@ -155,37 +155,20 @@ The configuration of `libs/` also bounds the kit median of the setup and hold ta
 
 `.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast corner is judged in the committed library in the same run, and the typical corner is judged nowhere while `libs/` holds no typical library. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` at the corners that hold a library and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at fast (`build/median-lib.md`; the slow corner has no kit table, and `libs/` holds no typical library), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit e3837b5 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 52 min 44 s (3164 s), over the 45 minutes, while characterisation runs of the side-by-side report used cores 2 to 7. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open items are the typical and slow corners, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 24 of 24 on the committed library, which holds the fast corner alone, and `tclsh tests/all.tcl` at 688 passed, 0 failed. The steps of that run took:
+The run of commit f369295 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 47 min 30 s (2850 s), over the 45 minutes, while round 1 of the constraint grid study used cores 2 to 7. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open items are the typical and slow corners, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 24 of 24 on the committed library, which holds the fast corner alone, and `tclsh tests/all.tcl` at 808 passed, 0 failed, with one listed miss. The steps of that run took:
 
 | step | seconds |
 |---|---|
-| characterisation of sg13g2_dfrbp_1 at slow | 1974 |
-| `crimp verify` at slow, 24 points, 219 transients | 267 |
-| `signoff run signoff/crimp.toml`, of which its two planted faults took 589 | 604 |
-| `crimp verify` of `libs/`, 24 points at fast, 207 transients | 187 |
-| `signoff run signoff/crimp-lib.toml` and the kit median | 26 |
-| unit tests | 102 |
+| characterisation of sg13g2_dfrbp_1 at slow | 1951 |
+| `crimp verify` at slow, 24 points, 161 transients | 225 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 356 | 372 |
+| `crimp verify` of `libs/`, 24 points at fast, 181 transients | 179 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 27 |
+| unit tests | 93 |
 
-The run before, of commit 86ff308 under `taskset -c 2,3`, took 67 min 7 s (4027 s), when `libs/` still held three corners and its check took 716 s.
+The run before, of commit b591419 (report CI runs), failed: the master-latch fault's rebuild was void, because the Newton steps reached less far than the walk they replaced (design review, S3).
 
-The slow corner alone at the settings of the step study takes about as long as the three corners took at the 20 ps step, and no narrowing is left, so the budget waits for fewer runs a point (`brief:ci:time_budget`). The run of commit 08f09fa, at the 20 ps step and three corners, took 44 min 42 s on an otherwise idle machine.
-
-In that run of commit 08f09fa the tables took these transients, the same in every run of the same commit:
-
-| table | fast | typ | slow |
-|---|---|---|---|
-| CLK to Q | 70 | 70 | 70 |
-| CLK to Q_N | 70 | 70 | 70 |
-| RESET_B to Q | 70 | 70 | 70 |
-| RESET_B to Q_N | 70 | 70 | 70 |
-| capacitance | 6 | 6 | 6 |
-| setup D rise | 1,096 | 1,158 | 1,236 |
-| setup D fall | 1,055 | 1,086 | 1,118 |
-| hold D rise | 1,146 | 1,158 | 1,255 |
-| hold D fall | 1,210 | 1,253 | 1,276 |
-| total | 4,793 | 4,941 | 5,171 |
-
-A constraint table of 121 points took 8.7 to 10.5 transients a point for both criteria, including one reference run a point, with the search of the passing end by walks and halvings. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, one ngspice session a load.
+Earlier CI runs and their timings are in `reports/` (CI runs).
 
 With the crossing and the Newton steps, `crimp characterise` prints each constraint table's transients a point, reference runs included, and keeps each point's count in its results. For sg13g2_dfrbp_1 they were, counted from the runs of commit 671d0dc (typ, the new side of report Search side by side; fast and slow, `crimp characterise -corners fast,slow -cells sg13g2_dfrbp_1 -jobs 6` on cores 2 to 7):
 
@@ -196,8 +179,6 @@ With the crossing and the Newton steps, `crimp characterise` prints each constra
 | hold D rise | 879 (7.26) | 935 (7.73) | 1,073 (8.87) |
 | hold D fall | 943 (7.79) | 1,020 (8.43) | 1,110 (9.17) |
 
-The fast and slow run took 1,342 s on 6 cores while a CI run used the other two. Against the run of commit 08f09fa above (8.7 to 10.5 a point), the four tables take about a fifth fewer transients at every corner.
+The fast and slow run took 1,342 s on 6 cores while a CI run used the other two. Against the run of commit 08f09fa (8.7 to 10.5 a point, report CI runs), the four tables take about a fifth fewer transients at every corner.
 
 The aim of 6 a point is not reached. From the counts of each point in the typical results, a point inside a table took 6.4 to 7.9: one reference run, 2 to 3 pushout runs (the run at the prediction, the Newton estimate, and where they do not already bracket the boundary, one step of 0.5 ps) and 2 to 4 pass-fail runs (the run at the predicted gap under the passing end, and more where that prediction is off by more than 0.5 ps, since pass-fail has no smooth margin to step on). The 20 points on the first row and column took 9.5 to 10.3, because their prediction is a straight line along the edge, which misses by several ps where the table bends, and the first point 20 to 22, since it starts from a bracket of -1 to 1 ns on a margin that saturates far from the boundary. Side by side at typ (report Search side by side) the cell took 4,020 transients in 643 s against 4,903 in 841 s with commit e3837b5, on the same cores. Each setup and hold value moved by at most 0.55 ps. A change over the old rounding of 0.5 ps can only come from the crossing itself. At the setup of D falling, row 1 and column 5, the old search found 29.49 ps failing and the new one 29.59 ps passing, while the margins of the new bracket's ends (29.09 and 29.59 ps) put the crossing at 29.46 ps, so the crossing lies at least 0.03 ps under an offset that fails. The margin is not straight over 0.5 ps at characterisation's setting (breakpoints 20 ps apart): the design review's finding S1 measured delay against offset at a 20 ps step as jagged (0.53, 2.69 and 0.81 ps per 0.5 ps), and the crossing carries that step noise, which the step study's quarter of the bound covers.
-
-The next run, of commit 792e4a4, which differs from 08f09fa only in README, `reports/` and pending text, took 38 min 31 s (2311 s) with the same outcome. Its characterisation took 1866 s, its planted faults 177 s and its two checks of `libs/` 126 s. The same transients have taken from 1866 s (commit 792e4a4) to 2402 s (commit cfde15b) of characterisation on this machine, so the margin of the run of 08f09fa, 18 s, does not hold on a slower run. Earlier runs took 42 min 23 s (cb61fe1), 46 min 56 s (a5b4891, with a pool that left a table to run alone, since mended) and 48 min 17 s (cfde15b). Since then the master-latch fault's rebuild searches the pushout criterion alone (its faults took 216 s against 312 s), each delay load runs in one session, and the constraint decks save only their measured nodes. The two checks of the committed library took 139 s. The budget is still not met reliably, and `brief:ci:time_budget` stands on the pending list.

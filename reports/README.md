@@ -1,6 +1,6 @@
 # Reports
 
-Each report here is written by a command or script of this project and names the run that made it in its first paragraph. None is edited by hand, except Step study, first run, and Step study, second run, whose first paragraphs were added when they were committed and say so.
+Each report here is written by a command or script of this project and names the run that made it in its first paragraph. None is edited by hand, except Step study, first run, and Step study, second run, whose first paragraphs were added when they were committed and say so, and CI runs, which holds the records of earlier CI runs as the README gave them.
 
 | report | written by |
 |---|---|
@@ -17,10 +17,11 @@ Each report here is written by a command or script of this project and names the
 | Delay grid study (fourth round) | `crimp study -kind delay` on sg13g2_dfrbp_2 with the third round's point (results commit 4b284a6); it picks no interval |
 | Delay grid study (committed library) | `crimp study -kind delay -lib libs` on the library then committed, of results commit 4b284a6; it picks no interval, worst 0.48 of the bound |
 | Setup and hold at unseen points (committed library) | `crimp judge -jobs 8` at commit 74e672a, on the library that `crimp run -jobs 6` wrote at commit 51d8c80 (the first of its two verify runs, at the specification's six points) |
-| Kit median by cell (committed library) | `crimp median -signoff build/signoff/crimp-lib -corners fast` in the CI run of commit e3837b5 named in the README |
+| Kit median by cell (committed library) | `crimp median -signoff build/signoff/crimp-lib -corners fast` in the CI run of commit f369295 named in the README |
 | Step study | `crimp study -kind step -jobs 8` at commit 63d7453; the uncommitted changes that its first paragraph names were to `.ci/run`, `signoff/crimp.toml` and `tests/`, which the study does not read |
 | Step study, first run | `crimp study -kind step -jobs 6` at commit 7a23079 |
 | Step study, second run | `crimp study -kind step -jobs 8` on commit cfe80bf with changes that the next commit adds, uncommitted; its added first paragraph names them |
 | Setup and hold at unseen points (grid middles) | the second verify run of the same `crimp judge`, at the 11 middles of `libs/grid-middles.toml`; the cells that missed were then left out of `libs/` |
 | Library change | `tclsh reports/library_change.tcl OLD NEW LABEL OUT`, between `libs/` of commit 4b284a6 and the library of `crimp run` at commit 51d8c80, on a tree whose uncommitted changes were that library and the README |
 | Search side by side | `tclsh reports/search_side_by_side.tcl`, on the results of `crimp characterise -corners typ -cells sg13g2_dfrbp_1 -jobs 6` at commit e3837b5 and at the commit of the crossing and the Newton steps, run one after the other on cores 2 to 7 |
+| CI runs | no command: the README's records of the CI runs before the latest, moved here as they stood |

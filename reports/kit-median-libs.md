@@ -1,6 +1,6 @@
 # Kit median by cell
 
-Written by `crimp median -signoff build/signoff/crimp-lib -corners fast -out build/median-lib.md` at commit e3837b5 from build/signoff/crimp-lib/report.json and the reference tables beside it (verdict OPEN). Each figure is the median of |own - kit| / kit over the cell's delay and slew entries (plain) or setup and hold entries (constraints), as signoff's reference check takes them.
+Written by `crimp median -signoff build/signoff/crimp-lib -corners fast -out build/median-lib.md` at commit f369295 from build/signoff/crimp-lib/report.json and the reference tables beside it (verdict OPEN). Each figure is the median of |own - kit| / kit over the cell's delay and slew entries (plain) or setup and hold entries (constraints), as signoff's reference check takes them.
 
 | corner | cell | plain median (%) | plain entries | constraint median (%) | constraint entries |
 |---|---|---|---|---|---|

@@ -1,0 +1,39 @@
+# CI runs
+
+Each run below was made in a fresh clone with an empty HOME, under `taskset -c 0,1 bash .ci/run` unless the text names other cores. The paragraphs were moved here from the README, which gives only the latest run.
+
+The run of commit b591419 on 2026-12-24 stopped after 2112 s at `signoff run signoff/crimp.toml` with SIGNOFF FAIL: the master-latch fault's rebuild, `characterise -near`, was void at the setup of D rising at 0.0186/1.8852 ns ("no pushout bracket of 0.0005 ns after 22 Newton steps"), so the fault was not caught. Its characterisation of sg13g2_dfrbp_1 at slow took 1702 s while a characterisation of every cell used cores 2 to 7.
+
+The run of commit e3837b5 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 52 min 44 s (3164 s), over the 45 minutes, while characterisation runs of the side-by-side report used cores 2 to 7. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open items are the typical and slow corners, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 24 of 24 on the committed library, which holds the fast corner alone, and `tclsh tests/all.tcl` at 688 passed, 0 failed. The steps of that run took:
+
+| step | seconds |
+|---|---|
+| characterisation of sg13g2_dfrbp_1 at slow | 1974 |
+| `crimp verify` at slow, 24 points, 219 transients | 267 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 589 | 604 |
+| `crimp verify` of `libs/`, 24 points at fast, 207 transients | 187 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 26 |
+| unit tests | 102 |
+
+The run of commit 86ff308 under `taskset -c 2,3` took 67 min 7 s (4027 s), when `libs/` still held three corners and its check took 716 s.
+
+The slow corner alone at the settings of the step study takes about as long as the three corners took at the 20 ps step, and no narrowing is left, so the budget waits for fewer runs a point (`brief:ci:time_budget`). The run of commit 08f09fa, at the 20 ps step and three corners, took 44 min 42 s on an otherwise idle machine.
+
+In that run of commit 08f09fa the tables took these transients, the same in every run of the same commit:
+
+| table | fast | typ | slow |
+|---|---|---|---|
+| CLK to Q | 70 | 70 | 70 |
+| CLK to Q_N | 70 | 70 | 70 |
+| RESET_B to Q | 70 | 70 | 70 |
+| RESET_B to Q_N | 70 | 70 | 70 |
+| capacitance | 6 | 6 | 6 |
+| setup D rise | 1,096 | 1,158 | 1,236 |
+| setup D fall | 1,055 | 1,086 | 1,118 |
+| hold D rise | 1,146 | 1,158 | 1,255 |
+| hold D fall | 1,210 | 1,253 | 1,276 |
+| total | 4,793 | 4,941 | 5,171 |
+
+A constraint table of 121 points took 8.7 to 10.5 transients a point for both criteria, including one reference run a point, with the search of the passing end by walks and halvings. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, one ngspice session a load.
+
+The next run, of commit 792e4a4, which differs from 08f09fa only in README, `reports/` and pending text, took 38 min 31 s (2311 s) with the same outcome. Its characterisation took 1866 s, its planted faults 177 s and its two checks of `libs/` 126 s. The same transients have taken from 1866 s (commit 792e4a4) to 2402 s (commit cfde15b) of characterisation on this machine, so the margin of the run of 08f09fa, 18 s, does not hold on a slower run. Earlier runs took 42 min 23 s (cb61fe1), 46 min 56 s (a5b4891, with a pool that left a table to run alone, since mended) and 48 min 17 s (cfde15b). Since then the master-latch fault's rebuild searches the pushout criterion alone (its faults took 216 s against 312 s), each delay load runs in one session, and the constraint decks save only their measured nodes. The two checks of the committed library took 139 s. The budget is still not met reliably, and `brief:ci:time_budget` stands on the pending list.
