@@ -68,8 +68,8 @@ set rounds_study [dict create command "crimp study -round 2" commit abc1234 roun
 check grid_lines_of_a_round {
     set text [dict get [crimp::desc::grid_lines $rounds_study] sg13g2_dfrbp_1]
     lmap line [split $text \n] {if {![string match grid* $line]} continue; set line}
-} [list {grid related {0.3} "round 2 of the constraint grid study at commit abc1234 found the middle of each interval over half its bound, worst share 1.20 at 0.3 ns (Constraint grid study, round 2)" -table {fast hold_rising D rise} -round 2} \
-    {grid constrained {0.25 0.4} "round 2 of the constraint grid study at commit abc1234 found the middle of each interval over half its bound, worst share 0.90 at 0.4 ns (Constraint grid study, round 2)" -table {slow setup_rising D fall} -round 2}]
+} [list {grid related {0.3} "round 2 of the constraint grid study at commit abc1234 found the interpolated table over half its bound at these middles, worst 1.20 of the bound at 0.3 ns (Constraint grid study, round 2)" -table {fast hold_rising D rise} -round 2} \
+    {grid constrained {0.25 0.4} "round 2 of the constraint grid study at commit abc1234 found the interpolated table over half its bound at these middles, worst 0.90 of the bound at 0.4 ns (Constraint grid study, round 2)" -table {slow setup_rising D fall} -round 2}]
 check grid_lines_load_back {
     set fd [open [crimp::desc::path sg13g2_dfrbp_1]]
     set text [read $fd]

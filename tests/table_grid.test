@@ -249,3 +249,30 @@ check check_points_file_of_a_library {
 fails check_points_file_without_picks {
     crimp::verify::points_text [dict create slow $grid_path] [list [dict create points {}]] {0.8 0.15} "table_grid.test"
 } "the study results have no picks"
+
+puts "-- earlier results that -grow keeps"
+# Earlier results on the 6 x 6 grid, under a scratch project root
+proc grid_earlier {desc base option same} {
+    set saved $crimp::characterise::root
+    set project [scratch table_grid_project]
+    file mkdir [file join $project build results slow]
+    file copy [case liberty_complete.json] [file join $project build results slow sg13g2_dfrbp_1.json]
+    set crimp::characterise::root $project
+    try {
+        set ctx [dict create cell sg13g2_dfrbp_1 corner {name slow} desc $desc \
+            tables [crimp::characterise::table_grids $desc $base slow]]
+        set old [crimp::characterise::earlier_context $ctx {setup:D} $option $same]
+        return [dict get $old cell]
+    } finally {
+        set crimp::characterise::root $saved
+    }
+}
+check grow_keeps_an_index_that_the_grown_one_holds {
+    grid_earlier $grid_added $grid_base -grow 0
+} sg13g2_dfrbp_1
+fails near_refuses_a_grown_index {
+    grid_earlier $grid_added $grid_base -near 1
+} "*has the fall_constraint of setup_rising D on a constrained index (0.0186, 0.0966, 0.267, 0.51636, 1.263, 2.5074) that this run's (0.0186, 0.03, 0.04, 0.0966, 0.267, 0.51636, 0.7, 1.263, 2.5074) does not equal, so -near has no earlier table to keep"
+fails grow_refuses_an_index_without_an_earlier_value {
+    grid_earlier $grid_desc {constrained {0.0186 0.0966 0.51636 1.263 2.5074} related {0.0186 0.0966 0.267 0.51636 1.263 2.5074}} -grow 0
+} "*on a constrained index (0.0186, 0.0966, 0.267, 0.51636, 1.263, 2.5074) that this run's (0.0186, 0.0966, 0.51636, 1.263, 2.5074) does not hold, so -grow has no earlier table to keep"

@@ -355,7 +355,7 @@ proc crimp::characterise::earlier_context {ctx tables option same} {
             foreach axis {constrained related} {
                 set then [old_index $old $entry $table $axis]
                 set now [dict get $grid $axis]
-                if {$same ? ![same_index $then $now] : [llength [positions $then $now]] != [llength $then]} {
+                if {$same ? ![same_index $then $now] : [dict size [positions $then $now]] != [llength $then]} {
                     error "$path has the $table of [dict get $check timing_type] [dict get $check pin]\
                         on a $axis index ([join $then {, }]) that this run's ([join $now {, }])\
                         [expr {$same ? "does not equal" : "does not hold"}], so $option has no earlier table to keep"

@@ -300,7 +300,7 @@ proc crimp::desc::grid_lines {study} {
             lassign $group table axis
             set members [lsort -real -index 0 [dict get $groups $group]]
             set worst [lindex [lsort -real -decreasing -index 1 $members] 0]
-            set reason [format "round %d of the constraint grid study at commit %s found the middle of each interval over half its bound, worst share %.2f at %s ns (Constraint grid study, round %d)" \
+            set reason [format "round %d of the constraint grid study at commit %s found the interpolated table over half its bound at these middles, worst %.2f of the bound at %s ns (Constraint grid study, round %d)" \
                 $round [dict get $study commit] [lindex $worst 1] [lindex $worst 0] $round]
             lappend lines "grid $axis {[join [lmap member $members {lindex $member 0}] { }]} \"$reason\" -table {$table} -round $round"
         }
