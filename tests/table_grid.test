@@ -276,3 +276,19 @@ fails near_refuses_a_grown_index {
 fails grow_refuses_an_index_without_an_earlier_value {
     grid_earlier $grid_desc {constrained {0.0186 0.0966 0.51636 1.263 2.5074} related {0.0186 0.0966 0.267 0.51636 1.263 2.5074}} -grow 0
 } "*on a constrained index (0.0186, 0.0966, 0.267, 0.51636, 1.263, 2.5074) that this run's (0.0186, 0.0966, 0.51636, 1.263, 2.5074) does not hold, so -grow has no earlier table to keep"
+
+puts "-- the library comment names each table's added points"
+check comment_names_a_table_of_its_own {
+    set project [scratch table_grid_comment]
+    set added $grid_results
+    dict set added table_added [list [dict create timing_type hold_rising pin D edge fall axis constrained \
+        points {0.1392 0.70302} round 1 reason "round 1 found these middles over half the bound"]]
+    set fd [open [file join $project sg13g2_dfrbp_1.json] w]
+    puts $fd [crimp::characterise::to_json [dict merge $added {command test commit 1234abc counts {} runs 0 added {}}]]
+    close $fd
+    set written [crimp::liberty::write $grid_header $grid_slow $project [file join $project lib] {} "table_grid.test"]
+    set fd [open [dict get $written file]]
+    set text [read $fd]
+    close $fd
+    regexp -all {sg13g2_dfrbp_1 adds to its hold_rising D fall_constraint table constrained index points 0.1392, 0.70302 ns: round 1 found these middles over half the bound\.} $text
+} 1

@@ -538,7 +538,7 @@ proc crimp::liberty::write {header corner folder outdir {cells {}} {comment ""}}
         foreach entry [expr {[dict exists $results table_added] ? [dict get $results table_added] : {}}] {
             append note " [dict get $results cell] adds to its [dict get $entry timing_type]\
                 [dict get $entry pin] [dict get $entry edge]_constraint table [dict get $entry axis]\
-                index points [join [dict get $entry points] {, }] ns: [dict get $entry reason]"
+                index points [join [dict get $entry points] {, }] ns: [string trimright [dict get $entry reason] .]."
         }
     }
     set comment [string trim "$comment $note"]

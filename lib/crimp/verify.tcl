@@ -544,6 +544,9 @@ proc crimp::verify::run {options command} {
         set where [dict get $options points]
         set fixed [points [crimp::config::toml $where] $where]
     }
+    if {[dict get $options study]} {
+        set where "the middles of round [expr {[dict exists $options round] ? [dict get $options round] : 1}] of the study"
+    }
     set selections [lmap item [dict get $options tables] {split $item :}]
     foreach selection $selections {
         if {[lindex $selection 0] ni {setup hold} || [llength $selection] > 2} {
