@@ -96,3 +96,12 @@ proc rounds_place {x y} {
 }
 check place_just_inside_a_grid_line {rounds_place 0.201 1.02} 0.01/0.02
 check place_at_the_middle_of_an_interval {rounds_place 0.3 3} 0.50/0.50
+
+puts "-- the study's results file"
+check study_json_of_a_round_that_picks_nothing {
+    set data [json::json2dict [crimp::verify::to_json {} {} "crimp study -round 2" 0 2 {}]]
+    list [dict get $data round] [dict get $data picks] [dict exists $data commit]
+} {2 {} 1}
+check verify_json_has_no_picks {
+    dict exists [json::json2dict [crimp::verify::to_json {} {} "crimp verify" 0]] picks
+} 0

@@ -639,9 +639,8 @@ proc crimp::verify::run {options command} {
     puts -nonewline $fd $report
     close $fd
     set fd [open [file rootname $out].json w]
-    puts $fd [to_json $results $errors $command $crimp::pool::transients \
-        [expr {[dict get $options study] ? [study_picks $results] : ""}] \
-        [expr {[dict exists $options round] ? [dict get $options round] : 1}]]
+    puts $fd [to_json $results $errors $command $crimp::pool::transients $study \
+        [expr {$study ? [study_picks $results] : {}}]]
     close $fd
     return [dict create results $results errors $errors transients $crimp::pool::transients \
         planned $planned out $out failed $failed]
@@ -673,8 +672,8 @@ proc crimp::verify::study_picks {results} {
 }
 
 # Results as JSON, for tests and scripts
-#   picks: a study's picked middles, or "" for verify
-proc crimp::verify::to_json {results errors command transients {picks ""} {round 1}} {
+#   study: the study's round, or 0 for verify; picks: the round's picked middles
+proc crimp::verify::to_json {results errors command transients {study 0} {picks {}}} {
     set points {}
     foreach result $results {
         lassign [dict get $result key] cell corner type pin edge
@@ -697,8 +696,8 @@ proc crimp::verify::to_json {results errors command transients {picks ""} {round
     set fields [list command [json::write string $command] \
         transients $transients points [json::write array {*}$points] \
         errors [json::write array {*}[lmap message $errors {json::write string $message}]]]
-    if {$picks ne ""} {
-        lappend fields commit [json::write string [crimp::characterise::commit]] round $round picks [json::write array {*}[lmap pick $picks {
+    if {$study} {
+        lappend fields commit [json::write string [crimp::characterise::commit]] round $study picks [json::write array {*}[lmap pick $picks {
             json::write object cell [json::write string [dict get $pick cell]] \
                 corner [json::write string [dict get $pick corner]] \
                 timing_type [json::write string [dict get $pick timing_type]] \
