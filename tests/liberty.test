@@ -400,6 +400,29 @@ proc commit_of_scratch_tree {change} {
 }
 check "report commit of a clean tree" {commit_of_scratch_tree 0} HASH
 check "report commit of a changed tree says so" {commit_of_scratch_tree 1} "HASH (with uncommitted changes)"
+check "report commit taken at the start of a run" {
+    set tree [scratch commit_start]
+    exec git -C $tree init -q
+    set fd [open [file join $tree file.txt] w]
+    puts $fd one
+    close $fd
+    exec git -C $tree add file.txt
+    exec git -C $tree -c user.name=crimp -c user.email=crimp@localhost commit -q -m one
+    set saved $crimp::characterise::root
+    set crimp::characterise::root $tree
+    try {
+        set first [crimp::characterise::start_commit]
+        set fd [open [file join $tree file.txt] w]
+        puts $fd two
+        close $fd
+        set later [crimp::characterise::commit]
+        set crimp::characterise::started ""
+        list [expr {$first eq $later}] [string match "*(with uncommitted changes)" [crimp::characterise::commit]]
+    } finally {
+        set crimp::characterise::started ""
+        set crimp::characterise::root $saved
+    }
+} {1 1}
 
 # Run write_corner in a child interpreter whose kit reader is a stand-in
 check "write_corner reads build/results under the project root" {

@@ -16,13 +16,21 @@ namespace eval crimp::characterise {
     variable step 0.001
     # Criteria searched at each constraint point: both, or pushout alone
     variable criteria both
+    # Commit of the tree when the command started, once taken
+    variable started ""
 }
 
 # Short commit of the work tree, or uncommitted
 #   A tree whose tracked files differ from that commit says so, so that a
-#   report never names a commit whose sources did not make it.
+#   report never names a commit whose sources did not make it. Once the
+#   command has taken its commit at its start, that one is given, because
+#   the tree can change under a run that lasts an hour.
 proc crimp::characterise::commit {} {
     variable root
+    variable started
+    if {$started ne ""} {
+        return $started
+    }
     if {[catch {exec git -C $root rev-parse --short HEAD} hash]} {
         return uncommitted
     }
@@ -30,6 +38,14 @@ proc crimp::characterise::commit {} {
         return "$hash (with uncommitted changes)"
     }
     return $hash
+}
+
+# Take the commit of the tree at the start of a command
+proc crimp::characterise::start_commit {} {
+    variable started
+    set started ""
+    set started [commit]
+    return $started
 }
 
 # Grids, netlist and deck fields of one cell at one corner
