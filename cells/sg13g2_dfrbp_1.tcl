@@ -37,3 +37,8 @@ grid load {0.003 0.0066 0.0122} "at slow, CLK to Q_N fall transition at 0.4851 n
 # added constraint points, from the constraint grid study at typ and slow
 grid constrained {0.0576 0.1818 0.39168 0.88968 1.8852} "the constraint grid study of commit 69aa85c at typ and slow found every interval of both axes of the 6 x 6 grid in error at its middle by more than half the bound, worst +12.5 ps against 2.0 ps (slow, setup of D falling, data slew 0.0966 ns, clock slew 0.88968 ns), so the middle of each interval is added (Constraint grid study)."
 grid related {0.0576 0.1818 0.39168 0.88968 1.8852} "as for the constrained pin's axis (Constraint grid study)."
+
+# constraint grid study round 1, commit f614ea7, written by crimp grid from the study's results
+grid constrained {0.1392 0.70302} "round 1 of the constraint grid study at commit f614ea7 found the interpolated table over half its bound at these middles, worst 0.86 of the bound at 0.70302 ns (Constraint grid study, round 1)" -table {fast hold_rising D fall} -round 1
+grid constrained {0.70302} "round 1 of the constraint grid study at commit f614ea7 found the interpolated table over half its bound at these middles, worst 1.01 of the bound at 0.70302 ns (Constraint grid study, round 1)" -table {fast setup_rising D fall} -round 1
+grid related {0.70302} "round 1 of the constraint grid study at commit f614ea7 found the interpolated table over half its bound at these middles, worst 0.69 of the bound at 0.70302 ns (Constraint grid study, round 1)" -table {fast setup_rising D fall} -round 1

@@ -36,3 +36,8 @@ grid related {0.0576 0.1818 0.39168 0.88968 1.8852} "as for the constrained pin'
 
 # added load points, from the delay grid study at typ and slow
 grid load {0.006725 0.01245 0.0239} "the delay grid study at typ and slow found the lowest load interval in error at its middle by more than half the bound in each round, so its middle was added each time: in the first round (commit 3039cf1) 0.001 to 0.0468 pF, worst CLK to Q_N fall transition 8.0 % low at 0.3294 ns slew and 0.0239 pF; in the second (commit f810048) 0.001 to 0.0239 pF, worst CLK to Q_N fall transition 6.2 % low at 0.6408 ns and 0.01245 pF; in the third (commit 9cbe41a) 0.001 to 0.01245 pF, worst RESET_B to Q_N rise transition 4.4 % low at 0.174 ns and 0.006725 pF (Delay grid study, first to third round)."
+
+# constraint grid study round 1, commit f614ea7, written by crimp grid from the study's results
+grid constrained {0.1392 0.70302} "round 1 of the constraint grid study at commit f614ea7 found the interpolated table over half its bound at these middles, worst 0.86 of the bound at 0.70302 ns (Constraint grid study, round 1)" -table {fast hold_rising D fall} -round 1
+grid constrained {0.70302} "round 1 of the constraint grid study at commit f614ea7 found the interpolated table over half its bound at these middles, worst 1.01 of the bound at 0.70302 ns (Constraint grid study, round 1)" -table {fast setup_rising D fall} -round 1
+grid related {0.70302} "round 1 of the constraint grid study at commit f614ea7 found the interpolated table over half its bound at these middles, worst 0.71 of the bound at 0.70302 ns (Constraint grid study, round 1)" -table {fast setup_rising D fall} -round 1

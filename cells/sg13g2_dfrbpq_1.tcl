@@ -33,3 +33,8 @@ grid related {0.0576 0.1818 0.39168 0.88968 1.8852} "as for the constrained pin'
 
 # added load points, from the delay grid study at typ and slow
 grid load {0.0066 0.0122} "the delay grid study at typ and slow found the lowest load interval in error at its middle by more than half the bound in each round, so its middle was added each time: in the first round (commit 3039cf1) 0.001 to 0.0234 pF, worst CLK to Q rise transition 3.8 % high at typ, 2.5074 ns slew and 0.0122 pF; in the second (commit f810048) 0.001 to 0.0122 pF, worst CLK to Q rise transition 3.1 % high at typ, 1.263 ns and 0.0066 pF (Delay grid study, first and second round)."
+
+# constraint grid study round 1, commit f614ea7, written by crimp grid from the study's results
+grid constrained {0.1392 0.70302} "round 1 of the constraint grid study at commit f614ea7 found the interpolated table over half its bound at these middles, worst 0.86 of the bound at 0.70302 ns (Constraint grid study, round 1)" -table {fast hold_rising D fall} -round 1
+grid constrained {0.70302} "round 1 of the constraint grid study at commit f614ea7 found the interpolated table over half its bound at these middles, worst 0.91 of the bound at 0.70302 ns (Constraint grid study, round 1)" -table {fast setup_rising D fall} -round 1
+grid related {0.70302 1.5741} "round 1 of the constraint grid study at commit f614ea7 found the interpolated table over half its bound at these middles, worst 0.65 of the bound at 0.70302 ns (Constraint grid study, round 1)" -table {fast setup_rising D fall} -round 1

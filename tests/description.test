@@ -3,11 +3,18 @@
 set variants [scratch desc_variants]
 
 # Write a changed copy of a description (sg13g2_dfrbp_1 unless named) and load it
-proc description_variant {name map {cell sg13g2_dfrbp_1}} {
+#   drop: a pattern of whole lines to leave out as well
+proc description_variant {name map {cell sg13g2_dfrbp_1} {drop ""}} {
     set fd [open [crimp::desc::path $cell]]
     set text [read $fd]
     close $fd
     set changed [string map $map $text]
+    if {$drop ne ""} {
+        set changed [join [lmap line [split $changed \n] {
+            if {[regexp $drop $line]} continue
+            set line
+        }] \n]
+    }
     if {$changed eq $text} {
         error "description_variant $name: $map changed nothing"
     }
@@ -52,7 +59,7 @@ check desc_arc_dropped {
 } {{kit arc CLK to Q_N (rising_edge) is not in the description}}
 check desc_check_dropped {
     crimp::kit::compare_description [description_variant check_dropped \
-        [list "check D CLK hold_rising\n" ""]]
+        [list "check D CLK hold_rising\n" ""] sg13g2_dfrbp_1 {-table \{[a-z]+ hold_rising }]
 } {{kit arc CLK to D (hold_rising) is not in the description}}
 check desc_recovery_not_deferred {
     crimp::kit::compare_description [description_variant recovery_not_deferred \

@@ -15,10 +15,14 @@ set grid_desc [crimp::desc::cell sg13g2_dfrbp_1]
 set grid_base {constrained {0.0186 0.0966 0.267 0.51636 1.263 2.5074}
     related {0.0186 0.0966 0.267 0.51636 1.263 2.5074}}
 
-# Load a description of sg13g2_dfrbp_1 with some lines added
+# Load a description of sg13g2_dfrbp_1 with some lines added, in place of
+# the points that it adds to tables of its own
 proc grid_description {lines} {
     set fd [open [crimp::desc::path sg13g2_dfrbp_1]]
-    set text [read $fd]
+    set text [join [lmap line [split [read $fd] \n] {
+        if {[string match "*-table \{*" $line]} continue
+        set line
+    }] \n]
     close $fd
     set path [file join [scratch table_grid] sg13g2_dfrbp_1.tcl]
     set fd [open $path w]

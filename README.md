@@ -18,7 +18,7 @@ The corners and limits are stated once in `signoff/crimp.limits.toml`, and the m
 | sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the kit's load axis to 0.6 pF | fast, typ, slow | fast |
 | sg13g2_dfrbpq_1 | CLK to Q, RESET_B to Q (clear), setup and hold of D, pin capacitance | fast, typ, slow | fast |
 
-The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run` and committed with the commit and command that wrote it in its comment. Only the fast corner has one today: at typ and slow every cell misses the bound of its setup or hold tables between grid points, so `crimp judge` left it out, and each such corner stands on the pending list, `signoff/pending`, with every cell's measured error (see Constraints between grid points). Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list with its reason. The list is printed by every CI run.
+The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run`, or by `crimp liberty` from results that the study rounds have grown, and committed with the commit and command that wrote it in its comment. Only the fast corner has one today, with the grid per table: at typ and slow every cell of the last judged library missed the bound of its setup or hold tables between grid points, so `crimp judge` left it out, and each such corner stands on the pending list, `signoff/pending`, with every cell's measured error (see Constraints between grid points). Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list with its reason. The list is printed by every CI run.
 
 ## Method
 
@@ -112,9 +112,11 @@ The delay grid study runs one transient at the middle of every interval of each 
 
     bin/crimp judge -jobs 8
 
-The committed library was written by `crimp run -jobs 6` at commit 51d8c80, at the settings of the step study, in 96 min 55 s on 6 cores while a CI run used the other two, and judged by `crimp judge -jobs 8` at commit 74e672a in 18 min 24 s on 8 cores. All 216 points at the specification's unseen points were within their bound (report Setup and hold at unseen points, committed library). At the 11 grid middles (report Setup and hold at unseen points, grid middles) 32 of the 396 points missed: every cell at typ (3 points each, worst the hold of D falling at 0.70302/1.8852 ns, +2.5 ps against 2.0 ps) and at slow (7 or 8 points each, worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), so `libs/` holds no typical and no slow library. At fast every point is within its bound. So the step error was not the cause of those misses: they are the interpolation error between grid points that the grid per table must remove (design review, finding S2). Each table's largest change against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach. CI checks the committed library again at the two points of `libs/verify-points.toml`, one off the grid in both axes and one in the last interval of both, at every table and cell of every corner that it holds. Its kit median by cell is in `reports/` (Kit median by cell, committed library).
+The fast library in `libs/` has the grid per table. Its cells were characterised by `crimp characterise -jobs 6` at commit b591419, every cell at every corner in 64 min 25 s on 6 cores while a CI run used the other two, with the crossing and the Newton steps. Round 1 of the constraint grid study at fast (report Constraint grid study, round 1, fast) judged 2,640 middles with 17,049 transients in 27 min on 6 workers and picked 13, all in the tables of D falling: two constrained points of the hold table of each cell and one or two of each axis of the setup table, worst the setup of D falling at 0.70302/2.5074 ns, 1.01 of its bound (-2.0 ps against 2.0 ps). `crimp grid` added them to `cells/`, and `crimp characterise -corners fast -grow setup:D,hold:D -jobs 2` at commit 30a9085 measured the 147 new points with 966 transients in 272 s on 2 cores. Round 2 at fast (report Constraint grid study, round 2, fast) judged the 302 middles of the halves of those intervals and picked none, worst 0.36 of the bound, so the rounds end there at fast. `crimp liberty -corners fast` wrote the library, and `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit e37d434, with the round's lines in `cells/` uncommitted, judged it at the reference settings in 22 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 30 of the new check points were within their bound (reports Setup and hold at unseen points, fast library of the grid per table, with its middles and check points).
 
-Once the tables have grids of their own, the check points follow each table's own index. `crimp points -lib libs -study FILES` writes a points file whose entries each name one table (`tables = ["setup_rising D rise"]`, beside `cells` and `corners`): the middle of the interval of each axis that holds 0.8/0.15 ns, the middle of the last interval of both axes, and the worst middle of the table that the last study round (the JSON files of `-study`) did not pick. A middle is where interpolation errs most, and a point placed there never comes close to a grid line as the index grows. `libs/verify-points.toml` keeps the two fixed points until `libs/` is written again on the grown grids.
+The typical and slow corners have no library in `libs/`. The library that `crimp run -jobs 6` wrote at commit 51d8c80 was judged by `crimp judge -jobs 8` at commit 74e672a in 18 min 24 s on 8 cores: all 216 points at the specification's unseen points were within their bound (report Setup and hold at unseen points, committed library), and at the 11 grid middles (report Setup and hold at unseen points, grid middles) 32 of the 396 points missed, every cell at typ (3 points each, worst the hold of D falling at 0.70302/1.8852 ns, +2.5 ps against 2.0 ps) and at slow (7 or 8 points each, worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), so `crimp judge` left every cell out of both. Those misses are the interpolation error between grid points that the grid per table removes (design review, finding S2). Each table's largest change of that library against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach. Its kit median by cell at fast is in `reports/` (Kit median by cell, committed library).
+
+The check points follow each table's own index. `crimp points -lib libs -study FILES` writes a points file whose entries each name one table (`tables = ["setup_rising D rise"]`, beside `cells` and `corners`): the middle of the interval of each axis that holds 0.8/0.15 ns, the middle of the last interval of both axes, and the worst middle of the table that the last study round (the JSON files of `-study`) did not pick. A middle is where interpolation errs most, and a point placed there never comes close to a grid line as the index grows. `libs/verify-points.toml` was written so for the fast library, from its round 2, and CI checks the committed library at its 30 points.
 
 ## Running
 

@@ -25,3 +25,9 @@ Each report here is written by a command or script of this project and names the
 | Library change | `tclsh reports/library_change.tcl OLD NEW LABEL OUT`, between `libs/` of commit 4b284a6 and the library of `crimp run` at commit 51d8c80, on a tree whose uncommitted changes were that library and the README |
 | Search side by side | `tclsh reports/search_side_by_side.tcl`, on the results of `crimp characterise -corners typ -cells sg13g2_dfrbp_1 -jobs 6` at commit e3837b5 and at the commit of the crossing and the Newton steps, run one after the other on cores 2 to 7 |
 | CI runs | no command: the README's records of the CI runs before the latest, moved here as they stood |
+| Constraint grid study, round 1, fast | `crimp study -lib build/lib -corners fast -jobs 6` at commit f614ea7, on the library of `crimp characterise -jobs 6` at commit b591419 |
+| Constraint grid study, round 2, fast | `crimp study -lib build/lib -corners fast -round 2 -jobs 2` at commit e37d434 with round 1's lines in `cells/` uncommitted, on the fast library grown by `crimp characterise -corners fast -grow setup:D,hold:D` at commit 30a9085 |
+| Constraint grid study, round 1, typ | `crimp study -lib build/lib -corners typ -jobs 6`, started at commit f614ea7 on the library of results commit b591419. Its first paragraph and its results file name commit e37d434 with uncommitted changes, the tree's commit when the report was written, because a command then took its commit at its end; the commits differ in the report's wording and in the results file of a round that picks nothing, not in what is measured. The reasons of the typical points in `cells/` name that commit too |
+| Setup and hold at unseen points, fast library of the grid per table | the first verify run of `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit e37d434, on the fast library now in `libs/` |
+| the same, middles | its second run, at the 11 middles of `libs/grid-middles.toml` |
+| the same, check points | its third run, at the 30 points of `crimp points`, now `libs/verify-points.toml` |
