@@ -867,7 +867,8 @@ Search precision and cost
 The review of the constraint search's precision and cost found five faults.
 The transient step (S1), the crossing (S5), the Newton start (S3) and the
 place of a verify point in its interval (S4) are built. The grid per table
-(S2) is built, and its study rounds have not been run to their end.
+(S2) is built, and its study rounds have ended at fast and typ but not at
+slow.
 
 .. list-table::
    :header-rows: 1
@@ -943,10 +944,12 @@ place of a verify point in its interval (S4) are built. The grid per table
        middles to the descriptions, ``characterise -grow`` measures only
        the new points, and a later round studies only the halves of the
        intervals just split. Check points follow each table's own
-       intervals (``crimp points``). Until the rounds have run on a library
-       made with the crossing, every cell that misses at the grid middles
-       of the study of commit 69aa85c is left out of that corner's library
-       in ``libs/`` and stands on the pending list with its measured error.
+       intervals (``crimp points``). At fast and typ the rounds ended at
+       round 2, which picked nothing, and ``crimp judge`` found every point
+       within its bound, so both libraries in ``libs/`` have the grid per
+       table. Round 1 at slow picked 44 middles, which are not yet in
+       ``cells/``, so the slow corner stays out of ``libs/`` on the pending
+       list with its measured error.
      - ``tests/table_grid.test`` (points of one table and of one round, an
        added point outside the kit's range, at an unknown corner, check or
        edge, the writer and reader of a table's own index, an index shorter
@@ -958,7 +961,7 @@ place of a verify point in its interval (S4) are built. The grid per table
        (the crossing judged, halves of the intervals split, picks in both
        orders, a round that picks nothing, description lines written and
        read back, the place of a point next to a grid line)
-     - code built, rounds not run
+     - built at fast and typ, slow in its rounds
    * - S3
      - About 9 to 10 transients a point remain for both criteria.
      - serious

@@ -14,11 +14,11 @@ The corners and limits are stated once in `signoff/crimp.limits.toml`, and the m
 
 | cell | arcs | characterised at | in `libs/` at |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), setup and hold of D, pin capacitance | fast, typ, slow | fast |
-| sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the kit's load axis to 0.6 pF | fast, typ, slow | fast |
-| sg13g2_dfrbpq_1 | CLK to Q, RESET_B to Q (clear), setup and hold of D, pin capacitance | fast, typ, slow | fast |
+| sg13g2_dfrbp_1 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), setup and hold of D, pin capacitance | fast, typ, slow | fast, typ |
+| sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the kit's load axis to 0.6 pF | fast, typ, slow | fast, typ |
+| sg13g2_dfrbpq_1 | CLK to Q, RESET_B to Q (clear), setup and hold of D, pin capacitance | fast, typ, slow | fast, typ |
 
-The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run`, or by `crimp liberty` from results that the study rounds have grown, and committed with the commit and command that wrote it in its comment. Only the fast corner has one today, with the grid per table: at typ and slow every cell of the last judged library missed the bound of its setup or hold tables between grid points, so `crimp judge` left it out, and each such corner stands on the pending list, `signoff/pending`, with every cell's measured error (see Constraints between grid points). Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list with its reason. The list is printed by every CI run.
+The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run`, or by `crimp liberty` from results that the study rounds have grown, and committed with the commit and command that wrote it in its comment. The fast and typical corners have one, with the grid per table. At slow every cell of the last judged library missed the bound of its setup or hold tables between grid points, so `crimp judge` left it out, and each such corner stands on the pending list, `signoff/pending`, with every cell's measured error (see Constraints between grid points). Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list with its reason. The list is printed by every CI run.
 
 ## Method
 
@@ -114,9 +114,13 @@ The delay grid study runs one transient at the middle of every interval of each 
 
 The fast library in `libs/` has the grid per table. Its cells were characterised by `crimp characterise -jobs 6` at commit b591419, every cell at every corner in 64 min 25 s on 6 cores while a CI run used the other two, with the crossing and the Newton steps. Round 1 of the constraint grid study at fast (report Constraint grid study, round 1, fast) judged 2,640 middles with 17,049 transients in 27 min on 6 workers and picked 13, all in the tables of D falling: two constrained points of the hold table of each cell and one or two of each axis of the setup table, worst the setup of D falling at 0.70302/2.5074 ns, 1.01 of its bound (-2.0 ps against 2.0 ps). `crimp grid` added them to `cells/`, and `crimp characterise -corners fast -grow setup:D,hold:D -jobs 2` at commit 30a9085 measured the 147 new points with 966 transients in 272 s on 2 cores. Round 2 at fast (report Constraint grid study, round 2, fast) judged the 302 middles of the halves of those intervals and picked none, worst 0.36 of the bound, so the rounds end there at fast. `crimp liberty -corners fast` wrote the library, and `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit e37d434, with the round's lines in `cells/` uncommitted, judged it at the reference settings in 22 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 30 of the new check points were within their bound (reports Setup and hold at unseen points, fast library of the grid per table, with its middles and check points).
 
-The typical and slow corners have no library in `libs/`. The library that `crimp run -jobs 6` wrote at commit 51d8c80 was judged by `crimp judge -jobs 8` at commit 74e672a in 18 min 24 s on 8 cores: all 216 points at the specification's unseen points were within their bound (report Setup and hold at unseen points, committed library), and at the 11 grid middles (report Setup and hold at unseen points, grid middles) 32 of the 396 points missed, every cell at typ (3 points each, worst the hold of D falling at 0.70302/1.8852 ns, +2.5 ps against 2.0 ps) and at slow (7 or 8 points each, worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), so `crimp judge` left every cell out of both. Those misses are the interpolation error between grid points that the grid per table removes (design review, finding S2). Each table's largest change of that library against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach. Its kit median by cell at fast is in `reports/` (Kit median by cell, committed library).
+The typical library in `libs/` has the grid per table as well. Round 1 at typ (report Constraint grid study, round 1, typ) judged 2,640 middles with 17,096 transients in 31 min on 6 workers and picked 24, in the tables of D falling and in the setup of D rising, worst the hold of D falling at 0.70302/1.8852 ns, 1.23 of its bound (+2.5 ps against 2.0 ps). `crimp characterise -corners typ -grow setup:D,hold:D -jobs 2` at commit 4381e6d measured the 281 new points with 1,889 transients in 652 s on 2 cores, and round 2 (report Constraint grid study, round 2, typ) judged the 596 middles of the halves of those intervals with 3,813 transients and picked none, worst 0.44 of the bound. `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit 4381e6d, with the rounds' lines in `cells/` uncommitted, judged it at the reference settings in 26 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 32 check points were within their bound (reports Setup and hold at unseen points, typical library of the grid per table, with its middles and check points).
 
-The check points follow each table's own index. `crimp points -lib libs -study FILES` writes a points file whose entries each name one table (`tables = ["setup_rising D rise"]`, beside `cells` and `corners`): the middle of the interval of each axis that holds 0.8/0.15 ns, the middle of the last interval of both axes, and the worst middle of the table that the last study round (the JSON files of `-study`) did not pick. A middle is where interpolation errs most, and a point placed there never comes close to a grid line as the index grows. `libs/verify-points.toml` was written so for the fast library, from its round 2, and CI checks the committed library at its 30 points.
+Two score runs, `crimp verify -lib DIR -seed 1224` and `-seed 1225` on the fast and typical libraries now in `libs/`, drew six points a table each at the reference settings (reports Score run, seed 1224, and Score run, seed 1225). All 144 points of each were within their bound, in 247 s and 272 s on 6 workers. A score run is for review and never a gate.
+
+The slow corner has no library in `libs/`. The library that `crimp run -jobs 6` wrote at commit 51d8c80 was judged by `crimp judge -jobs 8` at commit 74e672a in 18 min 24 s on 8 cores: all 216 points at the specification's unseen points were within their bound (report Setup and hold at unseen points, committed library), and at the 11 grid middles (report Setup and hold at unseen points, grid middles) 32 of the 396 points missed, every cell at typ (3 points each, worst the hold of D falling at 0.70302/1.8852 ns, +2.5 ps against 2.0 ps) and at slow (7 or 8 points each, worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), so `crimp judge` left every cell out of both. Those misses are the interpolation error between grid points that the grid per table removes (design review, finding S2), as it has at typ. Round 1 at slow (report Constraint grid study, round 1, slow) judged 2,640 middles with 17,274 transients in 41 min on 6 workers and picked 44, worst the setup of D falling at 0.0186/0.70302 ns, 2.18 of its bound on sg13g2_dfrbp_2 (+4.4 ps against 2.0 ps). Its middles are not yet in `cells/`, because the slow tables that CI characterises afresh grow with them, so the slow corner waits for the next rounds and stands on the pending list with its measured error. Each table's largest change of the library of commit 51d8c80 against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach.
+
+The check points follow each table's own index. `crimp points -lib libs -study FILES` writes a points file whose entries each name one table (`tables = ["setup_rising D rise"]`, beside `cells` and `corners`): the middle of the interval of each axis that holds 0.8/0.15 ns, the middle of the last interval of both axes, and the worst middle of the table that the last study round (the JSON files of `-study`) did not pick. A middle is where interpolation errs most, and a point placed there never comes close to a grid line as the index grows. `libs/verify-points.toml` was written so for the fast and typical libraries, from their round 2, and CI checks the committed library at its 62 points.
 
 ## Running
 
@@ -142,7 +146,7 @@ Its last line is `N passed, N failed`. The second simulation of written setup an
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the slow corner that CI has just built in `build/lib/slow/` and one for the committed library in `libs/`, which names its cells. The first leaves out the fast and typical corners, which stand on the pending list as `crimp:liberty:fast/present` and `crimp:liberty:typ/present`, so it ends at SIGNOFF OPEN; the second signs off the fast corner in `libs/`, the only one that holds a library, and names the typical and slow corners nowhere, because `crimp judge` left every cell out of them (pending rows `crimp-lib:liberty:typ/present` and `crimp-lib:liberty:slow/present`). So the kit median at typ, of signoff's reference check and of the constraint goal below, has no cell to judge until they return:
+The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the slow corner that CI has just built in `build/lib/slow/` and one for the committed library in `libs/`, which names its cells. The first leaves out the fast and typical corners, which stand on the pending list as `crimp:liberty:fast/present` and `crimp:liberty:typ/present`, so it ends at SIGNOFF OPEN; the second signs off the fast and typical corners in `libs/` and names the slow corner nowhere, because `crimp judge` left every cell out of it (pending row `crimp-lib:liberty:slow/present`):
 
     signoff run signoff/crimp.toml
     signoff run signoff/crimp-lib.toml
@@ -151,11 +155,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner, or `NAME:liberty:CORNER/present` for a corner where it holds no library (`-lib DIR` names another library). The other way round, every described cell that a corner's library leaves out, and every corner with no library, must stand on the list under such a key, or `crimp pending` fails.
 
-The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast (`kit_median_error_fast_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits; the same goal at typ returns with the typical corner. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value, and it remakes only what its check reads (`-near spec/crimp.toml`): the grid points at the corners of the intervals that hold the specification's unseen points, 24 of the 121 of each table, keeping the others from the fresh build. A search of the pushout criterion alone takes the same runs as the first half of a search for both criteria and gives the same values.
+The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast and typ (`kit_median_error_fast_constraints_pct` and `kit_median_error_typ_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value, and it remakes only what its check reads (`-near spec/crimp.toml`): the grid points at the corners of the intervals that hold the specification's unseen points, 24 of the 121 of each table, keeping the others from the fresh build. A search of the pushout criterion alone takes the same runs as the first half of a search for both criteria and gives the same values.
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast corner is judged in the committed library in the same run, and the typical corner is judged nowhere while `libs/` holds no typical library. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` at the corners that hold a library and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at fast (`build/median-lib.md`; the slow corner has no kit table, and `libs/` holds no typical library), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` at the corners that hold a library and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
 The run of commit f369295 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 47 min 30 s (2850 s), over the 45 minutes, while round 1 of the constraint grid study used cores 2 to 7. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open items are the typical and slow corners, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 24 of 24 on the committed library, which holds the fast corner alone, and `tclsh tests/all.tcl` at 808 passed, 0 failed, with one listed miss. The steps of that run took:
 

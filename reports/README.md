@@ -31,3 +31,9 @@ Each report here is written by a command or script of this project and names the
 | Setup and hold at unseen points, fast library of the grid per table | the first verify run of `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit e37d434, on the fast library now in `libs/` |
 | the same, middles | its second run, at the 11 middles of `libs/grid-middles.toml` |
 | the same, check points | its third run, at the 30 points of `crimp points`, now `libs/verify-points.toml` |
+| Constraint grid study, round 2, typ | `crimp study -lib build/lib -corners typ -round 2 -jobs 2` at commit 4381e6d with the round 1 lines of fast and typ in `cells/` uncommitted, on the typical library grown by `crimp characterise -corners typ -grow setup:D,hold:D` at the same commit |
+| Constraint grid study, round 1, slow | `crimp study -lib build/lib -corners slow -jobs 6` at commit e37d434 with round 1's fast lines in `cells/` uncommitted, on the library of results commit b591419 |
+| Setup and hold at unseen points, typical library of the grid per table | the first verify run of `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit 4381e6d, on the typical library now in `libs/` |
+| the same, middles and check points | its second and third runs |
+| Score run, seed 1224 | `crimp verify -lib DIR -seed 1224 -jobs 6` at commit 4381e6d, on a folder holding the fast and typical libraries now in `libs/` |
+| Score run, seed 1225 | the same with `-seed 1225` |
