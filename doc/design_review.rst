@@ -1026,3 +1026,82 @@ slow.
        (a second simulation 0.2 ps either side of one written crossing of
        each table at typ)
      - built
+
+
+Grid per table, first probe
+===========================
+
+A helper that had not written the grid per table tried to break it in a
+copy of commit 897cbe6, with Tcl calls and the command line and without
+simulations. Its findings are open: the CI run of that commit was already
+under way, and each repair needs its own test and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Repair
+     - State
+   * - G1
+     - ``characterise -near`` with a points file whose entries name
+       ``tables`` (``libs/verify-points.toml``) finds no point for any
+       cell, because ``near_context`` filters the entries without a table.
+     - serious
+     - Filter by table in ``near_points`` for each table it remakes.
+     - open
+   * - G2
+     - ``crimp grid`` appends each cell's lines before it checks them: a
+       middle of -0.5, a second cell without a description or a cell name
+       with a path leaves a description that no command can load, and a
+       corner that is not one of the limits' is written with status 0.
+     - serious
+     - Check every pick, corner and description before any file is
+       written.
+     - open
+   * - G3
+     - ``crimp grid`` run twice on one study appends the same lines again,
+       and the Liberty comment then names those points twice.
+     - minor
+     - Refuse a study whose lines a description already holds.
+     - open
+   * - G4
+     - An added point that equals a grid value to six digits
+       (``0.267000001``) becomes its own row, and the results then hold an
+       index that does not rise, found only after the table has run.
+     - minor
+     - Refuse such a point in ``table_grids``.
+     - open
+   * - G5
+     - Round 2 studies only the tables that round 1 split, so the tables
+       with no pick have no worst unpicked middle in the check points,
+       and that middle lies on an index line of the other axis.
+     - minor
+     - Take the worst unpicked middle of each table from the last round
+       that studied it; the README now says what the points file holds.
+     - open
+   * - G6
+     - ``-grow`` stamps every selected table with its own commit, also a
+       table with no new point, and the Liberty header's commit never says
+       that the tree had uncommitted changes.
+     - minor
+     - Keep the earlier commit of a table with no new point, and take the
+       header's commit from the command's start.
+     - open
+   * - G7
+     - A study round on a library that was not grown again skips each
+       table whose added value it lacks, and says that the round before
+       added nothing.
+     - minor
+     - Refuse a round whose added values a table's index lacks.
+     - open
+   * - G8
+     - ``halves`` treats a value that is also an original index value as
+       split; points files accept a ``tables`` entry that is a string or
+       names no table; ``-round 010`` is read as 8 and a repeated
+       ``-round`` keeps the last.
+     - minor
+     - Check each of these where it is read.
+     - open

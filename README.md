@@ -114,13 +114,13 @@ The delay grid study runs one transient at the middle of every interval of each 
 
 The fast library in `libs/` has the grid per table. Its cells were characterised by `crimp characterise -jobs 6` at commit b591419, every cell at every corner in 64 min 25 s on 6 cores while a CI run used the other two, with the crossing and the Newton steps. Round 1 of the constraint grid study at fast (report Constraint grid study, round 1, fast) judged 2,640 middles with 17,049 transients in 27 min on 6 workers and picked 13, all in the tables of D falling: two constrained points of the hold table of each cell and one or two of each axis of the setup table, worst the setup of D falling at 0.70302/2.5074 ns, 1.01 of its bound (-2.0 ps against 2.0 ps). `crimp grid` added them to `cells/`, and `crimp characterise -corners fast -grow setup:D,hold:D -jobs 2` at commit 30a9085 measured the 147 new points with 966 transients in 272 s on 2 cores. Round 2 at fast (report Constraint grid study, round 2, fast) judged the 302 middles of the halves of those intervals and picked none, worst 0.36 of the bound, so the rounds end there at fast. `crimp liberty -corners fast` wrote the library, and `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit e37d434, with the round's lines in `cells/` uncommitted, judged it at the reference settings in 22 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 30 of the new check points were within their bound (reports Setup and hold at unseen points, fast library of the grid per table, with its middles and check points).
 
-The typical library in `libs/` has the grid per table as well. Round 1 at typ (report Constraint grid study, round 1, typ) judged 2,640 middles with 17,096 transients in 31 min on 6 workers and picked 24, in the tables of D falling and in the setup of D rising, worst the hold of D falling at 0.70302/1.8852 ns, 1.23 of its bound (+2.5 ps against 2.0 ps). `crimp characterise -corners typ -grow setup:D,hold:D -jobs 2` at commit 4381e6d measured the 281 new points with 1,889 transients in 652 s on 2 cores, and round 2 (report Constraint grid study, round 2, typ) judged the 596 middles of the halves of those intervals with 3,813 transients and picked none, worst 0.44 of the bound. `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit 4381e6d, with the rounds' lines in `cells/` uncommitted, judged it at the reference settings in 26 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 32 check points were within their bound (reports Setup and hold at unseen points, typical library of the grid per table, with its middles and check points).
+The typical library in `libs/` has the grid per table as well. Round 1 at typ (report Constraint grid study, round 1, typ) judged 2,640 middles with 17,096 transients in 31 min on 6 workers and picked 24, in the tables of D falling and in the setup of D rising, worst the hold of D falling at 0.70302/1.8852 ns, 1.23 of its bound (+2.5 ps against 2.0 ps). `crimp characterise -corners typ -grow setup:D,hold:D -jobs 2` at commit 4381e6d measured the 281 new points with 1,889 transients in 652 s on 2 cores, and round 2 (report Constraint grid study, round 2, typ) judged the 596 middles of the halves of those intervals with 3,813 transients and picked none, worst 0.44 of the bound. `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit 4381e6d, with the rounds' lines in `cells/` uncommitted, judged it at the reference settings in 26 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 32 check points were within their bound (reports Setup and hold at unseen points, typical library of the grid per table, with its middles and check points). The kit median by cell of both libraries (report Kit median by cell, committed library, from the CI run of commit 897cbe6) is 2.36 % on delays and slews and 7.23 % on setup and hold at typ, and 2.55 % and 7.97 % at fast, for all cells.
 
 Two score runs, `crimp verify -lib DIR -seed 1224` and `-seed 1225` on the fast and typical libraries now in `libs/`, drew six points a table each at the reference settings (reports Score run, seed 1224, and Score run, seed 1225). All 144 points of each were within their bound, in 247 s and 272 s on 6 workers. A score run is for review and never a gate.
 
 The slow corner has no library in `libs/`. The library that `crimp run -jobs 6` wrote at commit 51d8c80 was judged by `crimp judge -jobs 8` at commit 74e672a in 18 min 24 s on 8 cores: all 216 points at the specification's unseen points were within their bound (report Setup and hold at unseen points, committed library), and at the 11 grid middles (report Setup and hold at unseen points, grid middles) 32 of the 396 points missed, every cell at typ (3 points each, worst the hold of D falling at 0.70302/1.8852 ns, +2.5 ps against 2.0 ps) and at slow (7 or 8 points each, worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), so `crimp judge` left every cell out of both. Those misses are the interpolation error between grid points that the grid per table removes (design review, finding S2), as it has at typ. Round 1 at slow (report Constraint grid study, round 1, slow) judged 2,640 middles with 17,274 transients in 41 min on 6 workers and picked 44, worst the setup of D falling at 0.0186/0.70302 ns, 2.18 of its bound on sg13g2_dfrbp_2 (+4.4 ps against 2.0 ps). Its middles are not yet in `cells/`, because the slow tables that CI characterises afresh grow with them, so the slow corner waits for the next rounds and stands on the pending list with its measured error. Each table's largest change of the library of commit 51d8c80 against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach.
 
-The check points follow each table's own index. `crimp points -lib libs -study FILES` writes a points file whose entries each name one table (`tables = ["setup_rising D rise"]`, beside `cells` and `corners`): the middle of the interval of each axis that holds 0.8/0.15 ns, the middle of the last interval of both axes, and the worst middle of the table that the last study round (the JSON files of `-study`) did not pick. A middle is where interpolation errs most, and a point placed there never comes close to a grid line as the index grows. `libs/verify-points.toml` was written so for the fast and typical libraries, from their round 2, and CI checks the committed library at its 62 points.
+The check points follow each table's own index. `crimp points -lib libs -study FILES` writes a points file whose entries each name one table (`tables = ["setup_rising D rise"]`, beside `cells` and `corners`): the middle of the interval of each axis that holds 0.8/0.15 ns, the middle of the last interval of both axes, and, for each table that the last study round (the JSON files of `-study`) studied, its worst middle that the round did not pick. A middle is where interpolation errs most. Note that a table that the last round did not study gets no third point, and that the worst unpicked middle lies on an index value of the other axis (design review, finding G5). `libs/verify-points.toml` was written so for the fast and typical libraries, from their round 2, and CI checks the committed library at its 62 points.
 
 ## Running
 
@@ -136,7 +136,7 @@ The parts can be run apart:
     bin/crimp liberty
     bin/crimp judge -lib libs
 
-`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-near FILE` remakes, in the setup and hold tables that `-tables` names, only the grid points at the corners of the intervals that hold the points of FILE (a points file as `crimp verify` reads, or `spec/crimp.toml` for its unseen points), and keeps every other point of those tables from the earlier results, which must exist on the same grid; the results' transients a point are 0 at the kept points. `-grow TABLES` remakes the named setup and hold tables on their grown index and runs only the points that the earlier results lack, keeping each earlier point whose index values the new index still holds; it refuses earlier results whose index holds a value that the new one does not. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's index of that table, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
+`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-near FILE` remakes, in the setup and hold tables that `-tables` names, only the grid points at the corners of the intervals that hold the points of FILE (a points file as `crimp verify` reads, or `spec/crimp.toml` for its unseen points; a file whose entries name `tables` finds no point yet, design review, finding G1), and keeps every other point of those tables from the earlier results, which must exist on the same grid; the results' transients a point are 0 at the kept points. `-grow TABLES` remakes the named setup and hold tables on their grown index and runs only the points that the earlier results lack, keeping each earlier point whose index values the new index still holds; it refuses earlier results whose index holds a value that the new one does not. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's index of that table, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
 
 The tests are run with:
 
@@ -161,18 +161,18 @@ The configuration of `libs/` also bounds the kit median of the setup and hold ta
 
 `.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` at the corners that hold a library and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit f369295 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 47 min 30 s (2850 s), over the 45 minutes, while round 1 of the constraint grid study used cores 2 to 7. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open items are the typical and slow corners, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 24 of 24 on the committed library, which holds the fast corner alone, and `tclsh tests/all.tcl` at 808 passed, 0 failed, with one listed miss. The steps of that run took:
+The run of commit 897cbe6 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 52 min 36 s (3156 s), over the 45 minutes, while round 2 of the constraint grid study at slow used cores 2 to 5. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open item is the slow corner, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 62 of 62 on the committed library at fast and typ, and `tclsh tests/all.tcl` at 815 passed, 0 failed, with one listed miss. The steps of that run took:
 
 | step | seconds |
 |---|---|
-| characterisation of sg13g2_dfrbp_1 at slow | 1951 |
-| `crimp verify` at slow, 24 points, 161 transients | 225 |
-| `signoff run signoff/crimp.toml`, of which its two planted faults took 356 | 372 |
-| `crimp verify` of `libs/`, 24 points at fast, 181 transients | 179 |
-| `signoff run signoff/crimp-lib.toml` and the kit median | 27 |
-| unit tests | 93 |
+| characterisation of sg13g2_dfrbp_1 at slow | 2076 |
+| `crimp verify` at slow, 24 points, 161 transients | 232 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 308 | 322 |
+| `crimp verify` of `libs/`, 62 points at fast and typ, 436 transients | 390 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 51 |
+| unit tests | 81 |
 
-The run before, of commit b591419 (report CI runs), failed: the master-latch fault's rebuild was void, because the Newton steps reached less far than the walk they replaced (design review, S3).
+The run of commit b591419 failed at the master-latch fault, whose rebuild was void (report CI runs, design review S3).
 
 Earlier CI runs and their timings are in `reports/` (CI runs).
 

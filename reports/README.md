@@ -17,7 +17,7 @@ Each report here is written by a command or script of this project and names the
 | Delay grid study (fourth round) | `crimp study -kind delay` on sg13g2_dfrbp_2 with the third round's point (results commit 4b284a6); it picks no interval |
 | Delay grid study (committed library) | `crimp study -kind delay -lib libs` on the library then committed, of results commit 4b284a6; it picks no interval, worst 0.48 of the bound |
 | Setup and hold at unseen points (committed library) | `crimp judge -jobs 8` at commit 74e672a, on the library that `crimp run -jobs 6` wrote at commit 51d8c80 (the first of its two verify runs, at the specification's six points) |
-| Kit median by cell (committed library) | `crimp median -signoff build/signoff/crimp-lib -corners fast` in the CI run of commit f369295 named in the README |
+| Kit median by cell (committed library) | `crimp median -signoff build/signoff/crimp-lib -corners fast` in the CI run of commit 897cbe6 named in the README |
 | Step study | `crimp study -kind step -jobs 8` at commit 63d7453; the uncommitted changes that its first paragraph names were to `.ci/run`, `signoff/crimp.toml` and `tests/`, which the study does not read |
 | Step study, first run | `crimp study -kind step -jobs 6` at commit 7a23079 |
 | Step study, second run | `crimp study -kind step -jobs 8` on commit cfe80bf with changes that the next commit adds, uncommitted; its added first paragraph names them |

@@ -2,6 +2,17 @@
 
 Each run below was made in a fresh clone with an empty HOME, under `taskset -c 0,1 bash .ci/run` unless the text names other cores. The paragraphs were moved here from the README, which gives only the latest run.
 
+The run of commit f369295 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 47 min 30 s (2850 s), over the 45 minutes, while round 1 of the constraint grid study used cores 2 to 7. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open items are the typical and slow corners, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 24 of 24 on the committed library, which holds the fast corner alone, and `tclsh tests/all.tcl` at 808 passed, 0 failed, with one listed miss. The steps of that run took:
+
+| step | seconds |
+|---|---|
+| characterisation of sg13g2_dfrbp_1 at slow | 1951 |
+| `crimp verify` at slow, 24 points, 161 transients | 225 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 356 | 372 |
+| `crimp verify` of `libs/`, 24 points at fast, 181 transients | 179 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 27 |
+| unit tests | 93 |
+
 The run of commit b591419 on 2026-12-24 stopped after 2112 s at `signoff run signoff/crimp.toml` with SIGNOFF FAIL: the master-latch fault's rebuild, `characterise -near`, was void at the setup of D rising at 0.0186/1.8852 ns ("no pushout bracket of 0.0005 ns after 22 Newton steps"), so the fault was not caught. Its characterisation of sg13g2_dfrbp_1 at slow took 1702 s while a characterisation of every cell used cores 2 to 7.
 
 The run of commit e3837b5 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 52 min 44 s (3164 s), over the 45 minutes, while characterisation runs of the side-by-side report used cores 2 to 7. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open items are the typical and slow corners, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 24 of 24 on the committed library, which holds the fast corner alone, and `tclsh tests/all.tcl` at 688 passed, 0 failed. The steps of that run took:

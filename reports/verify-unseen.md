@@ -1,10 +1,10 @@
 # Setup and hold at unseen points
 
-Written by `crimp verify -corners slow` at commit f369295 from sg13g2_crimp_slow_0p90V_125C.lib (results commit f369295), with points from the specification. Each point is a fresh pushout bisection on the kit's own SPICE netlist, against the table interpolated bilinearly at that point. The bound is the larger of arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps.
+Written by `crimp verify -corners slow` at commit 897cbe6 from sg13g2_crimp_slow_0p90V_125C.lib (results commit 897cbe6), with points from the specification. Each point is a fresh pushout bisection on the kit's own SPICE netlist, against the table interpolated bilinearly at that point. The bound is the larger of arc_error_pct of the fresh value and arc_error_ps or constraint_floor_ps.
 
 The fresh runs take the reference transient settings (setup plain2, hold fine5), not characterisation's (setup fine20, hold plain5), so that the step error of the tables shows in what is judged.
 
-The fresh runs took 161 transients in 225 s with 2 workers.
+The fresh runs took 161 transients in 231 s with 2 workers.
 
 The fresh value passes and the bracket's low end fails. A point is within its bound only where both ends are, so the share is taken over both. The crossing is where the margin interpolated between the two ends is zero (the passing end where an end has no margin, marked *), and the error is the table's against the passing end. The place is the point's share of its interval on each axis, above 1 beyond the last index.
 
