@@ -174,8 +174,9 @@ proc crimp::search::crossed {found history} {
 #   ns that the finished neighbours measured, gives the next offset, guess -
 #   margin / slope. Each later step takes the slope of the last two runs
 #   with margins where it is positive (a secant), else slope. A step stays
-#   within the reach of the guess that the walk from it would have, and inside the bracket once one is proved, where it falls back to
-#   the middle; a step of less than half a resolution from the last run
+#   within the reach of the guess that the walk from it would have, and
+#   inside the bracket once one is proved, where it falls back to the
+#   middle; a step of less than half a resolution from the last run
 #   moves a whole resolution towards the boundary, so that the bracket
 #   closes around the estimate. A run without a margin (no capture) is
 #   followed by the middle of the bracket, or by a step up that doubles

@@ -544,8 +544,11 @@ proc crimp::verify::run {options command} {
         set where [dict get $options points]
         set fixed [points [crimp::config::toml $where] $where]
     }
-    if {[dict get $options study]} {
-        set where "the middles of round [expr {[dict exists $options round] ? [dict get $options round] : 1}] of the study"
+    # the study's round, or 0 for verify
+    set round [expr {[dict exists $options round] ? [dict get $options round] : 1}]
+    set study [expr {[dict get $options study] ? $round : 0}]
+    if {$study} {
+        set where "the middles of round $study of the study"
     }
     set selections [lmap item [dict get $options tables] {split $item :}]
     foreach selection $selections {
@@ -573,9 +576,8 @@ proc crimp::verify::run {options command} {
                     continue
                 }
                 check_of $ctx $table
-                if {[dict get $options study]} {
-                    set round [expr {[dict exists $options round] ? [dict get $options round] : 1}]
-                    if {$round == 1} {
+                if {$study} {
+                    if {$study == 1} {
                         set chosen [middles $table]
                     } else {
                         set split [crimp::desc::table_points [dict get $ctx desc] $name \
@@ -605,8 +607,8 @@ proc crimp::verify::run {options command} {
         }
     }
     if {[llength $work] == 0} {
-        if {[dict get $options study] && [dict exists $options round] && [dict get $options round] > 1} {
-            error "round [expr {[dict get $options round] - 1}] of the study added no point to the selected tables, so round [dict get $options round] has nothing to study"
+        if {$study > 1} {
+            error "round [expr {$study - 1}] of the study added no point to the selected tables, so round $study has nothing to study"
         }
         error "no setup or hold table is selected"
     }
@@ -630,7 +632,6 @@ proc crimp::verify::run {options command} {
     }
 
     set libraries [lsort -unique [lmap item $work {lindex $item 3}]]
-    set study [expr {[dict get $options study] ? ([dict exists $options round] ? [dict get $options round] : 1) : 0}]
     set report [report $results $errors $command $libraries $crimp::pool::transients $seed $where \
         $study $seconds $jobs]
     set out [dict get $options out]
