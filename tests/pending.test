@@ -53,3 +53,64 @@ fails pending_check_names_the_row {
     close $fd
     crimp::pending::check [file join $folder pending]
 } "an accuracy check stands on *pending:\nline 2: brief:check:unseen open: 9.4 ps over"
+
+puts "-- measured errors and keys of the written library"
+# Write a library whose typical corner leaves sg13g2_dfrbpq_1 out and which has no slow corner
+proc pending_library {} {
+    set folder [scratch pending_guard]
+    foreach {corner cells} {
+        fast {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1}
+        typ {sg13g2_dfrbp_1 sg13g2_dfrbp_2}
+    } {
+        file mkdir [file join $folder $corner]
+        set fd [open [file join $folder $corner lib.lib] w]
+        puts $fd "library (x) {"
+        foreach cell $cells {
+            puts $fd "  cell ($cell) {\n    area : 1;\n  }"
+        }
+        puts $fd "}"
+        close $fd
+    }
+    return $folder
+}
+proc pending_refused {text} {
+    return [llength [crimp::pending::standing $text [pending_library]]]
+}
+set pending_error "open: worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against a bound of 2.0 ps"
+
+foreach {name row} [list \
+    corner_not_in_the_limits "crimp-lib:liberty:sg13g2_dfrbp_1/tpy/present  $pending_error" \
+    cell_not_described "crimp-lib:liberty:sg13g2_dfrbp_9/typ/present  $pending_error" \
+    shipped_cell_in_ns "crimp-lib:liberty:sg13g2_dfrbp_1/typ/present  open: setup of D falling, +0.0025 ns against a bound of 0.002 ns" \
+    shipped_cell_bound_after_a_semicolon "crimp-lib:liberty:sg13g2_dfrbp_1/typ/present  open: setup of D falling, +2.5 ps; the bound is 2.0 ps" \
+    shipped_cell_over_a_limit "crimp-lib:liberty:sg13g2_dfrbp_1/typ/present  open: setup of D falling, over its 2.0 ps limit" \
+    shipped_cell_share_of_the_bound "crimp-lib:liberty:sg13g2_dfrbp_1/typ/present  open: setup of D falling, 1.25 of its bound" \
+    error_in_ps "brief:grid:constraint_points  open: worst +2.1 ps; the bound is 2.0 ps" \
+    error_in_ns "brief:grid:constraint_points  open: worst +0.0021 ns against 0.002 ns" \
+    error_as_a_share "brief:grid:constraint_points  open: worst 1.05 of its bound" \
+    error_as_a_share_in_percent "brief:grid:constraint_points  open: worst 105 % of the bound" \
+    cell_not_described_without_an_error "crimp-lib:liberty:sg13g2_dfrbp_9/slow/present  open: left out" \
+    corner_row_not_in_the_limits "crimp-lib:liberty:tpy/present  open: left out" \
+] {
+    check "pending_refuses_$name" {pending_refused $row} 1
+}
+check pending_names_the_wrong_corner {
+    crimp::pending::standing "crimp-lib:liberty:sg13g2_dfrbp_1/tpy/present $pending_error" [pending_library]
+} [list "line 1: crimp-lib:liberty:sg13g2_dfrbp_1/tpy/present $pending_error (names the corner tpy, which is not one of fast, typ, slow)"]
+check pending_names_the_cell_not_described {
+    crimp::pending::standing "crimp-lib:liberty:sg13g2_dfrbp_9/typ/present $pending_error" [pending_library]
+} [list "line 1: crimp-lib:liberty:sg13g2_dfrbp_9/typ/present $pending_error (names the cell sg13g2_dfrbp_9, which is not described)"]
+check pending_refuses_a_key_when_no_corner_is_known {
+    expr {[crimp::pending::key_refusal crimp-lib:liberty:typ/present {} {}] ne ""}
+} 1
+
+foreach {name row} [list \
+    left_out_cell_with_its_error "crimp-lib:liberty:sg13g2_dfrbpq_1/typ/present  $pending_error" \
+    left_out_cell_with_a_share "crimp-lib:liberty:sg13g2_dfrbpq_1/typ/present  open: setup of D falling, 1.25 of its bound" \
+    left_out_corner_with_its_error "crimp-lib:liberty:slow/present  $pending_error" \
+    left_out_cell_without_an_error "crimp-lib:liberty:sg13g2_dfrbpq_1/typ/present  open: left out" \
+    bound_without_a_figure "brief:grid:arc_leave_out  not built yet: an arc whose interval still exceeds its whole bound after round 4 is not left out by itself, and the rounds ended at round 2 with no interval over half its bound" \
+    figure_without_a_bound "brief:fault:sdf_timescale  not built yet: ps values under a 1 ns TIMESCALE" \
+] {
+    check "pending_allows_$name" {pending_refused $row} 0
+}

@@ -1,12 +1,10 @@
 # Liberty group reader
 
 namespace eval crimp::libparse {
-    variable stamps
     variable texts
     variable offsets
     variable headers
     variable cells
-    array set stamps {}
     array set texts {}
     array set offsets {}
     array set headers {}
@@ -180,9 +178,8 @@ proc crimp::libparse::numbers {text where} {
     return $result
 }
 
-# Load a Liberty file once and index its cells
+# Load a Liberty file and index its cells, again only when its text changed
 proc crimp::libparse::load {path} {
-    variable stamps
     variable texts
     variable offsets
     variable headers
@@ -191,18 +188,19 @@ proc crimp::libparse::load {path} {
     if {![file readable $path]} {
         error "cannot read Liberty file $path"
     }
-    set stamp [list [file mtime $path] [file size $path]]
-    if {[info exists stamps($path)] && $stamps($path) eq $stamp} {
+
+    # Compare the whole text, because a rewrite of the same size within one
+    # second keeps both the mtime and the size
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    if {[info exists texts($path)] && $texts($path) eq $text} {
         return $path
     }
 
     # Drop anything parsed from an older copy
     array unset headers $path
     array unset cells [string map {* \\* ? \\? [ \\[ ] \\]} $path],*
-
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
 
     # Find each cell line, and skip test_cell groups
     set found {}
@@ -212,7 +210,6 @@ proc crimp::libparse::load {path} {
     }
     set texts($path) $text
     set offsets($path) $found
-    set stamps($path) $stamp
     return $path
 }
 

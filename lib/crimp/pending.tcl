@@ -12,9 +12,11 @@ namespace eval crimp::pending {
         brief:check:timed_paths
     }
 
-    # A reason that states a measured error against a bound: a figure in ps
-    # or %, then "against" or "bound"
-    variable measured {[0-9]\s*(ps|%)[^;]*\m(against|bound)\M}
+    # A reason states a measured error when it gives a figure in ps, ns or %
+    # and names a bound anywhere, or gives a share of the bound
+    variable figure {[0-9]\s*(ps\M|ns\M|%)}
+    variable bound {\m(against|bounds?|limits?)\M}
+    variable share {[0-9]\s*(%|times\M|x\M)?\s*(of|over)?\s*\m(its|the|a|their)\s+(whole\s+)?(bound|limit)s?\M}
 }
 
 # Rows of a list as {line number, key, reason}; a garbled row is an error
@@ -67,13 +69,40 @@ proc crimp::pending::shipped {library corner} {
     return [crimp::libparse::cell_names [lindex $found 0]]
 }
 
+# Does a reason state a measured error against a bound
+proc crimp::pending::measured {reason} {
+    variable figure
+    variable bound
+    variable share
+    if {[regexp -nocase -- $figure $reason] && [regexp -nocase -- $bound $reason]} {
+        return 1
+    }
+    return [regexp -nocase -- $share $reason]
+}
+
+# Why a key of the written library is wrong, or empty where it is right
+#   cells: the described cells
+#   corners: the corners of the limits
+proc crimp::pending::key_refusal {key cells corners} {
+    if {[regexp {^[^:]+:liberty:([^/:]+)/([^/:]+)/present$} $key -> cell corner]} {
+        if {$cell ni $cells} {
+            return "names the cell $cell, which is not described"
+        }
+    } elseif {![regexp {^[^:]+:liberty:([^/:]+)/present$} $key -> corner]} {
+        return ""
+    }
+    if {$corner ni $corners} {
+        return "names the corner $corner, which is not one of [join $corners {, }]"
+    }
+    return ""
+}
+
 # Why a row with a measured error may not stand, or empty where it may
 #   Only a cell that the written library leaves out may stand with its error,
 #   under a key NAME:liberty:CELL/CORNER/present, or a corner that it leaves
 #   out whole, under NAME:liberty:CORNER/present.
 proc crimp::pending::measured_refusal {key reason library} {
-    variable measured
-    if {![regexp -nocase -- $measured $reason]} {
+    if {![measured $reason]} {
         return ""
     }
     if {[regexp {^[^:]+:liberty:([^/:]+)/([^/:]+)/present$} $key -> cell corner]} {
@@ -128,10 +157,15 @@ proc crimp::pending::standing {text {library ""}} {
     if {$library eq ""} {
         set library [file join $root libs]
     }
+    set cells [crimp::desc::names]
+    set corners [lmap corner [crimp::config::corners] {dict get $corner name}]
     set found {}
     foreach row [rows $text] {
         lassign $row number key reason
-        set refusal [measured_refusal $key $reason $library]
+        set refusal [key_refusal $key $cells $corners]
+        if {$refusal eq ""} {
+            set refusal [measured_refusal $key $reason $library]
+        }
         if {$refusal ne ""} {
             lappend found "line $number: $key $reason ($refusal)"
             continue
