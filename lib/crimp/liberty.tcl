@@ -602,3 +602,75 @@ proc crimp::liberty::write_corner {corner outdir {cells {}}} {
         between the kit's points misses the 2 ps floor near zero (Crimp design review, finding B3)."
     return [write $header $corner $folder $outdir $cells $comment]
 }
+
+# Text span of one cell group, from its line's start to its closing brace
+#   Quoted strings and comments are skipped while the braces are counted.
+proc crimp::liberty::cell_span {text cell path} {
+    set pattern "^\[ \t\]*cell\[ \t\]*\\(\[ \t\]*\"?[string map {. \\.} $cell]\"?\[ \t\]*\\)\[ \t\]*\\\{"
+    if {![regexp -indices -line $pattern $text match]} {
+        error "$path has no cell $cell"
+    }
+    lassign $match start open
+    set depth 0
+    set length [string length $text]
+    for {set i $open} {$i < $length} {incr i} {
+        set char [string index $text $i]
+        if {$char eq "\""} {
+            set end [string first "\"" $text [expr {$i + 1}]]
+            if {$end < 0} {
+                break
+            }
+            set i $end
+        } elseif {$char eq "/" && [string index $text $i+1] eq "*"} {
+            set end [string first "*/" $text [expr {$i + 2}]]
+            if {$end < 0} {
+                break
+            }
+            set i [expr {$end + 1}]
+        } elseif {$char eq "\{"} {
+            incr depth
+        } elseif {$char eq "\}"} {
+            incr depth -1
+            if {$depth == 0} {
+                if {[string index $text $i+1] eq "\n"} {
+                    incr i
+                }
+                return [list $start $i]
+            }
+        }
+    }
+    error "$path: the group of cell $cell does not close"
+}
+
+# Cut cells out of a judged library file, in place
+#   reasons: cell -> why it leaves, which the library comment gains as one
+#   sentence. Returns the cells that the file keeps.
+proc crimp::liberty::cut {path reasons commit} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    foreach cell [dict keys $reasons] {
+        lassign [cell_span $text $cell $path] start end
+        set text [string replace $text $start $end]
+    }
+
+    # name the cut cells in the header comment
+    set first [string first "\n  cell" $text]
+    set header [string range $text 0 [expr {$first < 0 ? "end" : $first}]]
+    if {![regexp -indices {\n\s*comment\s*:\s*"[^"]*(")} $header -> quote]} {
+        error "$path has no library comment to name the cells left out in"
+    }
+    set parts [lmap {cell reason} $reasons {format "%s (%s)" $cell [string map {\" '} $reason]}]
+    set sentence " The judgement at commit $commit left out [join $parts {, and }]."
+    set text [string replace $text [lindex $quote 0] [lindex $quote 0] "$sentence\""]
+
+    set fd [open $path.new w]
+    puts -nonewline $fd $text
+    close $fd
+    file rename -force $path.new $path
+    set kept {}
+    foreach {- name} [regexp -all -inline -line {^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)} $text] {
+        lappend kept $name
+    }
+    return $kept
+}

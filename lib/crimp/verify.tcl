@@ -11,8 +11,10 @@ namespace eval crimp::verify {
     variable draws 6
     # Most rounds of the constraint grid study
     variable rounds 4
-    # Off-grid point of the specification that places a table's first check point
-    variable anchor {0.8 0.15}
+    # Nearest that a check point may lie to a grid line, share of its interval
+    variable margin 0.1
+    # Kinds of check point, in the order in which a cell takes its kind
+    variable kinds {landing worst split corner middle}
 }
 
 # Scale of a Liberty time_unit to ns
@@ -95,22 +97,43 @@ proc crimp::verify::bound {fresh limits accuracy} {
         [dict get $accuracy constraint_floor_ps] * 1e-3)}]
 }
 
-# Place of a point in its interval on each axis, as "data/clock" shares
+# Share of its interval at which a value lies on one axis of a table
 #   0 at an index value, above 1 beyond the last index, below 0 before the first
+proc crimp::verify::fraction {index value} {
+    set at [expr {[llength $index] - 2}]
+    for {set i 0} {$i < [llength $index] - 1} {incr i} {
+        if {$value < [lindex $index $i+1]} {
+            set at $i
+            break
+        }
+    }
+    set low [lindex $index $at]
+    set high [lindex $index $at+1]
+    return [expr {($value - $low) / double($high - $low)}]
+}
+
+# Place of a point in its interval on each axis, as "data/clock" shares
 proc crimp::verify::place {result} {
     lassign [dict get $result point] x y
     return [join [lmap value [list $x $y] index [list [dict get $result index_1] [dict get $result index_2]] {
-        set at [expr {[llength $index] - 2}]
-        for {set i 0} {$i < [llength $index] - 1} {incr i} {
-            if {$value < [lindex $index $i+1]} {
-                set at $i
-                break
-            }
-        }
-        set low [lindex $index $at]
-        set high [lindex $index $at+1]
-        format %.2f [expr {($value - $low) / double($high - $low)}]
+        format %.2f [fraction $index $value]
     }] /]
+}
+
+# Why a check point cannot judge its table's interpolation, or empty
+#   A point within the margin of a grid line, as a share of its interval,
+#   reads the table close to a measured value and so shows hardly any
+#   interpolation error; a point beyond the index judges extrapolation.
+proc crimp::verify::off_grid {table point} {
+    variable margin
+    foreach axis {index_1 index_2} key {constrained related} name {data clock} {
+        set share [fraction [dict get $table $axis] [dict get $point $key]]
+        if {$share < $margin - 1e-9 || $share > 1.0 - $margin + 1e-9} {
+            return [format "its %s slew %s ns lies at %.3f of its interval, not between %s and %s" \
+                $name [dict get $point $key] $share $margin [expr {1.0 - $margin}]]
+        }
+    }
+    return ""
 }
 
 # Is a share of a bound past a limit
@@ -180,6 +203,7 @@ proc crimp::verify::worst {points} {
 
 # Points of a points file, or of the specification
 proc crimp::verify::points {data where} {
+    variable kinds
     if {![dict exists $data unseen] || [llength [dict get $data unseen]] == 0} {
         error "$where has no \[\[unseen\]\] point"
     }
@@ -198,9 +222,82 @@ proc crimp::verify::points {data where} {
                 dict set point $key [dict get $entry $key]
             }
         }
+        if {[dict exists $entry tables]} {
+            foreach name [dict get $entry tables] {
+                if {![regexp {^(setup|hold)_(rising|falling) \S+ (rise|fall)$} $name]} {
+                    error "$where: the point [dict get $entry constrained_ns]/[dict get $entry related_ns] ns\
+                        names \"$name\" among its tables, not a table such as \"setup_rising D rise\""
+                }
+            }
+        }
+        if {[dict exists $entry kind]} {
+            if {[dict get $entry kind] ni $kinds} {
+                error "$where: the point [dict get $entry constrained_ns]/[dict get $entry related_ns] ns\
+                    is of kind \"[dict get $entry kind]\", not one of [join $kinds {, }]"
+            }
+            dict set point kind [dict get $entry kind]
+        }
         lappend result $point
     }
     return $result
+}
+
+# Index of each table that a points file was placed on
+#   Returns "CELL CORNER TABLE" -> {round N index_1 VALUES index_2 VALUES}.
+proc crimp::verify::placed {data where} {
+    set result {}
+    foreach entry [expr {[dict exists $data table] ? [dict get $data table] : {}}] {
+        foreach key {cell corner table round index_1 index_2} {
+            if {![dict exists $entry $key]} {
+                error "$where: a \[\[table\]\] entry has no $key"
+            }
+        }
+        set key [list [dict get $entry cell] [dict get $entry corner] [dict get $entry table]]
+        if {[dict exists $result $key]} {
+            error "$where names the index of [dict get $entry table] of [dict get $entry cell] at\
+                [dict get $entry corner] twice"
+        }
+        if {![regexp {^[1-9][0-9]*$} [dict get $entry round]]} {
+            error "$where: round \"[dict get $entry round]\" of [join $key /] is not a whole number of 1 or more"
+        }
+        foreach axis {index_1 index_2} {
+            set values [dict get $entry $axis]
+            foreach value $values {
+                crimp::config::positive $where "$axis of [join $key /]" $value
+            }
+            if {[llength $values] < 2} {
+                error "$where: $axis of [join $key /] has [llength $values] values"
+            }
+            crimp::table::interval $values [lindex $values 0]
+        }
+        dict set result $key [dict create round [dict get $entry round] \
+            index_1 [dict get $entry index_1] index_2 [dict get $entry index_2]]
+    }
+    return $result
+}
+
+# Why a points file cannot judge a table, or empty
+#   The file must hold the index that its points were placed on, equal to
+#   the table's to six digits, and every point must lie inside a grid cell.
+proc crimp::verify::misplaced {placed key table chosen} {
+    if {![dict exists $placed $key]} {
+        return "names no index for this table, so its points may lie on grid lines"
+    }
+    foreach axis {index_1 index_2} {
+        set was [lmap value [dict get $placed $key $axis] {format %.6g $value}]
+        set now [lmap value [dict get $table $axis] {format %.6g $value}]
+        if {$was ne $now} {
+            return "was placed on round [dict get $placed $key round]'s $axis ([join $was {, }]),\
+                and the table's is now ([join $now {, }]); write it again with crimp points"
+        }
+    }
+    foreach point $chosen {
+        set problem [off_grid $table $point]
+        if {$problem ne ""} {
+            return "has the point [dict get $point constrained]/[dict get $point related] ns, and $problem"
+        }
+    }
+    return ""
 }
 
 # Points drawn for a table, even on a log scale between its end points
@@ -314,91 +411,248 @@ proc crimp::verify::applies {point cell corner {table ""}} {
     return 1
 }
 
-# Check points of one table at fixed fractions of its own intervals
-#   The middle of the interval of each axis that holds the specification's
-#   off-grid point, and the middle of the last interval of both axes, so that
-#   a grown index never brings a check point close to a grid line.
-proc crimp::verify::check_points {table anchor} {
+# Intervals of an index next to a value
+#   Both intervals that meet at an index value, or the one that holds a value
+#   between two; a value outside the index has none.
+proc crimp::verify::next_intervals {index value} {
+    set count [llength $index]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[format %.6g [lindex $index $i]] eq [format %.6g $value]} {
+            return [lmap at [list [expr {$i - 1}] $i] {
+                if {$at < 0 || $at > $count - 2} continue
+                set at
+            }]
+        }
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        if {$value > [lindex $index $i] && $value < [lindex $index $i+1]} {
+            return [list $i]
+        }
+    }
+    return {}
+}
+
+# Two check points of one grid cell, at a third and two thirds of both axes
+proc crimp::verify::cell_points {table row column} {
     set result {}
-    foreach which {anchor last} {
+    foreach share {0.333333333333 0.666666666667} {
         set point {}
-        foreach index [list [dict get $table index_1] [dict get $table index_2]] value $anchor {
-            set at [expr {$which eq "last" ? [llength $index] - 2 : [crimp::table::interval $index $value]}]
-            lappend point [format %.6g [expr {([lindex $index $at] + [lindex $index $at+1]) / 2.0}]]
+        foreach axis {index_1 index_2} at [list $row $column] {
+            set low [lindex [dict get $table $axis] $at]
+            set high [lindex [dict get $table $axis] $at+1]
+            lappend point [format %.6g [expr {$low + $share * ($high - $low)}]]
         }
-        if {$point ni $result} {
-            lappend result $point
-        }
+        lappend result $point
     }
     return $result
 }
 
-# Worst middle of each table among the intervals that a study did not pick
-#   points: the study's JSON points; returns "CELL CORNER TYPE PIN EDGE" ->
-#   {constrained related share}
-proc crimp::verify::worst_unpicked {points picks} {
-    set picked {}
-    foreach pick $picks {
-        dict lappend picked [list [dict get $pick cell] [dict get $pick corner] [dict get $pick timing_type] \
-            [dict get $pick pin] [dict get $pick edge] [dict get $pick axis]] [format %.6g [dict get $pick middle]]
+# Intervals of each table that one study round judged, from its results file
+#   A JSON file of crimp study, or its report, whose table of each interval's
+#   worst point is read. Returns the round and a list of dicts of cell,
+#   corner, timing_type, pin, edge, axis, point {data clock}, share and
+#   picked, each interval's worst point once.
+proc crimp::verify::read_study {path} {
+    if {![file readable $path]} {
+        error "cannot read study results $path"
     }
-    set found {}
-    foreach point $points {
-        foreach key {cell corner timing_type pin edge constrained_ns related_ns share axis} {
-            if {![dict exists $point $key]} {
-                error "a point of the study results has no $key"
-            }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    if {[string index [string trimleft $text] 0] eq "\{"} {
+        if {[catch {json::json2dict $text} study]} {
+            error "$path is not valid JSON: $study"
         }
-        set table [list [dict get $point cell] [dict get $point corner] [dict get $point timing_type] \
-            [dict get $point pin] [dict get $point edge]]
-        set axis [dict get $point axis]
-        set middle [dict get $point [expr {$axis eq "constrained" ? "constrained_ns" : "related_ns"}]]
-        set key [concat $table $axis]
-        if {[dict exists $picked $key] && [format %.6g $middle] in [dict get $picked $key]} {
+        return [study_intervals $study $path]
+    }
+    if {![regexp -line {^# Constraint grid study, round ([1-9][0-9]*)$} $text -> round]} {
+        error "$path is neither the JSON file nor the report of a constraint grid study round"
+    }
+    set intervals {}
+    set header "| corner | cell | check | edge | axis | interval (ns) | point (ns) | error (ps) | share | picked |"
+    set inside 0
+    foreach line [split $text \n] {
+        if {$line eq $header} {
+            set inside 1
             continue
         }
-        set share [dict get $point share]
-        if {![dict exists $found $table] || $share > [lindex [dict get $found $table] 2]} {
-            dict set found $table [list [dict get $point constrained_ns] [dict get $point related_ns] $share]
+        if {!$inside || [string match {|---*} $line]} {
+            continue
+        }
+        if {![string match {|*} $line]} {
+            if {[llength $intervals]} {
+                break
+            }
+            continue
+        }
+        set fields [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
+        if {[llength $fields] != 10
+                || ![regexp {^(setup|hold)_(rising|falling) (\S+)$} [lindex $fields 2] -> kind clock pin]
+                || ![regexp {^([0-9.eE+-]+)/([0-9.eE+-]+)$} [lindex $fields 6] -> x y]
+                || ![string is double -strict $x] || ![string is double -strict $y]
+                || ![string is double -strict [lindex $fields 8]]
+                || [lindex $fields 9] ni {yes no} || [lindex $fields 4] ni {constrained related}
+                || [lindex $fields 3] ni {rise fall}} {
+            error "$path: garbled interval line: $line"
+        }
+        lappend intervals [dict create corner [lindex $fields 0] cell [lindex $fields 1] \
+            timing_type ${kind}_$clock pin $pin edge [lindex $fields 3] axis [lindex $fields 4] \
+            point [list $x $y] share [lindex $fields 8] picked [expr {[lindex $fields 9] eq "yes"}]]
+    }
+    if {[llength $intervals] == 0} {
+        error "$path has no table of each interval's worst point"
+    }
+    return [dict create round $round intervals $intervals]
+}
+
+# Intervals of a study's JSON results, each interval's worst point once
+proc crimp::verify::study_intervals {study where} {
+    foreach key {round points picks} {
+        if {![dict exists $study $key]} {
+            error "$where: the study results have no $key"
         }
     }
-    return $found
+    set picked {}
+    foreach pick [dict get $study picks] {
+        dict set picked [list [dict get $pick cell] [dict get $pick corner] [dict get $pick timing_type] \
+            [dict get $pick pin] [dict get $pick edge] [dict get $pick axis] \
+            [format %.6g [dict get $pick middle]]] 1
+    }
+    set worst {}
+    foreach point [dict get $study points] {
+        foreach key {cell corner timing_type pin edge constrained_ns related_ns share axis interval} {
+            if {![dict exists $point $key]} {
+                error "$where: a point of the study results has no $key"
+            }
+        }
+        set axis [dict get $point axis]
+        set middle [dict get $point [expr {$axis eq "constrained" ? "constrained_ns" : "related_ns"}]]
+        set table [list [dict get $point cell] [dict get $point corner] [dict get $point timing_type] \
+            [dict get $point pin] [dict get $point edge]]
+        set key [concat $table $axis [dict get $point interval]]
+        if {[dict exists $worst $key] && [dict get $point share] <= [dict get $worst $key share]} {
+            continue
+        }
+        dict set worst $key [dict create cell [dict get $point cell] corner [dict get $point corner] \
+            timing_type [dict get $point timing_type] pin [dict get $point pin] edge [dict get $point edge] \
+            axis $axis point [list [dict get $point constrained_ns] [dict get $point related_ns]] \
+            share [dict get $point share] \
+            picked [dict exists $picked [concat $table $axis [format %.6g $middle]]]]
+    }
+    return [dict create round [dict get $study round] intervals [dict values $worst]]
+}
+
+# Grid cells of one table that hold its check points, each with its kind
+#   intervals: the table's study intervals of every round, each with its
+#   round. The cells next to the worst middle that the table's last round
+#   did not pick (the first of them is the landing cell that every CI run
+#   judges), the cells next to each picked middle, which the pick split, and
+#   the cells at the table's four corners and its middle.
+proc crimp::verify::check_cells {table intervals where} {
+    set index_1 [dict get $table index_1]
+    set index_2 [dict get $table index_2]
+    if {[llength $intervals] == 0} {
+        error "$where has no study round, so its worst unpicked middle is unknown"
+    }
+    set last [tcl::mathfunc::max {*}[lmap interval $intervals {dict get $interval round}]]
+    set worst ""
+    foreach interval $intervals {
+        if {[dict get $interval round] == $last && ![dict get $interval picked]
+                && ($worst eq "" || [dict get $interval share] > [dict get $worst share])} {
+            set worst $interval
+        }
+    }
+    if {$worst eq ""} {
+        error "round $last picked every interval of $where, so it has no worst unpicked middle"
+    }
+
+    # cells next to a study middle, on the table's index of today
+    set cells {}
+    set marked [list $worst worst]
+    foreach interval $intervals {
+        if {[dict get $interval picked]} {
+            lappend marked $interval split
+        }
+    }
+    foreach {interval kind} $marked {
+        lassign [dict get $interval point] x y
+        set rows [next_intervals $index_1 $x]
+        set columns [next_intervals $index_2 $y]
+        if {[llength $rows] == 0 || [llength $columns] == 0} {
+            error "$where: the study middle $x/$y ns of round [dict get $interval round] lies outside the table's index"
+        }
+        foreach row $rows {
+            foreach column $columns {
+                set found [expr {$kind eq "worst" && [llength $cells] == 0 ? "landing" : $kind}]
+                if {![dict exists $cells [list $row $column]]} {
+                    dict set cells [list $row $column] $found
+                }
+            }
+        }
+    }
+    set last_row [expr {[llength $index_1] - 2}]
+    set last_column [expr {[llength $index_2] - 2}]
+    foreach cell [list {0 0} [list 0 $last_column] [list $last_row 0] [list $last_row $last_column]] {
+        if {![dict exists $cells $cell]} {
+            dict set cells $cell corner
+        }
+    }
+    set middle [list [expr {$last_row / 2}] [expr {$last_column / 2}]]
+    if {![dict exists $cells $middle]} {
+        dict set cells $middle middle
+    }
+    return $cells
 }
 
 # Text of a check points file for some libraries
-#   corners: corner -> Liberty path; studies: the JSON dicts of the last
-#   study round, whose worst unpicked middle of each table is added
-proc crimp::verify::points_text {corners studies anchor command} {
-    set worst {}
+#   corners: corner -> Liberty path; studies: the rounds of read_study.
+#   Every table of the libraries must have been studied.
+proc crimp::verify::points_text {corners studies command} {
+    set by_table {}
     foreach study $studies {
-        foreach key {points picks} {
-            if {![dict exists $study $key]} {
-                error "the study results have no $key"
-            }
+        foreach interval [dict get $study intervals] {
+            dict set interval round [dict get $study round]
+            dict lappend by_table [list [dict get $interval cell] [dict get $interval corner] \
+                [dict get $interval timing_type] [dict get $interval pin] [dict get $interval edge]] $interval
         }
-        set worst [dict merge $worst [worst_unpicked [dict get $study points] [dict get $study picks]]]
     }
     set lines [list "# Check points of each setup and hold table, written by `$command` at commit\
         [crimp::characterise::commit]; not to be edited" \
-        "#   The middle of the interval that holds [join $anchor /] ns and of the last interval, on each table's own index,\
-        and the worst middle that the last study round did not pick."]
+        "#   Two points a grid cell, at a third and two thirds of both axes of the table's own index,\
+        in the cells next to the worst middle that the table's last study round did not pick (landing,\
+        the cell that every CI run judges, and worst), next to each middle that a round picked (split),\
+        and at the table's four corners (corner) and middle (middle)."]
+    set entries {}
     dict for {corner path} $corners {
         foreach cell [lsort [crimp::libparse::cell_names $path]] {
             foreach table [tables $path $cell] {
                 set name [list [dict get $table timing_type] [dict get $table pin] [dict get $table edge]]
-                set points [check_points $table $anchor]
-                if {[dict exists $worst [concat $cell $corner $name]]} {
-                    set middle [lrange [dict get $worst [concat $cell $corner $name]] 0 1]
-                    if {$middle ni $points} {
-                        lappend points $middle
+                set key [concat $cell $corner $name]
+                set where "the $name table of $cell at $corner"
+                set intervals [expr {[dict exists $by_table $key] ? [dict get $by_table $key] : {}}]
+                set rounds [lmap interval $intervals {dict get $interval round}]
+                set cells [check_cells $table $intervals $where]
+                lappend lines "" {[[table]]} "cell = \"$cell\"" "corner = \"$corner\"" "table = \"$name\"" \
+                    "round = [tcl::mathfunc::max {*}$rounds]" \
+                    "index_1 = \[[join [lmap value [dict get $table index_1] {format %.6g $value}] {, }]\]" \
+                    "index_2 = \[[join [lmap value [dict get $table index_2] {format %.6g $value}] {, }]\]"
+                dict for {at kind} $cells {
+                    foreach point [cell_points $table {*}$at] {
+                        set problem [off_grid $table [dict create constrained [lindex $point 0] \
+                            related [lindex $point 1]]]
+                        if {$problem ne ""} {
+                            error "the check point [join $point /] ns of $where: $problem"
+                        }
+                        lappend entries [list $kind $cell $corner $name $point]
                     }
-                }
-                foreach point $points {
-                    lappend lines "" {[[unseen]]} "constrained_ns = [lindex $point 0]" "related_ns = [lindex $point 1]" \
-                        "cells = \[\"$cell\"\]" "corners = \[\"$corner\"\]" "tables = \[\"$name\"\]"
                 }
             }
         }
+    }
+    foreach entry $entries {
+        lassign $entry kind cell corner name point
+        lappend lines "" {[[unseen]]} "constrained_ns = [lindex $point 0]" "related_ns = [lindex $point 1]" \
+            "kind = \"$kind\"" "cells = \[\"$cell\"\]" "corners = \[\"$corner\"\]" "tables = \[\"$name\"\]"
     }
     return "[join $lines \n]\n"
 }
@@ -517,16 +771,16 @@ proc crimp::verify::search {ctx table point limits} {
 }
 
 # Verify some cells at some corners
-#   options: lib, corners, cells, tables, points (file or ""), seed ("" for
-#   the fixed list), jobs, out, study (1 for the grid study) and round
+#   options: lib, corners, cells, tables, points (file or ""), kinds (of the
+#   file's points, every kind where empty), seed ("" for the fixed list),
+#   jobs, out, study (1 for the grid study) and round
 proc crimp::verify::run {options command} {
-    variable results
-    variable errors
-    variable draws
-    variable failed
-    set results {}
-    set errors {}
-    set failed {}
+    return [execute [plan $options] $options $command]
+}
+
+# Every table and point of a verify run, checked before any run
+proc crimp::verify::plan {options} {
+    variable root
     set jobs [dict get $options jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "-jobs must be a whole number of 1 or more, not \"$jobs\""
@@ -535,15 +789,37 @@ proc crimp::verify::run {options command} {
     if {$seed ne "" && ![string is integer -strict $seed]} {
         error "-seed must be a whole number, not \"$seed\""
     }
+    set kinds [expr {[dict exists $options kinds] ? [dict get $options kinds] : {}}]
     set spec [crimp::config::spec]
-    set limits [dict get [crimp::config::limits] limits]
+    set placed {}
+    set judged_as_placed 0
     if {[dict get $options points] eq ""} {
         set where "the specification"
         set fixed [points $spec $where]
     } else {
         set where [dict get $options points]
-        set fixed [points [crimp::config::toml $where] $where]
+        set data [crimp::config::toml $where]
+        set fixed [points $data $where]
+        set placed [placed $data $where]
+
+        # the specification's points are judged where they lie
+        set judged_as_placed [expr {[file normalize $where] ne [file normalize [file join $root spec crimp.toml]]}]
     }
+    if {[llength $kinds]} {
+        if {!$judged_as_placed} {
+            error "-kinds selects the check points of a points file, and $where has none"
+        }
+        foreach kind $kinds {
+            if {$kind ni $crimp::verify::kinds} {
+                error "-kinds takes [join $crimp::verify::kinds {, }], not \"$kind\""
+            }
+        }
+        set fixed [lmap point $fixed {
+            if {![dict exists $point kind] || [dict get $point kind] ni $kinds} continue
+            set point
+        }]
+    }
+
     # the study's round, or 0 for verify
     set round [expr {[dict exists $options round] ? [dict get $options round] : 1}]
     set study [expr {[dict get $options study] ? $round : 0}]
@@ -557,8 +833,10 @@ proc crimp::verify::run {options command} {
         }
     }
 
-    # every table of every cell at every corner, checked before any run
+    # every table of every cell at every corner
     set work {}
+    set present {}
+    set reached {}
     foreach name [dict get $options corners] {
         set corner [crimp::config::corner $name]
         set path [library [dict get $options lib] $name]
@@ -572,37 +850,64 @@ proc crimp::verify::run {options command} {
             }
             set ctx [context $cell $corner $spec [expr {[dict get $options study] ? "characterise" : "reference"}]]
             foreach table [tables $path $cell] {
+                set name_of [list [dict get $table timing_type] [dict get $table pin] [dict get $table edge]]
+                dict set present [list $cell $name $name_of] 1
                 if {[llength $selections] && ![selected $selections $table]} {
                     continue
                 }
                 check_of $ctx $table
                 if {$study} {
-                    if {$study == 1} {
-                        set chosen [middles $table]
-                    } else {
-                        set split [crimp::desc::table_points [dict get $ctx desc] $name \
-                            [dict get $table timing_type] [dict get $table pin] [dict get $table edge] \
-                            [expr {$round - 1}]]
-                        set chosen [halves $table $split]
-                    }
+                    set chosen [study_points $ctx $table $name $round]
                     if {[llength $chosen] == 0} {
                         continue
                     }
                 } elseif {$seed eq ""} {
-                    set chosen [lmap point $fixed {
-                        if {![applies $point $cell $name [list [dict get $table timing_type] \
-                                [dict get $table pin] [dict get $table edge]]]} continue
-                        set point
-                    }]
+                    set chosen {}
+                    for {set i 0} {$i < [llength $fixed]} {incr i} {
+                        set point [lindex $fixed $i]
+                        if {[applies [dict remove $point tables] $cell $name]} {
+                            dict set reached $i 1
+                        }
+                        if {[applies $point $cell $name $name_of]} {
+                            lappend chosen $point
+                        }
+                    }
                     if {[llength $chosen] == 0} {
-                        error "$where leaves [dict get $table timing_type] [dict get $table pin]\
-                            [dict get $table edge] of $cell at $name without a point"
+                        error "$where leaves [join $name_of] of $cell at $name without a point"
+                    }
+                    if {$judged_as_placed} {
+                        set problem [misplaced $placed [list $cell $name $name_of] $table $chosen]
+                        if {$problem ne ""} {
+                            error "$where $problem ([join $name_of] of $cell at $name)"
+                        }
                     }
                 } else {
                     expr {srand($seed)}
-                    set chosen [draw $table $draws]
+                    set chosen [draw $table $crimp::verify::draws]
                 }
                 lappend work [list $ctx $table $chosen $path]
+            }
+        }
+    }
+
+    # a point that names its tables must name one of the cells it reaches
+    if {!$study && $seed eq ""} {
+        dict for {i -} $reached {
+            set point [lindex $fixed $i]
+            if {![dict exists $point tables]} {
+                continue
+            }
+            set named 0
+            dict for {key -} $present {
+                lassign $key cell corner name_of
+                if {[applies $point $cell $corner $name_of]} {
+                    set named 1
+                    break
+                }
+            }
+            if {!$named} {
+                error "$where: the point [dict get $point constrained]/[dict get $point related] ns\
+                    names the tables [join [dict get $point tables] {, }], none of which its cells have"
             }
         }
     }
@@ -612,17 +917,63 @@ proc crimp::verify::run {options command} {
         }
         error "no setup or hold table is selected"
     }
+    set planned 0
+    foreach item $work {
+        incr planned [llength [lindex $item 2]]
+    }
+    return [dict create work $work planned $planned where $where seed $seed study $study \
+        limits [dict get [crimp::config::limits] limits]]
+}
+
+# Middles that a round of the grid study judges in one table
+#   A later round studies the halves of the intervals that the round before
+#   split, so every value that it added must be on the table's index.
+proc crimp::verify::study_points {ctx table corner round} {
+    if {$round == 1} {
+        return [middles $table]
+    }
+    set split [crimp::desc::table_points [dict get $ctx desc] $corner \
+        [dict get $table timing_type] [dict get $table pin] [dict get $table edge] [expr {$round - 1}]]
+    dict for {axis values} $split {
+        set index [lmap value [dict get $table [expr {$axis eq "constrained" ? "index_1" : "index_2"}]] {
+            format %.6g $value
+        }]
+        foreach value $values {
+            if {[format %.6g $value] ni $index} {
+                error "round [expr {$round - 1}] added the $axis point $value ns to\
+                    [dict get $table timing_type] [dict get $table pin] [dict get $table edge] of\
+                    [dict get $ctx cell] at $corner, which the library's index lacks; grow the table\
+                    (crimp characterise -grow) and write the library before round $round"
+            }
+        }
+    }
+    return [halves $table $split]
+}
+
+# Run a planned verify and write its report
+proc crimp::verify::execute {plan options command} {
+    variable results
+    variable errors
+    variable failed
+    set results {}
+    set errors {}
+    set failed {}
+    set jobs [dict get $options jobs]
+    set work [dict get $plan work]
+    set seed [dict get $plan seed]
+    set study [dict get $plan study]
+    set where [dict get $plan where]
+    set limits [dict get $plan limits]
 
     crimp::pool::init $jobs verify_runs
-    set planned 0
     foreach item $work {
         lassign $item ctx table chosen
         foreach point $chosen {
-            incr planned
             crimp::pool::job "verify [dict get $ctx cell] [dict get $table timing_type]" \
                 [list crimp::verify::point $ctx $table $point $limits]
         }
     }
+    set planned [dict get $plan planned]
     puts "verify: $planned points on [llength $work] tables, from $where[expr {$seed eq "" ? "" : ", drawn with seed $seed"}]"
     set started [clock milliseconds]
     crimp::pool::run
@@ -632,8 +983,9 @@ proc crimp::verify::run {options command} {
     }
 
     set libraries [lsort -unique [lmap item $work {lindex $item 3}]]
+    set use [dict get [lindex $work 0 0] use]
     set report [report $results $errors $command $libraries $crimp::pool::transients $seed $where \
-        $study $seconds $jobs]
+        $study $seconds $jobs $use]
     set out [dict get $options out]
     file mkdir [file dirname $out]
     set fd [open $out w]
@@ -787,7 +1139,8 @@ proc crimp::verify::unjudged {errors} {
 }
 
 # The report: every point, each table's worst point and the run's count
-proc crimp::verify::report {results errors command libraries transients seed where {study 0} {seconds ""} {jobs ""}} {
+#   use: the transient settings that the fresh runs took
+proc crimp::verify::report {results errors command libraries transients seed where {study 0} {seconds ""} {jobs ""} {use reference}} {
     set lines {}
     if {$study == 1} {
         lappend lines "# Constraint grid study, round 1" ""
@@ -808,9 +1161,13 @@ proc crimp::verify::report {results errors command libraries transients seed whe
     lappend lines ""
     if {$study} {
         lappend lines "The fresh runs take characterisation's transient settings\
-            ([settings_text characterise]), because the study judges interpolation alone.\
+            ([settings_text $use]), because the study judges interpolation alone.\
             The error is the table's against the crossing of the margin inside the fresh bracket,\
             or against both ends of the bracket where an end has no margin." ""
+    } elseif {$use ne "reference"} {
+        lappend lines "The fresh runs take characterisation's transient settings\
+            ([settings_text $use]), not the reference, so the step error of the tables does\
+            not show here." ""
     } elseif {[settings_text reference] eq [settings_text characterise]} {
         lappend lines "The fresh runs take characterisation's own transient settings\
             ([settings_text characterise]), because no converged reference setting has been\
