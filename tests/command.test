@@ -68,7 +68,8 @@ proc crimp_main {skipped args} {
         dict create key [list {*}$pair setup_rising D rise] miss 1 error 0.003 bound 0.002 label $pair \
             point {0.8 0.15}
     }]
-    $child eval [list proc crimp::verify::run {options command} [list return [dict create \
+    $child eval {proc crimp::verify::plan {options} {return {}}}
+    $child eval [list proc crimp::verify::execute {plan options command} [list return [dict create \
         results $results errors {} failed {} planned [llength $results] transients 0 out report.md]]]
     catch {$child eval [list main $args]} message options
     set ::left_out [$child eval {set ::left_out}]
@@ -79,24 +80,30 @@ proc crimp_main {skipped args} {
     }
     return "no exit: $message"
 }
-check command_run_exits_1_with_a_cell_left_out {crimp_main {sg13g2_dfrbp_1 {{void run}}} run} 1
-check command_run_exits_0_with_every_cell_written {crimp_main {} run} 0
+# a run writes the library folder that -out names, here a scratch one
+set run_out [scratch command_run_out]
+check command_run_exits_1_with_a_cell_left_out {crimp_main {sg13g2_dfrbp_1 {{void run}}} run -out $run_out} 1
+check command_run_exits_0_with_every_cell_written {crimp_main {} run -out $run_out} 0
 check command_run_exits_1_when_verify_misses {
-    crimp_main {} -missed {{sg13g2_dfrbp_1 slow}} run
+    crimp_main {} -missed {{sg13g2_dfrbp_1 slow}} run -out $run_out
 } 1
 check command_run_leaves_out_the_missed_corner_only {
-    crimp_main {} -missed {{sg13g2_dfrbp_1 slow}} run
+    crimp_main {} -missed {{sg13g2_dfrbp_1 slow}} run -out $run_out
     set ::left_out
 } {slow sg13g2_dfrbp_1}
 check command_run_writes_only_the_named_cells {
-    crimp_main {} run -cells sg13g2_dfrbp_2
+    crimp_main {} run -cells sg13g2_dfrbp_2 -out $run_out
     set ::written_cells
 } {sg13g2_dfrbp_2 sg13g2_dfrbp_2 sg13g2_dfrbp_2}
 check command_run_writes_every_described_cell {
-    crimp_main {} run
+    crimp_main {} run -out $run_out
     lindex $::written_cells 0
 } {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1}
-check command_run_judges_at_the_unseen_points_and_at_the_middles {
+check command_run_takes_its_corners {
+    crimp_main {} run -corners slow -out $run_out
+    llength $::written_cells
+} 1
+check command_run_judges_at_the_unseen_points_and_at_the_check_points {
     set child [interp create]
     $child eval [list source $::crimp_command]
     $child eval {
@@ -106,22 +113,24 @@ check command_run_judges_at_the_unseen_points_and_at_the_middles {
         rename exit {}
         proc exit {{status 0}} {return -code error -errorcode [list EXIT $status] "exit $status"}
         set ::judged {}
-        proc crimp::verify::run {options command} {
+        proc crimp::verify::plan {options} {
             lappend ::judged [file tail [dict get $options points]]
+        }
+        proc crimp::verify::execute {plan options command} {
             return [dict create results {} errors {} failed {} planned 0 transients 0 out report.md]
         }
     }
-    catch {$child eval {main run}}
+    catch {$child eval [list main [list run -out $::run_out]]}
     set judged [$child eval {set ::judged}]
     interp delete $child
     set judged
-} {{} grid-middles.toml}
+} {{} verify-points.toml}
 fails command_run_refuses_a_missing_points_file_before_any_run {
     set child [interp create]
     $child eval [list source $::crimp_command]
     $child eval {proc crimp::characterise::run {args} {error "characterised"}}
     try {
-        $child eval {main {run -points nothing.toml}}
+        $child eval [list main [list run -points nothing.toml -out $::run_out]]
     } finally {
         interp delete $child
     }
@@ -160,3 +169,119 @@ check command_leave_out_removes_a_library_left_empty {
     interp delete $child
     llength [glob -nocomplain [file join $folder typ *.lib]]
 } 0
+
+check command_leave_out_cuts_the_judged_file {
+    set folder [scratch leave_out_cut]
+    file mkdir [file join $folder typ]
+    file copy [case check_points.lib] [file join $folder typ]
+    set path [file join $folder typ check_points.lib]
+    set fd [open $path]
+    set before [read $fd]
+    close $fd
+    set child [interp create]
+    $child eval [list source $::crimp_command]
+    $child eval [list leave_out typ {sg13g2_dfrbpq_1 {1 of 2 points missed}} $folder]
+    interp delete $child
+    set fd [open $path]
+    set after [read $fd]
+    close $fd
+    set kept_before [string range $before [string first "  cell (sg13g2_dfrbp_1)" $before] [string first "  cell (sg13g2_dfrbpq_1)" $before]-1]
+    set kept_after [string range $after [string first "  cell (sg13g2_dfrbp_1)" $after] end]
+    list [crimp::libparse::cell_names $path] [expr {$kept_after eq "$kept_before\}\n"}] \
+        [regexp {The judgement at commit [^"]+ left out sg13g2_dfrbpq_1 \(1 of 2 points missed\)\.";} $after]
+} {sg13g2_dfrbp_1 1 1}
+fails command_leave_out_of_a_cell_the_file_lacks {
+    set folder [scratch leave_out_absent]
+    file mkdir [file join $folder typ]
+    file copy [case check_points.lib] [file join $folder typ]
+    set child [interp create]
+    $child eval [list source $::crimp_command]
+    try {
+        $child eval [list crimp::liberty::cut [file join $folder typ check_points.lib] {sg13g2_dfrbp_9 {missed}} 1234abc]
+    } finally {
+        interp delete $child
+    }
+} "*check_points.lib has no cell sg13g2_dfrbp_9"
+
+puts "-- crimp judge plans every points file before it runs one"
+# Judge with stand-ins: plan refuses the file named refuse, execute stops at
+# the file named stop and misses sg13g2_dfrbp_1 at typ in every other one
+proc judge_stand_in {files} {
+    set child [interp create]
+    $child eval [list source $::crimp_command]
+    $child eval {
+        set ::executed {}
+        set ::left_out {}
+        proc leave_out {corner reasons outdir} {lappend ::left_out $corner [dict keys $reasons]}
+        proc crimp::verify::plan {options} {
+            if {[dict get $options points] eq "refuse"} {
+                error "refuse: planned and refused"
+            }
+            return {}
+        }
+        proc crimp::verify::execute {plan options command} {
+            lappend ::executed [dict get $options points]
+            if {[dict get $options points] eq "stop"} {
+                error "stop: stopped"
+            }
+            return [dict create results [list [dict create key {sg13g2_dfrbp_1 typ setup_rising D rise} \
+                miss 1 error 0.003 bound 0.002 label miss point {0.5 0.08}]] errors {} failed {} \
+                planned 1 transients 0 out report.md]
+        }
+    }
+    set failed [catch {$child eval [list judge libs {typ} $files 1 test]} message]
+    set result [list $failed [$child eval {set ::executed}] [$child eval {set ::left_out}]]
+    interp delete $child
+    return $result
+}
+check command_judge_refuses_a_later_file_before_any_run {judge_stand_in {first refuse}} {1 {} {}}
+check command_judge_leaves_out_a_miss_when_a_later_run_stops {
+    judge_stand_in {stop}
+} {1 {{} stop} {typ sg13g2_dfrbp_1}}
+check command_judge_leaves_out_a_miss_of_every_file {
+    judge_stand_in {first}
+} {0 {{} first} {typ sg13g2_dfrbp_1}}
+
+puts "-- every corner of the limits judges the sample cell"
+set sample [scratch command_sample]
+foreach {dir corner} {fresh slow held fast held typ} {
+    file mkdir [file join $sample $dir $corner]
+    file copy [case check_points.lib] [file join $sample $dir $corner]
+}
+proc sample_check {cell fresh held} {
+    set child [interp create]
+    $child eval [list source $::crimp_command]
+    try {
+        $child eval [list sample_corners $cell $fresh $held]
+    } finally {
+        interp delete $child
+    }
+}
+check command_sample_every_corner {
+    sample_check sg13g2_dfrbp_1 [file join $sample fresh] [file join $sample held]
+} ""
+fails command_sample_cell_at_no_corner {
+    sample_check sg13g2_dfrbp_2 [file join $sample fresh] [file join $sample held]
+} "sg13g2_dfrbp_2 is neither built afresh nor held at fast, typ, slow, so no run of this landing judges it there"
+fails command_sample_corner_missing {
+    sample_check sg13g2_dfrbp_1 [file join $sample fresh] [file join $sample fresh]
+} "sg13g2_dfrbp_1 is neither built afresh nor held at fast, typ, so no run of this landing judges it there"
+fails command_sample_two_libraries {
+    file copy [case verify_ps.lib] [file join $sample held typ]
+    sample_check sg13g2_dfrbp_1 [file join $sample fresh] [file join $sample held]
+} "expected one Liberty file in *typ, found 2"
+
+puts "-- options"
+foreach {name words message} {
+    repeated_option {verify -corners typ -corners slow} "crimp: option -corners is given twice"
+    round_with_a_leading_zero {study -round 010} "crimp: -round must be a whole number from 1 to 4, not \"010\""
+    round_zero {study -round 0} "crimp: -round must be a whole number from 1 to 4, not \"0\""
+    round_past_the_last {study -round 5} "crimp: -round must be a whole number from 1 to 4, not \"5\""
+    run_unknown_corner {run -corners bogus} "crimp: no corner named bogus *"
+    points_without_a_study {points -lib libs -out build/test/points.toml} "crimp: -study names the results*"
+} {
+    check "command_$name" {
+        lassign [crimp_exec {*}$words] status output
+        list $status [string match $message [lindex [split $output \n] end]]
+    } {1 1}
+}

@@ -384,3 +384,18 @@ check verify_command_kit_nokit {
     set status [catch {exec tclsh [file join $folder bin crimp] verify -corners typ 2>@1} output]
     list $status [string match "crimp: unknown kit nokit*" $output]
 } {1 1}
+
+puts "-- the settings line of the verify report"
+# The report names the settings that the fresh runs took
+proc report_settings {use} {
+    set text [crimp::verify::report {} {} test {} 0 "" "the specification" 0 "" "" $use]
+    lindex [split $text \n] 4
+}
+check report_settings_reference {
+    string match "The fresh runs take the reference transient settings (setup *), not characterisation's (*" \
+        [report_settings reference]
+} 1
+check report_settings_characterise {
+    string match "The fresh runs take characterisation's transient settings (*), not the reference*" \
+        [report_settings characterise]
+} 1
