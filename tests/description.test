@@ -156,5 +156,17 @@ fails desc_missing_library {
     crimp::kit::compare_description [crimp::desc::cell sg13g2_dfrbp_1] [file join $variants absent.lib]
 } "cannot read Liberty file *absent.lib"
 
+fails desc_text_that_does_not_load {
+    crimp::desc::parse "cell sg13g2_dfrbp_1 flipflop\ngrid constrained {-0.5} \"round 1\" -table {slow setup_rising D fall} -round 1\n" \
+        [file join $variants negative.tcl]
+} "*negative.tcl: grid point -0.5 on constrained is not a positive number"
+check desc_text_as_its_file {
+    set path [crimp::desc::path sg13g2_dfrbp_1]
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    expr {[crimp::desc::parse $text $path] eq [crimp::desc::load $path]}
+} 1
+
 puts "-- cells with a description"
 check desc_names {crimp::desc::names} {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1}

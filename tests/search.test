@@ -394,8 +394,7 @@ fails near_with_a_garbled_points_file {
 fails near_without_earlier_results {
     crimp::characterise::run fast sg13g2_dfrbpq_1 setup:D 1 test [file join $crimp::test::root spec crimp.toml]
 } "cannot read results *build/results/fast/sg13g2_dfrbpq_1.json"
-# A cubic margin, flat at its zero, on which secant steps crawl: the middle
-# of the bracket follows two steps that did not halve it, and the search
+# A cubic margin, flat at its zero, on which secant steps crawl: the search
 # still closes within its bound of runs
 check find_cubic_margin_closes {
     set history {}
@@ -408,3 +407,54 @@ check find_cubic_margin_closes {
         [expr {[dict get $found hi] - [dict get $found lo] <= $resolution * 1.000001}] \
         [expr {[dict size $history] <= 2 + 2 + 2 * 10}]
 } {1 1 1}
+
+puts "-- the middle after two steps that did not halve the bracket"
+# A margin of the fifth power, flatter at its zero than the cubic: secant
+# steps alone take more than the 22 steps that a bracket 600 resolutions
+# wide allows, and the middles close it in 17 runs from a bracket, or 19
+# from a Newton guess
+proc quintic {offset} {
+    set margin [expr {1e6 * pow($offset - 0.2, 5)}]
+    dict create pushout [expr {$margin >= 0}] passfail 1 margin $margin
+}
+proc closed_at {found boundary} {
+    list [expr {[dict get $found lo] < $boundary && $boundary <= [dict get $found hi]}] \
+        [expr {[dict get $found hi] - [dict get $found lo] <= $::resolution * 1.000001}]
+}
+check find_quintic_margin_closes_by_halving {
+    set history {}
+    set found [crimp::search::find quintic pushout 0.1 0.4 $resolution $doublings history]
+    list {*}[closed_at $found 0.2] [dict size $history]
+} {1 1 17}
+check newton_quintic_margin_closes_by_halving {
+    set history {}
+    set found [crimp::search::newton quintic 0.25 0.01 0.001 $resolution $doublings history]
+    list {*}[closed_at $found 0.2] [dict size $history]
+} {1 1 19}
+# On a margin of the seventh power the middles come one run in three, as a
+# middle is followed by two steps before the next can be taken, and the
+# bound of two runs a halving is missed by one run
+check find_septic_margin_closes {
+    set history {}
+    set evaluate {apply {{offset} {
+        set margin [expr {1e9 * pow($offset - 0.2, 7)}]
+        dict create pushout [expr {$margin >= 0}] passfail 1 margin $margin
+    }}}
+    closed_at [crimp::search::find $evaluate pushout 0.1 0.4 $resolution $doublings history] 0.2
+} {1 1} -miss "no pushout bracket after 22 Newton steps: after a middle the guard waits for two more steps, so a halving can take three runs"
+
+puts "-- pass-fail start from the predicted gap"
+# The pass-fail guess is the pushout passing end less the gap: under it for
+# a positive gap and over it for a negative one. With no gap the guess is
+# the passing end, which the pushout runs have proved, so the first new run
+# is one step under it.
+proc passfail_start {gap} {
+    set found [crimp::search::both [list straight 0.12345 40.0] 0.1300 {} $::resolution $::doublings \
+        0.008 0.001 0.001 40.0 $gap]
+    set first [lindex [dict keys [dict get $found history]] [dict get $found pushout_runs]]
+    list [format %.5f [expr {$first - [dict get $found pushout_end]}]] \
+        [expr {abs([dict get $found passfail] - 0.11345) <= $::resolution * 1.000001}]
+}
+check both_passfail_starts_under_the_passing_end {passfail_start 0.01} {-0.01000 1}
+check both_passfail_starts_at_the_passing_end {passfail_start 0.0} {-0.00100 1}
+check both_passfail_starts_over_the_passing_end {passfail_start -0.002} {0.00200 1}

@@ -80,6 +80,23 @@ check grid_lines_load_back {
     close $fd
     crimp::desc::table_points [crimp::desc::load $path] slow setup_rising D fall 2
 } {constrained {0.25 0.4} related {}}
+# The reason names the worst share of the axis, wherever it lies in the
+# sorted middles, and the first middle of equal shares
+proc worst_named {shares {middles {0.25 0.4 0.6}}} {
+    set picks [lmap middle $middles share $shares {
+        dict create cell sg13g2_dfrbp_1 corner slow timing_type setup_rising pin D edge fall \
+            axis constrained middle $middle share $share
+    }]
+    set text [dict get [crimp::desc::grid_lines [dict replace $::rounds_study picks $picks]] sg13g2_dfrbp_1]
+    regexp {worst ([0-9.]+) of the bound at ([0-9.]+) ns} $text -> share middle
+    list $share $middle
+}
+check grid_lines_worst_first {worst_named {0.9 0.7 0.6}} {0.90 0.25}
+check grid_lines_worst_in_the_middle {worst_named {0.6 0.9 0.7}} {0.90 0.4}
+check grid_lines_worst_last {worst_named {0.6 0.7 0.9}} {0.90 0.6}
+check grid_lines_equal_shares_name_the_first {worst_named {0.8 0.8 0.8}} {0.80 0.25}
+check grid_lines_equal_shares_in_falling_order {worst_named {0.8 0.8 0.8} {0.6 0.4 0.25}} {0.80 0.25}
+check grid_lines_equal_worst_after_a_lesser {worst_named {0.6 0.8 0.8}} {0.80 0.4}
 check grid_lines_of_no_pick {
     crimp::desc::grid_lines [dict replace $rounds_study picks {}]
 } {}

@@ -24,19 +24,25 @@ proc crimp::desc::names {} {
 
 # Load a description file into a dict
 proc crimp::desc::load {path} {
-    variable current
     if {![file readable $path]} {
         error "no cell description $path"
     }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return [parse $text $path]
+}
+
+# Read the text of a description into a dict
+#   path names the file in the dict and in errors; nothing is read from it
+proc crimp::desc::parse {text path} {
+    variable current
     set current [dict create name "" kind "" pins {} storage {} arcs {} checks {} \
         capacitance {} deferred {} grid {} table_grid {} file $path]
     set interp [interp create -safe]
     foreach command {cell pin ff latch arc check capacitance defer grid} {
         interp alias $interp $command {} crimp::desc::cmd_$command
     }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
     set failed [catch {$interp eval $text} message]
     interp delete $interp
     if {$failed} {
@@ -276,17 +282,32 @@ proc crimp::desc::grid_lines {study} {
         }
     }
     set round [dict get $study round]
+    if {![string is integer -strict $round] || $round < 1 || $round > $crimp::verify::rounds} {
+        error "the study results give round \"$round\", not a whole number from 1 to $crimp::verify::rounds"
+    }
+
+    # refuse a commit that the quoted reason of a line cannot hold
+    if {[regexp {["\\\[\]$\{\}]} [dict get $study commit]]} {
+        error "the study results give commit \"[dict get $study commit]\", which a description cannot quote"
+    }
+
+    # check every pick before any line is made
+    set corners [lmap corner [crimp::config::corners] {dict get $corner name}]
+    set seen {}
     set tables {}
     foreach pick [dict get $study picks] {
-        foreach key {cell corner timing_type pin edge axis middle share} {
-            if {![dict exists $pick $key]} {
-                error "a pick of the study results has no $key"
-            }
-        }
+        check_pick $pick $corners
         set table [list [dict get $pick corner] [dict get $pick timing_type] [dict get $pick pin] [dict get $pick edge]]
+        set key [list [dict get $pick cell] $table [dict get $pick axis] [expr {double([dict get $pick middle])}]]
+        if {$key in $seen} {
+            error "the study results pick [dict get $pick middle] ns on the [dict get $pick axis] axis\
+                of [dict get $pick cell] $table twice"
+        }
+        lappend seen $key
         dict lappend tables [dict get $pick cell] [list $table [dict get $pick axis] \
             [dict get $pick middle] [dict get $pick share]]
     }
+
     set result {}
     dict for {cell picks} $tables {
         set lines [list "" "# constraint grid study round $round, commit [dict get $study commit],\
@@ -305,6 +326,104 @@ proc crimp::desc::grid_lines {study} {
             lappend lines "grid $axis {[join [lmap member $members {lindex $member 0}] { }]} \"$reason\" -table {$table} -round $round"
         }
         dict set result $cell "[join $lines \n]\n"
+    }
+    return $result
+}
+
+# Refuse a pick of a study that a description could not take
+proc crimp::desc::check_pick {pick corners} {
+    foreach key {cell corner timing_type pin edge axis middle share} {
+        if {![dict exists $pick $key]} {
+            error "a pick of the study results has no $key"
+        }
+    }
+    foreach key {cell timing_type pin} {
+        if {![regexp {^[A-Za-z0-9_]+$} [dict get $pick $key]]} {
+            error "a pick of the study results names $key \"[dict get $pick $key]\", which is not a plain name"
+        }
+    }
+    set what "the pick of [dict get $pick cell] [dict get $pick timing_type] [dict get $pick pin]"
+    if {[dict get $pick corner] ni $corners} {
+        error "$what is at corner \"[dict get $pick corner]\", which is not one of [join $corners {, }]"
+    }
+    if {[dict get $pick edge] ni {rise fall}} {
+        error "$what has edge \"[dict get $pick edge]\", not rise or fall"
+    }
+    if {[dict get $pick axis] ni {constrained related}} {
+        error "$what is on axis \"[dict get $pick axis]\", not constrained or related"
+    }
+    set middle [dict get $pick middle]
+    if {![string is double -strict $middle] || [string match -nocase *n* $middle] || $middle <= 0} {
+        error "$what has middle \"$middle\", not a positive number of ns"
+    }
+    set share [dict get $pick share]
+    if {![string is double -strict $share] || [string match -nocase *n* $share] || $share < 0} {
+        error "$what has share \"$share\", not a number of 0 or more"
+    }
+}
+
+# Append the middles that a study picked to the descriptions of their cells
+#   Every pick, cell and description is checked first, and no file is written
+#   unless all of them pass: each cell must have a description, which must
+#   still load with the new lines and must not already hold a line of the
+#   same round for any picked middle. Returns {file lines ...} in cell order.
+proc crimp::desc::append_grid {study} {
+    set added [grid_lines $study]
+    set round [dict get $study round]
+    set described [names]
+    set texts {}
+    dict for {cell lines} $added {
+        if {$cell ni $described} {
+            error "the study picked middles of $cell, which has no description [path $cell]"
+        }
+        set file [path $cell]
+        set fd [open $file]
+        set text [read $fd]
+        close $fd
+        set desc [parse $text $file]
+        if {[dict get $desc name] ne $cell} {
+            error "$file describes [dict get $desc name], not $cell"
+        }
+
+        # refuse a round that the description already holds
+        foreach pick [dict get $study picks] {
+            if {[dict get $pick cell] ne $cell} {
+                continue
+            }
+            foreach entry [dict get $desc table_grid] {
+                if {[dict get $entry round] != $round || [dict get $entry axis] ne [dict get $pick axis]} {
+                    continue
+                }
+                set same 1
+                foreach key {corner timing_type pin edge} {
+                    if {[dict get $entry $key] ne [dict get $pick $key]} {
+                        set same 0
+                    }
+                }
+                foreach point [dict get $entry points] {
+                    if {$same && $point == [dict get $pick middle]} {
+                        error "$file already holds round $round's middle $point ns on the\
+                            [dict get $pick axis] axis of [dict get $pick corner] [dict get $pick timing_type]\
+                            [dict get $pick pin] [dict get $pick edge], so the study has been added before"
+                    }
+                }
+            }
+        }
+
+        # load the description as it would be written
+        if {[catch {parse "$text$lines" $file} message]} {
+            error "the study's lines for $cell would leave a description that does not load: $message"
+        }
+        lappend texts $file $lines
+    }
+
+    # write only once every description has passed
+    set result {}
+    foreach {file lines} $texts {
+        set fd [open $file a]
+        puts -nonewline $fd $lines
+        close $fd
+        lappend result $file [regexp -all -line {^grid } $lines]
     }
     return $result
 }
