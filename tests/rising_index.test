@@ -33,7 +33,5 @@ fails interval_equal_first_values {crimp::table::interval {0.1 0.1 0.4} 0.3} "in
 fails interval_falling {crimp::table::interval {0.1 0.4 0.2} 0.3} "index values must rise: *"
 fails interval_falling_first {crimp::table::interval {0.2 0.1 0.4} 0.3} "index values must rise: *"
 fails interval_one_value {crimp::table::interval {0.1} 0.1} "an index needs two or more values, got 1"
-fails interval_garbled_index {crimp::table::interval {a b c} 0.3} "*not a number*" \
-    -miss "interval compares words as strings, so an index of words that rise in the alphabet is taken"
-fails interval_garbled_value {crimp::table::interval {0.1 0.2 0.4} x} "*not a number*" \
-    -miss "interval compares a word against the index as a string and gives an interval"
+fails interval_garbled_index {crimp::table::interval {a b c} 0.3} "*not a number*"
+fails interval_garbled_value {crimp::table::interval {0.1 0.2 0.4} x} "*not a number*"

@@ -10,6 +10,11 @@ proc crimp::table::interval {index value} {
     if {$count < 2} {
         error "an index needs two or more values, got [llength $index]"
     }
+    foreach number [concat $index [list $value]] {
+        if {![string is double -strict $number]} {
+            error "index value or point \"$number\" is not a number"
+        }
+    }
     for {set i 1} {$i < $count} {incr i} {
         if {[lindex $index $i] <= [lindex $index $i-1]} {
             error "index values must rise: [join $index {, }]"
