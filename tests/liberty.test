@@ -374,7 +374,7 @@ fails "results that are not an object" {
     crimp::liberty::read_results [file join $bare list.json]
 } "*list.json has no cell"
 check "commit is a short hash or uncommitted" {
-    regexp {^([0-9a-f]{7,}|uncommitted)$} [crimp::liberty::commit]
+    regexp {^([0-9a-f]{7,}( \(with uncommitted changes\))?|uncommitted)$} [crimp::liberty::commit]
 } 1
 
 proc commit_of_scratch_tree {change} {

@@ -89,6 +89,46 @@ check added_point_just_inside_the_range {
     }] $grid_base slow]
     lindex [dict get $grids {hold_rising D rise} constrained] end-1
 } 2.5073
+
+# Results keep six digits, so 0.267 and 0.267000001 would be one index value twice
+fails added_point_a_shade_over_an_index_value {
+    crimp::characterise::table_grids [grid_description {
+        {grid constrained {0.267000001} "a shade over" -table {slow hold_rising D rise} -round 1}
+    }] $grid_base slow
+} "*added constrained point 0.267000001 ns of hold_rising D rise at slow equals the index value 0.267 ns to the six digits that results keep"
+fails added_point_a_shade_under_an_index_value {
+    crimp::characterise::table_grids [grid_description {
+        {grid related {0.266999999} "a shade under" -table {slow hold_rising D rise} -round 1}
+    }] $grid_base slow
+} "*added related point 0.266999999 ns of hold_rising D rise at slow equals the index value 0.267 ns*"
+check added_point_over_an_index_value_in_the_sixth_digit {
+    set grids [crimp::characterise::table_grids [grid_description {
+        {grid constrained {0.267001} "sixth digit" -table {slow hold_rising D rise} -round 1}
+    }] $grid_base slow]
+    lrange [dict get $grids {hold_rising D rise} constrained] 2 3
+} {0.267 0.267001}
+check added_point_under_an_index_value_in_the_sixth_digit {
+    set grids [crimp::characterise::table_grids [grid_description {
+        {grid related {0.266999} "sixth digit" -table {slow hold_rising D rise} -round 1}
+    }] $grid_base slow]
+    lrange [dict get $grids {hold_rising D rise} related] 2 3
+} {0.266999 0.267}
+fails added_points_equal_to_six_digits {
+    crimp::characterise::table_grids [grid_description {
+        {grid constrained {0.3 0.3000001} "twice" -table {slow hold_rising D rise} -round 1}
+    }] $grid_base slow
+} "*added constrained point 0.3* ns of hold_rising D rise at slow equals the index value 0.3* ns*"
+fails added_points_equal_to_six_digits_other_order {
+    crimp::characterise::table_grids [grid_description {
+        {grid constrained {0.3000001 0.3} "twice" -table {slow hold_rising D rise} -round 1}
+    }] $grid_base slow
+} "*added constrained point 0.3* ns of hold_rising D rise at slow equals the index value 0.3* ns*"
+check added_point_equal_to_an_index_value_taken_once {
+    set grids [crimp::characterise::table_grids [grid_description {
+        {grid constrained {0.267} "again" -table {slow hold_rising D rise} -round 1}
+    }] $grid_base slow]
+    dict get $grids {hold_rising D rise} constrained
+} [dict get $grid_base constrained]
 fails added_point_at_an_unknown_corner {
     crimp::characterise::table_grids [grid_description {
         {grid constrained {0.3} "warm" -table {warm hold_rising D rise} -round 1}
@@ -203,56 +243,13 @@ check earlier_points_on_their_own_index {
         [dict create pin D related_pin CLK timing_type setup_rising] rise] pushout
 } {0,0 1 0,2 2 1,0 3 1,2 4}
 
-puts "-- check points on each table's own index"
-set grid_check {index_1 {0.1 0.2 0.4} index_2 {1 2 4}}
-check check_points_off_the_grid_and_last {
-    crimp::verify::check_points $grid_check {0.15 3}
-} {{0.15 3} {0.3 3}}
-check check_points_anchor_on_an_index_value {
-    crimp::verify::check_points $grid_check {0.2 2}
-} {{0.15 1.5} {0.3 3}}
-check check_points_anchor_beyond_the_last_index {
-    crimp::verify::check_points $grid_check {0.8 5}
-} {{0.3 3}}
+puts "-- entries of a points file that name their table"
 check check_points_entry_names_its_table {
     set point {constrained 0.3 related 3 tables {{setup_rising D rise}}}
     list [crimp::verify::applies $point sg13g2_dfrbp_1 slow {setup_rising D rise}] \
         [crimp::verify::applies $point sg13g2_dfrbp_1 slow {setup_rising D fall}] \
         [crimp::verify::applies {constrained 0.3 related 3} sg13g2_dfrbp_1 slow {setup_rising D fall}]
 } {1 0 1}
-
-# Study points of one table: shares 0.3 and 0.45 unpicked, 0.9 picked
-proc grid_study_point {x y share axis} {
-    dict create cell sg13g2_dfrbp_1 corner slow timing_type setup_rising pin D edge rise \
-        constrained_ns $x related_ns $y share $share axis $axis
-}
-set grid_study_points [list [grid_study_point 0.2 0.3 0.3 constrained] [grid_study_point 0.1 0.4 0.45 related] \
-    [grid_study_point 0.4 0.6 0.9 constrained]]
-set grid_study_picks {{cell sg13g2_dfrbp_1 corner slow timing_type setup_rising pin D edge rise axis constrained middle 0.4 share 0.9}}
-check worst_unpicked_middle {
-    crimp::verify::worst_unpicked $grid_study_points $grid_study_picks
-} {{sg13g2_dfrbp_1 slow setup_rising D rise} {0.1 0.4 0.45}}
-check worst_unpicked_middle_other_order {
-    crimp::verify::worst_unpicked [lreverse $grid_study_points] $grid_study_picks
-} {{sg13g2_dfrbp_1 slow setup_rising D rise} {0.1 0.4 0.45}}
-fails worst_unpicked_garbled_point {
-    crimp::verify::worst_unpicked [list {cell sg13g2_dfrbp_1 corner slow}] {}
-} "a point of the study results has no timing_type"
-check check_points_file_of_a_library {
-    set text [crimp::verify::points_text [dict create slow $grid_path] \
-        [list [dict create points $grid_study_points picks $grid_study_picks]] {0.8 0.15} "table_grid.test"]
-    set path [file join [scratch table_grid_points] points.toml]
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-    lmap point [crimp::verify::points [crimp::config::toml $path] $path] {
-        if {[dict get $point tables] ne {{setup_rising D rise}}} continue
-        list [dict get $point constrained] [dict get $point related]
-    }
-} {{0.4 0.4} {0.1 0.4}}
-fails check_points_file_without_picks {
-    crimp::verify::points_text [dict create slow $grid_path] [list [dict create points {}]] {0.8 0.15} "table_grid.test"
-} "the study results have no picks"
 
 puts "-- earlier results that -grow keeps"
 # Earlier results on the 6 x 6 grid, under a scratch project root

@@ -86,7 +86,8 @@ proc crimp::characterise::prepare {cell corner spec} {
 
 # Constraint index of every setup and hold table at one corner
 #   Each table takes the cell's grid and the points that the description adds
-#   to it alone, which must lie inside the kit's range of that axis.
+#   to it alone, which must lie inside the kit's range of that axis and differ
+#   from every other value of the index within six digits.
 #   Returns "TIMING_TYPE PIN EDGE" -> {constrained VALUES related VALUES}.
 proc crimp::characterise::table_grids {desc grid corner} {
     set names [lmap entry [crimp::config::corners] {dict get $entry name}]
@@ -114,7 +115,19 @@ proc crimp::characterise::table_grids {desc grid corner} {
                             is not inside the axis range [lindex $base 0] to [lindex $base end] ns"
                     }
                 }
-                dict set axes $axis [lsort -real -unique [concat $base [dict get $added $axis]]]
+                set values [lsort -real -unique [concat $base [dict get $added $axis]]]
+
+                # refuse a point that only the digits beyond the results' six tell apart
+                foreach point [dict get $added $axis] {
+                    foreach value $values {
+                        if {$value != $point && [format %.6g $value] eq [format %.6g $point]} {
+                            error "[dict get $desc name]: added $axis point $point ns of\
+                                [dict get $check timing_type] [dict get $check pin] $edge at $corner\
+                                equals the index value $value ns to the six digits that results keep"
+                        }
+                    }
+                }
+                dict set axes $axis $values
             }
             dict set result [list [dict get $check timing_type] [dict get $check pin] $edge] $axes
         }
@@ -336,13 +349,41 @@ proc crimp::characterise::constraint_table {ctx check edge} {
 # What -near needs of a cell and corner: the earlier results and the
 # points of the file that apply here, refused before any run where the
 # earlier results are missing or were measured on another grid
+#   A point whose entry names tables is kept with them, and near_points then
+#   takes it only for those tables.
 proc crimp::characterise::near_context {ctx points tables where} {
-    set here [lmap point $points {
-        if {![crimp::verify::applies $point [dict get $ctx cell] [dict get $ctx corner name]]} continue
-        list [dict get $point constrained] [dict get $point related]
-    }]
-    if {[llength $here] == 0} {
-        error "$where has no point for [dict get $ctx cell] at [dict get $ctx corner name]"
+    set here {}
+    foreach point $points {
+        if {![crimp::verify::applies [dict remove $point tables] [dict get $ctx cell] [dict get $ctx corner name]]} {
+            continue
+        }
+        set pair [list [dict get $point constrained] [dict get $point related]]
+        if {[dict exists $point tables]} {
+            lappend pair [dict get $point tables]
+        }
+        lappend here $pair
+    }
+
+    # each table that this run remakes, to find a point for
+    set remade {}
+    foreach check [dict get $ctx desc checks] {
+        if {[selected $tables [lindex [split [dict get $check timing_type] _] 0] [dict get $check pin]]} {
+            foreach edge {rise fall} {
+                lappend remade [list [dict get $check timing_type] [dict get $check pin] $edge]
+            }
+        }
+    }
+    set found 0
+    foreach table $remade {
+        foreach pair $here {
+            if {[llength $pair] < 3 || $table in [lindex $pair 2]} {
+                set found 1
+            }
+        }
+    }
+    if {!$found} {
+        error "$where has no point for [dict get $ctx cell] at [dict get $ctx corner name]\
+            in the tables that -near remakes ([join $remade {, }])"
     }
     return [dict create old [earlier_context $ctx $tables -near 1] points $here]
 }
@@ -411,9 +452,15 @@ proc crimp::characterise::positions {old new} {
 
 # Grid points (row,column) next to some points: the corners of the interval
 # of each axis that holds each point, the last interval beyond the last index
-proc crimp::characterise::near_points {rows columns points} {
+#   points: pairs {constrained related}, or triples whose third element lists
+#   the tables ("TIMING_TYPE PIN EDGE") that the point is taken for alone;
+#   table: the table remade, which takes the pairs and its own triples
+proc crimp::characterise::near_points {rows columns points {table ""}} {
     set found {}
     foreach point $points {
+        if {[llength $point] > 2 && $table ni [lindex $point 2]} {
+            continue
+        }
         lassign $point x y
         set pairs {}
         foreach value [list $x $y] index [list $rows $columns] {
@@ -437,7 +484,8 @@ proc crimp::characterise::near_points {rows columns points} {
 }
 
 # Earlier values of a constraint table as "row,column" dicts: pushout,
-# passfail, the bracket fields and each point's margin slope
+# passfail, the bracket fields and each point's margin slope, and the
+# commit that measured the table
 #   old: the earlier results; their points are placed on this run's grid by
 #   their index values
 proc crimp::characterise::near_earlier {ctx old check edge} {
@@ -446,7 +494,8 @@ proc crimp::characterise::near_earlier {ctx old check edge} {
     set grid [table_grid $ctx $check $edge]
     set row_at [positions [old_index $old $entry $table constrained] [dict get $grid constrained]]
     set column_at [positions [old_index $old $entry $table related] [dict get $grid related]]
-    set found [dict create pushout {} passfail {} kept {} slopes {} gaps {}]
+    set found [dict create pushout {} passfail {} kept {} slopes {} gaps {} \
+        commit [table_commit $old $entry $table]]
     set rows [dict get $entry tables $table]
     set brackets [expr {[dict exists $entry brackets $table] ? [dict get $entry brackets $table] : {}}]
     for {set i 0} {$i < [llength $rows]} {incr i} {
@@ -513,6 +562,8 @@ proc crimp::characterise::constraint_points {ctx check edge} {
     set points [crimp::search::order [llength $data_slews] [llength $clock_slews]]
     set finished 0
 
+    set measured [commit]
+
     # -near: start from the earlier table and remake only the points next
     # to the given ones, in the same order
     if {[dict exists $ctx near]} {
@@ -520,7 +571,8 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         foreach name {pushout passfail kept slopes gaps} {
             set $name [dict get $earlier $name]
         }
-        set remade [near_points $data_slews $clock_slews [dict get $ctx near points]]
+        set remade [near_points $data_slews $clock_slews [dict get $ctx near points] \
+            [list [dict get $check timing_type] [dict get $check pin] $edge]]
         set points [lmap point $points {
             if {"[lindex $point 0],[lindex $point 1]" ni $remade} continue
             set point
@@ -543,6 +595,11 @@ proc crimp::characterise::constraint_points {ctx check edge} {
         if {$criteria eq "pushout"} {
             set passfail {}
         }
+    }
+
+    # a table with no point to run keeps the commit that measured it
+    if {[info exists earlier] && [llength $points] == 0} {
+        set measured [dict get $earlier commit]
     }
 
     foreach point $points {
@@ -627,6 +684,7 @@ proc crimp::characterise::constraint_points {ctx check edge} {
             dict set found passfail [matrix $passfail [llength $data_slews] [llength $clock_slews]]
         }
         dict set found index $grid
+        dict set found commit $measured
         dict set state($key) constraints $kind [dict get $check pin] $table $found
     }
     dict set state($key) runs "$kind:[dict get $check pin]:$edge" $runs
@@ -762,7 +820,8 @@ proc crimp::characterise::selected {tables kind pin} {
 }
 
 # Characterise cells at corners
-#   near: a points file for -near, or ""; grow: 1 for -grow
+#   near: a points file for -near, or ""; grow: 1 for -grow. Returns 1 where
+#   every results file that it writes is complete, else 0.
 proc crimp::characterise::run {corners cells tables jobs command {near ""} {grow 0}} {
     variable state
     variable tables_total
@@ -809,9 +868,13 @@ proc crimp::characterise::run {corners cells tables jobs command {near ""} {grow
             }
         }
     }
+    set option [expr {$grow ? "-grow" : $near ne "" ? "-near" : "-tables"}]
     foreach corner $corner_list {
         foreach cell $cells {
             set ctx [prepare $cell $corner $spec]
+            if {$tables ne ""} {
+                left_out $ctx $tables $option
+            }
             if {$near ne ""} {
                 dict set ctx near [near_context $ctx $near_points $tables $near]
             }
@@ -859,14 +922,16 @@ proc crimp::characterise::run {corners cells tables jobs command {near ""} {grow
         puts "job $name: $message"
     }
 
-    set written {}
+    set complete 1
     foreach ctx $contexts {
-        lappend written [save $ctx $tables $command]
+        if {[save $ctx $tables $command] ne "complete"} {
+            set complete 0
+        }
     }
-    return $written
+    return $complete
 }
 
-# Merge with earlier results and write the cell's JSON
+# Merge with earlier results and write the cell's JSON, giving its status
 proc crimp::characterise::save {ctx tables command} {
     variable root
     variable state
@@ -891,12 +956,16 @@ proc crimp::characterise::save {ctx tables command} {
     puts $fd [to_json $result]
     close $fd
     puts "wrote $path ([dict get $result status])"
-    return $path
+    foreach reason [dict get $result void] {
+        puts "    $reason"
+    }
+    return [dict get $result status]
 }
 
 # Results of this run over earlier ones, in description order
 #   An earlier table is kept only where its index equals this run's, and
-#   keeps the commit that measured it.
+#   keeps the commit that measured it. A setup or hold entry whose tables
+#   were measured at two commits names each table's commit in commits.
 proc crimp::characterise::merge {ctx fresh old tables} {
     set desc [dict get $ctx desc]
     set grid [dict get $ctx grid]
@@ -938,27 +1007,48 @@ proc crimp::characterise::merge {ctx fresh old tables} {
         }
         set entry [dict create pin $pin related_pin [dict get $check related_pin] \
             timing_type [dict get $check timing_type] when [dict get $check when] \
-            sdf_cond [dict get $check sdf_cond] tables {} passfail {} commit $measured]
-        set whole 1
+            sdf_cond [dict get $check sdf_cond] tables {} passfail {}]
+        set commits {}
         foreach table {rise_constraint fall_constraint} {
             if {[dict exists $fresh constraints $kind $pin $table]} {
-                dict set entry tables $table [dict get $fresh constraints $kind $pin $table pushout]
-                if {[dict exists $fresh constraints $kind $pin $table passfail]} {
-                    dict set entry passfail $table [dict get $fresh constraints $kind $pin $table passfail]
+                set made [dict get $fresh constraints $kind $pin $table]
+                dict set entry tables $table [dict get $made pushout]
+                if {[dict exists $made passfail]} {
+                    dict set entry passfail $table [dict get $made passfail]
                 }
-                dict set entry index $table [dict get $fresh constraints $kind $pin $table index]
-                set bracket [dict remove [dict get $fresh constraints $kind $pin $table] pushout passfail index]
+                dict set entry index $table [dict get $made index]
+                set bracket [dict remove $made pushout passfail index commit]
                 if {[dict size $bracket]} {
                     dict set entry brackets $table $bracket
                 }
-            } else {
-                set whole 0
-                lappend reasons "no complete $table for $label"
+                dict set commits $table [expr {[dict exists $made commit] ? [dict get $made commit] : $measured}]
+                continue
             }
+
+            # an unfinished table leaves the earlier one in place, so that the
+            # next -grow or -near still has its points to keep
+            lappend reasons "no complete $table for $label"
+            set kept [earlier_table $old $check $table]
+            if {$kept eq ""} {
+                continue
+            }
+            foreach group {tables passfail index brackets} {
+                if {[dict exists $kept $group]} {
+                    dict set entry $group $table [dict get $kept $group]
+                }
+            }
+            dict set commits $table [dict get $kept commit]
+            lappend reasons "the earlier $table for $label is kept unchanged"
         }
-        if {$whole} {
-            lappend arcs $entry
+        if {[dict size $commits] == 0} {
+            continue
         }
+        set distinct [lsort -unique [dict values $commits]]
+        dict set entry commit [expr {$measured in $distinct ? $measured : [lindex $distinct 0]}]
+        if {[llength $distinct] > 1} {
+            dict set entry commits $commits
+        }
+        lappend arcs $entry
     }
 
     if {[selected $tables capacitance ""]} {
@@ -1029,6 +1119,9 @@ proc crimp::characterise::earlier_check {ctx old check label} {
         return [list "" "no earlier table for $label"]
     }
     foreach edge {rise fall} {
+        if {![dict exists $entry tables ${edge}_constraint]} {
+            return [list "" "no earlier ${edge}_constraint for $label"]
+        }
         set grid [table_grid $ctx $check $edge]
         foreach axis {constrained related} {
             set then [old_index $old $entry ${edge}_constraint $axis]
@@ -1061,6 +1154,89 @@ proc crimp::characterise::same_index {first second} {
 # Commit of an earlier results file
 proc crimp::characterise::old_commit {old} {
     return [expr {[dict exists $old commit] ? [dict get $old commit] : "unknown"}]
+}
+
+# Commit that measured one table of an earlier setup or hold entry
+proc crimp::characterise::table_commit {old entry table} {
+    if {[dict exists $entry commits $table]} {
+        return [dict get $entry commits $table]
+    }
+    if {[dict exists $entry commit]} {
+        return [dict get $entry commit]
+    }
+    return [old_commit $old]
+}
+
+# One earlier setup or hold table as it stands, with its own index and
+# commit, or "" where the earlier results lack it
+proc crimp::characterise::earlier_table {old check table} {
+    set entry [find_arc [expr {[dict exists $old arcs] ? [dict get $old arcs] : {}}] $check]
+    if {$entry eq "" || ![dict exists $entry tables $table]} {
+        return ""
+    }
+    set kept [dict create tables [dict get $entry tables $table] commit [table_commit $old $entry $table]]
+    foreach axis {constrained related} {
+        set values [old_index $old $entry $table $axis]
+        if {[llength $values] == 0} {
+            return ""
+        }
+        dict set kept index $axis $values
+    }
+    foreach group {passfail brackets} {
+        if {[dict exists $entry $group $table]} {
+            dict set kept $group [dict get $entry $group $table]
+        }
+    }
+    return $kept
+}
+
+# Refuse a run of some tables where the earlier results cannot give the
+# others, before any transient
+#   option: -tables, -near or -grow, as the command was given
+proc crimp::characterise::left_out {ctx tables option} {
+    variable root
+    set cell [dict get $ctx cell]
+    set corner [dict get $ctx corner name]
+    set path [file join $root build results $corner $cell.json]
+    set make "`crimp characterise -corners $corner -cells $cell`"
+    if {![file exists $path]} {
+        error "cannot read results of $cell at $corner for the tables that $option leaves out;\
+            make them first with $make, which writes $path"
+    }
+    set old [crimp::liberty::read_results $path]
+    set grid [dict get $ctx grid]
+
+    # each table that this run leaves out, as merge would keep it
+    set reasons {}
+    foreach arc [dict get $ctx desc arcs] {
+        if {![selected $tables delay [dict get $arc related_pin]]} {
+            lassign [earlier $old $arc {slew load} $grid \
+                "[dict get $arc related_pin] to [dict get $arc pin]"] entry reason
+            if {$reason ne ""} {
+                lappend reasons $reason
+            }
+        }
+    }
+    foreach check [dict get $ctx desc checks] {
+        if {![selected $tables [lindex [split [dict get $check timing_type] _] 0] [dict get $check pin]]} {
+            lassign [earlier_check $ctx $old $check \
+                "[dict get $check timing_type] of [dict get $check pin]"] entry reason
+            if {$reason ne ""} {
+                lappend reasons $reason
+            }
+        }
+    }
+    if {![selected $tables capacitance ""]} {
+        dict for {pin info} [dict get $ctx desc pins] {
+            if {[dict get $info direction] eq "input" && ![dict exists $old capacitance $pin]} {
+                lappend reasons "no earlier capacitance for $pin"
+            }
+        }
+    }
+    if {[llength $reasons]} {
+        error "$cell at $corner: $path cannot give the tables that $option leaves out\
+            ([join $reasons {; }]); make them first with $make"
+    }
 }
 
 # An earlier entry with the same pin, related pin and timing type
@@ -1122,6 +1298,11 @@ proc crimp::characterise::to_json {result} {
             if {[dict exists $arc $key]} {
                 lappend fields $key [apply $text [dict get $arc $key]]
             }
+        }
+        if {[dict exists $arc commits]} {
+            lappend fields commits [json::write object {*}[dict map {table hash} [dict get $arc commits] {
+                apply $text $hash
+            }]]
         }
         foreach group {tables passfail} {
             if {[dict exists $arc $group]} {

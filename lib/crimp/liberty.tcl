@@ -555,7 +555,9 @@ proc crimp::liberty::write {header corner folder outdir {cells {}} {comment ""}}
 proc crimp::liberty::results_commits {results} {
     set commits {}
     foreach arc [expr {[dict exists $results arcs] ? [dict get $results arcs] : {}}] {
-        if {[dict exists $arc commit]} {
+        if {[dict exists $arc commits]} {
+            lappend commits {*}[dict values [dict get $arc commits]]
+        } elseif {[dict exists $arc commit]} {
             lappend commits [dict get $arc commit]
         }
     }
@@ -570,11 +572,19 @@ proc crimp::liberty::results_commits {results} {
     return [lsort -unique $commits]
 }
 
-# Give the commit of the working tree
+# Give the commit that the command started at, as every report names it
+#   The writer can be loaded without characterisation, and then names the
+#   tree as it stands.
 proc crimp::liberty::commit {} {
     variable root
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} hash]} {
+    if {[namespace which crimp::characterise::commit] ne ""} {
+        return [crimp::characterise::commit]
+    }
+    if {[catch {exec git -C $root rev-parse --short HEAD} hash]} {
         return uncommitted
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes] || $changes ne ""} {
+        return "$hash (with uncommitted changes)"
     }
     return $hash
 }
