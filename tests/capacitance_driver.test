@@ -260,3 +260,85 @@ check drive_match_passes {
     set matched [dict map {edge result} $drive_match {dict get $result value}]
     dict get [crimp::drive::prove $drive_test::cell CLK typ $matched -area test/drive_match] verdict
 } pass
+
+puts "-- characterisation writes the value that the driver proves"
+# Stand-in driver that sees its load linearly, 4 ps a fF on delays and 5 ps
+# a fF on transitions; the cell loads it as 2.6 fF in every state
+proc drive_test::linear {ctx loads} {
+    set result {}
+    foreach load $loads {
+        set femto [expr {[dict get $load kind] eq "cell" ? 2.6 : [dict get $load value] * 1e3}]
+        dict set result [crimp::drive::load_name $load] [edges [list [expr {10 + 4 * $femto}] \
+            [expr {5 + 5 * $femto}] [expr {9 + 4 * $femto}] [expr {4 + 5 * $femto}]]]
+    }
+    return $result
+}
+proc drive_test::characterised {measure charge} {
+    set saved $crimp::characterise::drive_measure
+    set crimp::characterise::drive_measure $measure
+    set key sg13g2_dfrbp_1,typ
+    set crimp::characterise::state($key) [dict create void {} capacitance [dict create CLK $charge]]
+    try {
+        crimp::characterise::drive_capacitance [dict create cell sg13g2_dfrbp_1 corner {name typ} \
+            netlist [dict get [crimp::kit::files] spice]] 1
+        return [dict get $crimp::characterise::state($key)]
+    } finally {
+        set crimp::characterise::drive_measure $saved
+        unset crimp::characterise::state($key)
+    }
+}
+check drive_characterise_matches_a_missed_charge {
+    set found [drive_test::characterised drive_test::linear {rise 0.00374 fall 0.00374}]
+    set pair [dict get $found capacitance CLK]
+    list [format %.5f [dict get $pair rise]] [format %.5f [dict get $pair fall]] [dict get $pair method] \
+        [dict get $pair charge_rise] [dict get $found void]
+} {0.00260 0.00260 driver 0.00374 {}}
+check drive_characterise_keeps_a_proved_charge {
+    set found [drive_test::characterised drive_test::linear {rise 0.0027 fall 0.0026}]
+    dict with found {list [dict get $capacitance CLK method] [dict get $capacitance CLK rise]}
+} {charge 0.0027}
+check drive_characterise_writes_an_undecided_charge_as_such {
+    set found [drive_test::characterised drive_test::strong {rise 0.00374 fall 0.00374}]
+    list [dict get $found capacitance CLK method] [dict get $found capacitance CLK rise] [dict get $found void]
+} {undecided 0.00374 {}}
+# Stand-in whose cell loads the driver as 2.6 fF at its delays and as 6 fF
+# at its transitions, so no lumped value passes the proof
+proc drive_test::split {ctx loads} {
+    set result {}
+    foreach load $loads {
+        set delay [expr {[dict get $load kind] eq "cell" ? 2.6 : [dict get $load value] * 1e3}]
+        set slope [expr {[dict get $load kind] eq "cell" ? 6.0 : [dict get $load value] * 1e3}]
+        dict set result [crimp::drive::load_name $load] [edges [list [expr {10 + 4 * $delay}] \
+            [expr {5 + 5 * $slope}] [expr {9 + 4 * $delay}] [expr {4 + 5 * $slope}]]]
+    }
+    return $result
+}
+check drive_characterise_voids_a_match_that_fails_its_proof {
+    set found [drive_test::characterised drive_test::split {rise 0.00374 fall 0.00374}]
+    list [dict get $found capacitance] [string match "capacitance of CLK at typ: the driver proof of the matched value is miss*" \
+        [lindex [dict get $found void] 0]]
+} {{} 1}
+
+puts "-- the library comment names the matched and undecided pins"
+check drive_library_comment {
+    set folder [scratch drive_library]
+    set fd [open [case liberty_complete.json]]
+    set text [read $fd]
+    close $fd
+    set text [string map [list \
+        {"CLK": {"rise": 0.00312, "fall": 0.00297}} \
+        {"CLK": {"rise": 0.0026, "fall": 0.0025, "charge_rise": 0.00374, "charge_fall": 0.00375, "method": "driver"}} \
+        {"D": {"rise": 0.00141, "fall": 0.00168}} \
+        {"D": {"rise": 0.00141, "fall": 0.00168, "charge_rise": 0.00141, "charge_fall": 0.00168, "method": "undecided"}}] $text]
+    set fd [open [file join $folder sg13g2_dfrbp_1.json] w]
+    puts -nonewline $fd $text
+    close $fd
+    set header [crimp::kit::header [dict get [crimp::kit::files] liberty_typ]]
+    set written [crimp::liberty::write $header [crimp::config::corner slow] $folder [file join $folder lib] {} "test."]
+    set fd [open [dict get $written file]]
+    set library [read $fd]
+    close $fd
+    list [regexp {sg13g2_dfrbp_1 writes the rise/fall capacitance of CLK 0.0026/0.0025 pF \(charge over the swing 0.00374/0.00375 pF\) at the lumped values} $library] \
+        [regexp {sg13g2_dfrbp_1 writes the capacitance of D as the charge over the swing, unproved} $library] \
+        [regexp {rise_capacitance : 0.0026;} $library]
+} {1 1 1}

@@ -16,6 +16,8 @@ namespace eval crimp::characterise {
     variable step 0.001
     # Criteria searched at each constraint point: both, or pushout alone
     variable criteria both
+    # Driver measurement of the capacitance proof, which tests stand in for
+    variable drive_measure crimp::drive::measure
     # Commit of the tree when the command started, once taken
     variable started ""
 }
@@ -326,6 +328,54 @@ proc crimp::characterise::capacitance {ctx} {
     dict set state($key) capacitance $result
     dict set state($key) runs capacitance $runs
     progress $ctx capacitance $runs
+}
+
+# Pin capacitance that the driver's delay proves
+#   Charge over the swing loads sg13g2_inv_1 more than the pin does (CLK of
+#   sg13g2_dfrbp_1 at typ: 3.74 fF against 2.59 fF by the driver's delay), so
+#   a value that the proof misses is replaced by the lumped value that matches
+#   the driver's delay, which must then pass the proof. Where halving and
+#   doubling the charge value do not move the driver past the bound (D of
+#   sg13g2_dfrbpq_1 at fast moves 1.9 ps against 2 ps), the proof cannot
+#   decide, and the charge value is written as undecided. A failed match, or
+#   a matched value that fails its proof, voids the capacitance.
+proc crimp::characterise::drive_capacitance {ctx jobs} {
+    variable state
+    variable drive_measure
+    set cell [dict get $ctx cell]
+    set corner [dict get $ctx corner name]
+    set key $cell,$corner
+    set options [list -netlist [dict get $ctx netlist] -jobs $jobs -area drive_runs -measure $drive_measure]
+    set result {}
+    dict for {pin pair} [dict get $state($key) capacitance] {
+        set charge [dict create rise [dict get $pair rise] fall [dict get $pair fall]]
+        if {[catch {
+            set proof [crimp::drive::prove $cell $pin $corner $charge {*}$options]
+            set method charge
+            set values $charge
+            if {[dict get $proof verdict] eq "undecided"} {
+                set method undecided
+            } elseif {[dict get $proof verdict] eq "miss"} {
+                set matched [crimp::drive::match $proof {*}$options]
+                set values [dict create rise [dict get $matched rise value] fall [dict get $matched fall value]]
+                set proof [crimp::drive::prove $cell $pin $corner $values {*}$options]
+                set method driver
+            }
+            if {$method ne "undecided" && [dict get $proof verdict] ne "pass"} {
+                error "the driver proof [expr {$method eq "driver" ? "of the matched value " : ""}]is\
+                    [dict get $proof verdict]: [string map {\n " "} [string trim [crimp::drive::report $proof]]]"
+            }
+        } message]} {
+            void $ctx "capacitance of $pin at $corner: $message"
+            continue
+        }
+        puts [format "%s %s capacitance of %s: charge %.5f/%.5f pF, written %.5f/%.5f pF (%s)" \
+            $cell $corner $pin [dict get $charge rise] [dict get $charge fall] \
+            [dict get $values rise] [dict get $values fall] $method]
+        dict set result $pin [dict merge $values [dict create charge_rise [dict get $charge rise] \
+            charge_fall [dict get $charge fall] method $method]]
+    }
+    dict set state($key) capacitance $result
 }
 
 # Largest of a list of numbers
@@ -922,6 +972,13 @@ proc crimp::characterise::run {corners cells tables jobs command {near ""} {grow
         puts "job $name: $message"
     }
 
+    # prove each pin capacitance by the driver's delay
+    if {[selected $tables capacitance ""]} {
+        foreach ctx $contexts {
+            drive_capacitance $ctx $jobs
+        }
+    }
+
     set complete 1
     foreach ctx $contexts {
         if {[save $ctx $tables $command] ne "complete"} {
@@ -1282,6 +1339,14 @@ proc crimp::characterise::to_json {result} {
     set capacitance {}
     dict for {pin pair} [dict get $result capacitance] {
         set fields [list rise [apply $number [dict get $pair rise]] fall [apply $number [dict get $pair fall]]]
+        foreach edge {charge_rise charge_fall} {
+            if {[dict exists $pair $edge]} {
+                lappend fields $edge [apply $number [dict get $pair $edge]]
+            }
+        }
+        if {[dict exists $pair method]} {
+            lappend fields method [apply $text [dict get $pair method]]
+        }
         if {[dict exists $pair commit]} {
             lappend fields commit [apply $text [dict get $pair commit]]
         }

@@ -527,6 +527,29 @@ proc crimp::liberty::write {header corner folder outdir {cells {}} {comment ""}}
     set note "Results commit: [join [lsort -unique $commits] {, }]."
     foreach pair $pairs {
         set results [lindex $pair 1]
+        set matched {}
+        set undecided {}
+        dict for {pin info} [expr {[dict exists $results capacitance] ? [dict get $results capacitance] : {}}] {
+            if {[dict exists $info method] && [dict get $info method] eq "undecided"} {
+                lappend undecided $pin
+            }
+            if {[dict exists $info method] && [dict get $info method] eq "driver"} {
+                lappend matched [format "%s %s/%s pF (charge over the swing %s/%s pF)" $pin \
+                    [number [dict get $info rise]] [number [dict get $info fall]] \
+                    [number [dict get $info charge_rise]] [number [dict get $info charge_fall]]]
+            }
+        }
+        if {[llength $matched]} {
+            append note " [dict get $results cell] writes the rise/fall capacitance of [join $matched {, }]\
+                at the lumped values that give $crimp::drive::driver, driving the pin at $crimp::drive::slew ns, the cell's own\
+                delay, because its driver's delay and transition into the charge over the swing missed the\
+                bound (Crimp architecture, Capacitance)."
+        }
+        if {[llength $undecided]} {
+            append note " [dict get $results cell] writes the capacitance of [join $undecided {, }] as the\
+                charge over the swing, unproved, because halving and doubling it do not both move\
+                $crimp::drive::driver's delay or transition past the bound, so the driver proof cannot decide."
+        }
         if {![dict exists $results added]} {
             continue
         }
