@@ -293,3 +293,11 @@ check comment_names_a_table_of_its_own {
     close $fd
     regexp -all {sg13g2_dfrbp_1 adds to its hold_rising D fall_constraint table constrained index points 0.1392, 0.70302 ns: round 1 found these middles over half the bound\.} $text
 } 1
+
+puts "-- a cell-wide added point next to an index value"
+check distinct_axis_sorted {crimp::characterise::distinct_axis {0.3 0.1 0.2 0.1} test} {0.1 0.2 0.3}
+check distinct_axis_apart_in_the_sixth_digit {crimp::characterise::distinct_axis {0.267 0.267001} test} {0.267 0.267001}
+fails distinct_axis_equal_to_six_digits {crimp::characterise::distinct_axis {0.267000001 0.267 0.1} test} \
+    "test has the values 0.267 and 0.267000001, which are equal to the six digits that results keep"
+fails distinct_axis_equal_to_six_digits_other_order {crimp::characterise::distinct_axis {0.267 0.1 0.266999999} test} \
+    "test has the values 0.266999999 and 0.267, which are equal to the six digits that results keep"

@@ -77,13 +77,28 @@ proc crimp::characterise::prepare {cell corner spec} {
         if {![dict exists $grid $axis]} {
             error "$cell adds points to a $axis index that its kit tables do not have"
         }
-        dict set grid $axis [lsort -real -unique [concat [dict get $grid $axis] [dict get $added points]]]
+        dict set grid $axis [distinct_axis [concat [dict get $grid $axis] [dict get $added points]] \
+            "$cell $axis index"]
     }
     set tables [table_grids $desc $grid [dict get $corner name]]
     return [dict create cell $cell desc $desc corner $corner netlist $netlist spec $spec \
         grid $grid tables $tables max_capacitance [dict get $index max_capacitance] \
         area [crimp::kit::lef_area [dict get $files lef] $cell] \
         common [crimp::deck::common $cell $corner $netlist $ports]]
+}
+
+# Sorted values of an index, each apart from the next to six digits
+#   Results keep six digits, so two values that differ only beyond them
+#   would become one index value twice.
+proc crimp::characterise::distinct_axis {values where} {
+    set sorted [lsort -real -unique $values]
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        if {[format %.6g [lindex $sorted $i]] eq [format %.6g [lindex $sorted $i-1]]} {
+            error "$where has the values [lindex $sorted $i-1] and [lindex $sorted $i],\
+                which are equal to the six digits that results keep"
+        }
+    }
+    return $sorted
 }
 
 # Constraint index of every setup and hold table at one corner
