@@ -1033,8 +1033,8 @@ Grid per table, first probe
 
 A helper that had not written the grid per table tried to break it in a
 copy of commit 897cbe6, with Tcl calls and the command line and without
-simulations. Its findings are open: the CI run of that commit was already
-under way, and each repair needs its own test and run.
+simulations. Each finding has since been repaired with its test, under item
+8 of Judging between grid points below.
 
 .. list-table::
    :header-rows: 1
@@ -1051,7 +1051,7 @@ under way, and each repair needs its own test and run.
        cell, because ``near_context`` filters the entries without a table.
      - serious
      - Filter by table in ``near_points`` for each table it remakes.
-     - open
+     - built: ``near_points`` keeps the points meant for the table it remakes, and a file with no point for any remade table is refused (``near_context_keeps_the_points_that_name_tables``, ``near_file_remakes_each_table_around_its_own_points``, ``near_points_of_a_table_*`` in ``tests/near_grow.test``)
    * - G2
      - ``crimp grid`` appends each cell's lines before it checks them: a
        middle of -0.5, a second cell without a description or a cell name
@@ -1060,20 +1060,20 @@ under way, and each repair needs its own test and run.
      - serious
      - Check every pick, corner and description before any file is
        written.
-     - open
+     - built: ``crimp::desc::append_grid`` checks every pick, corner, cell name and description with its new lines before it writes any file (``tests/grid_command.test``)
    * - G3
      - ``crimp grid`` run twice on one study appends the same lines again,
        and the Liberty comment then names those points twice.
      - minor
      - Refuse a study whose lines a description already holds.
-     - open
+     - built: a study is refused where a description holds the same table, axis, value and round (``grid_second_time_refused``, ``command_grid_twice``)
    * - G4
      - An added point that equals a grid value to six digits
        (``0.267000001``) becomes its own row, and the results then hold an
        index that does not rise, found only after the table has run.
      - minor
      - Refuse such a point in ``table_grids``.
-     - open
+     - built: ``table_grids`` and ``distinct_axis`` refuse a point equal to another index value to six digits, in both orders (``tests/table_grid.test``)
    * - G5
      - Round 2 studies only the tables that round 1 split, so the tables
        with no pick have no worst unpicked middle in the check points,
@@ -1081,7 +1081,7 @@ under way, and each repair needs its own test and run.
      - minor
      - Take the worst unpicked middle of each table from the last round
        that studied it; the README now says what the points file holds.
-     - open
+     - built: ``crimp points`` takes each table's worst unpicked middle from the last round that studied it, and places check points in the cells next to it, never on its line (``check_cells_of_round_1``, ``check_cells_after_two_rounds``)
    * - G6
      - ``-grow`` stamps every selected table with its own commit, also a
        table with no new point, and the Liberty header's commit never says
@@ -1089,14 +1089,14 @@ under way, and each repair needs its own test and run.
      - minor
      - Keep the earlier commit of a table with no new point, and take the
        header's commit from the command's start.
-     - open
+     - built: a table with no new point keeps its earlier commit, an entry names each table's commit, and the Liberty header takes the command's start commit (``grow_*commit*``, ``liberty_header_names_the_commit_of_the_start``)
    * - G7
      - A study round on a library that was not grown again skips each
        table whose added value it lacks, and says that the round before
        added nothing.
      - minor
      - Refuse a round whose added values a table's index lacks.
-     - open
+     - built: a round whose added values a table's index lacks is refused before any run (``study_points_round_2_without_the_added_value``)
    * - G8
      - ``halves`` treats a value that is also an original index value as
        split; points files accept a ``tables`` entry that is a string or
@@ -1104,4 +1104,216 @@ under way, and each repair needs its own test and run.
        ``-round`` keeps the last.
      - minor
      - Check each of these where it is read.
-     - open
+     - built: a ``tables`` entry that is not a table name is refused, and so is a named table that no cell has (``points_tables_as_a_string``, ``plan_refuses_a_table_that_no_cell_has``); ``-round`` takes no leading zero, and an option given twice is refused (``command_round_with_a_leading_zero``, ``command_repeated_option``). ``halves`` is fed only added values, which ``table_grids`` keeps apart from every other index value (G4)
+
+
+Judging between grid points
+===========================
+
+The review of commits ff71892 to 703029b read the change in full, mutated
+its tests and tried the tool as a new user would. Its findings are the
+items below, each repaired at its cause with a test that failed before the
+repair. The plan review's findings J1 to J5 (Crimp design review, Check
+points, capacitance proof and the CI sample) follow them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 20 10
+
+   * - Item
+     - Failing case
+     - Repair
+     - Covered by
+     - State
+   * - 1
+     - ``crimp judge`` and ``crimp run`` judged at ``libs/grid-middles.toml``
+       by default. Growth adds exactly those middles to the index, so of 132
+       judged points at typ, 50 lay on a grid node of their table and 82 on
+       one grid line, where interpolation error cannot show.
+     - ``crimp points`` places two check points a grid cell, at a third and
+       two thirds of both axes of the table's own index: in the cells next to
+       the worst middle that the table's last study round did not pick, next
+       to each middle that a round picked, and at the table's four corners
+       and middle. It reads the study's JSON file or its report. The points
+       file records each table's round and index, and ``crimp verify``
+       refuses, before any run, a file placed on another index or holding a
+       point within 0.1 of an interval's width of a grid line or outside the
+       index. The specification's unseen points are judged where they lie.
+       ``crimp judge`` runs every check point by default, and CI runs the two
+       of the landing cell of each table (``-kinds landing``).
+       ``libs/grid-middles.toml`` is removed, and ``libs/verify-points.toml``
+       was written again by the new rule (530 points).
+     - ``tests/check_points.test`` (the margin at 0.1 and 0.9 and just past
+       each on both axes, the cells next to a middle, points worked by hand,
+       the worst unpicked middle in both orders and on equal shares, a study
+       report read and a garbled one refused, the file written and read back
+       with every point inside its cell, a changed index, a point near a grid
+       line and a table that no cell has refused by the plan), the
+       judgement of ``libs/`` in ``reports/``
+     - built
+   * - 2
+     - ``leave_out`` wrote the library again from ``build/results``. With a
+       later results file there, a kept cell's hold table went from the
+       judged 13 x 12 table to a 6 x 6 one under a fresh header.
+     - ``crimp::liberty::cut`` removes the left-out cell's group from the
+       judged file itself and adds one sentence to its comment. A library
+       left with no cell is removed.
+     - ``command_leave_out_cuts_the_judged_file`` (the kept cell's text is
+       unchanged to the byte), ``command_leave_out_of_a_cell_the_file_lacks``
+     - built
+   * - 3
+     - When a second points file stopped with an error, ``crimp judge``
+       printed the first file's miss and left nothing out, while ``crimp
+       run`` had already written ``libs/``.
+     - ``crimp::verify::plan`` checks every table and point of a run, and
+       ``judge`` plans every points file before the first run. What missed
+       is left out in a ``finally`` clause, so a later run that stops still
+       leaves out the cells that missed. ``crimp run`` writes and judges a
+       staged library in ``build/run-lib`` and copies it to ``libs/`` only
+       after the judgement.
+     - ``command_judge_refuses_a_later_file_before_any_run``,
+       ``command_judge_leaves_out_a_miss_when_a_later_run_stops``,
+       ``command_judge_leaves_out_a_miss_of_every_file``
+     - built
+   * - 4
+     - The pending guard passed ``crimp-lib:liberty:sg13g2_dfrbp_1/tpy/present``
+       with ``+4.0 ps against a bound of 2.0 ps``, the same for the cell
+       ``sg13g2_dfrbp_9``, and reasons such as ``+0.0025 ns against``,
+       ``+2.5 ps; the bound is 2.0 ps``, ``over its 2.0 ps limit`` and
+       ``1.25 of its bound`` under any key.
+     - A left-out key must name a described cell and a corner of the limits.
+       The whole reason is read, and a figure in ps, ns or % with a bound,
+       limit or ``against``, or a number given as a share of the bound, is a
+       measured error, which only a left-out cell or corner may carry.
+     - ``pending_refuses_*``, ``pending_names_*`` and ``pending_allows_*`` in
+       ``tests/pending.test``, and the committed list, which still passes
+     - built
+   * - 5
+     - One void point under ``-grow`` or ``-near`` dropped the fresh table of
+       the other edge and every earlier point of that check, so the next
+       ``-grow`` had nothing left to keep.
+     - ``merge`` keeps the complete fresh table and carries the earlier table
+       over unchanged, with its own index, brackets and commit. The results
+       are void, and the reason is printed.
+     - ``grow_void_point_*``, ``near_void_point_keeps_the_earlier_table``,
+       ``grow_after_a_void_point_keeps_its_earlier_points`` in
+       ``tests/near_grow.test``
+     - built
+   * - 6
+     - ``crimp run -corners slow`` was refused as an unknown option, and
+       ``characterise -corners typ -cells sg13g2_dfrbp_1 -tables setup:D``
+       ran 2,074 transients for 11 min 35 s and ended void with status 0,
+       because the other tables had no earlier results.
+     - ``crimp run`` takes ``-corners``. ``-tables``, ``-near`` and ``-grow``
+       are refused before any job when a table that they leave out has no
+       earlier result on the same index, and the message names the command
+       that makes it. ``crimp characterise`` exits with status 1 when a
+       results file is void.
+     - ``command_run_takes_its_corners``, ``command_run_unknown_corner``,
+       ``narrow_run_*`` and ``run_gives_1_where_every_table_is_complete``
+       in ``tests/near_grow.test``
+     - built
+   * - 7
+     - Eight mutations left every test passing: ``crimp verify`` taking
+       characterisation's settings, the axes of the ``-near`` set swapped,
+       the ``-grow`` filter dropped, the kept bracket fields transposed in
+       ``near_earlier``, the halving guard disabled, ``end - pf_gap`` turned
+       to ``+``, the worst pick in ``grid_lines`` replaced by the last member,
+       and an index that must rise checked with ``<``.
+     - A test for each that fails under its mutation, applied to a copy.
+       The verify report's settings line now follows the settings that the
+       runs took. A fifth-power margin is closed by the halving guard alone
+       within its bound (17 runs from a bracket, 19 from a Newton guess), and
+       the cubic margin of S3 still closes without it.
+     - ``plan_takes_the_reference_settings``, ``report_settings_*``,
+       ``find_quintic_margin_closes_by_halving``,
+       ``newton_quintic_margin_closes_by_halving``,
+       ``both_passfail_starts_*``, ``grid_lines_worst_*``,
+       ``tests/rising_index.test``, and the ``-near`` and ``-grow`` cases of
+       ``tests/near_grow.test``. A seventh-power margin stays a listed miss
+       (``find_septic_margin_closes``): after a middle run the guard waits
+       two steps before the next, so one halving can take three runs
+     - built
+   * - 8
+     - The probe's findings G1 to G8 were open.
+     - Each is repaired, as its row under Grid per table, first probe says.
+     - the tests named in those rows
+     - built
+   * - 9
+     - ``crimp::libparse::load`` took a file as unchanged when its
+       whole-second mtime and size agreed, so a rewrite of the same size
+       within a second was read from the cache.
+     - The file is read on every load and parsed again only when its text
+       differs from the cached text.
+     - ``libparse_same_size_rewrite_*``,
+       ``libparse_unchanged_text_keeps_its_parse``,
+       ``libparse_missing_file`` in ``tests/libparse.test``
+     - built
+   * - 10
+     - The written CLK capacitance of sg13g2_dfrbp_1 at typ (0.00374 pF, the
+       charge over the swing) was compared with nothing but the sign-off's
+       factor of 1.35. The kit's sg13g2_inv_1 at 0.0186 ns into that value is
+       2.9 to 3.6 ps slower and sharper-edged than into the cell, in both Q
+       states.
+     - ``crimp::drive::prove`` drives the pin into the cell in each state,
+       into the written rise and fall values, and into their half and double,
+       and is undecided unless halving and doubling each move the driver past
+       the bound. Characterisation runs it on every input pin: a charge
+       value that misses is replaced by the lumped value that matches the
+       driver's delay (``crimp::drive::match``), which must then pass, and a
+       proof that cannot decide keeps the charge value, marked undecided in
+       the results and the library comment.
+     - ``tests/capacitance_driver.test`` (the proof at CLK of sg13g2_dfrbp_1
+       at typ against ``libs/``, a doubled capacitor that must fail, an
+       undecided stand-in, the bound just past 2 ps and 5 % both ways, void
+       and garbled runs, the rise delay against the kit's inverter table,
+       and characterisation with stand-in drivers that match, keep, leave
+       undecided and void)
+     - built; undecided pins on the pending list
+   * - 11
+     - No CI step noticed a corner of the limits that neither the fresh build
+       nor ``libs/`` holds for the sample cell.
+     - ``crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs``
+       runs in CI after the fresh Liberty and fails on such a corner. The
+       fresh sample stays at slow until sg13g2_dfrbp_1 is in ``libs/slow``,
+       as the architecture's Continuous integration section says, so the
+       move to typ and its timed split wait for the slow rounds.
+     - ``command_sample_every_corner``, ``command_sample_cell_at_no_corner``,
+       ``command_sample_corner_missing``, ``command_sample_two_libraries``
+     - built; the move of the sample waits for issue 18
+   * - J1
+     - With the fresh sample at typ and no slow library in ``libs/``, no CI
+       run would simulate 0.90 V.
+     - As item 11.
+     - as item 11
+     - built
+   * - J2
+     - Check points in five cells a table would take 50 to 80 minutes on
+       every landing.
+     - ``crimp judge`` runs the full set when it writes ``libs/``, and CI runs
+       the two points of the landing cell of each table, 48 at fast and typ.
+     - ``plan_landing_points``, the CI run named in the README
+     - built
+   * - J3
+     - sg13g2_buf_4 on CLK moves by 0.8 ps for the 0.94 fF between Crimp's
+       value and the kit's, inside a 3.6 ps bound, so the proof could never
+       fail.
+     - sg13g2_inv_1 drives every pin at 0.0186 ns, and a proof whose half and
+       double do not both move the driver past the bound is undecided.
+     - ``drive_strong_standin_undecided``, ``drive_sensitivity_*``,
+       ``drive_clk_doubled_fails``
+     - built
+   * - J4
+     - A cell cut from one corner's library leaves a hole in the SDF triplet.
+     - ``crimp sdf`` does not exist yet. Its check waits for the SDF issue.
+     - none yet
+     - open (brief:writer:sdf on the pending list)
+   * - J5
+     - After a later study round grows a table, a points file placed on the
+       old index still passes the grid-line rule but misses the cells that
+       the new pick split.
+     - The points file records each table's round and index, and ``crimp
+       verify`` refuses it for a table whose index has changed, naming
+       ``crimp points``.
+     - ``misplaced_grown_index``, ``plan_refuses_a_changed_index``
+     - built
