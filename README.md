@@ -31,7 +31,7 @@ Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and th
 | output transition | 20 to 80 % of the output |
 | delay grid | the kit's own index lines for the cell (7 slews, and 7 loads to 0.3 pF, or to 0.6 pF for sg13g2_dfrbp_2), with the load points that the delay grid study adds, which `cells/` names |
 | clear and preset arcs | the slowest of both clock levels, delay and transition taken apart |
-| pin capacitance | charge drawn from the pin's source over a rail-to-rail ramp, divided by VDD, the largest over the states listed in `cells/` |
+| pin capacitance | charge drawn from the pin's source over a rail-to-rail ramp, divided by VDD, the largest over the states listed in `cells/`, then proved by the driver's delay (see Pin capacitance); where the proof misses, the lumped value that matches the driver's delay is written |
 | max_transition | the last slew index, on every pin |
 | max_capacitance | the smaller of the kit's last load index and the load where the slowest output transition reaches max_transition |
 | constraint grid | 11 x 11 for every table: the kit's 4 points, 0.0966 and 0.267 ns on both axes, and the middle of each of the 6 x 6 grid's intervals, which the constraint grid study asks for (see below); each (cell, corner, check, data edge) then takes the further points that the study's rounds pick for it alone, written as `index_1` and `index_2` in that table |
@@ -126,7 +126,7 @@ The check points follow each table's own index. `crimp points -lib libs -study F
 
 You need the tools of this machine: Tcl 8.6 with tcllib, ngspice 45, OpenSTA, Yosys, and the kit in `$PDK_ROOT/ihp-sg13g2`. Crimp sets `PDK=ihp-sg13g2` for its own ngspice runs, so the machine's default `PDK` does not matter.
 
-The main job characterises every described cell at every corner and writes the committed library in `libs/`:
+The main job characterises every described cell at every corner (or those of `-corners`), judges the libraries at every check point, and writes the judged libraries to `libs/`:
 
     bin/crimp run -jobs 8
 
@@ -136,7 +136,7 @@ The parts can be run apart:
     bin/crimp liberty
     bin/crimp judge -lib libs
 
-`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-near FILE` remakes, in the setup and hold tables that `-tables` names, only the grid points at the corners of the intervals that hold the points of FILE (a points file as `crimp verify` reads, or `spec/crimp.toml` for its unseen points; a file whose entries name `tables` finds no point yet, design review, finding G1), and keeps every other point of those tables from the earlier results, which must exist on the same grid; the results' transients a point are 0 at the kept points. `-grow TABLES` remakes the named setup and hold tables on their grown index and runs only the points that the earlier results lack, keeping each earlier point whose index values the new index still holds; it refuses earlier results whose index holds a value that the new one does not. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's index of that table, so a cell whose grid has changed since is void until its other tables are remade. A table name that names no table of the cells is refused. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
+`characterise` writes every measured point to `build/results/CORNER/CELL.json`. `-near FILE` remakes, in the setup and hold tables that `-tables` names, only the grid points at the corners of the intervals that hold the points of FILE (a points file as `crimp verify` reads, whose entries that name `tables` count only for those tables, or `spec/crimp.toml` for its unseen points), and keeps every other point of those tables from the earlier results, which must exist on the same grid; the results' transients a point are 0 at the kept points. `-grow TABLES` remakes the named setup and hold tables on their grown index and runs only the points that the earlier results lack, keeping each earlier point whose index values the new index still holds; it refuses earlier results whose index holds a value that the new one does not. `-tables` remakes only the named tables (`delay:CLK`, `delay:RESET_B`, `capacitance`, `setup:D`, `hold:D`) and keeps the others from the earlier results, each with the commit that measured it. An earlier table is kept only where its index equals the new run's index of that table. A narrow run (`-tables`, `-near` or `-grow`) is refused before its first transient when a table that it leaves out has no earlier result on the same index, and the message names the command that makes it. Where a remade table is void, the earlier table is carried over unchanged and the results are void with the reason printed. A table name that names no table of the cells is refused. An added grid point that equals an index value to six digits is refused, because results keep six digits. A constraint table prints a line for each finished point, with the transients it has taken so far. `liberty` writes `build/lib/CORNER/LIBRARY.lib` from those results in seconds. A cell with any void point is left out of the library and is reported with its reason, and so is a cell whose output transition already exceeds max_transition at the first load point. `characterise`, `run` and `liberty` then exit with status 1. Every error ends the command with one line, `crimp: MESSAGE`, and status 1. The settings in `spec/crimp.toml` must be positive numbers, and `bracket_doublings` a whole number, or every command that reads them stops with the key named. Each worker runs one ngspice process at a time in its own folder, `build/runs/CORNER/wNN/` (`build/verify_runs/` for `crimp verify` and the constraint grid study, `build/study_runs/` for the delay grid study), and the decks and logs of void runs are kept in `build/runs/void/`. The constraint tables, each one long job, start first, lowest supply first, and a worker that comes free goes to the job that has waited longest.
 
 The tests are run with:
 
@@ -159,7 +159,7 @@ The configuration of `libs/` also bounds the kit median of the setup and hold ta
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml` at the corners that hold a library and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, checks with `crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs` that every corner of the limits holds the sample cell either afresh or in `libs/` (and fails where one does not), runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml -kinds landing` at the corners that hold a library, which runs the two check points of each table in the cell next to its worst unpicked middle (`crimp judge` ran every check point when it wrote `libs/`), and `signoff run signoff/crimp-lib.toml`. The fresh sample moves to typ in the commit that puts sg13g2_dfrbp_1 into `libs/slow`, not before, so that some run of every landing simulates 0.90 V. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
 The run of commit 897cbe6 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 52 min 36 s (3156 s), over the 45 minutes, while round 2 of the constraint grid study at slow used cores 2 to 5. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open item is the slow corner, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 62 of 62 on the committed library at fast and typ, and `tclsh tests/all.tcl` at 815 passed, 0 failed, with one listed miss. The steps of that run took:
 
