@@ -6,8 +6,8 @@ namespace eval verify_deck {
     variable root $crimp::test::root
     variable cell sg13g2_dfrbp_1
     variable kit /opt/pdk
-    variable dslew 0.18
-    variable cslew 0.38
+    variable dslew 0.2102
+    variable cslew 0.30856
     variable vdd 1.2
 
     # Hold the criterion's figures here, not from spec/crimp.toml, so that a
