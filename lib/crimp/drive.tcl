@@ -105,43 +105,13 @@ proc crimp::drive::deck {ctx load} {
     set common [dict get $ctx common]
     set pins [dict get $ctx driver_pins]
     set vdd [dict get $corner vdd]
-    set roles [crimp::flipflop::roles $desc]
     set settle [crimp::deck::settle $corner 0]
     set ramp [crimp::deck::ramp [dict get $ctx slew]]
     set state [dict get $load state]
-    set level [expr {[dict exists $state Q] ? [dict get $state Q] : 0}]
 
-    # bring the cell to the state
-    set waves [crimp::deck::waves [crimp::flipflop::initial $desc $roles $level]]
-    set ready [crimp::flipflop::prepare waves $roles $level $settle [crimp::flipflop::recovery $corner]]
-    set rest [dict create]
-    dict for {name info} [dict get $desc pins] {
-        if {[dict get $info direction] eq "input"} {
-            dict set rest $name [lindex [dict get $waves $name] end 1]
-        }
-    }
-    dict set rest [dict get $roles clock] [expr {[dict get $roles clock_edge] eq "rise" ? 0 : 1}]
-    dict for {side side_level} $state {
-        if {$side eq "Q"} {
-            continue
-        }
-        if {![dict exists $rest $side]} {
-            error "[dict get $desc name] has no input $side to hold"
-        }
-        if {[dict get $rest $side] != $side_level} {
-            crimp::deck::move waves $side $ready $side_level
-            dict set rest $side $side_level
-        }
-    }
-    set ready [expr {$ready + $settle}]
-
-    # move the pin away from its rest level and back with the driver's slew
-    set from [dict get $rest $pin]
-    set first $ready
-    crimp::deck::move waves $pin $first [expr {1 - $from}] $ramp
-    set second [expr {$first + $ramp + $settle}]
-    crimp::deck::move waves $pin $second $from $ramp
-    set stop [format %.6g [expr {$second + $ramp + $settle}]]
+    # bring the cell to the state and swing the pin
+    set swing [crimp::flipflop::pin_swing $desc $pin $state $corner $ramp]
+    dict with swing {}
 
     # drive the pin through the driver, from the inverse where it inverts
     set moves [dict get $waves $pin]

@@ -255,14 +255,14 @@ proc crimp::flipflop::async_agrees {desc arc role pin_edge edge} {
     }
 }
 
-# Pin capacitance in one state
-proc crimp::flipflop::capacitance_deck {desc pin state corner common} {
+# Waves that bring a cell to a state, then move one pin away from its rest
+# level and back
+#   Returns waves, the pin's rest level from, the two move times first and
+#   second, and the stop time (ns).
+proc crimp::flipflop::pin_swing {desc pin state corner ramp} {
     set roles [roles $desc]
     set clock [dict get $roles clock]
-    set data [dict get $roles data]
-    set vdd [dict get $corner vdd]
     set settle [crimp::deck::settle $corner 0]
-    set ramp [crimp::deck::ramp 0.0966]
     set level [expr {[dict exists $state Q] ? [dict get $state Q] : 0}]
 
     # bring the cell to the state
@@ -279,6 +279,9 @@ proc crimp::flipflop::capacitance_deck {desc pin state corner common} {
         if {$side eq "Q"} {
             continue
         }
+        if {![dict exists $rest $side]} {
+            error "[dict get $desc name] has no input $side to hold"
+        }
         if {[dict get $rest $side] != $side_level} {
             crimp::deck::move waves $side $ready $side_level
             dict set rest $side $side_level
@@ -286,13 +289,23 @@ proc crimp::flipflop::capacitance_deck {desc pin state corner common} {
     }
     set ready [expr {$ready + $settle}]
 
-    # ramp the pin away from its rest level and back
+    # move the pin away from its rest level and back
     set from [dict get $rest $pin]
     set first $ready
     crimp::deck::move waves $pin $first [expr {1 - $from}] $ramp
     set second [expr {$first + $ramp + $settle}]
     crimp::deck::move waves $pin $second $from $ramp
     set stop [format %.6g [expr {$second + $ramp + $settle}]]
+    return [dict create waves $waves from $from first $first second $second stop $stop]
+}
+
+# Pin capacitance in one state
+proc crimp::flipflop::capacitance_deck {desc pin state corner common} {
+    set vdd [dict get $corner vdd]
+    set settle [crimp::deck::settle $corner 0]
+    set ramp [crimp::deck::ramp 0.0966]
+    set swing [pin_swing $desc $pin $state $corner $ramp]
+    dict with swing {}
     set windows [list $first [expr {$first + $ramp + $settle}] $second $stop]
     if {$from == 1} {
         set windows [concat [lrange $windows 2 3] [lrange $windows 0 1]]
