@@ -342,3 +342,43 @@ check drive_library_comment {
         [regexp {sg13g2_dfrbp_1 writes the capacitance of D as the charge over the swing, unproved} $library] \
         [regexp {rise_capacitance : 0.0026;} $library]
 } {1 1 1}
+
+puts "-- a lumped value that matches the delay but not the transition"
+# Stand-in whose cell loads the driver as 2.6 fF at its delays and as 3.1 fF
+# at its transitions, 5 ps a fF on both: the delay match leaves the
+# transition 2.5 ps off, and 2.85 fF brings both within 1.25 ps
+proc drive_test::apart {ctx loads} {
+    set result {}
+    foreach load $loads {
+        set delay [expr {[dict get $load kind] eq "cell" ? 2.6 : [dict get $load value] * 1e3}]
+        set slope [expr {[dict get $load kind] eq "cell" ? 3.1 : [dict get $load value] * 1e3}]
+        dict set result [crimp::drive::load_name $load] [edges [list [expr {10 + 5 * $delay}] \
+            [expr {5 + 5 * $slope}] [expr {9 + 5 * $delay}] [expr {4 + 5 * $slope}]]]
+    }
+    return $result
+}
+check drive_characterise_balances_delay_and_transition {
+    set found [drive_test::characterised drive_test::apart {rise 0.00374 fall 0.00374}]
+    set pair [dict get $found capacitance CLK]
+    list [format %.5f [dict get $pair rise]] [dict get $pair method] [dict get $found void]
+} {0.00285 driver {}}
+check drive_balance_worked_by_hand {
+    # errors (ps): delay 5 * (C - 2.6), transition 5 * (C - 3.1), each against 2 ps; least worst at 2.85 fF
+    set first [crimp::drive::prove $drive_test::cell CLK typ 0.0026 -measure drive_test::apart -area test/drive_standin]
+    set second [crimp::drive::prove $drive_test::cell CLK typ 0.00374 -measure drive_test::apart -area test/drive_standin]
+    set values [crimp::drive::balance $first $second]
+    list [format %.5f [dict get $values rise]] [format %.5f [dict get $values fall]]
+} {0.00285 0.00285}
+fails drive_balance_of_one_value {
+    set first [crimp::drive::prove $drive_test::cell CLK typ 0.0026 -measure drive_test::apart -area test/drive_standin]
+    crimp::drive::balance $first $first
+} "balance needs two lumped values of the rise capacitance, not one"
+check drive_agrees_every_figure_within {
+    crimp::characterise::agrees {comparisons {{within 1} {within 1}}}
+} 1
+check drive_agrees_one_figure_outside_first {
+    crimp::characterise::agrees {comparisons {{within 0} {within 1}}}
+} 0
+check drive_agrees_one_figure_outside_last {
+    crimp::characterise::agrees {comparisons {{within 1} {within 0}}}
+} 0

@@ -373,10 +373,24 @@ proc crimp::characterise::drive_capacitance {ctx jobs} {
             } elseif {[dict get $proof verdict] eq "miss"} {
                 set matched [crimp::drive::match $proof {*}$options]
                 set values [dict create rise [dict get $matched rise value] fall [dict get $matched fall value]]
-                set proof [crimp::drive::prove $cell $pin $corner $values {*}$options]
+                set second [crimp::drive::prove $cell $pin $corner $values {*}$options]
+                if {[dict get $second verdict] eq "miss"} {
+                    set values [crimp::drive::balance $proof $second]
+                    set second [crimp::drive::prove $cell $pin $corner $values {*}$options]
+                }
+                set proof $second
                 set method driver
+
+                # a smaller value can leave the driver too weak to decide, and
+                # is written where every figure agrees
+                if {[dict get $proof verdict] eq "undecided" && ![agrees $proof]} {
+                    error "the driver proof of the matched value is undecided and disagrees:\
+                        [string map {\n " "} [string trim [crimp::drive::report $proof]]]"
+                } elseif {[dict get $proof verdict] eq "undecided"} {
+                    set method driver_undecided
+                }
             }
-            if {$method ne "undecided" && [dict get $proof verdict] ne "pass"} {
+            if {$method ni {undecided driver_undecided} && [dict get $proof verdict] ne "pass"} {
                 error "the driver proof [expr {$method eq "driver" ? "of the matched value " : ""}]is\
                     [dict get $proof verdict]: [string map {\n " "} [string trim [crimp::drive::report $proof]]]"
             }
@@ -391,6 +405,16 @@ proc crimp::characterise::drive_capacitance {ctx jobs} {
             charge_fall [dict get $charge fall] method $method]]
     }
     dict set state($key) capacitance $result
+}
+
+# Does every state of a driver proof agree, whatever its sensitivity
+proc crimp::characterise::agrees {proof} {
+    foreach comparison [dict get $proof comparisons] {
+        if {![dict get $comparison within]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Largest of a list of numbers

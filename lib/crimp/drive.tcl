@@ -494,6 +494,52 @@ proc crimp::drive::match {proof args} {
     return $result
 }
 
+# Lumped capacitor of each edge that brings the driver closest to the cell
+#   first, second: proofs at two lumped values. Each of the driver's delay
+#   and transition, in each state, is taken as straight in the capacitor
+#   between the two, and the value where the largest of their errors as
+#   shares of their bounds is least is returned, edge -> value (pF). A
+#   value matched on the delay alone can leave the transition outside its
+#   bound (RESET_B of sg13g2_dfrbp_1 at typ, -2.3 ps with Q high).
+proc crimp::drive::balance {first second} {
+    set limits [dict get [crimp::config::limits] limits]
+    set result {}
+    foreach edge {rise fall} {
+        set low [dict get $first written $edge]
+        set high [dict get $second written $edge]
+        if {$low == $high} {
+            error "balance needs two lumped values of the $edge capacitance, not one"
+        }
+        set lines {}
+        dict for {state cell} [dict get $first figures cell] {
+            foreach quantity {delay transition} {
+                set target [dict get $cell $edge $quantity]
+                set at_low [dict get $first figures lumped $edge $quantity]
+                set at_high [dict get $second figures lumped $edge $quantity]
+                lappend lines [list $target [expr {($at_high - $at_low) / ($high - $low)}] $at_low \
+                    [bound $target $limits]]
+            }
+        }
+        set from [expr {0.8 * min($low, $high)}]
+        set to [expr {1.2 * max($low, $high)}]
+        set best ""
+        for {set i 0} {$i <= 400} {incr i} {
+            set value [expr {$from + ($to - $from) * $i / 400.0}]
+            set worst 0.0
+            foreach line $lines {
+                lassign $line target slope at_low limit
+                set worst [expr {max($worst, abs($at_low + $slope * ($value - $low) - $target) / $limit)}]
+            }
+            if {$best eq "" || $worst < $least} {
+                set best $value
+                set least $worst
+            }
+        }
+        dict set result $edge [format %.6g $best]
+    }
+    return $result
+}
+
 # Lines of a proof's figures for a report (ps)
 proc crimp::drive::report {proof} {
     set ps {value {format %.2f [expr {$value * 1e3}]}}

@@ -533,7 +533,7 @@ proc crimp::liberty::write {header corner folder outdir {cells {}} {comment ""}}
             if {[dict exists $info method] && [dict get $info method] eq "undecided"} {
                 lappend undecided $pin
             }
-            if {[dict exists $info method] && [dict get $info method] eq "driver"} {
+            if {[dict exists $info method] && [dict get $info method] in {driver driver_undecided}} {
                 lappend matched [format "%s %s/%s pF (charge over the swing %s/%s pF)" $pin \
                     [number [dict get $info rise]] [number [dict get $info fall]] \
                     [number [dict get $info charge_rise]] [number [dict get $info charge_fall]]]
@@ -544,6 +544,15 @@ proc crimp::liberty::write {header corner folder outdir {cells {}} {comment ""}}
                 at the lumped values that give $crimp::drive::driver, driving the pin at $crimp::drive::slew ns, the cell's own\
                 delay, because its driver's delay and transition into the charge over the swing missed the\
                 bound (Crimp architecture, Capacitance)."
+            set weak [lmap {pin info} [dict get $results capacitance] {
+                if {![dict exists $info method] || [dict get $info method] ne "driver_undecided"} continue
+                set pin
+            }]
+            if {[llength $weak]} {
+                append note " The matched value of [join $weak {, }] agrees with the cell at every figure,\
+                    but halving and doubling it do not both move the driver past the bound, so its\
+                    proof is undecided."
+            }
         }
         if {[llength $undecided]} {
             append note " [dict get $results cell] writes the capacitance of [join $undecided {, }] as the\
