@@ -114,3 +114,10 @@ foreach {name row} [list \
 ] {
     check "pending_allows_$name" {pending_refused $row} 0
 }
+
+puts "-- a figure that is no measured error"
+# The guard reads any figure in ns beside the word limit as a measured error,
+# so a driver slew named beside an agreement limit is refused too
+check pending_allows_a_slew_beside_a_limit {
+    guard "brief:capacitance:undecided open: sg13g2_inv_1 at 0.0186 ns cannot move past its agreement limit"
+} 0 -miss "the guard takes any ps, ns or % figure beside bound, limit or against as a measured error"
