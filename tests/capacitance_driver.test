@@ -141,7 +141,7 @@ fails drive_written_not_a_number {
 puts "-- written values from Liberty"
 check drive_written_libs_typ {
     crimp::drive::written $drive_test::library $drive_test::cell CLK
-} {rise 0.00374178 fall 0.00374283}
+} {rise 0.00259392 fall 0.00251971}
 check drive_written_femtofarad {
     dict map {edge value} [crimp::drive::written [case drive_written.lib] $drive_test::cell CLK] {
         format %.6g $value
@@ -193,12 +193,7 @@ puts "-- CLK of sg13g2_dfrbp_1 at typ, driven by sg13g2_inv_1 at 0.0186 ns, Q lo
 set drive_written [crimp::drive::written $drive_test::library $drive_test::cell CLK]
 set drive_proof [crimp::drive::prove $drive_test::cell CLK typ $drive_written -area test/drive_written]
 drive_test::show $drive_proof
-check drive_clk_written_typ {dict get $drive_proof verdict} pass \
-    -miss "charge over the swing (rise 0.00374178, fall 0.00374283 pF) loads the driver more than the\
-    cell does, in both Q states: pin rise delay 24.17 ps into the cell against 27.55 ps lumped (+3.38 ps),\
-    rise transition 18.11 against 21.69 ps (+3.58 ps), fall delay 21.72 against 24.62 ps (+2.91 ps),\
-    fall transition 12.96 against 16.06 ps (+3.10 ps), bound 2 ps; the delay matches at 0.00259 pF\
-    rising and 0.00252 pF falling"
+check drive_clk_written_typ {dict get $drive_proof verdict} pass
 check drive_clk_every_figure_sensitive {
     lsort -unique [lmap entry [dict get $drive_proof sensitivity] {dict get $entry past}]
 } 1
@@ -215,18 +210,26 @@ set drive_kit [crimp::drive::prove $drive_test::cell CLK typ $drive_kit_values -
 drive_test::show $drive_kit
 check drive_clk_kit_values_pass {dict get $drive_kit verdict} pass
 
-puts "-- the written value against the kit's: every figure larger, by the slope"
-check drive_clk_written_above_kit {
+puts "-- the charge over the swing, which the library comment names, misses"
+regexp {sg13g2_dfrbp_1 writes the rise/fall capacitance of CLK [0-9.]+/[0-9.]+ pF \(charge over the swing ([0-9.]+)/([0-9.]+) pF\)} \
+    [crimp::libparse::attribute [crimp::libparse::header $drive_test::library] comment] -> drive_charge_rise drive_charge_fall
+set drive_charge [dict create rise $drive_charge_rise fall $drive_charge_fall]
+set drive_charge_proof [crimp::drive::prove $drive_test::cell CLK typ $drive_charge -area test/drive_charge]
+drive_test::show $drive_charge_proof
+check drive_clk_charge_typ_misses {dict get $drive_charge_proof verdict} miss
+
+puts "-- the charge value against the kit's: every figure larger, by the slope"
+check drive_clk_charge_above_kit {
     lmap {edge quantity} {rise delay rise transition fall delay fall transition} {
-        expr {[dict get $drive_proof figures lumped $edge $quantity] > [dict get $drive_kit figures lumped $edge $quantity]}
+        expr {[dict get $drive_charge_proof figures lumped $edge $quantity] > [dict get $drive_kit figures lumped $edge $quantity]}
     }
 } {1 1 1 1}
-check drive_clk_written_above_kit_by_slope {
+check drive_clk_charge_above_kit_by_slope {
     # rise delay against the line through the half and written capacitors
-    set figures [dict get $drive_proof figures]
+    set figures [dict get $drive_charge_proof figures]
     set slope [expr {([dict get $figures lumped rise delay] - [dict get $figures half rise delay])
-        / (0.5 * [dict get $drive_written rise])}]
-    set expected [expr {$slope * ([dict get $drive_written rise] - [dict get $drive_kit_values rise])}]
+        / (0.5 * [dict get $drive_charge rise])}]
+    set expected [expr {$slope * ([dict get $drive_charge rise] - [dict get $drive_kit_values rise])}]
     set measured [expr {[dict get $figures lumped rise delay] - [dict get $drive_kit figures lumped rise delay]}]
     puts [format "  rise delay %.2f ps above the kit's value, %.2f ps by the slope" \
         [expr {$measured * 1e3}] [expr {$expected * 1e3}]]
@@ -234,7 +237,7 @@ check drive_clk_written_above_kit_by_slope {
 } 1
 
 puts "-- the lumped capacitor against the kit's sg13g2_inv_1 table"
-# Half or twice the written value would read 6.4 ps below or 9.8 ps above the table
+# Half or twice the charge value would read 6.4 ps below or 9.8 ps above the table
 near drive_lumped_rise_delay_kit_table {
     foreach table [crimp::study::tables [dict get [crimp::kit::files] liberty_typ] sg13g2_inv_1] {
         if {[dict get $table table] eq "cell_rise"} {
@@ -242,14 +245,14 @@ near drive_lumped_rise_delay_kit_table {
         }
     }
     set kit [crimp::table::bilinear [dict get $table index_1] [dict get $table index_2] \
-        [dict get $table rows] 0.0186 [dict get $drive_written rise]]
-    puts [format "  rise delay into %.6g pF: %.2f ps, kit table %.2f ps" [dict get $drive_written rise] \
-        [expr {[dict get $drive_proof figures lumped rise delay] * 1e3}] [expr {$kit * 1e3}]]
-    expr {[dict get $drive_proof figures lumped rise delay] - $kit}
+        [dict get $table rows] 0.0186 [dict get $drive_charge rise]]
+    puts [format "  rise delay into %.6g pF: %.2f ps, kit table %.2f ps" [dict get $drive_charge rise] \
+        [expr {[dict get $drive_charge_proof figures lumped rise delay] * 1e3}] [expr {$kit * 1e3}]]
+    expr {[dict get $drive_charge_proof figures lumped rise delay] - $kit}
 } 0 0.002
 
 puts "-- the lumped capacitor that matches the cell's delay"
-set drive_match [crimp::drive::match $drive_proof -area test/drive_match]
+set drive_match [crimp::drive::match $drive_charge_proof -area test/drive_match]
 puts [format "  rise %.6g pF, fall %.6g pF" [dict get $drive_match rise value] [dict get $drive_match fall value]]
 check drive_match_within_tolerance {
     lmap edge {rise fall} {
@@ -260,6 +263,12 @@ check drive_match_passes {
     set matched [dict map {edge result} $drive_match {dict get $result value}]
     dict get [crimp::drive::prove $drive_test::cell CLK typ $matched -area test/drive_match] verdict
 } pass
+# a second search from the charge value lands on the committed value
+check drive_match_gives_the_written_value {
+    lmap edge {rise fall} {
+        expr {abs([dict get $drive_match $edge value] - [dict get $drive_written $edge]) <= 0.001 * [dict get $drive_written $edge]}
+    }
+} {1 1}
 
 puts "-- characterisation writes the value that the driver proves"
 # Stand-in driver that sees its load linearly, 4 ps a fF on delays and 5 ps

@@ -274,3 +274,7 @@ check study_points_round_2_on_the_grown_index {
 fails study_points_round_2_without_the_added_value {
     crimp::verify::study_points [check_round_ctx 0.25] $check_rise typ 2
 } "round 1 added the constrained point 0.25 ns to setup_rising D rise of sg13g2_dfrbp_1 at typ, which the library's index lacks*"
+check plan_names_a_file_of_the_repository_by_its_path_there {
+    dict get [check_plan [file join $crimp::test::root tests cases verify_deck_point.toml] lib \
+        [file join $crimp::test::root tests cases written] cells sg13g2_dfrbp_1 tables setup:D] where
+} tests/cases/verify_deck_point.toml

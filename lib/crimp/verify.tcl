@@ -799,11 +799,17 @@ proc crimp::verify::plan {options} {
     } else {
         set where [dict get $options points]
         set data [crimp::config::toml $where]
+
+        # name a file of the project by its path in the repository
+        set inside [string length [file normalize $root]/]
+        if {[string equal -length $inside [file normalize $root]/ [file normalize $where]]} {
+            set where [string range [file normalize $where] $inside end]
+        }
         set fixed [points $data $where]
         set placed [placed $data $where]
 
         # the specification's points are judged where they lie
-        set judged_as_placed [expr {[file normalize $where] ne [file normalize [file join $root spec crimp.toml]]}]
+        set judged_as_placed [expr {[file normalize [dict get $options points]] ne [file normalize [file join $root spec crimp.toml]]}]
     }
     if {[llength $kinds]} {
         if {!$judged_as_placed} {

@@ -74,6 +74,19 @@ The committed run, of commit 63d7453 with 8 workers (report Step study), had no 
 
 The breakpoints of a hold deck start where the data moves to its old level before the clock edge: in the run before (report Step study, second run), whose breakpoints started 20 ps before the clock edge, every hold value of the fine settings was 1 to 10.4 ps off the 1 ps step, whatever their spacing. Against characterisation's old 20 ps step, a transient costs about 1.35 times as much for the clock and reset decks, 1.5 times for setup and 3.1 times for hold (seconds a transient in the same report). `crimp verify`'s report states both settings and the seconds its fresh runs took.
 
+## Pin capacitance
+
+A pin's capacitance is first measured as the charge drawn from its source over a rail-to-rail ramp, divided by VDD, in each state that `cells/` lists for it. What a timer does with the value is load the pin's driver, so characterisation then proves it by the driver's delay (`crimp::drive::prove`). The kit's sg13g2_inv_1, driven at 0.0186 ns, drives the pin once into the cell in each state and once into a lumped capacitor of the written rise or fall value, and its 50 % delay and 20 to 80 % transition at each pin edge must agree within 5 % or 2 ps. The proof is undecided unless halving and doubling the lumped capacitor each move the driver past that bound.
+
+| proof of the charge value | written value | results `method` |
+|---|---|---|
+| passes | the charge value | `charge` |
+| misses | the lumped value that matches the driver's delay, or, where that leaves a transition outside the bound, the value that brings delay and transition closest (`crimp::drive::match` and `crimp::drive::balance`); it must pass the proof | `driver` |
+| misses, and the matched value is too small to decide | the matched value, where every figure agrees | `driver_undecided` |
+| is undecided | the charge value, unproved | `undecided` |
+
+A matched value that fails its own proof voids the cell's capacitance, and so the cell. The library comment names every pin written from the driver, with its charge value, and every pin whose proof is undecided. At CLK of sg13g2_dfrbp_1 at typ the charge value of 3.74 fF made the driver 2.9 to 3.6 ps slower than the cell, and the written 2.59 fF rising and 2.52 fF falling agree (`tests/capacitance_driver.test`, which also proves the committed value). The D pin is undecided at fast and typ, and stands on the pending list. The sign-off's arcs check compares a written capacitance with its own charge over the swing, within a factor of 1.35, so the driver-matched CLK values stand on the pending list under a `tool:` row, with the proof in its place.
+
 ## Constraints between grid points
 
 `crimp verify` runs a fresh pushout bisection at the unseen points of `spec/crimp.toml`, for every setup and hold table of every cell in a library, both data edges and every corner, and compares it with the table interpolated bilinearly at that point (linear beyond the last index, as OpenSTA does). Its decks include the kit's SPICE file itself, never the netlist that characterisation prepares, and use characterisation's deck builder and pushout judge with every output loaded. The search starts from the interpolated value plus and minus the bound there, must prove that bracket, widening it at most 6 times, and an unproved bracket is an error. The search ends on a bracket no wider than 0.5 ps whose upper end passes (the fresh value) and whose lower end fails, and a point is within its bound only where both ends are. The report also gives the fresh crossing of the margin inside that bracket, and each point's place in its interval on both axes (0 at an index value, above 1 beyond the last one). The bound at a point is the larger of `arc_error_pct` of the fresh value's magnitude and `arc_error_ps` or `constraint_floor_ps`. The command writes `build/verify/report.md` with every point, each table's worst point and the transient count, and a JSON file beside it. It exits with status 1 when a point misses or cannot be judged. Without `-corners` it judges the corners whose folder holds a library and names each corner that holds none; a folder with no library at any corner is refused.
@@ -108,7 +121,7 @@ The delay grid study runs one transient at the middle of every interval of each 
 
 `crimp median` reads the last sign-off run's `report.json` and its reference tables and writes the kit median of each cell at typ and fast (or at the corners of `-corners`), for delay and slew entries and for setup and hold entries. It refuses to write when its corner median differs from the sign-off's own figure by more than 0.01 points.
 
-`crimp run` characterises every cell that `cells/` describes (or those of `-cells`), writes their libraries to `libs/` (or to `-out DIR`) and then judges them as `crimp judge` does. `crimp judge` runs `crimp verify` on a written library twice, at the reference settings: at the six unseen points of the specification (report `build/verify/run.md`) and at each points file of `-points` (by default `libs/grid-middles.toml`, the 11 middles where the constraint grid study of commit 69aa85c found a table over its whole bound; report `build/verify/run-grid-middles.md`). A cell with a point that misses or cannot be judged at a corner is then left out of that corner's library, which is written again from `build/results` without it, or removed when no cell is left, and the command prints why each cell left (how many points missed, and the worst) and exits with status 1. A point misses where either end of its fresh bracket errs by more than the bound; an end that lies on the bound to the last digit is within it. Such a cell or corner goes on the pending list by name with its measured error, which `crimp pending` requires (see Sign-off).
+`crimp run` characterises every cell that `cells/` describes (or those of `-cells`) at every corner (or those of `-corners`), writes their libraries to `build/run-lib`, judges them there as `crimp judge` does, and only then copies the judged libraries to `libs/` (or to `-out DIR`), so that the folder never holds a library that was not judged. `crimp judge` runs `crimp verify` on a written library at the reference settings: at the six unseen points of the specification (report `build/verify/run.md`) and at every check point of each points file of `-points` (by default `libs/verify-points.toml`; report `build/verify/run-verify-points.md`). Every points file is checked against every table before the first transient. A cell with a point that misses or cannot be judged at a corner is then cut out of that corner's judged library file, whose comment gains one sentence naming the cell and why, or the file is removed when no cell is left; the library is never written again from `build/results`, which may hold other tables by then. What missed is left out even where a later verify run stops with an error. The command prints why each cell left (how many points missed, and the worst) and exits with status 1. A point misses where either end of its fresh bracket errs by more than the bound; an end that lies on the bound to the last digit is within it. Such a cell or corner goes on the pending list by name with its measured error, which `crimp pending` requires (see Sign-off).
 
     bin/crimp judge -jobs 8
 
@@ -120,7 +133,15 @@ Two score runs, `crimp verify -lib DIR -seed 1224` and `-seed 1225` on the fast 
 
 The slow corner has no library in `libs/`. The library that `crimp run -jobs 6` wrote at commit 51d8c80 was judged by `crimp judge -jobs 8` at commit 74e672a in 18 min 24 s on 8 cores: all 216 points at the specification's unseen points were within their bound (report Setup and hold at unseen points, committed library), and at the 11 grid middles (report Setup and hold at unseen points, grid middles) 32 of the 396 points missed, every cell at typ (3 points each, worst the hold of D falling at 0.70302/1.8852 ns, +2.5 ps against 2.0 ps) and at slow (7 or 8 points each, worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), so `crimp judge` left every cell out of both. Those misses are the interpolation error between grid points that the grid per table removes (design review, finding S2), as it has at typ. Round 1 at slow (report Constraint grid study, round 1, slow) judged 2,640 middles with 17,274 transients in 41 min on 6 workers and picked 44, worst the setup of D falling at 0.0186/0.70302 ns, 2.18 of its bound on sg13g2_dfrbp_2 (+4.4 ps against 2.0 ps). Its middles are not yet in `cells/`, because the slow tables that CI characterises afresh grow with them, so the slow corner waits for the next rounds and stands on the pending list with its measured error. Each table's largest change of the library of commit 51d8c80 against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach.
 
-The check points follow each table's own index. `crimp points -lib libs -study FILES` writes a points file whose entries each name one table (`tables = ["setup_rising D rise"]`, beside `cells` and `corners`): the middle of the interval of each axis that holds 0.8/0.15 ns, the middle of the last interval of both axes, and, for each table that the last study round (the JSON files of `-study`) studied, its worst middle that the round did not pick. A middle is where interpolation errs most. Note that a table that the last round did not study gets no third point, and that the worst unpicked middle lies on an index value of the other axis (design review, finding G5). `libs/verify-points.toml` was written so for the fast and typical libraries, from their round 2, and CI checks the committed library at its 62 points.
+A check point must test interpolation, so it never lies on its table's own index. `crimp points -lib libs -study FILES` places two points in a grid cell, at a third and two thirds of both axes of the table's own index, in the cells of each table that the table below names. It reads each study round from its JSON file or from its report in `reports/`, and every table of the library must have been studied. The points file records each table's last study round and its index, and `crimp verify` refuses it, before any run, for a table whose index has changed since, and for any point that lies within 0.1 of an interval's width of a grid line or outside the index. The specification's unseen points are judged where they lie, and the verify report gives each point's place in its interval on both axes. `crimp verify -kinds K` runs only the points of some kinds.
+
+| kind | cells |
+|---|---|
+| landing | the cell next to the worst middle that the table's last study round did not pick, on the side of the smaller value of the other axis; every CI run judges its two points |
+| worst | the cell on the other side of that middle, where there is one |
+| split | the cells next to each middle that a study round picked, on both sides of the index value that it became |
+| corner | the cells at the table's four corners |
+| middle | the cell at the middle of the table |
 
 ## Running
 
