@@ -1,6 +1,6 @@
 # Reports
 
-Each report here is written by a command or script of this project and names the run that made it in its first paragraph. None is edited by hand, except Step study, first run, and Step study, second run, whose first paragraphs were added when they were committed and say so, and CI runs, which holds the records of earlier CI runs as the README gave them.
+Each report here is written by a command or script of this project and names the run that made it in its first paragraph. None is edited by hand, except Step study, first run, and Step study, second run, whose first paragraphs were added when they were committed and say so, CI runs, which holds the records of earlier CI runs as the README gave them, and the check points of the judged library, whose one path was shortened as its row says.
 
 | report | written by |
 |---|---|
@@ -37,3 +37,5 @@ Each report here is written by a command or script of this project and names the
 | the same, middles and check points | its second and third runs |
 | Score run, seed 1224 | `crimp verify -lib DIR -seed 1224 -jobs 6` at commit 4381e6d, on a folder holding the fast and typical libraries now in `libs/` |
 | Score run, seed 1225 | the same with `-seed 1225` |
+| Setup and hold at unseen points, judged library (`verify-libs-judged-unseen.md`) | the first verify run of `crimp judge -lib build/run-lib -jobs 6` at commit eae9834 in a clone, on the fast and typical libraries now in `libs/`, at the specification's six points |
+| the same, check points (`verify-libs-judged-check-points.md`) | its second run, at the 530 check points of `libs/verify-points.toml`; the clone's absolute path of that file in the first paragraph was cut to its path in the repository, which `crimp verify` now writes itself |
