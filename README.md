@@ -127,9 +127,9 @@ The delay grid study runs one transient at the middle of every interval of each 
 
 The fast and typical libraries now in `libs/` were characterised afresh on their grown grids, in a clone on cores 2 to 7, by `crimp run -corners fast,typ -jobs 6` at commit be616c7, which took 39 min for both corners and stopped when its matched typical capacitances of D and RESET_B failed their proofs, and then by `crimp characterise -corners typ -tables capacitance -jobs 6` and `crimp liberty -corners fast,typ` at commit eae9834, which balances delay and transition (see Pin capacitance). `crimp judge -lib build/run-lib -jobs 6` at commit eae9834 judged them at the reference settings in 20 min on 6 workers: all 144 points at the specification's unseen points (worst 0.37 of the bound, hold of D rising of sg13g2_dfrbpq_1 at fast, 0.05/0.05 ns, -0.7 ps) and all 530 check points of `libs/verify-points.toml` (worst 0.47 of the bound, setup of D rising of sg13g2_dfrbpq_1 at typ, 0.0316/0.6408 ns, +0.5 ps) were within their bound, and no cell was left out (reports Setup and hold at unseen points, judged library, and its check points). `libs/verify-points.toml` was written by `crimp points -lib libs -study reports/constraint-grid-study-round-1-fast.md,reports/constraint-grid-study-round-2-fast.md,reports/constraint-grid-study-round-1-typ.md,reports/constraint-grid-study-round-2-typ.md` at commit d0a8dab: 48 landing, 22 worst, 220 split, 192 corner and 48 middle points. Their constraint tables differ from those of the earlier libraries by at most a few hundredths of a ps, where the grown points were searched from other neighbours. The paragraphs below record how the grids were grown and judged before.
 
-The fast library in `libs/` has the grid per table. Its cells were characterised by `crimp characterise -jobs 6` at commit b591419, every cell at every corner in 64 min 25 s on 6 cores while a CI run used the other two, with the crossing and the Newton steps. Round 1 of the constraint grid study at fast (report Constraint grid study, round 1, fast) judged 2,640 middles with 17,049 transients in 27 min on 6 workers and picked 13, all in the tables of D falling: two constrained points of the hold table of each cell and one or two of each axis of the setup table, worst the setup of D falling at 0.70302/2.5074 ns, 1.01 of its bound (-2.0 ps against 2.0 ps). `crimp grid` added them to `cells/`, and `crimp characterise -corners fast -grow setup:D,hold:D -jobs 2` at commit 30a9085 measured the 147 new points with 966 transients in 272 s on 2 cores. Round 2 at fast (report Constraint grid study, round 2, fast) judged the 302 middles of the halves of those intervals and picked none, worst 0.36 of the bound, so the rounds end there at fast. `crimp liberty -corners fast` wrote the library, and `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit e37d434, with the round's lines in `cells/` uncommitted, judged it at the reference settings in 22 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 30 of the new check points were within their bound (reports Setup and hold at unseen points, fast library of the grid per table, with its middles and check points).
+The fast grid per table was grown as follows. The cells of the earlier fast library were characterised by `crimp characterise -jobs 6` at commit b591419, every cell at every corner in 64 min 25 s on 6 cores while a CI run used the other two, with the crossing and the Newton steps. Round 1 of the constraint grid study at fast (report Constraint grid study, round 1, fast) judged 2,640 middles with 17,049 transients in 27 min on 6 workers and picked 13, all in the tables of D falling: two constrained points of the hold table of each cell and one or two of each axis of the setup table, worst the setup of D falling at 0.70302/2.5074 ns, 1.01 of its bound (-2.0 ps against 2.0 ps). `crimp grid` added them to `cells/`, and `crimp characterise -corners fast -grow setup:D,hold:D -jobs 2` at commit 30a9085 measured the 147 new points with 966 transients in 272 s on 2 cores. Round 2 at fast (report Constraint grid study, round 2, fast) judged the 302 middles of the halves of those intervals and picked none, worst 0.36 of the bound, so the rounds end there at fast. `crimp liberty -corners fast` wrote the library, and `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit e37d434, with the round's lines in `cells/` uncommitted, judged it at the reference settings in 22 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 30 of the new check points were within their bound (reports Setup and hold at unseen points, fast library of the grid per table, with its middles and check points).
 
-The typical library in `libs/` has the grid per table as well. Round 1 at typ (report Constraint grid study, round 1, typ) judged 2,640 middles with 17,096 transients in 31 min on 6 workers and picked 24, in the tables of D falling and in the setup of D rising, worst the hold of D falling at 0.70302/1.8852 ns, 1.23 of its bound (+2.5 ps against 2.0 ps). `crimp characterise -corners typ -grow setup:D,hold:D -jobs 2` at commit 4381e6d measured the 281 new points with 1,889 transients in 652 s on 2 cores, and round 2 (report Constraint grid study, round 2, typ) judged the 596 middles of the halves of those intervals with 3,813 transients and picked none, worst 0.44 of the bound. `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit 4381e6d, with the rounds' lines in `cells/` uncommitted, judged it at the reference settings in 26 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 32 check points were within their bound (reports Setup and hold at unseen points, typical library of the grid per table, with its middles and check points). The kit median by cell of both libraries (report Kit median by cell, committed library, from the CI run of commit 897cbe6) is 2.36 % on delays and slews and 7.23 % on setup and hold at typ, and 2.55 % and 7.97 % at fast, for all cells.
+The typical grid was grown the same way. Round 1 at typ (report Constraint grid study, round 1, typ) judged 2,640 middles with 17,096 transients in 31 min on 6 workers and picked 24, in the tables of D falling and in the setup of D rising, worst the hold of D falling at 0.70302/1.8852 ns, 1.23 of its bound (+2.5 ps against 2.0 ps). `crimp characterise -corners typ -grow setup:D,hold:D -jobs 2` at commit 4381e6d measured the 281 new points with 1,889 transients in 652 s on 2 cores, and round 2 (report Constraint grid study, round 2, typ) judged the 596 middles of the halves of those intervals with 3,813 transients and picked none, worst 0.44 of the bound. `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit 4381e6d, with the rounds' lines in `cells/` uncommitted, judged it at the reference settings in 26 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 32 check points were within their bound (reports Setup and hold at unseen points, typical library of the grid per table, with its middles and check points). The kit median by cell of both libraries (report Kit median by cell, committed library, from the CI run of commit 897cbe6) is 2.36 % on delays and slews and 7.23 % on setup and hold at typ, and 2.55 % and 7.97 % at fast, for all cells.
 
 Two score runs, `crimp verify -lib DIR -seed 1224` and `-seed 1225` on the fast and typical libraries now in `libs/`, drew six points a table each at the reference settings (reports Score run, seed 1224, and Score run, seed 1225). All 144 points of each were within their bound, in 247 s and 272 s on 6 workers. A score run is for review and never a gate.
 
