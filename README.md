@@ -174,6 +174,8 @@ The project needs the `signoff` command of this machine (`signoff help models`).
     signoff run signoff/crimp.toml
     signoff run signoff/crimp-lib.toml
 
+Both also leave their arcs check open on the pin capacitances that Crimp writes from the driver's delay, which the check compares with its own charge over the swing (pending rows `crimp:arcs:*/capacitance/*` and `crimp-lib:arcs:*/capacitance/*`, see Pin capacitance).
+
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. CI accepts PASS or OPEN and fails on anything else.
 
 CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner, or `NAME:liberty:CORNER/present` for a corner where it holds no library (`-lib DIR` names another library). The other way round, every described cell that a corner's library leaves out, and every corner with no library, must stand on the list under such a key, or `crimp pending` fails.
@@ -184,18 +186,18 @@ The configuration of `libs/` also bounds the kit median of the setup and hold ta
 
 `.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, checks with `crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs` that every corner of the limits holds the sample cell either afresh or in `libs/` (and fails where one does not), runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml -kinds landing` at the corners that hold a library, which runs the two check points of each table in the cell next to its worst unpicked middle (`crimp judge` ran every check point when it wrote `libs/`), and `signoff run signoff/crimp-lib.toml`. The fresh sample moves to typ in the commit that puts sg13g2_dfrbp_1 into `libs/slow`, not before, so that some run of every landing simulates 0.90 V. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit 897cbe6 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 52 min 36 s (3156 s), over the 45 minutes, while round 2 of the constraint grid study at slow used cores 2 to 5. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open item is the slow corner, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 62 of 62 on the committed library at fast and typ, and `tclsh tests/all.tcl` at 815 passed, 0 failed, with one listed miss. The steps of that run took:
+The run of commit 0e353d7 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 40 min 14 s (2414 s), while the other six cores were idle. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library, and the driver-matched CLK capacitance, which its arcs check compares with the charge over the swing), `signoff/crimp-lib.toml` at SIGNOFF OPEN (the slow corner, which `libs/` leaves out, and the same capacitance item), `crimp corners` holding sg13g2_dfrbp_1 at every corner, `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 48 of 48 landing check points on the committed library at fast and typ, and `tclsh tests/all.tcl` at 1099 passed, 0 failed, with three listed misses. The steps of that run took:
 
 | step | seconds |
 |---|---|
-| characterisation of sg13g2_dfrbp_1 at slow | 2076 |
-| `crimp verify` at slow, 24 points, 161 transients | 232 |
-| `signoff run signoff/crimp.toml`, of which its two planted faults took 308 | 322 |
-| `crimp verify` of `libs/`, 62 points at fast and typ, 436 transients | 390 |
-| `signoff run signoff/crimp-lib.toml` and the kit median | 51 |
-| unit tests | 81 |
+| characterisation of sg13g2_dfrbp_1 at slow, the driver proofs of its pin capacitances included | 1609 |
+| `crimp verify` at slow, 24 points, 161 transients | 201 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 270 | 284 |
+| `crimp verify` of `libs/`, 48 landing points at fast and typ, 254 transients | 181 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 44 |
+| unit tests | 92 |
 
-The run of commit b591419 failed at the master-latch fault, whose rebuild was void (report CI runs, design review S3).
+The commits after 0e353d7 change only the README. The run of commit b591419 failed at the master-latch fault, whose rebuild was void (report CI runs, design review S3).
 
 Earlier CI runs and their timings are in `reports/` (CI runs).
 

@@ -48,3 +48,14 @@ In that run of commit 08f09fa the tables took these transients, the same in ever
 A constraint table of 121 points took 8.7 to 10.5 transients a point for both criteria, including one reference run a point, with the search of the passing end by walks and halvings. The 6 x 6 tables of the earlier search took 16 to 22 a point. The delay tables are 7 slews by 10 loads, one ngspice session a load.
 
 The next run, of commit 792e4a4, which differs from 08f09fa only in README, `reports/` and pending text, took 38 min 31 s (2311 s) with the same outcome. Its characterisation took 1866 s, its planted faults 177 s and its two checks of `libs/` 126 s. The same transients have taken from 1866 s (commit 792e4a4) to 2402 s (commit cfde15b) of characterisation on this machine, so the margin of the run of 08f09fa, 18 s, does not hold on a slower run. Earlier runs took 42 min 23 s (cb61fe1), 46 min 56 s (a5b4891, with a pool that left a table to run alone, since mended) and 48 min 17 s (cfde15b). Since then the master-latch fault's rebuild searches the pushout criterion alone (its faults took 216 s against 312 s), each delay load runs in one session, and the constraint decks save only their measured nodes. The two checks of the committed library took 139 s. The budget is still not met reliably, and `brief:ci:time_budget` stands on the pending list.
+
+The run of commit 897cbe6 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 52 min 36 s (3156 s), over the 45 minutes, while round 2 of the constraint grid study at slow used cores 2 to 5. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open item is the slow corner, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 62 of 62 on the committed library at fast and typ, and `tclsh tests/all.tcl` at 815 passed, 0 failed, with one listed miss. The steps of that run took:
+
+| step | seconds |
+|---|---|
+| characterisation of sg13g2_dfrbp_1 at slow | 2076 |
+| `crimp verify` at slow, 24 points, 161 transients | 232 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 308 | 322 |
+| `crimp verify` of `libs/`, 62 points at fast and typ, 436 transients | 390 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 51 |
+| unit tests | 81 |
