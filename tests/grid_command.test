@@ -8,10 +8,16 @@ proc grid_study {name} {
     return [json::json2dict $text]
 }
 
+# The descriptions that the made-up rounds are added to: a copy of cells/
+# as it stood before its slow rounds, so that the cases' slow round 1 is new
+proc grid_cells {} {
+    file join $crimp::test::root tests cases grid_cells
+}
+
 # Copy the descriptions to a scratch folder, for crimp grid to write there
 proc grid_folder {name} {
     set folder [scratch grid_$name]
-    file copy [file join $crimp::test::root cells] $folder
+    file copy [grid_cells] [file join $folder cells]
     return $folder
 }
 
@@ -29,7 +35,7 @@ proc grid_append {folder study} {
 # Copies in a folder that differ from the committed descriptions
 proc grid_changed {folder} {
     set changed {}
-    foreach path [lsort [glob [file join $crimp::test::root cells *.tcl]]] {
+    foreach path [lsort [glob [file join [grid_cells] *.tcl]]] {
         set copy [file join $folder cells [file tail $path]]
         set texts {}
         foreach file [list $path $copy] {
@@ -184,9 +190,10 @@ puts "-- crimp grid on a copy of the tree"
 # crimp grid there, giving its exit status and output
 proc grid_command {name args} {
     set folder [scratch grid_command_$name]
-    foreach part {bin lib cells spec signoff} {
+    foreach part {bin lib spec signoff} {
         file copy [file join $crimp::test::root $part] $folder
     }
+    file copy [grid_cells] [file join $folder cells]
     set status [catch {exec tclsh [file join $folder bin crimp] grid {*}$args 2>@1} output]
     regsub {\nchild process exited abnormally$} $output "" output
     list $status [string map [list $folder/ ""] $output] [grid_changed $folder]
@@ -218,4 +225,36 @@ check command_grid_not_json {
 check command_grid_missing_study {
     lassign [grid_command missing -study [file join $crimp::test::root build test absent.json]] status output changed
     list $status [string match "crimp: cannot read study results *absent.json" $output] $changed
+} {1 1 {}}
+
+puts "-- crimp grid from a round's report"
+# The report of a round gives the same lines as its JSON file
+check command_grid_report_as_json {
+    set json [grid_command report_json -study [case grid_slow_round1.json]]
+    set report [grid_command report_md -study [case grid_slow_round1.md]]
+    set texts {}
+    foreach name {report_json report_md} {
+        set fd [open [file join $crimp::test::root build test grid_command_$name cells sg13g2_dfrbp_1.tcl]]
+        lappend texts [read $fd]
+        close $fd
+    }
+    list [lindex $report 0] [lindex $report 1] [expr {$json eq $report}] \
+        [expr {[lindex $texts 0] eq [lindex $texts 1]}]
+} {0 {grid: added 2 lines to cells/sg13g2_dfrbp_1.tcl
+grid: added 1 lines to cells/sg13g2_dfrbpq_1.tcl} 1 1}
+check grid_report_picks {
+    set study [crimp::verify::report_picks [case grid_slow_round1.md]]
+    list [dict get $study command] [dict get $study commit] [dict get $study round] \
+        [lmap pick [dict get $study picks] {list [dict get $pick cell] [dict get $pick axis] \
+            [dict get $pick middle] [dict get $pick share]}]
+} {{crimp study -corners slow -round 1} 51d8c80 1 {{sg13g2_dfrbp_1 related 0.70302 1.62} {sg13g2_dfrbp_1 constrained 0.0381 2.03} {sg13g2_dfrbp_1 constrained 0.1392 0.74} {sg13g2_dfrbpq_1 related 1.07634 0.58}}}
+check command_grid_report_off_middle {
+    lassign [grid_command report_off_middle -study [case grid_report_off_middle.md]] status output changed
+    list $status [string match "crimp: *the picked point 0.0391/0.70302 does not lie at the middle of 0.0186 to 0.0576 ns*" \
+        $output] $changed
+} {1 1 {}}
+check command_grid_report_no_commit {
+    lassign [grid_command report_no_commit -study [case grid_report_no_commit.md]] status output changed
+    list $status [string match "crimp: *grid_report_no_commit.md does not say which command and commit wrote it" \
+        $output] $changed
 } {1 1 {}}

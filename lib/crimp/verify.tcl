@@ -505,6 +505,52 @@ proc crimp::verify::read_study {path} {
     return [dict create round $round intervals $intervals]
 }
 
+# The picks of one study round, from its report in reports/
+#   For crimp grid, where the round's JSON file is gone: the command and
+#   commit from the report's first paragraph, and each picked interval's
+#   middle on its axis from the table of each interval's worst point. The
+#   middle must lie halfway along the interval that the line names. Returns
+#   a dict as the JSON file holds it: command, commit, round and picks.
+proc crimp::verify::report_picks {path} {
+    set study [read_study $path]
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    if {![regexp -line {^Written by `([^`]+)` at commit ([0-9a-f]+(?: \(with uncommitted changes\))?) from } \
+            $text -> command commit]} {
+        error "$path does not say which command and commit wrote it"
+    }
+    set picks {}
+    foreach line [split $text \n] {
+        set fields [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
+        if {[llength $fields] != 10 || [lindex $fields 9] ne "yes"} {
+            continue
+        }
+        lassign $fields corner cell check edge axis interval point - share
+        if {![regexp {^(\S+) to (\S+)$} $interval -> low high]
+                || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+            error "$path: garbled interval \"$interval\" in line: $line"
+        }
+        regexp {^(\S+) (\S+)$} $check -> type pin
+        lassign [split $point /] constrained related
+        set middle [expr {$axis eq "constrained" ? $constrained : $related}]
+        if {[format %.6g [expr {($low + $high) / 2.0}]] != [format %.6g $middle]} {
+            error "$path: the picked point $point does not lie at the middle of $low to $high ns\
+                on its $axis axis, in line: $line"
+        }
+        lappend picks [dict create cell $cell corner $corner timing_type $type pin $pin edge $edge \
+            axis $axis middle $middle share $share]
+    }
+    set count [llength [lmap interval [dict get $study intervals] {
+        if {![dict get $interval picked]} continue
+        set interval
+    }]]
+    if {$count != [llength $picks]} {
+        error "$path: [llength $picks] picked lines read of $count"
+    }
+    return [dict create command $command commit $commit round [dict get $study round] picks $picks]
+}
+
 # Intervals of a study's JSON results, each interval's worst point once
 proc crimp::verify::study_intervals {study where} {
     foreach key {round points picks} {
