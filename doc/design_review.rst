@@ -1275,12 +1275,14 @@ points, capacitance proof and the CI sample) follow them.
        nor ``libs/`` holds for the sample cell.
      - ``crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs``
        runs in CI after the fresh Liberty and fails on such a corner. The
-       fresh sample stays at slow until sg13g2_dfrbp_1 is in ``libs/slow``,
-       as the architecture's Continuous integration section says, so the
-       move to typ and its timed split wait for the slow rounds.
+       fresh sample stayed at slow until sg13g2_dfrbp_1 was in ``libs/slow``,
+       as the architecture's Continuous integration section says; it moved
+       to typ in the commit that put the slow library into ``libs/``, and
+       CI judges ``libs/slow`` at its landing check points.
      - ``command_sample_every_corner``, ``command_sample_cell_at_no_corner``,
        ``command_sample_corner_missing``, ``command_sample_two_libraries``
-     - built; the move of the sample waits for issue 18
+     - built; the sample moved to typ with the slow library (report CI
+       runs)
    * - J1
      - With the fresh sample at typ and no slow library in ``libs/``, no CI
        run would simulate 0.90 V.

@@ -6,6 +6,9 @@ namespace eval crimp::test {
     variable missed {}
     variable failures {}
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # the corner at which .ci/run characterises sg13g2_dfrbp_1 afresh, whose
+    # results and Liberty in build/ the tests of the CI sample read
+    variable sample_corner typ
 }
 
 # Run one case: body must return expected

@@ -1,7 +1,9 @@
 # Merge of a partial run with earlier results
 
 set merge_old [crimp::liberty::read_results [case liberty_complete.json]]
-set merge_desc [crimp::desc::cell sg13g2_dfrbp_1]
+# the description as it stood before the slow rounds, whose grid the
+# fixture's slow index still fits
+set merge_desc [crimp::desc::load [case grid_cells/sg13g2_dfrbp_1.tcl]]
 
 # Build a context on a grid, and a fresh run that remade the CLK arcs
 proc merge_context {grid} {

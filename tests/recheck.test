@@ -3,8 +3,8 @@
 namespace eval recheck {
     variable root $crimp::test::root
     variable cell sg13g2_dfrbp_1
-    # CI characterises the sample afresh at slow alone (.ci/run)
-    variable corner slow
+    # CI characterises the sample afresh at one corner alone (.ci/run)
+    variable corner $crimp::test::sample_corner
     variable liberty [file join $root build lib $corner \
         [crimp::liberty::library_name [crimp::config::corner $corner]].lib]
 
@@ -240,24 +240,45 @@ proc recheck::read_tables {path cell} {
             }
             dict set result $type $edge $table
         }
+        # each table may have its own index; the pick needs points of both
         set rise [dict get $result $type rise]
         set fall [dict get $result $type fall]
         foreach index {index_1 index_2} {
-            if {[dict get $rise $index] ne [dict get $fall $index]} {
-                error "$path: $cell D $type: rise and fall have different $index"
+            if {[llength [shared [dict get $rise $index] [dict get $fall $index]]] == 0} {
+                error "$path: $cell D $type: rise and fall share no $index value"
             }
         }
     }
     return $result
 }
 
+# Positions of the values of one index that the other also holds, as pairs
+proc recheck::shared {one other} {
+    set pairs {}
+    set i 0
+    foreach value $one {
+        set j [lsearch -real -exact $other $value]
+        if {$j >= 0} {
+            lappend pairs $i $j
+        }
+        incr i
+    }
+    return $pairs
+}
+
 # Pick the grid point where rise and fall differ most, the first on a tie
+#   Each table may have its own index, so only points that both hold count.
 proc recheck::pick {rise fall} {
     set best {}
     set widest -1.0
     set rows [dict get $rise values]
-    foreach dslew [dict get $rise index_1] up $rows down [dict get $fall values] {
-        foreach cslew [dict get $rise index_2] a $up b $down {
+    set columns [shared [dict get $rise index_2] [dict get $fall index_2]]
+    foreach {i j} [shared [dict get $rise index_1] [dict get $fall index_1]] {
+        set dslew [lindex [dict get $rise index_1] $i]
+        foreach {k l} $columns {
+            set cslew [lindex [dict get $rise index_2] $k]
+            set a [lindex $rows $i $k]
+            set b [lindex [dict get $fall values] $j $l]
             if {abs($a - $b) > $widest} {
                 set widest [expr {abs($a - $b)}]
                 set best [dict create dslew $dslew cslew $cslew rise $a fall $b]
@@ -600,9 +621,14 @@ proc recheck::read_passfail {path cell type edge dslew cslew} {
         error "$path: $cell D $type has no passfail $table"
     }
 
-    # pick the value at the point, D slew on the rows
-    set row [position constrained [dict get $results index constrained] $dslew]
-    set column [position related [dict get $results index related] $cslew]
+    # pick the value at the point, D slew on the rows, on the table's own
+    # index where it has one
+    set index [dict get $results index]
+    if {[dict exists $arc index $table]} {
+        set index [dict get $arc index $table]
+    }
+    set row [position constrained [dict get $index constrained] $dslew]
+    set column [position related [dict get $index related] $cslew]
     set value [lindex [dict get $arc passfail $table] $row $column]
     if {![string is double -strict $value]} {
         error "$path: $cell D $type passfail $table holds \"$value\" at row $row, column $column"
@@ -719,6 +745,24 @@ near "reader: 1ps time_unit scales to ns" {
     lindex [dict get [recheck::read_tables $scaled sg13g2_dfrbp_1] setup_rising rise values] 1 1
 } 4e-05 1e-12
 
+check "reader: a table with its own index" {
+    set text [string map {{index_1 ("0.1, 0.2");
+          index_2 ("0.3, 0.4");
+          values ("0.015, 0.020", "0.030, 0.025");} {index_1 ("0.1, 0.15, 0.2");
+          index_2 ("0.3, 0.4");
+          values ("0.015, 0.020", "0.017, 0.021", "0.030, 0.025");}} $template]
+    set own [recheck::fixture $folder own_index $text]
+    set table [dict get [recheck::read_tables $own sg13g2_dfrbp_1] setup_rising fall]
+    list [dict get $table index_1] [dict get $table values]
+} {{0.1 0.15 0.2} {{0.015 0.02} {0.017 0.021} {0.03 0.025}}}
+fails "reader: rise and fall with no shared index value" {
+    set text [string map {{index_1 ("0.1, 0.2");
+          index_2 ("0.3, 0.4");
+          values ("0.015, 0.020", "0.030, 0.025");} {index_1 ("0.12, 0.25");
+          index_2 ("0.3, 0.4");
+          values ("0.015, 0.020", "0.030, 0.025");}} $template]
+    recheck::read_tables [recheck::fixture $folder no_shared $text] sg13g2_dfrbp_1
+} "*sg13g2_dfrbp_1 D setup_rising: rise and fall share no index_1 value"
 fails "reader: missing file" {
     recheck::read_tables [file join $folder absent.lib] sg13g2_dfrbp_1
 } "no Liberty at *absent.lib"
@@ -777,6 +821,21 @@ check "pick: fall above rise at a wider gap" {
 check "pick: tie keeps the first point" {
     dict get [recheck::pick $rise $rise] cslew
 } 0.3
+# Tables with their own index: the widest gap at a point that only one
+# table holds does not count, in both orders
+set grown {index_1 {0.1 0.15 0.2} index_2 {0.3 0.35 0.4} values {{0.01 0.5 0.02} {0.6 0.7 0.8} {0.03 0.9 0.04}}}
+set other {index_1 {0.1 0.2} index_2 {0.3 0.4} values {{0.01 0.025} {0.05 0.04}}}
+check "pick: own indexes, grown table first" {
+    set best [recheck::pick $grown $other]
+    list [dict get $best dslew] [dict get $best cslew] [dict get $best rise] [dict get $best fall]
+} {0.2 0.3 0.03 0.05}
+check "pick: own indexes, grown table second" {
+    set best [recheck::pick $other $grown]
+    list [dict get $best dslew] [dict get $best cslew] [dict get $best rise] [dict get $best fall]
+} {0.2 0.3 0.05 0.03}
+check "pick: no shared point" {
+    recheck::pick {index_1 {0.1} index_2 {0.3} values {{0.01}}} {index_1 {0.2} index_2 {0.3} values {{0.01}}}
+} {}
 
 # Criterion cases
 
@@ -995,6 +1054,18 @@ check "results: setup rise value with D slew on the rows" {
 check "results: hold fall value" {
     recheck::read_passfail $path sg13g2_dfrbp_1 hold_rising fall 0.1 0.5
 } -0.09
+# A hold table with its own index, one related value more than the
+# results' index: the value at 0.5 ns is the table's last column, not the
+# third, which the results' index would give
+check "results: hold fall value on the table's own index" {
+    set own {"index": {"fall_constraint": {"constrained": [0.1, 0.2], "related": [0.3, 0.4, 0.45, 0.5]}},
+        "passfail": {"rise_constraint": [[-0.01, -0.02, -0.03], [-0.04, -0.05, -0.06]],
+                     "fall_constraint": [[-0.07, -0.08, -0.085, -0.09], [-0.10, -0.11, -0.115, -0.12]]}}
+    set grown [recheck::results_fixture $folder own_index $results_template $own]
+    list [recheck::read_passfail $grown sg13g2_dfrbp_1 hold_rising fall 0.1 0.5] \
+        [recheck::read_passfail $grown sg13g2_dfrbp_1 hold_rising fall 0.2 0.45] \
+        [recheck::read_passfail $grown sg13g2_dfrbp_1 hold_rising rise 0.1 0.5]
+} {-0.09 -0.115 -0.03}
 fails "results: missing file" {
     recheck::read_passfail [file join $folder absent.json] sg13g2_dfrbp_1 setup_rising rise 0.1 0.3
 } "no results at *absent.json"

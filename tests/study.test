@@ -89,14 +89,15 @@ fails study_arc_of_wrong_type {crimp::study::arc_of $study_desc Q RESET_B preset
 fails study_arc_of_when {crimp::study::arc_of $study_desc Q CLK rising_edge "D"} \
     "sg13g2_dfrbp_1 has no rising_edge arc CLK to Q when \"D\" in its description"
 
-puts "-- one study point on a grid point of the slow library"
+puts "-- one study point on a grid point of the CI sample's library"
 # The study runs the kit's own netlist through a fresh deck; on a grid
 # point its value must match the characterised table, edge for edge.
-set study_slow [file join $crimp::test::root build lib slow [crimp::liberty::library_name [crimp::config::corner slow]].lib]
+set study_sample [file join $crimp::test::root build lib $crimp::test::sample_corner \
+    [crimp::liberty::library_name [crimp::config::corner $crimp::test::sample_corner]].lib]
 proc study_on_grid {} {
-    set corner [crimp::config::corner slow]
+    set corner [crimp::config::corner $crimp::test::sample_corner]
     set ctx [crimp::verify::context sg13g2_dfrbp_1 $corner [crimp::config::spec] characterise]
-    set group [lmap table [crimp::study::tables $::study_slow sg13g2_dfrbp_1] {
+    set group [lmap table [crimp::study::tables $::study_sample sg13g2_dfrbp_1] {
         if {[dict get $table related_pin] ne "CLK" || [dict get $table pin] ne "Q"} continue
         set table
     }]

@@ -71,7 +71,8 @@ check grid_lines_of_a_round {
 } [list {grid related {0.3} "round 2 of the constraint grid study at commit abc1234 found the interpolated table over half its bound at these middles, worst 1.20 of the bound at 0.3 ns (Constraint grid study, round 2)" -table {fast hold_rising D rise} -round 2} \
     {grid constrained {0.25 0.4} "round 2 of the constraint grid study at commit abc1234 found the interpolated table over half its bound at these middles, worst 0.90 of the bound at 0.4 ns (Constraint grid study, round 2)" -table {slow setup_rising D fall} -round 2}]
 check grid_lines_load_back {
-    set fd [open [crimp::desc::path sg13g2_dfrbp_1]]
+    # the description as it stood before the slow rounds
+    set fd [open [case grid_cells/sg13g2_dfrbp_1.tcl]]
     set text [read $fd]
     close $fd
     set path [file join [scratch study_rounds] sg13g2_dfrbp_1.tcl]

@@ -14,11 +14,11 @@ The corners and limits are stated once in `signoff/crimp.limits.toml`, and the m
 
 | cell | arcs | characterised at | in `libs/` at |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), setup and hold of D, pin capacitance | fast, typ, slow | fast, typ |
-| sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the kit's load axis to 0.6 pF | fast, typ, slow | fast, typ |
-| sg13g2_dfrbpq_1 | CLK to Q, RESET_B to Q (clear), setup and hold of D, pin capacitance | fast, typ, slow | fast, typ |
+| sg13g2_dfrbp_1 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), setup and hold of D, pin capacitance | fast, typ, slow | fast, typ, slow |
+| sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the kit's load axis to 0.6 pF | fast, typ, slow | fast, typ, slow |
+| sg13g2_dfrbpq_1 | CLK to Q, RESET_B to Q (clear), setup and hold of D, pin capacitance | fast, typ, slow | fast, typ, slow |
 
-The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run`, or by `crimp liberty` from results that the study rounds have grown, and committed with the commit and command that wrote it in its comment. The fast and typical corners have one, with the grid per table. At slow every cell of the last judged library missed the bound of its setup or hold tables between grid points, so `crimp judge` left it out, and each such corner stands on the pending list, `signoff/pending`, with every cell's measured error (see Constraints between grid points). Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list with its reason. The list is printed by every CI run.
+The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run`, or by `crimp liberty` from results that the study rounds have grown, and committed with the commit and command that wrote it in its comment. Every corner has one, with the grid per table, and `crimp judge` left no cell out of any (see Constraints between grid points). A cell that `crimp judge` leaves out of a corner stands on the pending list, `signoff/pending`, with its measured error. Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list with its reason. The list is printed by every CI run.
 
 ## Method
 
@@ -99,7 +99,7 @@ A points file holds `[[unseen]]` entries with `constrained_ns` and `related_ns`,
 
 `crimp study` is the constraint grid study, and `crimp study -kind delay` the delay grid study. At every corner (or those of `-corners`) the constraint grid study runs the same fresh search, at characterisation's transient settings, at the middle of every interval of each axis of each setup and hold table, at every index value of the other axis. It compares the crossing of the margin inside the fresh bracket with the table interpolated there, so that the bracket's width does not count, and lists each interval's worst error as a share of its bound. An interval whose share exceeds 0.5 is picked, and its middle goes into that one table, because each (cell, corner, check, data edge) has its own constraint index. OpenSTA reads such a table by its own `index_1` and `index_2` and interpolates it exactly as `crimp verify` does (`tests/sta_index.test`).
 
-The study runs in rounds. `crimp grid` appends the middles that a round picked to the descriptions in `cells/`, as `grid` lines with `-table {CORNER CHECK PIN EDGE}` and `-round N` and a reason that names the round and its commit, and `crimp characterise -grow setup:D,hold:D` then measures only the new points of those tables, keeping every earlier point that the grown index still holds. The next round studies only the halves of the intervals that the round before split. The rounds stop when one picks nothing, or after round 4.
+The study runs in rounds. `crimp grid` appends the middles that a round picked to the descriptions in `cells/`, as `grid` lines with `-table {CORNER CHECK PIN EDGE}` and `-round N` and a reason that names the round and its commit, and `crimp characterise -grow setup:D,hold:D` then measures only the new points of those tables, keeping every earlier point that the grown index still holds. `crimp grid -study FILE` reads a round's JSON file (by default `build/study/report.json`) or, where that file is gone, the round's report, which names the command and commit that wrote it and whose picked intervals each give their middle. The next round studies only the halves of the intervals that the round before split. The rounds stop when one picks nothing, or after round 4.
 
     bin/crimp study -lib build/lib -jobs 8
     bin/crimp grid
@@ -125,15 +125,15 @@ The delay grid study runs one transient at the middle of every interval of each 
 
     bin/crimp judge -jobs 8
 
-The fast and typical libraries now in `libs/` were characterised afresh on their grown grids, in a clone on cores 2 to 7, by `crimp run -corners fast,typ -jobs 6` at commit be616c7, which took 39 min for both corners and stopped when its matched typical capacitances of D and RESET_B failed their proofs, and then by `crimp characterise -corners typ -tables capacitance -jobs 6` and `crimp liberty -corners fast,typ` at commit eae9834, which balances delay and transition (see Pin capacitance). `crimp judge -lib build/run-lib -jobs 6` at commit eae9834 judged them at the reference settings in 20 min on 6 workers: all 144 points at the specification's unseen points (worst 0.37 of the bound, hold of D rising of sg13g2_dfrbpq_1 at fast, 0.05/0.05 ns, -0.7 ps) and all 530 check points of `libs/verify-points.toml` (worst 0.47 of the bound, setup of D rising of sg13g2_dfrbpq_1 at typ, 0.0316/0.6408 ns, +0.5 ps) were within their bound, and no cell was left out (reports Setup and hold at unseen points, judged library, and its check points). `libs/verify-points.toml` was written by `crimp points -lib libs -study reports/constraint-grid-study-round-1-fast.md,reports/constraint-grid-study-round-2-fast.md,reports/constraint-grid-study-round-1-typ.md,reports/constraint-grid-study-round-2-typ.md` at commit d0a8dab: 48 landing, 22 worst, 220 split, 192 corner and 48 middle points. Their constraint tables differ from those of the earlier libraries by at most a few hundredths of a ps, where the grown points were searched from other neighbours. The paragraphs below record how the grids were grown and judged before.
+The fast and typical libraries now in `libs/` were characterised afresh on their grown grids, in a clone on cores 2 to 7, by `crimp run -corners fast,typ -jobs 6` at commit be616c7, which took 39 min for both corners and stopped when its matched typical capacitances of D and RESET_B failed their proofs, and then by `crimp characterise -corners typ -tables capacitance -jobs 6` and `crimp liberty -corners fast,typ` at commit eae9834, which balances delay and transition (see Pin capacitance). `crimp judge -lib build/run-lib -jobs 6` at commit eae9834 judged them at the reference settings in 20 min on 6 workers: all 144 points at the specification's unseen points (worst 0.37 of the bound, hold of D rising of sg13g2_dfrbpq_1 at fast, 0.05/0.05 ns, -0.7 ps) and all 530 check points of `libs/verify-points.toml` (worst 0.47 of the bound, setup of D rising of sg13g2_dfrbpq_1 at typ, 0.0316/0.6408 ns, +0.5 ps) were within their bound, and no cell was left out (reports Setup and hold at unseen points, judged library, and its check points). `libs/verify-points.toml` was written for those two corners by `crimp points -lib libs -study` with the four round reports of fast and typ at commit d0a8dab (530 points), and written again with the three round reports of slow added at commit 44eaa23, with the slow library in `libs/` uncommitted: its 530 points at fast and typ are unchanged, and it holds 954 in all, 72 landing, 38 worst, 490 split, 282 corner and 72 middle points. Their constraint tables differ from those of the earlier libraries by at most a few hundredths of a ps, where the grown points were searched from other neighbours. The paragraphs below record how the grids were grown and judged before.
 
 The fast grid per table was grown as follows. The cells of the earlier fast library were characterised by `crimp characterise -jobs 6` at commit b591419, every cell at every corner in 64 min 25 s on 6 cores while a CI run used the other two, with the crossing and the Newton steps. Round 1 of the constraint grid study at fast (report Constraint grid study, round 1, fast) judged 2,640 middles with 17,049 transients in 27 min on 6 workers and picked 13, all in the tables of D falling: two constrained points of the hold table of each cell and one or two of each axis of the setup table, worst the setup of D falling at 0.70302/2.5074 ns, 1.01 of its bound (-2.0 ps against 2.0 ps). `crimp grid` added them to `cells/`, and `crimp characterise -corners fast -grow setup:D,hold:D -jobs 2` at commit 30a9085 measured the 147 new points with 966 transients in 272 s on 2 cores. Round 2 at fast (report Constraint grid study, round 2, fast) judged the 302 middles of the halves of those intervals and picked none, worst 0.36 of the bound, so the rounds end there at fast. `crimp liberty -corners fast` wrote the library, and `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit e37d434, with the round's lines in `cells/` uncommitted, judged it at the reference settings in 22 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 30 of the new check points were within their bound (reports Setup and hold at unseen points, fast library of the grid per table, with its middles and check points).
 
 The typical grid was grown the same way. Round 1 at typ (report Constraint grid study, round 1, typ) judged 2,640 middles with 17,096 transients in 31 min on 6 workers and picked 24, in the tables of D falling and in the setup of D rising, worst the hold of D falling at 0.70302/1.8852 ns, 1.23 of its bound (+2.5 ps against 2.0 ps). `crimp characterise -corners typ -grow setup:D,hold:D -jobs 2` at commit 4381e6d measured the 281 new points with 1,889 transients in 652 s on 2 cores, and round 2 (report Constraint grid study, round 2, typ) judged the 596 middles of the halves of those intervals with 3,813 transients and picked none, worst 0.44 of the bound. `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit 4381e6d, with the rounds' lines in `cells/` uncommitted, judged it at the reference settings in 26 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 32 check points were within their bound (reports Setup and hold at unseen points, typical library of the grid per table, with its middles and check points). The kit median by cell of both libraries (report Kit median by cell, committed library, from the CI run of commit 897cbe6) is 2.36 % on delays and slews and 7.23 % on setup and hold at typ, and 2.55 % and 7.97 % at fast, for all cells.
 
-Two score runs, `crimp verify -lib DIR -seed 1224` and `-seed 1225` on the fast and typical libraries now in `libs/`, drew six points a table each at the reference settings (reports Score run, seed 1224, and Score run, seed 1225). All 144 points of each were within their bound, in 247 s and 272 s on 6 workers. A score run is for review and never a gate.
+Two score runs, `crimp verify -lib DIR -seed 1224` and `-seed 1225` on the fast and typical libraries now in `libs/`, drew six points a table each at the reference settings (reports Score run, seed 1224, and Score run, seed 1225). All 144 points of each were within their bound, in 247 s and 272 s on 6 workers. Two more, `crimp verify -lib libs -seed 1226` and `-seed 1227` at commit 44eaa23, with the slow library in `libs/` uncommitted, drew six points a table at all three corners (reports Score run, seed 1226, and Score run, seed 1227): all 216 points of each were within their bound, worst 0.52 of the bound (seed 1226, setup of D falling of sg13g2_dfrbp_1 at slow, 0.1641/0.9612 ns) and 0.43 (seed 1227, hold of D rising of sg13g2_dfrbp_2 at slow, 0.0348/0.2125 ns), in 387 s and 492 s on 6 workers. A score run is for review and never a gate.
 
-The slow corner has no library in `libs/`. The library that `crimp run -jobs 6` wrote at commit 51d8c80 was judged by `crimp judge -jobs 8` at commit 74e672a in 18 min 24 s on 8 cores: all 216 points at the specification's unseen points were within their bound (report Setup and hold at unseen points, committed library), and at the 11 grid middles (report Setup and hold at unseen points, grid middles) 32 of the 396 points missed, every cell at typ (3 points each, worst the hold of D falling at 0.70302/1.8852 ns, +2.5 ps against 2.0 ps) and at slow (7 or 8 points each, worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), so `crimp judge` left every cell out of both. Those misses are the interpolation error between grid points that the grid per table removes (design review, finding S2), as it has at typ. Round 1 at slow (report Constraint grid study, round 1, slow) judged 2,640 middles with 17,274 transients in 41 min on 6 workers and picked 44, worst the setup of D falling at 0.0186/0.70302 ns, 2.18 of its bound on sg13g2_dfrbp_2 (+4.4 ps against 2.0 ps). Its middles are not yet in `cells/`, because the slow tables that CI characterises afresh grow with them, so the slow corner waits for the next rounds and stands on the pending list with its measured error. Each table's largest change of the library of commit 51d8c80 against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach.
+The slow library now in `libs/` was grown in three rounds. `crimp characterise -corners slow -jobs 7` at commit 08e73f6 characterised the three flip-flops on the 11 x 11 grid in 38 min on 7 workers. Round 1 at slow (report Constraint grid study, round 1, slow) had judged that grid on the library of results commit b591419: 2,640 middles with 17,274 transients in 41 min on 6 workers, 44 picked, worst the setup of D falling at 0.0186/0.70302 ns, 2.18 of its bound on sg13g2_dfrbp_2 (+4.4 ps against 2.0 ps). Its JSON file is gone, so `crimp grid -study reports/constraint-grid-study-round-1-slow.md` added its middles from the report, and `crimp characterise -corners slow -grow setup:D,hold:D -jobs 6` at commit f85932d measured the 535 new points with 4,055 transients in 18 min on 6 workers. Round 2 (report Constraint grid study, round 2, slow) judged the 1,172 middles of the halves of those intervals with 7,270 transients in 23 min on 6 workers and picked 11, in the hold and setup tables of D falling, worst 0.58 of the bound (hold of D falling at 0.60969/0.88968 ns, +1.2 ps against 2.0 ps); `crimp grid` added them, and `-grow` at commit 44eaa23 measured the 150 new points with 1,051 transients in 10 min. Round 3 (report Constraint grid study, round 3, slow) judged the 300 middles of the halves of round 2's intervals with 1,851 transients in 317 s on 6 workers and picked none, worst 0.16 of the bound, so the rounds end there at slow. `crimp liberty -corners slow` wrote the library, and `crimp judge -lib build/judge-slow -jobs 6` at commit 44eaa23, on a folder holding that library alone and with the slow round reports, the new `libs/verify-points.toml` and the move of the CI sample uncommitted, judged it at the reference settings in 25 min on 6 workers: all 72 points at the specification's unseen points (worst 0.71 of the bound, taken over both ends of the bracket: setup of D rising of sg13g2_dfrbpq_1 at 0.03/2.2 ns, +0.9 ps at the passing end) and all 424 slow check points of `libs/verify-points.toml` (worst 0.66 of the bound, setup of D rising of sg13g2_dfrbpq_1 at 0.0316/2.0926 ns, +0.8 ps) were within their bound, and no cell was left out (reports Setup and hold at unseen points, judged slow library, and its check points). The judged file went to `libs/slow/` unchanged. The library that `crimp run -jobs 6` wrote at commit 51d8c80 had been left out at slow by `crimp judge -jobs 8` at commit 74e672a, because 7 or 8 points of each cell at the 11 grid middles missed (report Setup and hold at unseen points, grid middles; worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), the interpolation error between grid points that the grid per table removes (design review, finding S2). Each table's largest change of the library of commit 51d8c80 against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach.
 
 A check point must test interpolation, so it never lies on its table's own index. `crimp points -lib libs -study FILES` places two points in a grid cell, at a third and two thirds of both axes of the table's own index, in the cells of each table that the table below names. It reads each study round from its JSON file or from its report in `reports/`, and every table of the library must have been studied. The points file records each table's last study round and its index, and `crimp verify` refuses it, before any run, for a table whose index has changed since, and for any point that lies within 0.1 of an interval's width of a grid line or outside the index. The specification's unseen points are judged where they lie, and the verify report gives each point's place in its interval on both axes. `crimp verify -kinds K` runs only the points of some kinds.
 
@@ -165,11 +165,11 @@ The tests are run with:
 
     tclsh tests/all.tcl
 
-Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/slow/` and the pass-fail values in `build/results/slow/`, as do `tests/results.test` and the grid-point case of `tests/study.test`, and the kit median tests (`tests/median.test`) read the last sign-off run of the committed library in `build/signoff/crimp-lib/`, so the slow library and that sign-off must have been run first. `.ci/run` runs the tests after both.
+Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/` and the pass-fail values in `build/results/typ/`, each at its table's own index, as do `tests/results.test` and the grid-point case of `tests/study.test`, and the kit median tests (`tests/median.test`) read the last sign-off run of the committed library in `build/signoff/crimp-lib/`, so the typical library of sg13g2_dfrbp_1 and that sign-off must have been run first. `tests/results.test` also runs the written max_capacitance of `libs/slow/` afresh. `.ci/run` runs the tests after both.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the slow corner that CI has just built in `build/lib/slow/` and one for the committed library in `libs/`, which names its cells. The first leaves out the fast and typical corners, which stand on the pending list as `crimp:liberty:fast/present` and `crimp:liberty:typ/present`, so it ends at SIGNOFF OPEN; the second signs off the fast and typical corners in `libs/` and names the slow corner nowhere, because `crimp judge` left every cell out of it (pending row `crimp-lib:liberty:slow/present`):
+The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the typical corner that CI has just built in `build/lib/typ/` and one for the committed library in `libs/`, which names its cells. The first leaves out the fast and slow corners, which stand on the pending list as `crimp:liberty:fast/present` and `crimp:liberty:slow/present`, so it ends at SIGNOFF OPEN; the second signs off the three corners in `libs/`:
 
     signoff run signoff/crimp.toml
     signoff run signoff/crimp-lib.toml
@@ -180,11 +180,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner, or `NAME:liberty:CORNER/present` for a corner where it holds no library (`-lib DIR` names another library). The other way round, every described cell that a corner's library leaves out, and every corner with no library, must stand on the list under such a key, or `crimp pending` fails.
 
-The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast and typ (`kit_median_error_fast_constraints_pct` and `kit_median_error_typ_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at slow `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value, and it remakes only what its check reads (`-near spec/crimp.toml`): the grid points at the corners of the intervals that hold the specification's unseen points, 24 of the 121 of each table, keeping the others from the fresh build. A search of the pushout criterion alone takes the same runs as the first half of a search for both criteria and gives the same values.
+The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast and typ (`kit_median_error_fast_constraints_pct` and `kit_median_error_typ_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at typ `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value, and it remakes only what its check reads (`-near spec/crimp.toml`): the grid points at the corners of the intervals that hold the specification's unseen points, keeping the others from the fresh build. A search of the pushout criterion alone takes the same runs as the first half of a search for both criteria and gives the same values.
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the slow corner, writes its Liberty, checks with `crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs` that every corner of the limits holds the sample cell either afresh or in `libs/` (and fails where one does not), runs `crimp verify` at the six unseen points at slow, and runs `signoff run signoff/crimp.toml` whole on that slow library. The fresh sample is narrowed to the slow corner, which has no kit table and so no other judge, because one cell at three corners no longer fits the 45 minutes at the settings of the step study; the fast and typical corners are judged in the committed library in the same run. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml -kinds landing` at the corners that hold a library, which runs the two check points of each table in the cell next to its worst unpicked middle (`crimp judge` ran every check point when it wrote `libs/`), and `signoff run signoff/crimp-lib.toml`. The fresh sample moves to typ in the commit that puts sg13g2_dfrbp_1 into `libs/slow`, not before, so that some run of every landing simulates 0.90 V. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when either `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the typical corner, writes its Liberty, checks with `crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs` that every corner of the limits holds the sample cell either afresh or in `libs/` (and fails where one does not), runs `crimp verify` at the six unseen points at typ and at the two landing check points of each of the sample's tables (`libs/verify-points.toml` places them on the index that the fresh build shares with `libs/typ`), and runs `signoff run signoff/crimp.toml` whole on that typical library. The fresh sample is narrowed to one corner because one cell at three corners does not fit the 45 minutes at the settings of the step study; it is the typical corner, where the sign-off also compares the fresh tables with the kit's, and it moved there from slow in the commit that put sg13g2_dfrbp_1 into `libs/slow`, so that every run still simulates 0.90 V. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml -kinds landing` at the three corners, which runs the two check points of each table in the cell next to its worst unpicked middle (`crimp judge` ran every check point when it wrote `libs/`), and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when any `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
 The run of commit 0e353d7 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 40 min 14 s (2414 s), while the other six cores were idle. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library, and the driver-matched CLK capacitance, which its arcs check compares with the charge over the swing), `signoff/crimp-lib.toml` at SIGNOFF OPEN (the slow corner, which `libs/` leaves out, and the same capacitance item), `crimp corners` holding sg13g2_dfrbp_1 at every corner, `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 48 of 48 landing check points on the committed library at fast and typ, and `tclsh tests/all.tcl` at 1099 passed, 0 failed, with three listed misses. The steps of that run took:
 

@@ -39,3 +39,9 @@ Each report here is written by a command or script of this project and names the
 | Score run, seed 1225 | the same with `-seed 1225` |
 | Setup and hold at unseen points, judged library (`verify-libs-judged-unseen.md`) | the first verify run of `crimp judge -lib build/run-lib -jobs 6` at commit eae9834 in a clone, on the fast and typical libraries now in `libs/`, at the specification's six points |
 | the same, check points (`verify-libs-judged-check-points.md`) | its second run, at the 530 check points of `libs/verify-points.toml`; the clone's absolute path of that file in the first paragraph was cut to its path in the repository, which `crimp verify` now writes itself |
+| Constraint grid study, round 2, slow | `crimp study -lib build/lib -corners slow -round 2 -jobs 6` at commit f85932d with the move of the CI sample uncommitted (in `.ci/run`, `signoff/`, `tests/` and the README, which the study does not read), on the slow library grown by round 1 with `crimp characterise -corners slow -grow setup:D,hold:D` at the same commit |
+| Constraint grid study, round 3, slow | the same with `-round 3` at commit 44eaa23, on the library grown by round 2 at that commit; it picks no interval |
+| Setup and hold at unseen points, judged slow library (`verify-slow-judged-unseen.md`) | the first verify run of `crimp judge -lib build/judge-slow -jobs 6` at commit 44eaa23 with the slow round reports, the new `libs/verify-points.toml` and the move of the CI sample uncommitted, on a folder holding the slow library now in `libs/` alone, at the specification's six points |
+| the same, check points (`verify-slow-judged-check-points.md`) | its second run, at the 424 slow check points of `libs/verify-points.toml` |
+| Score run, seed 1226 | `crimp verify -lib libs -seed 1226 -jobs 6` at commit 44eaa23, with the slow library in `libs/` and the move of the CI sample uncommitted, on the three corners now in `libs/` |
+| Score run, seed 1227 | the same with `-seed 1227` |
