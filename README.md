@@ -125,15 +125,7 @@ The delay grid study runs one transient at the middle of every interval of each 
 
     bin/crimp judge -jobs 8
 
-The fast and typical libraries now in `libs/` were characterised afresh on their grown grids, in a clone on cores 2 to 7, by `crimp run -corners fast,typ -jobs 6` at commit be616c7, which took 39 min for both corners and stopped when its matched typical capacitances of D and RESET_B failed their proofs, and then by `crimp characterise -corners typ -tables capacitance -jobs 6` and `crimp liberty -corners fast,typ` at commit eae9834, which balances delay and transition (see Pin capacitance). `crimp judge -lib build/run-lib -jobs 6` at commit eae9834 judged them at the reference settings in 20 min on 6 workers: all 144 points at the specification's unseen points (worst 0.37 of the bound, hold of D rising of sg13g2_dfrbpq_1 at fast, 0.05/0.05 ns, -0.7 ps) and all 530 check points of `libs/verify-points.toml` (worst 0.47 of the bound, setup of D rising of sg13g2_dfrbpq_1 at typ, 0.0316/0.6408 ns, +0.5 ps) were within their bound, and no cell was left out (reports Setup and hold at unseen points, judged library, and its check points). `libs/verify-points.toml` was written for those two corners by `crimp points -lib libs -study` with the four round reports of fast and typ at commit d0a8dab (530 points), and written again with the three round reports of slow added at commit 44eaa23, with the slow library in `libs/` uncommitted: its 530 points at fast and typ are unchanged, and it holds 954 in all, 72 landing, 38 worst, 490 split, 282 corner and 72 middle points. Their constraint tables differ from those of the earlier libraries by at most a few hundredths of a ps, where the grown points were searched from other neighbours. The paragraphs below record how the grids were grown and judged before.
-
-The fast grid per table was grown as follows. The cells of the earlier fast library were characterised by `crimp characterise -jobs 6` at commit b591419, every cell at every corner in 64 min 25 s on 6 cores while a CI run used the other two, with the crossing and the Newton steps. Round 1 of the constraint grid study at fast (report Constraint grid study, round 1, fast) judged 2,640 middles with 17,049 transients in 27 min on 6 workers and picked 13, all in the tables of D falling: two constrained points of the hold table of each cell and one or two of each axis of the setup table, worst the setup of D falling at 0.70302/2.5074 ns, 1.01 of its bound (-2.0 ps against 2.0 ps). `crimp grid` added them to `cells/`, and `crimp characterise -corners fast -grow setup:D,hold:D -jobs 2` at commit 30a9085 measured the 147 new points with 966 transients in 272 s on 2 cores. Round 2 at fast (report Constraint grid study, round 2, fast) judged the 302 middles of the halves of those intervals and picked none, worst 0.36 of the bound, so the rounds end there at fast. `crimp liberty -corners fast` wrote the library, and `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit e37d434, with the round's lines in `cells/` uncommitted, judged it at the reference settings in 22 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 30 of the new check points were within their bound (reports Setup and hold at unseen points, fast library of the grid per table, with its middles and check points).
-
-The typical grid was grown the same way. Round 1 at typ (report Constraint grid study, round 1, typ) judged 2,640 middles with 17,096 transients in 31 min on 6 workers and picked 24, in the tables of D falling and in the setup of D rising, worst the hold of D falling at 0.70302/1.8852 ns, 1.23 of its bound (+2.5 ps against 2.0 ps). `crimp characterise -corners typ -grow setup:D,hold:D -jobs 2` at commit 4381e6d measured the 281 new points with 1,889 transients in 652 s on 2 cores, and round 2 (report Constraint grid study, round 2, typ) judged the 596 middles of the halves of those intervals with 3,813 transients and picked none, worst 0.44 of the bound. `crimp judge -lib build/newlibs -points libs/grid-middles.toml,build/newlibs/verify-points.toml -jobs 2` at commit 4381e6d, with the rounds' lines in `cells/` uncommitted, judged it at the reference settings in 26 min on 2 cores: all 72 points at the specification's unseen points, all 132 at the 11 grid middles and all 32 check points were within their bound (reports Setup and hold at unseen points, typical library of the grid per table, with its middles and check points). The kit median by cell of both libraries (report Kit median by cell, committed library, from the CI run of commit 897cbe6) is 2.36 % on delays and slews and 7.23 % on setup and hold at typ, and 2.55 % and 7.97 % at fast, for all cells.
-
-Two score runs, `crimp verify -lib DIR -seed 1224` and `-seed 1225` on the fast and typical libraries now in `libs/`, drew six points a table each at the reference settings (reports Score run, seed 1224, and Score run, seed 1225). All 144 points of each were within their bound, in 247 s and 272 s on 6 workers. Two more, `crimp verify -lib libs -seed 1226` and `-seed 1227` at commit 44eaa23, with the slow library in `libs/` uncommitted, drew six points a table at all three corners (reports Score run, seed 1226, and Score run, seed 1227): all 216 points of each were within their bound, worst 0.52 of the bound (seed 1226, setup of D falling of sg13g2_dfrbp_1 at slow, 0.1641/0.9612 ns) and 0.43 (seed 1227, hold of D rising of sg13g2_dfrbp_2 at slow, 0.0348/0.2125 ns), in 387 s and 492 s on 6 workers. A score run is for review and never a gate.
-
-The slow library now in `libs/` was grown in three rounds. `crimp characterise -corners slow -jobs 7` at commit 08e73f6 characterised the three flip-flops on the 11 x 11 grid in 38 min on 7 workers. Round 1 at slow (report Constraint grid study, round 1, slow) had judged that grid on the library of results commit b591419: 2,640 middles with 17,274 transients in 41 min on 6 workers, 44 picked, worst the setup of D falling at 0.0186/0.70302 ns, 2.18 of its bound on sg13g2_dfrbp_2 (+4.4 ps against 2.0 ps). Its JSON file is gone, so `crimp grid -study reports/constraint-grid-study-round-1-slow.md` added its middles from the report, and `crimp characterise -corners slow -grow setup:D,hold:D -jobs 6` at commit f85932d measured the 535 new points with 4,055 transients in 18 min on 6 workers. Round 2 (report Constraint grid study, round 2, slow) judged the 1,172 middles of the halves of those intervals with 7,270 transients in 23 min on 6 workers and picked 11, in the hold and setup tables of D falling, worst 0.58 of the bound (hold of D falling at 0.60969/0.88968 ns, +1.2 ps against 2.0 ps); `crimp grid` added them, and `-grow` at commit 44eaa23 measured the 150 new points with 1,051 transients in 10 min. Round 3 (report Constraint grid study, round 3, slow) judged the 300 middles of the halves of round 2's intervals with 1,851 transients in 317 s on 6 workers and picked none, worst 0.16 of the bound, so the rounds end there at slow. `crimp liberty -corners slow` wrote the library, and `crimp judge -lib build/judge-slow -jobs 6` at commit 44eaa23, on a folder holding that library alone and with the slow round reports, the new `libs/verify-points.toml` and the move of the CI sample uncommitted, judged it at the reference settings in 25 min on 6 workers: all 72 points at the specification's unseen points (worst 0.71 of the bound, taken over both ends of the bracket: setup of D rising of sg13g2_dfrbpq_1 at 0.03/2.2 ns, +0.9 ps at the passing end) and all 424 slow check points of `libs/verify-points.toml` (worst 0.66 of the bound, setup of D rising of sg13g2_dfrbpq_1 at 0.0316/2.0926 ns, +0.8 ps) were within their bound, and no cell was left out (reports Setup and hold at unseen points, judged slow library, and its check points). The judged file went to `libs/slow/` unchanged. The library that `crimp run -jobs 6` wrote at commit 51d8c80 had been left out at slow by `crimp judge -jobs 8` at commit 74e672a, because 7 or 8 points of each cell at the 11 grid middles missed (report Setup and hold at unseen points, grid middles; worst the setup of D falling at 0.0186/0.70302 ns, +4.0 ps against 2.0 ps), the interpolation error between grid points that the grid per table removes (design review, finding S2). Each table's largest change of the library of commit 51d8c80 against the library of commit 4b284a6, made at the 20 ps step, is in `reports/` (Library change): within 0.5 ps on delays, 1.6 ps on transitions and 3.6 ps on setup tables, and up to +20.1 ps on hold tables (fast, sg13g2_dfrbpq_1, hold of D rising at 2.5074/0.0576 ns), where the step study's points, which pair the smallest, middle and largest index of both axes, do not reach.
+How each library in `libs/` was characterised, grown in study rounds and judged, with the commands, their commits and figures, and the score runs, is in `reports/` (How the libraries were made). Every corner was judged by `crimp judge` at the specification's unseen points and at every check point of `libs/verify-points.toml`, and no cell was left out.
 
 A check point must test interpolation, so it never lies on its table's own index. `crimp points -lib libs -study FILES` places two points in a grid cell, at a third and two thirds of both axes of the table's own index, in the cells of each table that the table below names. It reads each study round from its JSON file or from its report in `reports/`, and every table of the library must have been studied. The points file records each table's last study round and its index, and `crimp verify` refuses it, before any run, for a table whose index has changed since, and for any point that lies within 0.1 of an interval's width of a grid line or outside the index. The specification's unseen points are judged where they lie, and the verify report gives each point's place in its interval on both axes. `crimp verify -kinds K` runs only the points of some kinds.
 
@@ -186,20 +178,7 @@ The configuration of `libs/` also bounds the kit median of the setup and hold ta
 
 `.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the typical corner, writes its Liberty, checks with `crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs` that every corner of the limits holds the sample cell either afresh or in `libs/` (and fails where one does not), runs `crimp verify` at the six unseen points at typ and at the two landing check points of each of the sample's tables (`libs/verify-points.toml` places them on the index that the fresh build shares with `libs/typ`), and runs `signoff run signoff/crimp.toml` whole on that typical library. The fresh sample is narrowed to one corner because one cell at three corners does not fit the 45 minutes at the settings of the step study; it is the typical corner, where the sign-off also compares the fresh tables with the kit's, and it moved there from slow in the commit that put sg13g2_dfrbp_1 into `libs/slow`, so that every run still simulates 0.90 V. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml -kinds landing` at the three corners, which runs the two check points of each table in the cell next to its worst unpicked middle (`crimp judge` ran every check point when it wrote `libs/`), and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when any `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The run of commit 0e353d7 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 40 min 14 s (2414 s), while the other six cores were idle. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library, and the driver-matched CLK capacitance, which its arcs check compares with the charge over the swing), `signoff/crimp-lib.toml` at SIGNOFF OPEN (the slow corner, which `libs/` leaves out, and the same capacitance item), `crimp corners` holding sg13g2_dfrbp_1 at every corner, `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 48 of 48 landing check points on the committed library at fast and typ, and `tclsh tests/all.tcl` at 1099 passed, 0 failed, with three listed misses. The steps of that run took:
-
-| step | seconds |
-|---|---|
-| characterisation of sg13g2_dfrbp_1 at slow, the driver proofs of its pin capacitances included | 1609 |
-| `crimp verify` at slow, 24 points, 161 transients | 201 |
-| `signoff run signoff/crimp.toml`, of which its two planted faults took 270 | 284 |
-| `crimp verify` of `libs/`, 48 landing points at fast and typ, 254 transients | 181 |
-| `signoff run signoff/crimp-lib.toml` and the kit median | 44 |
-| unit tests | 92 |
-
-The commits after 0e353d7 change only the README. The run of commit b591419 failed at the master-latch fault, whose rebuild was void (report CI runs, design review S3).
-
-Earlier CI runs and their timings are in `reports/` (CI runs).
+The latest timed run, of commit 28eb739, took 41 min 50 s with the other six cores idle: characterisation 1338 s, the checks and sign-off of the fresh build 491 s, those of `libs/` 535 s and the unit tests 144 s. It and the earlier runs, with their outcomes and splits, are in `reports/` (CI runs).
 
 With the crossing and the Newton steps, `crimp characterise` prints each constraint table's transients a point, reference runs included, and keeps each point's count in its results. For sg13g2_dfrbp_1 they were, counted from the runs of commit 671d0dc (typ, the new side of report Search side by side; fast and slow, `crimp characterise -corners fast,slow -cells sg13g2_dfrbp_1 -jobs 6` on cores 2 to 7):
 

@@ -1,6 +1,33 @@
 # CI runs
 
-Each run below was made in a fresh clone with an empty HOME, under `taskset -c 0,1 bash .ci/run` unless the text names other cores. The paragraphs were moved here from the README, which gives only the latest run.
+Each run below was made in a fresh clone with an empty HOME, under `taskset -c 0,1 bash .ci/run` unless the text names other cores. The README gives the latest run's time and split; each run's paragraph is here, the latest first, the earlier ones moved from the README as they stood.
+
+The run of commit 28eb739 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 41 min 50 s (2510 s), while the other six cores were idle. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and slow corners, which it leaves to the committed library, and the driver-matched CLK capacitance, which its arcs check compares with the charge over the swing; its two planted faults were caught), `signoff/crimp-lib.toml` at SIGNOFF OPEN (the same capacitance item at each cell and corner), `crimp corners` holding sg13g2_dfrbp_1 at every corner, `crimp verify` at 24 of 24 specification points and 8 of 8 landing check points within their bound on the fresh typical build and 72 of 72 landing check points on the committed library at three corners, and `tclsh tests/all.tcl` at 1110 passed, 0 failed, with three listed misses. The steps of that run took:
+
+| step | seconds |
+|---|---|
+| characterisation of sg13g2_dfrbp_1 at typ, the driver proofs of its pin capacitances included | 1338 |
+| `crimp verify` at typ, 24 specification points, 161 transients | 173 |
+| `crimp verify` at typ, 8 landing check points, 42 transients | 44 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 256 | 274 |
+| `crimp verify` of `libs/`, 72 landing points at three corners, 377 transients | 435 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 100 |
+| unit tests | 144 |
+
+A run of the same files in another clone, a clone of commit 44eaa23 with the changes of 28eb739 applied, took 43 min 56 s (2636 s) while score runs used cores 2 to 7, its characterisation 1470 s. The commits after 28eb739 change only the README, `reports/` and the time-budget row of `signoff/pending`.
+
+The run of commit 0e353d7 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 40 min 14 s (2414 s), while the other six cores were idle. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library, and the driver-matched CLK capacitance, which its arcs check compares with the charge over the swing), `signoff/crimp-lib.toml` at SIGNOFF OPEN (the slow corner, which `libs/` leaves out, and the same capacitance item), `crimp corners` holding sg13g2_dfrbp_1 at every corner, `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 48 of 48 landing check points on the committed library at fast and typ, and `tclsh tests/all.tcl` at 1099 passed, 0 failed, with three listed misses. The steps of that run took:
+
+| step | seconds |
+|---|---|
+| characterisation of sg13g2_dfrbp_1 at slow, the driver proofs of its pin capacitances included | 1609 |
+| `crimp verify` at slow, 24 points, 161 transients | 201 |
+| `signoff run signoff/crimp.toml`, of which its two planted faults took 270 | 284 |
+| `crimp verify` of `libs/`, 48 landing points at fast and typ, 254 transients | 181 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 44 |
+| unit tests | 92 |
+
+The commits after 0e353d7 up to 08e73f6 changed only the README. The run of commit b591419 failed at the master-latch fault, whose rebuild was void (design review S3).
 
 The run of commit f369295 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 47 min 30 s (2850 s), over the 45 minutes, while round 1 of the constraint grid study used cores 2 to 7. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and typical corners, which it leaves to the committed library), `signoff/crimp-lib.toml` at SIGNOFF OPEN (its open items are the typical and slow corners, which `libs/` leaves out), `crimp verify` at 24 of 24 points within their bound on the fresh slow build and 24 of 24 on the committed library, which holds the fast corner alone, and `tclsh tests/all.tcl` at 808 passed, 0 failed, with one listed miss. The steps of that run took:
 
