@@ -451,7 +451,9 @@ proc crimp::verify::cell_points {table row column} {
 #   A JSON file of crimp study, or its report, whose table of each interval's
 #   worst point is read. Returns the round and a list of dicts of cell,
 #   corner, timing_type, pin, edge, axis, point {data clock}, share and
-#   picked, each interval's worst point once.
+#   picked, each interval's worst point once. From a report, each interval
+#   also keeps its bounds as written (interval_ns), and the study its command
+#   and commit where the first paragraph names them.
 proc crimp::verify::read_study {path} {
     if {![file readable $path]} {
         error "cannot read study results $path"
@@ -497,12 +499,19 @@ proc crimp::verify::read_study {path} {
         }
         lappend intervals [dict create corner [lindex $fields 0] cell [lindex $fields 1] \
             timing_type ${kind}_$clock pin $pin edge [lindex $fields 3] axis [lindex $fields 4] \
-            point [list $x $y] share [lindex $fields 8] picked [expr {[lindex $fields 9] eq "yes"}]]
+            point [list $x $y] share [lindex $fields 8] picked [expr {[lindex $fields 9] eq "yes"}] \
+            interval_ns [lindex $fields 5]]
     }
     if {[llength $intervals] == 0} {
         error "$path has no table of each interval's worst point"
     }
-    return [dict create round $round intervals $intervals]
+    set result [dict create round $round intervals $intervals]
+    if {[regexp -line {^Written by `([^`]+)` at commit ([0-9a-f]+(?: \(with uncommitted changes\))?) from } \
+            $text -> command commit]} {
+        dict set result command $command
+        dict set result commit $commit
+    }
+    return $result
 }
 
 # The picks of one study round, from its report in reports/
@@ -513,42 +522,32 @@ proc crimp::verify::read_study {path} {
 #   a dict as the JSON file holds it: command, commit, round and picks.
 proc crimp::verify::report_picks {path} {
     set study [read_study $path]
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    if {![regexp -line {^Written by `([^`]+)` at commit ([0-9a-f]+(?: \(with uncommitted changes\))?) from } \
-            $text -> command commit]} {
+    if {![dict exists $study commit]} {
         error "$path does not say which command and commit wrote it"
     }
     set picks {}
-    foreach line [split $text \n] {
-        set fields [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
-        if {[llength $fields] != 10 || [lindex $fields 9] ne "yes"} {
+    foreach interval [dict get $study intervals] {
+        if {![dict get $interval picked]} {
             continue
         }
-        lassign $fields corner cell check edge axis interval point - share
-        if {![regexp {^(\S+) to (\S+)$} $interval -> low high]
+        set bounds [dict get $interval interval_ns]
+        if {![regexp {^(\S+) to (\S+)$} $bounds -> low high]
                 || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
-            error "$path: garbled interval \"$interval\" in line: $line"
+            error "$path: garbled interval \"$bounds\" of a picked middle"
         }
-        regexp {^(\S+) (\S+)$} $check -> type pin
-        lassign [split $point /] constrained related
+        set axis [dict get $interval axis]
+        lassign [dict get $interval point] constrained related
         set middle [expr {$axis eq "constrained" ? $constrained : $related}]
         if {[format %.6g [expr {($low + $high) / 2.0}]] != [format %.6g $middle]} {
-            error "$path: the picked point $point does not lie at the middle of $low to $high ns\
-                on its $axis axis, in line: $line"
+            error "$path: the picked point $constrained/$related does not lie at the middle of $low to $high ns\
+                on its $axis axis"
         }
-        lappend picks [dict create cell $cell corner $corner timing_type $type pin $pin edge $edge \
-            axis $axis middle $middle share $share]
+        lappend picks [dict create cell [dict get $interval cell] corner [dict get $interval corner] \
+            timing_type [dict get $interval timing_type] pin [dict get $interval pin] \
+            edge [dict get $interval edge] axis $axis middle $middle share [dict get $interval share]]
     }
-    set count [llength [lmap interval [dict get $study intervals] {
-        if {![dict get $interval picked]} continue
-        set interval
-    }]]
-    if {$count != [llength $picks]} {
-        error "$path: [llength $picks] picked lines read of $count"
-    }
-    return [dict create command $command commit $commit round [dict get $study round] picks $picks]
+    return [dict create command [dict get $study command] commit [dict get $study commit] \
+        round [dict get $study round] picks $picks]
 }
 
 # Intervals of a study's JSON results, each interval's worst point once
