@@ -157,8 +157,9 @@ Budgets
 Ordinary operation
 ------------------
 
-None of the parts in this group (the scan chain, the SDF writer, the OpenSTA
-round trip and the Icarus benches) is built yet, so every row is pending.
+The SDF writer and the OpenSTA round trip are built on ``designs/cells.v``,
+which holds one instance of each cell in ``libs/``. The scan chain and the
+Icarus benches are not built yet, and their rows stay pending.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +192,11 @@ round trip and the Icarus benches) is built yet, so every row is pending.
        Q is high. A fault that leaves the variable unset comes with the SDF
        writer.
      - The SDF value check on RESET_B to Q at min and max, and that fault
-     - not built
+       (``sdf_preset_clear`` in ``signoff/crimp.toml``, caught on RESET_B to
+       Q), ``sdf_preset_clear_written`` in ``tests/sdf.test``
+     - partly built. ``crimp sdf`` sets the variable, and ``crimp
+       sdfcheck`` compares every IOPATH field with the Liberty. The chain
+       vectors are not built.
    * - O3
      - With distinct HOLD fields (-0.011:-0.022:-0.033), ``report_checks
        -path_delay min`` under the default on_chip_variation prints the max
@@ -202,7 +207,10 @@ round trip and the Icarus benches) is built yet, so every row is pending.
        max). One-field copies of the SDF cover typ and the other pairings.
      - The round trip on the chain SDF with distinct fields, for both data
        edges
-     - not built
+     - built on ``designs/cells.v``, whose fields all differ:
+       ``sdf_round_trip_committed`` and ``sdf_round_trip_catches_a_field``
+       in ``tests/sdf.test``, and ``crimp sdfcheck`` in CI. The chain is not
+       built.
    * - O4
      - ``iverilog -Tmax`` alone drops ``$sdf_annotate`` with only a warning,
        so Q rises at 15.000 ns at min and max. With ``-gspecify`` only, the
@@ -580,10 +588,10 @@ and OpenSTA on a Liberty of its own.
        ``report_check_types``. ``report_checks`` and ``write_sdf`` use
        delays extrapolated past the last slew index without a word.
      - serious
-     - Not built (SDF writer). ``crimp sdf`` and the chain checks must run
-       ``report_check_types -max_slew -max_capacitance -violators`` at
-       every corner and refuse to write while anything violates.
-     - pending, with the SDF writer
+     - ``crimp sdf`` runs ``report_check_types -max_slew -max_capacitance
+       -violators`` with the three corners defined, and writes no SDF while
+       anything violates. The chain checks are not built.
+     - ``sdf_write_refuses_violators`` in ``tests/sdf.test``
    * - C5
      - The writer returns the first load point as max_capacitance where the
        transition there already exceeds max_transition, although that load
@@ -1307,9 +1315,11 @@ points, capacitance proof and the CI sample) follow them.
      - built
    * - J4
      - A cell cut from one corner's library leaves a hole in the SDF triplet.
-     - ``crimp sdf`` does not exist yet. Its check waits for the SDF issue.
-     - none yet
-     - open (brief:writer:sdf on the pending list)
+     - ``crimp sdf`` fails when a cell of the design is missing from any
+       corner's library, and CI takes the fast and slow fields from
+       ``libs/``.
+     - ``sdf_libraries_cell_missing_at_slow`` in ``tests/sdf.test``
+     - built
    * - J5
      - After a later study round grows a table, a points file placed on the
        old index still passes the grid-line rule but misses the cells that

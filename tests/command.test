@@ -60,7 +60,17 @@ proc crimp_main {skipped args} {
         proc exit {{status 0}} {return -code error -errorcode [list EXIT $status] "exit $status"}
         set ::left_out {}
         set ::written_cells {}
+        set ::sdf_written {}
         proc leave_out {corner reasons outdir} {lappend ::left_out $corner [dict keys $reasons]}
+    }
+    $child eval [list set ::sdf_error $::crimp_sdf_error]
+    $child eval {
+        proc crimp::sdf::write {lib fresh verilog out report command} {
+            if {$::sdf_error ne ""} {
+                error $::sdf_error
+            }
+            lappend ::sdf_written [file tail $lib] [file tail $verilog] [file tail $out]
+        }
     }
     $child eval [list proc crimp::liberty::write_corner {corner outdir {cells {}}} \
         "lappend ::written_cells \$cells; return [list [dict create file lib written {} skipped $skipped]]"]
@@ -74,6 +84,7 @@ proc crimp_main {skipped args} {
     catch {$child eval [list main $args]} message options
     set ::left_out [$child eval {set ::left_out}]
     set ::written_cells [$child eval {set ::written_cells}]
+    set ::sdf_written [$child eval {set ::sdf_written}]
     interp delete $child
     if {[lindex [dict get $options -errorcode] 0] eq "EXIT"} {
         return [lindex [dict get $options -errorcode] 1]
@@ -82,8 +93,22 @@ proc crimp_main {skipped args} {
 }
 # a run writes the library folder that -out names, here a scratch one
 set run_out [scratch command_run_out]
+# the error of the stand-in for crimp sdf, none when empty
+set crimp_sdf_error ""
 check command_run_exits_1_with_a_cell_left_out {crimp_main {sg13g2_dfrbp_1 {{void run}}} run -out $run_out} 1
 check command_run_exits_0_with_every_cell_written {crimp_main {} run -out $run_out} 0
+check command_run_writes_the_sdf {
+    crimp_main {} run -out $run_out
+    set ::sdf_written
+} {command_run_out cells.v cells.sdf}
+check command_run_exits_1_without_sdf {
+    set crimp_sdf_error "cell sg13g2_dfrbp_2 of the design is missing at slow"
+    try {
+        crimp_main {} run -out $run_out
+    } finally {
+        set crimp_sdf_error ""
+    }
+} 1
 check command_run_exits_1_when_verify_misses {
     crimp_main {} -missed {{sg13g2_dfrbp_1 slow}} run -out $run_out
 } 1

@@ -1,0 +1,10 @@
+# Constraints of designs/sample.v
+create_clock -name clk -period 20 [get_ports clk]
+set_propagated_clock [get_clocks clk]
+set_input_transition 0.3 [get_ports clk]
+set_input_delay 0 -clock clk [get_ports {d1 rst1}]
+set_input_transition 0.15 [get_ports d1]
+set_input_transition 0.2 [get_ports rst1]
+set_output_delay 0 -clock clk [get_ports {q1 qn1}]
+set_load 0.0137 [get_ports q1]
+set_load 0.05 [get_ports qn1]

@@ -18,7 +18,7 @@ The corners and limits are stated once in `signoff/crimp.limits.toml`, and the m
 | sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the kit's load axis to 0.6 pF | fast, typ, slow | fast, typ, slow |
 | sg13g2_dfrbpq_1 | CLK to Q, RESET_B to Q (clear), setup and hold of D, pin capacitance | fast, typ, slow | fast, typ, slow |
 
-The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run`, or by `crimp liberty` from results that the study rounds have grown, and committed with the commit and command that wrote it in its comment. Every corner has one, with the grid per table, and `crimp judge` left no cell out of any (see Constraints between grid points). A cell that `crimp judge` leaves out of a corner stands on the pending list, `signoff/pending`, with its measured error. Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. Everything else that the design names stands on the pending list with its reason. The list is printed by every CI run.
+The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a corner, written by `crimp run`, or by `crimp liberty` from results that the study rounds have grown, and committed with the commit and command that wrote it in its comment. Every corner has one, with the grid per table, and `crimp judge` left no cell out of any (see Constraints between grid points). A cell that `crimp judge` leaves out of a corner stands on the pending list, `signoff/pending`, with its measured error. Its setup and hold tables are held at the specification's unseen points by `crimp verify`, which gates CI, and the kit median of each cell is written by `crimp median`. The SDF of the three corners is `libs/cells.sdf` (see SDF). Everything else that the design names stands on the pending list with its reason. The list is printed by every CI run.
 
 ## Method
 
@@ -159,6 +159,29 @@ The tests are run with:
 
 Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/` and the pass-fail values in `build/results/typ/`, each at its table's own index, as do `tests/results.test` and the grid-point case of `tests/study.test`, and the kit median tests (`tests/median.test`) read the last sign-off run of the committed library in `build/signoff/crimp-lib/`, so the typical library of sg13g2_dfrbp_1 and that sign-off must have been run first. `tests/results.test` also runs the written max_capacitance of `libs/slow/` afresh. `.ci/run` runs the tests after both.
 
+## SDF
+
+`crimp sdf` writes the SDF that a gate-level simulation of a design annotates, one file whose min, typ and max fields hold the fast, typical and slow corners:
+
+    bin/crimp sdf -design designs/cells.v -out build/sdf/cells.sdf
+    bin/crimp sdfcheck -sdf build/sdf/cells.sdf -design designs/cells.v
+
+OpenSTA reads the three Liberty files with `define_corners` and `read_liberty -corner`, sets `sta_preset_clear_arcs_enabled 1` (without it every RESET_B IOPATH is written as 0), and writes one SDF a corner with `write_sdf -corner C -include_typ -digits 4`. Crimp then merges them field by field: min takes the fast file's min field, typ the typical file's typ field and max the slow file's max field. Each field holds its own corner's number, and no triplet is sorted, so a hold that is largest at the fast corner stays in min. The merge refuses corner files whose DESIGN or TIMESCALE differ, or that differ in anything but their values and operating conditions. `crimp sdf` writes nothing while OpenSTA's `report_check_types -max_slew -max_capacitance -violators` reports a violation, because `write_sdf` extrapolates past a table's last index without a word, and it fails when a cell of the design is missing from any corner's library.
+
+`-lib DIR` (default `libs`) gives the libraries as `DIR/CORNER/*.lib`. `-fresh DIR` takes each corner that DIR holds from there instead, as CI does with the typical corner of `build/lib`. `-design V` names the netlist, and its SDC is the file beside it with the suffix `.sdc`. The design must be one module of instances connected by name, each pin to a port, and its SDC may use only `create_clock`, `set_propagated_clock`, `set_input_transition`, `set_input_delay`, `set_output_delay` and `set_load`, with one value for both edges and every clock propagated. The checks take each pin's slew and load from these lines. `designs/cells.v` holds one instance of each cell in `libs/`, with slews and loads that lie on no index point, and `designs/sample.v` the fresh sample of CI alone.
+
+Beside the SDF, `crimp sdf` writes a triplet report (`-report FILE`, by default the SDF's name with `-triplets.md`). It lists every IOPATH, SETUP and HOLD value whose triplet is not ordered min ≤ typ ≤ max, and for each SETUP and HOLD entry it sets the slow value against the typical value scaled by the slow-to-typical ratio of the same instance's clock-to-Q, at the Q edge that the data edge makes. The difference, in ps, is what scaling the typical values by hand would get wrong.
+
+`crimp sdfcheck` runs three checks on one SDF, and exits with status 1 when any fails:
+
+| check | what it does | passes when |
+|---|---|---|
+| read | OpenSTA `read_sdf` on the linked design | no error or warning |
+| values | every IOPATH, SETUP and HOLD field against its corner's Liberty table, interpolated bilinearly at the instance's slew and load; every delay and constraint table of each instance's cell must have its value, and every value its table | each field equals the table to the digits written |
+| round trip | `report_checks` after `read_sdf` under `set_operating_conditions -analysis_type bc_wc`, for both data edges of every SETUP and HOLD, on the SDF and on its one-field copies for min, typ and max | the printed hold equals the min field and the setup the max field (each copy's field in a copy) |
+
+OpenSTA keeps only the min and max fields of an SDF that it reads, and under its default on_chip_variation it checks hold against the max field, so the round trip runs under `bc_wc`, and the typ field is read back through its copy. The SDF of the committed library is `libs/cells.sdf`, written by `crimp sdf -out libs/cells.sdf` from `libs/` and `designs/cells.v`, marked as generated in its first lines. `crimp run` writes it again after the libraries.
+
 ## Sign-off
 
 The project needs the `signoff` command of this machine (`signoff help models`). It re-simulates the written Liberty against the kit's transistor netlists and judges the files, the arcs and the kit median. It has two configurations, one for the typical corner that CI has just built in `build/lib/typ/` and one for the committed library in `libs/`, which names its cells. The first leaves out the fast and slow corners, which stand on the pending list as `crimp:liberty:fast/present` and `crimp:liberty:slow/present`, so it ends at SIGNOFF OPEN; the second signs off the three corners in `libs/`:
@@ -172,11 +195,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 CI also fails when an accuracy check stands on the pending list. `bin/crimp pending` reads the list and refuses every row whose key names the kit median, the constraints at unseen points or the timed paths (a key containing `reference`, `median`, `verify`, `unseen`, `timed` or `paths`, in any case and with any leading blanks). The one exception is `brief:check:timed_paths` with the reason `not built yet` and nothing after it, which may stand until the timed paths exist. A row with a measured miss, such as `brief:check:unseen open: 9.4 ps over`, always fails CI. So does any row whose reason states a measured error against a bound (a figure in ps or % followed, in the same clause, by `against` or `bound`), unless its key is `NAME:liberty:CELL/CORNER/present` for a cell that the library in `libs/` leaves out at that corner, or `NAME:liberty:CORNER/present` for a corner where it holds no library (`-lib DIR` names another library). The other way round, every described cell that a corner's library leaves out, and every corner with no library, must stand on the list under such a key, or `crimp pending` fails.
 
-The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast and typ (`kit_median_error_fast_constraints_pct` and `kit_median_error_typ_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check, and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at typ `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value, and it remakes only what its check reads (`-near spec/crimp.toml`): the grid points at the corners of the intervals that hold the specification's unseen points, keeping the others from the fresh build. A search of the pushout criterion alone takes the same runs as the first half of a search for both criteria and gives the same values.
+The configuration of `libs/` also bounds the kit median of the setup and hold tables at fast and typ (`kit_median_error_fast_constraints_pct` and `kit_median_error_typ_constraints_pct`) by 25 %, the plain-netlist bound of the locked limits. The planted faults are in `signoff/crimp.toml`: the exchanged rise and fall of the clock-to-Q arc, caught by the `arcs` check; four faults of the SDF (min and max fields exchanged in the merge, SETUP and HOLD exchanged, values in ps under a 1 ns TIMESCALE, and the preset and clear arcs left disabled in OpenSTA), each of which rewrites the SDF of `designs/sample.v` and must make `crimp sdfcheck` miss on the arc that it touches; and a master-latch transistor of sg13g2_dfrbp_1 drawn twice as long in the prepared netlist, whose rebuilt setup tables of D at typ `crimp verify` must fail. That rebuild searches the pushout criterion alone (`characterise -criteria pushout`), because Liberty carries only the pushout value, and it remakes only what its check reads (`-near spec/crimp.toml`): the grid points at the corners of the intervals that hold the specification's unseen points, keeping the others from the fresh build. A search of the pushout criterion alone takes the same runs as the first half of a search for both criteria and gives the same values.
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the typical corner, writes its Liberty, checks with `crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs` that every corner of the limits holds the sample cell either afresh or in `libs/` (and fails where one does not), runs `crimp verify` at the six unseen points at typ and at the two landing check points of each of the sample's tables (`libs/verify-points.toml` places them on the index that the fresh build shares with `libs/typ`), and runs `signoff run signoff/crimp.toml` whole on that typical library. The fresh sample is narrowed to one corner because one cell at three corners does not fit the 45 minutes at the settings of the step study; it is the typical corner, where the sign-off also compares the fresh tables with the kit's, and it moved there from slow in the commit that put sg13g2_dfrbp_1 into `libs/slow`, so that every run still simulates 0.90 V. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml -kinds landing` at the three corners, which runs the two check points of each table in the cell next to its worst unpicked middle (`crimp judge` ran every check point when it wrote `libs/`), and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when any `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the typical corner, writes its Liberty, checks with `crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs` that every corner of the limits holds the sample cell either afresh or in `libs/` (and fails where one does not), runs `crimp verify` at the six unseen points at typ and at the two landing check points of each of the sample's tables (`libs/verify-points.toml` places them on the index that the fresh build shares with `libs/typ`), writes the SDF of `designs/sample.v` (typ from the fresh build, fast and slow from `libs/`) and of `designs/cells.v` from `libs/`, fails when the latter differs from the committed `libs/cells.sdf`, runs `crimp sdfcheck` on both and prints their triplet reports, and runs `signoff run signoff/crimp.toml` whole on that typical library. The fresh sample is narrowed to one corner because one cell at three corners does not fit the 45 minutes at the settings of the step study; it is the typical corner, where the sign-off also compares the fresh tables with the kit's, and it moved there from slow in the commit that put sg13g2_dfrbp_1 into `libs/slow`, so that every run still simulates 0.90 V. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml -kinds landing` at the three corners, which runs the two check points of each table in the cell next to its worst unpicked middle (`crimp judge` ran every check point when it wrote `libs/`), and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when any `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
 The latest timed run, of commit 28eb739, took 41 min 50 s with the other six cores idle: characterisation 1338 s, the checks and sign-off of the fresh build 491 s, those of `libs/` 535 s and the unit tests 144 s. It and the earlier runs, with their outcomes and splits, are in `reports/` (CI runs).
 
