@@ -1329,3 +1329,79 @@ points, capacitance proof and the CI sample) follow them.
        ``crimp points``.
      - ``misplaced_grown_index``, ``plan_refuses_a_changed_index``
      - built
+
+
+SDF writer, first probe
+=======================
+
+A helper that had no part in ``crimp sdf`` and ``crimp sdfcheck`` was given
+the requirements and a copy of the project, and tried to make either command
+give a wrong answer with concrete inputs. Each finding below is repaired at
+its cause, with a case in ``tests/sdf.test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 20 10
+
+   * - Item
+     - Failing case
+     - Repair
+     - Covered by
+     - State
+   * - P1
+     - The value check took its rounding from each field's own text, so a
+       field written ``(0:0:0)`` passed against 0.0810, 0.1131 and 0.3092 ns,
+       and ``(1e-1:1e-1:1e0)`` passed across all 81 fields.
+     - Every field is judged at the decimals of the file, the most that any
+       IOPATH, SETUP or HOLD field has.
+     - ``sdf_values_fewer_digits``, ``sdf_agrees_limits``
+     - built
+   * - P2
+     - With a 1 ps Liberty file at fast and 1 ns files at typ and slow,
+       ``crimp sdf`` wrote ``(TIMESCALE 1ps)`` and exited 0. OpenSTA had read
+       the SDC in the fast file's unit, so the slews of 0.3 and 1.5 ns became
+       ps.
+     - ``crimp sdf`` refuses corner files whose time_unit differ.
+       ``crimp sdfcheck`` reads the SDC in each library's unit.
+     - ``sdf_write_refuses_mixed_units``, ``sdf_timescale_1ns_against_1ps``
+     - built
+   * - P3
+     - The netlist reader removed block comments before line comments, so a
+       ``/*`` inside a ``//`` comment hid the next instance, which OpenSTA
+       kept. An SDF without that instance then passed every check.
+     - Both kinds of comment are removed in one pass, whichever opens first,
+       and an unclosed block comment is refused.
+     - ``sdf_design_line_comment_opens_block``,
+       ``sdf_design_comment_not_closed``
+     - built
+   * - P4
+     - A comment line of the SDC that ends in a backslash joins the next line
+       in Tcl, so OpenSTA dropped a ``set_load`` that Crimp read, and wrote
+       Q_N at no load.
+     - A line of the SDC that ends in a backslash is refused.
+     - ``sdf_constraints_comment_continues``
+     - built
+   * - P5
+     - ``(IOPATH (negedge RESET_B) Q_N ...)`` stopped the value check with a
+       Tcl error, because only rising_edge and falling_edge arcs had an
+       input edge.
+     - The input edge of a clear, preset or combinational arc follows its
+       timing_sense and the output edge.
+     - ``sdf_values_edge_on_reset``
+     - built
+   * - P6
+     - An INTERCONNECT of 0.5 ns passed every check.
+     - Every INTERCONNECT field must be 0, because no design carries
+       parasitics yet (pending row ``brief:sdf:interconnect``).
+     - ``sdf_values_interconnect_not_zero``
+     - built
+   * - P7
+     - Writing ``libs/cells.sdf`` left OpenSTA's corner files, and a script
+       with absolute paths, in ``libs/corners/``.
+     - The corner files always go to ``build/sdf/corners/``.
+     - ``sdf_write_keeps_corner_files_in_build``
+     - built
+
+The probe also found that the round trip stops with ``report_checks printed
+0 library setup time lines`` when the SDC gives a data port no input delay.
+It fails as it should, and the message now asks for the input delay.

@@ -36,8 +36,11 @@ proc crimp::sdf::netlist {path} {
     set fd [open $path]
     set text [read $fd]
     close $fd
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all -line {//.*$} $text "" text
+    # Whichever comment opens first wins, as a compiler reads them
+    regsub -all {//[^\n]*|/\*([^*]|\*+[^*/])*\*+/} $text " " text
+    if {[string first "/*" $text] >= 0} {
+        error "$path: a comment is not closed"
+    }
     if {![regexp {^\s*module\s+([A-Za-z_][A-Za-z0-9_$]*)\s*\(([^)]*)\)\s*;(.*)\mendmodule\s*$} $text \
             -> module header body]} {
         error "$path: not one module of the form \"module NAME (PORTS); ... endmodule\""
@@ -116,10 +119,15 @@ proc crimp::sdf::constraints {path} {
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
+        set where "$path line $number"
+
+        # Tcl joins a line that ends in a backslash to the next, comments too
+        if {[string index $line end] eq "\\"} {
+            error "$where ends in a backslash, which joins it to the next line"
+        }
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        set where "$path line $number"
         if {![regexp {^(\S+)\s*(.*)$} $line -> command rest]} {
             error "$where: cannot read \"$line\""
         }
@@ -300,6 +308,7 @@ proc crimp::sdf::cell_tables {path cell} {
                     continue
                 }
                 lappend result [dict create pin $pin related_pin $related timing_type $type table $name \
+                    sense [crimp::libparse::attribute $timing timing_sense] \
                     index_1 $index_1 index_2 $index_2 \
                     rows [lmap row $rows {lmap value $row {expr {$value * $scale}}}]]
             }
@@ -943,8 +952,12 @@ proc crimp::sdf::report_text {sdf path libraries design command} {
 proc crimp::sdf::write {lib fresh verilog out report command} {
     set design [design $verilog]
     set libraries [libraries $lib $fresh [dict get $design cells]]
-    foreach path [dict values $libraries] {
-        liberty_units $path
+
+    # OpenSTA reads the SDC and writes every corner's SDF in one time unit
+    set units [dict map {corner path} $libraries {liberty_units $path}]
+    if {[llength [lsort -unique -real [dict values $units]]] > 1} {
+        error "the corners' Liberty files differ in time_unit ([join [lmap {corner unit} $units {
+            format "%s %g ns" $corner $unit}] {, }]), so no SDF can hold them in one TIMESCALE"
     }
     variable root
     set folder [file join $root build sdf corners [file rootname [file tail $out]]]
@@ -982,11 +995,25 @@ proc crimp::sdf::decimals {text} {
     return 0
 }
 
-# Whether a written value agrees with an exact one to the written digits
+# Decimals of an SDF: the most that any IOPATH, SETUP or HOLD field has
+#   A field written with fewer, such as 0 or 1e-1, is judged at these.
+proc crimp::sdf::digits {sdf} {
+    set most 0
+    foreach entry [dict get $sdf entries] {
+        foreach value [dict get $entry values] {
+            foreach part $value {
+                set most [expr {max($most, [decimals $part])}]
+            }
+        }
+    }
+    return $most
+}
+
+# Whether a written value agrees with an exact one to an SDF's digits
 #   Both in the same unit; half a unit of the last decimal either way, and
 #   a part in 1e9 of it for the binary form of the numbers.
-proc crimp::sdf::agrees {written exact} {
-    set half [expr {0.5 * 10.0 ** -[decimals $written]}]
+proc crimp::sdf::agrees {written exact digits} {
+    set half [expr {0.5 * 10.0 ** -$digits}]
     return [expr {abs($written - $exact) <= $half * (1.0 + 1e-9)}]
 }
 
@@ -1021,6 +1048,19 @@ proc crimp::sdf::entry_keys {entry position} {
     return [lmap edge $edges {list $kind $from_pin $to_edge $to_pin $edge}]
 }
 
+# The input edge that an arc's output edge follows, or "" for either
+proc crimp::sdf::input_edge {table output} {
+    switch [dict get $table timing_type] {
+        rising_edge { return posedge }
+        falling_edge { return negedge }
+    }
+    switch [dict get $table sense] {
+        positive_unate { return [expr {$output eq "rise" ? "posedge" : "negedge"}] }
+        negative_unate { return [expr {$output eq "rise" ? "negedge" : "posedge"}] }
+    }
+    return ""
+}
+
 # The point of a table at an instance: (related slew, load) for a delay,
 # (constrained slew, related slew) for a constraint
 proc crimp::sdf::table_point {key pins where} {
@@ -1048,6 +1088,7 @@ proc crimp::sdf::check_values {sdf libraries design} {
     variable fields
     set misses {}
     set count 0
+    set digits [digits $sdf]
     set timescale [dict get $sdf header TIMESCALE]
     if {[catch {crimp::verify::time_scale $timescale} sdf_scale]} {
         error "the SDF's TIMESCALE: $sdf_scale"
@@ -1080,9 +1121,23 @@ proc crimp::sdf::check_values {sdf libraries design} {
         dict set sdc_scale $corner [liberty_units [dict get $libraries $corner]]
     }
 
+    # Wires carry no delay in a design without parasitics
+    set wires 0
     set by_instance {}
     foreach entry [dict get $sdf entries] {
         if {[dict get $entry kind] eq "INTERCONNECT"} {
+            foreach value [dict get $entry values] {
+                foreach field {min typ max} {
+                    set written [field $value $field]
+                    incr wires
+                    if {$written eq "" || ![agrees $written 0.0 $digits]} {
+                        if {$written eq ""} {
+                            set written empty
+                        }
+                        lappend misses "missed [entry_name $entry] $field: $written, where the design has no parasitics"
+                    }
+                }
+            }
             continue
         }
         set instance [dict get $entry instance]
@@ -1131,11 +1186,13 @@ proc crimp::sdf::check_values {sdf libraries design} {
                         continue
                     }
                     lappend seen $key
-                    if {[dict get $entry kind] eq "IOPATH" && [lindex [dict get $entry from] 0] ne ""} {
-                        set timing [dict get $tables $cell typ $key timing_type]
-                        set wanted [dict get {rising_edge posedge falling_edge negedge} $timing]
-                        if {[lindex [dict get $entry from] 0] ne $wanted} {
-                            lappend misses "missed $name: the SDF names [lindex [dict get $entry from] 0], the Liberty $timing"
+                    set named [lindex [dict get $entry from] 0]
+                    if {[dict get $entry kind] eq "IOPATH" && $named ne ""} {
+                        set table [dict get $tables $cell typ $key]
+                        set wanted [input_edge $table $edge]
+                        if {$wanted ne "" && $named ne $wanted} {
+                            lappend misses "missed $name: the SDF names $named, the Liberty's\
+                                [dict get $table timing_type] [dict get $table sense] arc $wanted"
                         }
                     }
                     lassign [table_point $key [dict get $data pins] "$instance $cell"] x y
@@ -1150,7 +1207,7 @@ proc crimp::sdf::check_values {sdf libraries design} {
                         }
                         set exact [lookup [dict get $tables $cell $corner $key] $at_x $at_y]
                         incr count
-                        if {![agrees $written [expr {$exact / $sdf_scale}]]} {
+                        if {![agrees $written [expr {$exact / $sdf_scale}] $digits]} {
                             lappend misses [format "missed %s %s: SDF %s, %s Liberty %.6f at %s/%s" \
                                 $name $field $written $corner [expr {$exact / $sdf_scale}] $at_x $at_y]
                         }
@@ -1165,7 +1222,7 @@ proc crimp::sdf::check_values {sdf libraries design} {
             }
         }
     }
-    return [dict create fields $count misses $misses]
+    return [dict create fields $count wires $wires misses $misses]
 }
 
 # An SDF text with one field copied into all three places of every value
@@ -1196,7 +1253,8 @@ proc crimp::sdf::reported {text check} {
     set found [regexp -all -inline -line \
         "^\\s*(-?\[0-9\]+\\.\[0-9\]+)\\s+-?\[0-9\]+\\.\[0-9\]+\\s+library $check time\$" $text]
     if {[llength $found] != 2} {
-        error "report_checks printed [expr {[llength $found] / 2}] library $check time lines, not 1"
+        error "report_checks printed [expr {[llength $found] / 2}] library $check time lines, not 1\
+            (a data pin without a constrained path has none: does the SDC give its port an input delay?)"
     }
     set value [lindex $found 1]
     if {$check eq "setup"} {
@@ -1240,16 +1298,13 @@ proc crimp::sdf::round_trip_script {library design sdf_path points digits} {
 proc crimp::sdf::check_round_trip {path sdf libraries design folder} {
     file mkdir $folder
     set checks {}
-    set digits 0
+    set digits [digits $sdf]
     foreach entry [dict get $sdf entries] {
         if {[dict get $entry kind] ni {SETUP HOLD}} {
             continue
         }
         lassign [dict get $entry from] edge pin
         set value [lindex [dict get $entry values] 0]
-        foreach part $value {
-            set digits [expr {max($digits, [decimals $part])}]
-        }
         set edges [dict get {posedge rise negedge fall "" {rise fall}} $edge]
         foreach one $edges {
             dict set checks [list [dict get $entry instance] $pin $one [dict get $entry kind]] $value
@@ -1287,7 +1342,7 @@ proc crimp::sdf::check_round_trip {path sdf libraries design folder} {
             set number [reported $text [string tolower $check]]
             set written [field $value $field]
             incr count
-            if {![agrees $written $number] || [decimals $number] < [decimals $written]} {
+            if {![agrees $written $number $digits] || [decimals $number] < $digits} {
                 lappend misses "missed $instance $pin $edge $check in the $copy copy: report_checks\
                     prints $number, the SDF's $field field is $written"
             }
@@ -1336,7 +1391,8 @@ proc crimp::sdf::check {path lib fresh verilog folder} {
         puts "sdf values: fail: [llength [dict get $values misses]] misses in [dict get $values fields] fields"
         set pass 0
     } else {
-        puts "sdf values: [dict get $values fields] fields agree with their corner's Liberty to the digits written"
+        puts "sdf values: [dict get $values fields] fields agree with their corner's Liberty to the SDF's\
+            [digits $sdf] decimals, and [dict get $values wires] INTERCONNECT fields are 0"
     }
     set trip [check_round_trip $path $sdf $libraries $design $folder]
     foreach line [dict get $trip misses] {

@@ -166,7 +166,7 @@ Its last line is `N passed, N failed`. The second simulation of written setup an
     bin/crimp sdf -design designs/cells.v -out build/sdf/cells.sdf
     bin/crimp sdfcheck -sdf build/sdf/cells.sdf -design designs/cells.v
 
-OpenSTA reads the three Liberty files with `define_corners` and `read_liberty -corner`, sets `sta_preset_clear_arcs_enabled 1` (without it every RESET_B IOPATH is written as 0), and writes one SDF a corner with `write_sdf -corner C -include_typ -digits 4`. Crimp then merges them field by field: min takes the fast file's min field, typ the typical file's typ field and max the slow file's max field. Each field holds its own corner's number, and no triplet is sorted, so a hold that is largest at the fast corner stays in min. The merge refuses corner files whose DESIGN or TIMESCALE differ, or that differ in anything but their values and operating conditions. `crimp sdf` writes nothing while OpenSTA's `report_check_types -max_slew -max_capacitance -violators` reports a violation, because `write_sdf` extrapolates past a table's last index without a word, and it fails when a cell of the design is missing from any corner's library.
+OpenSTA reads the three Liberty files with `define_corners` and `read_liberty -corner`, sets `sta_preset_clear_arcs_enabled 1` (without it every RESET_B IOPATH is written as 0), and writes one SDF a corner with `write_sdf -corner C -include_typ -digits 4`. Crimp then merges them field by field: min takes the fast file's min field, typ the typical file's typ field and max the slow file's max field. Each field holds its own corner's number, and no triplet is sorted, so a hold that is largest at the fast corner stays in min. The three Liberty files must share one time_unit, because OpenSTA reads the SDC and writes every corner in one unit, and the merge refuses corner files whose DESIGN or TIMESCALE differ, or that differ in anything but their values and operating conditions. `crimp sdf` writes nothing while OpenSTA's `report_check_types -max_slew -max_capacitance -violators` reports a violation, because `write_sdf` extrapolates past a table's last index without a word, and it fails when a cell of the design is missing from any corner's library.
 
 `-lib DIR` (default `libs`) gives the libraries as `DIR/CORNER/*.lib`. `-fresh DIR` takes each corner that DIR holds from there instead, as CI does with the typical corner of `build/lib`. `-design V` names the netlist, and its SDC is the file beside it with the suffix `.sdc`. The design must be one module of instances connected by name, each pin to a port, and its SDC may use only `create_clock`, `set_propagated_clock`, `set_input_transition`, `set_input_delay`, `set_output_delay` and `set_load`, with one value for both edges and every clock propagated. The checks take each pin's slew and load from these lines. `designs/cells.v` holds one instance of each cell in `libs/`, with slews and loads that lie on no index point, and `designs/sample.v` the fresh sample of CI alone.
 
@@ -177,7 +177,7 @@ Beside the SDF, `crimp sdf` writes a triplet report (`-report FILE`, by default 
 | check | what it does | passes when |
 |---|---|---|
 | read | OpenSTA `read_sdf` on the linked design | no error or warning |
-| values | every IOPATH, SETUP and HOLD field against its corner's Liberty table, interpolated bilinearly at the instance's slew and load; every delay and constraint table of each instance's cell must have its value, and every value its table | each field equals the table to the digits written |
+| values | every IOPATH, SETUP and HOLD field against its corner's Liberty table, interpolated bilinearly at the instance's slew and load; every delay and constraint table of each instance's cell must have its value, and every value its table | each field equals the table to the SDF's decimals (the most that any field has), and every INTERCONNECT field is 0, since no design carries parasitics yet |
 | round trip | `report_checks` after `read_sdf` under `set_operating_conditions -analysis_type bc_wc`, for both data edges of every SETUP and HOLD, on the SDF and on its one-field copies for min, typ and max | the printed hold equals the min field and the setup the max field (each copy's field in a copy) |
 
 OpenSTA keeps only the min and max fields of an SDF that it reads, and under its default on_chip_variation it checks hold against the max field, so the round trip runs under `bc_wc`, and the typ field is read back through its copy. The SDF of the committed library is `libs/cells.sdf`, written by `crimp sdf -out libs/cells.sdf` from `libs/` and `designs/cells.v`, marked as generated in its first lines. `crimp run` writes it again after the libraries.
