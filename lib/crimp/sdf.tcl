@@ -1,5 +1,4 @@
-# SDF: OpenSTA's files of each corner, merged field by field, and the
-# checks that read them back
+# SDF writer and checks
 
 namespace eval crimp::sdf {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -23,7 +22,7 @@ proc crimp::sdf::field_of {corner} {
     error "corner $corner has no SDF field"
 }
 
-# ---------------------------------------------------------------- design
+# Design and constraints
 
 # Read one module of structural Verilog whose instances connect by name
 #   Returns a dict: module, ports (port -> input|output) and instances
@@ -233,7 +232,7 @@ proc crimp::sdf::design {verilog} {
         cells [lsort -unique $cells] instances $instances]
 }
 
-# ---------------------------------------------------------------- libraries
+# Corner libraries
 
 # Liberty file of each corner: from fresh where it holds the corner, else lib
 #   Every cell of the design must be in every corner's file, because a cell
@@ -323,7 +322,7 @@ proc crimp::sdf::lookup {table x y} {
         [dict get $table rows] $x $y]
 }
 
-# ---------------------------------------------------------------- OpenSTA
+# OpenSTA runs
 
 # Run an OpenSTA script; its whole output, which must hold no warning or error
 proc crimp::sdf::sta {script} {
@@ -398,7 +397,7 @@ proc crimp::sdf::corner_files {libraries design folder} {
     return $result
 }
 
-# ---------------------------------------------------------------- reading SDF
+# SDF reader
 
 # Numbers of an SDF value, as written: {} for (), {x} for (x), {a b c} for (a:b:c)
 #   A part of a triplet may be empty.
@@ -677,7 +676,7 @@ proc crimp::sdf::field {fields which} {
     error "value [list $fields] has [llength $fields] parts"
 }
 
-# ---------------------------------------------------------------- merge
+# Merge of the corner files
 
 # Merge the corner files field by field: min from fast, typ from typ and
 # max from slow, each its own corner's number, never sorted
@@ -801,7 +800,7 @@ proc crimp::sdf::relative {path} {
     return $path
 }
 
-# ---------------------------------------------------------------- report
+# Triplet report
 
 # IOPATH values by output edge: rise -> fields, fall -> fields
 #   One value stands for both edges.
@@ -945,7 +944,7 @@ proc crimp::sdf::report_text {sdf path libraries design command} {
     return "[join $lines \n]\n"
 }
 
-# ---------------------------------------------------------------- write
+# Writer
 
 # Write the merged SDF of a design and its triplet report
 #   Returns a dict: sdf, report, corners (corner -> file), libraries.
@@ -985,7 +984,7 @@ proc crimp::sdf::write {lib fresh verilog out report command} {
     return [dict create sdf $out report $report corners $files libraries $libraries]
 }
 
-# ---------------------------------------------------------------- checks
+# Checks
 
 # Decimals of a number as written
 proc crimp::sdf::decimals {text} {

@@ -157,7 +157,7 @@ The tests are run with:
 
     tclsh tests/all.tcl
 
-Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/` and the pass-fail values in `build/results/typ/`, each at its table's own index, as do `tests/results.test` and the grid-point case of `tests/study.test`, and the kit median tests (`tests/median.test`) read the last sign-off run of the committed library in `build/signoff/crimp-lib/`, so the typical library of sg13g2_dfrbp_1 and that sign-off must have been run first. `tests/results.test` also runs the written max_capacitance of `libs/slow/` afresh. `.ci/run` runs the tests after both.
+Its last line is `N passed, N failed`. The second simulation of written setup and hold values (`tests/recheck.test`) reads `build/lib/typ/` and the pass-fail values in `build/results/typ/`, each at its table's own index, as do `tests/results.test` and the grid-point case of `tests/study.test`, and the kit median tests (`tests/median.test`) read the last sign-off run of the committed library in `build/signoff/crimp-lib/`, so the typical library of sg13g2_dfrbp_1 and that sign-off must have been run first. `tests/results.test` also runs the written max_capacitance of `libs/slow/` afresh, and `tests/sdf.test` runs OpenSTA on `libs/cells.sdf` and writes it again from `libs/`. `.ci/run` runs the tests after both.
 
 ## SDF
 
