@@ -46,3 +46,5 @@ Each report here is written by a command or script of this project and names the
 | the same, check points (`verify-slow-judged-check-points.md`) | its second run, at the 424 slow check points of `libs/verify-points.toml` |
 | Score run, seed 1226 | `crimp verify -lib libs -seed 1226 -jobs 6` at commit 44eaa23, with the slow library in `libs/` and the move of the CI sample uncommitted, on the three corners now in `libs/` |
 | Score run, seed 1227 | the same with `-seed 1227` |
+| SDF triplets of cells | `crimp sdf -lib libs -design designs/cells.v` in the CI run of commit f1fdb86 (report CI runs), on the libraries in `libs/`, whose SDF is `libs/cells.sdf` |
+| SDF triplets of sample | `crimp sdf -fresh build/lib -design designs/sample.v` in the same CI run, with the typical field from that run's fresh library |
