@@ -1092,10 +1092,15 @@ proc crimp::sdf::check_values {sdf libraries design} {
     if {[catch {crimp::verify::time_scale $timescale} sdf_scale]} {
         error "the SDF's TIMESCALE: $sdf_scale"
     }
+
+    # The SDC's times are in the library's unit, as OpenSTA reads them
+    set sdc_scale {}
     foreach {field corner} $fields {
         set path [dict get $libraries $corner]
-        set unit [crimp::libparse::attribute [crimp::libparse::header $path] time_unit]
-        if {abs([liberty_units $path] - $sdf_scale) > 1e-12 * $sdf_scale} {
+        set scale [liberty_units $path]
+        dict set sdc_scale $corner $scale
+        if {abs($scale - $sdf_scale) > 1e-12 * $sdf_scale} {
+            set unit [crimp::libparse::attribute [crimp::libparse::header $path] time_unit]
             lappend misses "missed TIMESCALE: the SDF's $timescale is not the time_unit $unit of [relative $path]"
         }
     }
@@ -1112,12 +1117,6 @@ proc crimp::sdf::check_values {sdf libraries design} {
                 dict set tables $cell $corner $key $table
             }
         }
-    }
-
-    # The SDC's times are in the library's unit, as OpenSTA reads them
-    set sdc_scale {}
-    foreach {field corner} $fields {
-        dict set sdc_scale $corner [liberty_units [dict get $libraries $corner]]
     }
 
     # Wires carry no delay in a design without parasitics
