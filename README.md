@@ -199,9 +199,9 @@ The configuration of `libs/` also bounds the kit median of the setup and hold ta
 
 ## Continuous integration
 
-`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the typical corner, writes its Liberty, checks with `crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs` that every corner of the limits holds the sample cell either afresh or in `libs/` (and fails where one does not), runs `crimp verify` at the six unseen points at typ and at the two landing check points of each of the sample's tables (`libs/verify-points.toml` places them on the index that the fresh build shares with `libs/typ`), writes the SDF of `designs/sample.v` (typ from the fresh build, fast and slow from `libs/`) and of `designs/cells.v` from `libs/`, fails when the latter differs from the committed `libs/cells.sdf`, runs `crimp sdfcheck` on both and prints their triplet reports, and runs `signoff run signoff/crimp.toml` whole on that typical library. The fresh sample is narrowed to one corner because one cell at three corners does not fit the 45 minutes at the settings of the step study; it is the typical corner, where the sign-off also compares the fresh tables with the kit's, and it moved there from slow in the commit that put sg13g2_dfrbp_1 into `libs/slow`, so that every run still simulates 0.90 V. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml -kinds landing` at the three corners, which runs the two check points of each table in the cell next to its worst unpicked middle (`crimp judge` ran every check point when it wrote `libs/`), and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when any `crimp verify` misses a point, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
+`.ci/run` installs its Debian packages, runs the pending-list guard, characterises sg13g2_dfrbp_1 afresh at the typical corner, writes its Liberty, checks with `crimp corners -cell sg13g2_dfrbp_1 -fresh build/lib -lib libs` that every corner of the limits holds the sample cell either afresh or in `libs/` (and fails where one does not), runs `crimp verify` at the six unseen points at typ and at the two landing check points of each of the sample's tables (`libs/verify-points.toml` places them on the index that the fresh build shares with `libs/typ`), writes the SDF of `designs/sample.v` (typ from the fresh build, fast and slow from `libs/`) and of `designs/cells.v` from `libs/`, fails when the latter differs from the committed `libs/cells.sdf`, runs `crimp sdfcheck` on both and prints their triplet reports, and runs `signoff run signoff/crimp.toml` whole on that typical library. The fresh sample is narrowed to one corner because one cell at three corners does not fit the 45 minutes at the settings of the step study; it is the typical corner, where the sign-off also compares the fresh tables with the kit's, and it moved there from slow in the commit that put sg13g2_dfrbp_1 into `libs/slow`, so that every run still simulates 0.90 V. It then checks the committed library without characterising it: `crimp verify -lib libs -points libs/verify-points.toml -kinds landing` at the three corners, which runs the two check points of each table in the cell next to its worst unpicked middle (`crimp judge` ran every check point when it wrote `libs/`), and `signoff run signoff/crimp-lib.toml`. It writes the kit median by cell of the sign-off of `libs/` at typ and fast (`build/median-lib.md`; the slow corner has no kit table), runs the unit tests, and prints `signoff/pending` with the guard's verdict. It fails when any `crimp verify` misses a point, or `crimp sdf` or `crimp sdfcheck` fails, even after the later steps have run. Each step prints the seconds since the start. It must end within 45 minutes on 2 cores, measured with `taskset -c 0,1 bash .ci/run`.
 
-The latest timed run, of commit f1fdb86, took 40 min 42 s with the other six cores idle: characterisation 1402 s, the checks, SDF and sign-off of the fresh build 421 s, those of `libs/` 479 s and the unit tests 137 s. It and the earlier runs, with their outcomes and splits, are in `reports/` (CI runs).
+The latest timed run, of commit 55e6087, took 42 min 26 s with the other six cores idle: characterisation 1509 s, the checks, SDF and sign-off of the fresh build 487 s, those of `libs/` 434 s and the unit tests 110 s. It and the earlier runs, with their outcomes and splits, are in `reports/` (CI runs).
 
 With the crossing and the Newton steps, `crimp characterise` prints each constraint table's transients a point, reference runs included, and keeps each point's count in its results. For sg13g2_dfrbp_1 they were, counted from the runs of commit 671d0dc (typ, the new side of report Search side by side; fast and slow, `crimp characterise -corners fast,slow -cells sg13g2_dfrbp_1 -jobs 6` on cores 2 to 7):
 

@@ -2,6 +2,21 @@
 
 Each run below was made in a fresh clone with an empty HOME, under `taskset -c 0,1 bash .ci/run` unless the text names other cores. The README gives the latest run's time and split; each run's paragraph is here, the latest first, the earlier ones moved from the README as they stood.
 
+The run of commit 55e6087 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 42 min 26 s (2546 s), while the other six cores were idle. Against f1fdb86 it changes only how `crimp sdfcheck` reads each library's time unit and the wording of one pending row. Its outcomes were those of the run of f1fdb86 below: both sign-offs at SIGNOFF OPEN on the same items with all six faults caught, `crimp sdfcheck` passing on both SDF files with the same counts, `crimp verify` at 24 of 24, 8 of 8 and 72 of 72 points, and 1206 tests passed, 0 failed, with three listed misses. The same transients took longer than in that run, characterisation 107 s longer and `crimp verify` at typ 47 s longer. The steps took:
+
+| step | seconds |
+|---|---|
+| characterisation of sg13g2_dfrbp_1 at typ, the driver proofs of its pin capacitances included | 1509 |
+| `crimp verify` at typ, 24 specification points, 161 transients | 192 |
+| `crimp verify` at typ, 8 landing check points, 42 transients | 54 |
+| `crimp sdf` and `crimp sdfcheck`, fresh sample and `libs/` | 2 |
+| `signoff run signoff/crimp.toml`, of which its six planted faults took 220 | 239 |
+| `crimp verify` of `libs/`, 72 landing points at three corners, 377 transients | 359 |
+| `signoff run signoff/crimp-lib.toml` and the kit median | 75 |
+| unit tests | 110 |
+
+The commits after 55e6087 change only the README, `reports/` and the time-budget row of `signoff/pending`.
+
 The run of commit f1fdb86 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 40 min 42 s (2442 s), while the other six cores were idle. It is the first run with the SDF steps. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (the fast and slow corners, which it leaves to the committed library, and the driver-matched CLK capacitance; its six planted faults, four of them the SDF faults, were caught), `signoff/crimp-lib.toml` at SIGNOFF OPEN (the same capacitance item at each cell and corner), `crimp sdfcheck` passing on the SDF of the fresh sample (30 fields, 15 INTERCONNECT fields, 16 round-trip values) and on `libs/cells.sdf` (81, 42 and 48), which `crimp sdf` wrote again identically from `libs/`, `crimp verify` at 24 of 24 specification points and 8 of 8 landing check points within their bound on the fresh typical build and 72 of 72 landing check points on the committed library at three corners, and `tclsh tests/all.tcl` at 1206 passed, 0 failed, with three listed misses. Its triplet reports are in `reports/` (SDF triplets of cells, SDF triplets of sample). The steps of that run took:
 
 | step | seconds |
@@ -15,7 +30,7 @@ The run of commit f1fdb86 on 2026-12-24, in a fresh clone with an empty HOME und
 | `signoff run signoff/crimp-lib.toml` and the kit median | 84 |
 | unit tests | 137 |
 
-The run of commit 7fb3d5a, the SDF writer before the probe's repairs (design review, SDF writer, first probe), also took 2442 s, its characterisation 1344 s. The commits after f1fdb86 change only the README, `reports/` and the time-budget row of `signoff/pending`.
+The run of commit 7fb3d5a, the SDF writer before the probe's repairs (design review, SDF writer, first probe), also took 2442 s, its characterisation 1344 s. The commits after f1fdb86 up to 55e6087 changed the README, `reports/` and `signoff/pending`, and how `crimp sdfcheck` reads each library's time unit.
 
 The run of commit 28eb739 on 2026-12-24, in a fresh clone with an empty HOME under `taskset -c 0,1 bash .ci/run`, took 41 min 50 s (2510 s), while the other six cores were idle. It ended with `signoff/crimp.toml` at SIGNOFF OPEN (its open items are the fast and slow corners, which it leaves to the committed library, and the driver-matched CLK capacitance, which its arcs check compares with the charge over the swing; its two planted faults were caught), `signoff/crimp-lib.toml` at SIGNOFF OPEN (the same capacitance item at each cell and corner), `crimp corners` holding sg13g2_dfrbp_1 at every corner, `crimp verify` at 24 of 24 specification points and 8 of 8 landing check points within their bound on the fresh typical build and 72 of 72 landing check points on the committed library at three corners, and `tclsh tests/all.tcl` at 1110 passed, 0 failed, with three listed misses. The steps of that run took:
 
