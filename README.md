@@ -22,7 +22,7 @@ The library that you take is `libs/CORNER/sg13g2_crimp_CORNER_*.lib`, one file a
 
 ## Method
 
-Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section. A capacitance transient is its own ngspice process. A setup or hold table keeps one ngspice process for all of its runs, and so does each load of a delay table (`ngspice -p`, fed on its standard input), because reading the kit's models is most of a run's time: the circuit is loaded once, and each run changes only its PWL sources with `alter` before its `tran` and measures. Twenty runs of one setup deck at typ took 130 ms a run in a session against 307 ms in a process each, with the same printed values (report Session timing). A deck whose circuit differs in more than its sources, and every void run, starts a fresh process. The constraint decks save only the clock, data and output nodes. Neither the sessions nor the saved nodes change a printed value: sg13g2_dfrbpq_1's CLK to Q and setup tables of D at typ came out identical, run for run, to those of the process-per-run code of commit ee9f712. The deck templates are in `decks/` and the cell descriptions in `cells/`.
+Every ngspice run has the kit's `.spiceinit` beside the deck, one thread, and the corner's `cornerMOSlv.lib` section, and simulates the kit's SPICE netlist of the cell, which holds no layout parasitics, so the tables model that netlist and not a cell extracted from the kit's layout. A capacitance transient is its own ngspice process. A setup or hold table keeps one ngspice process for all of its runs, and so does each load of a delay table (`ngspice -p`, fed on its standard input), because reading the kit's models is most of a run's time: the circuit is loaded once, and each run changes only its PWL sources with `alter` before its `tran` and measures. Twenty runs of one setup deck at typ took 130 ms a run in a session against 307 ms in a process each, with the same printed values (report Session timing). A deck whose circuit differs in more than its sources, and every void run, starts a fresh process. The constraint decks save only the clock, data and output nodes. Neither the sessions nor the saved nodes change a printed value: sg13g2_dfrbpq_1's CLK to Q and setup tables of D at typ came out identical, run for run, to those of the process-per-run code of commit ee9f712. The deck templates are in `decks/` and the cell descriptions in `cells/`.
 
 | quantity | definition |
 |---|---|
@@ -76,7 +76,7 @@ The breakpoints of a hold deck start where the data moves to its old level befor
 
 ## Pin capacitance
 
-A pin's capacitance is first measured as the charge drawn from its source over a rail-to-rail ramp, divided by VDD, in each state that `cells/` lists for it. What a timer does with the value is load the pin's driver, so characterisation then proves it by the driver's delay (`crimp::drive::prove`). The kit's sg13g2_inv_1, driven at 0.0186 ns, drives the pin once into the cell in each state and once into a lumped capacitor of the written rise or fall value, and its 50 % delay and 20 to 80 % transition at each pin edge must agree within 5 % or 2 ps. The proof is undecided unless halving and doubling the lumped capacitor each move the driver past that bound.
+A pin's capacitance is first measured as the charge drawn from its source over a rail-to-rail ramp, divided by VDD, in each state that `cells/` lists for it. What a timer does with the value is load the pin's driver, so characterisation then proves it by the driver's delay (`crimp::drive::prove`). The kit's sg13g2_inv_1, driven at 0.0186 ns, drives the pin once into the cell in each state and once into a lumped capacitor of the written rise or fall value, and its 50 % delay and 20 to 80 % transition at each pin edge must agree within 5 % or 2 ps. The proof holds for that driver and input slew alone. Under a slower input or more pins on the driver's output, a pin written from the driver's delay (the CLK pins) gives the driver a shorter transition than the real pins do. The proof is undecided unless halving and doubling the lumped capacitor each move the driver past that bound.
 
 | proof of the charge value | written value | results `method` |
 |---|---|---|
